@@ -1,0 +1,90 @@
+"""Command line: imsep cells | report."""
+
+import argparse
+import json
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from imsep import cells, kit, liberty, nldm, pool, spice
+from imsep.cells import ROOT
+
+
+def _run_stamp(command):
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True).stdout.strip() or "uncommitted"
+    except OSError:
+        commit = "unknown"
+    return {"command": command, "commit": commit, "date": time.strftime("%Y-%m-%d")}
+
+
+def cmd_cells(args):
+    config = nldm.settings()
+    library = cells.load()
+    chosen = [library[name] for name in args.cells] if args.cells else cells.group_cells(library, args.group)
+    for cell in chosen:
+        if cell.group != args.group:
+            raise SystemExit(f"cell {cell.base} is in group {cell.group}, not {args.group}")
+    command = ("imsep cells --group {} --flavour {} --corner {}{}".format(
+        args.group, args.flavour, " --corner ".join(args.corner),
+        "".join(f" --cell {name}" for name in args.cells or [])))
+    for corner_name in args.corner:
+        corner = nldm.corner(corner_name, config)
+        if not -40 <= corner["temperature"] <= 125:
+            print(f"note: {corner['temperature']} C lies outside -40 to 125 C and is extrapolated", file=sys.stderr)
+        results = []
+        for cell in chosen:
+            started = time.time()
+            result = nldm.characterise(cell, args.flavour, corner_name, jobs=args.jobs)
+            print(f"{result.setting.name} {corner_name}: {result.transients} transients, "
+                  f"{time.time() - started:.0f} s", file=sys.stderr, flush=True)
+            results.append(result)
+        name = liberty.library_name(args.group, args.flavour, corner)
+        path = liberty.write(Path(args.out) / f"{name}.lib", results, config, args.group, args.flavour,
+                             corner, command)
+        summary = {"library": path.name, "run": _run_stamp(command), "cells": [_summary(r) for r in results]}
+        path.with_suffix(".json").write_text(json.dumps(summary, indent=1))
+        print(f"wrote {path}", file=sys.stderr)
+
+
+def _summary(result):
+    return {
+        "cell": result.setting.name,
+        "corner": result.setting.corner["name"],
+        "groups": len(result.groups),
+        "side_states": len(result.setting.cell.side_states()),
+        "inserted": [list(x) for x in result.inserted],
+        "centre_misses": [list(x) for x in result.centre_misses],
+        "transients": result.transients,
+        "timed_transients": result.timed,
+        "seconds": round(result.seconds, 2),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="imsep")
+    parser.add_argument("--jobs", type=int, default=None, help="workers (default: all cores)")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    run_cells = commands.add_parser("cells", help="characterise a library group into Liberty")
+    run_cells.add_argument("--group", required=True)
+    run_cells.add_argument("--flavour", required=True, choices=sorted(kit.FLAVOURS))
+    run_cells.add_argument("--corner", action="append", required=True)
+    run_cells.add_argument("--cell", dest="cells", action="append", help="only these cells of the group")
+    run_cells.add_argument("--out", default="build/lib")
+    run_cells.add_argument("--jobs", type=int, default=None)
+    run_cells.set_defaults(func=cmd_cells)
+
+    args = parser.parse_args(argv)
+    try:
+        args.func(args)
+    except (spice.SimulationError, kit.KitError, cells.CellError, nldm.CharacterisationError) as error:
+        print(f"imsep: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

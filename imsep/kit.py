@@ -1,0 +1,232 @@
+"""ASAP7 kit files: model cards, the OSDI binary and cell netlists."""
+
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+FLAVOURS = {"R": "rvt", "L": "lvt", "SL": "slvt"}
+CORNER_CARDS = {"tt": "7nm_TT.pm", "ff": "7nm_FF.pm", "ss": "7nm_SS.pm"}
+
+
+class KitError(Exception):
+    pass
+
+
+def kit_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
+
+
+def _existing(path):
+    if not path.is_file():
+        raise KitError(f"kit file {path} is missing")
+    return path
+
+
+def osdi_path():
+    return _existing(kit_root() / "models" / "osdi" / "bsimcmg.osdi")
+
+
+def model_card(process="tt"):
+    if process not in CORNER_CARDS:
+        raise KitError(f"unknown process corner {process!r}; the kit has {', '.join(CORNER_CARDS)}")
+    return _existing(kit_root() / "models" / "ngspice" / CORNER_CARDS[process])
+
+
+def netlist_path(flavour):
+    if flavour not in FLAVOURS:
+        pattern = kit_root() / "netlist" / "asap7sc7p5t_28_{FLAVOUR}.sp"
+        raise KitError(f"unknown flavour {flavour!r}: there is no {pattern} for it; the kit has "
+                       f"{', '.join(FLAVOURS)}")
+    return _existing(kit_root() / "netlist" / f"asap7sc7p5t_28_{flavour}.sp")
+
+
+def lef_path(flavour):
+    root = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    return _existing(root / "platforms" / "asap7" / "lef" / f"asap7sc7p5t_28_{flavour}_1x_220121a.lef")
+
+
+def cell_name(base, flavour):
+    return f"{base}_ASAP7_75t_{flavour}"
+
+
+# netlist blocks
+
+_SUBCKT = re.compile(r"^\.subckt\s+(\S+)(.*?)^\.ends", re.M | re.S | re.I)
+_cache = {}
+
+
+def _blocks(path):
+    key = (str(path), path.stat().st_mtime_ns)
+    if key not in _cache:
+        text = path.read_text()
+        _cache[key] = {m.group(1): m.group(0) for m in _SUBCKT.finditer(text)}
+    return _cache[key]
+
+
+def source_blocks(base, flavour):
+    """The cell's subcircuit and its PM_ parasitic subcircuits, as the kit writes them."""
+    path = netlist_path(flavour)
+    blocks = _blocks(path)
+    name = cell_name(base, flavour)
+    if name not in blocks:
+        raise KitError(f"cell {name} is not in {path}")
+    parasitic = [text for key, text in blocks.items() if key.startswith(f"PM_{name}%")]
+    return parasitic + [blocks[name]]
+
+
+def convert(text):
+    # OSDI devices must start with N, and BSIM-CMG has no W
+    text = re.sub(r"^M(\S+)", r"NM\1", text, flags=re.M)
+    return re.sub(r"[ \t]+W=\S+", "", text)
+
+
+def cell_netlist(base, flavour):
+    return "\n".join(convert(block) for block in source_blocks(base, flavour)) + "\n"
+
+
+def ports(base, flavour):
+    header = source_blocks(base, flavour)[-1].splitlines()[0].split()
+    return header[2:]
+
+
+def cell_size(base, flavour):
+    """Width and height in um from the kit's LEF."""
+    text = lef_path(flavour).read_text()
+    match = re.search(rf"^MACRO {re.escape(cell_name(base, flavour))}\s.*?^\s*SIZE\s+(\S+)\s+BY\s+(\S+)", text, re.M | re.S)
+    if not match:
+        raise KitError(f"cell {cell_name(base, flavour)} is not in {lef_path(flavour)}")
+    return float(match.group(1)), float(match.group(2))
+
+
+# statistics for the conversion test
+
+@dataclass
+class NetlistStats:
+    devices: int
+    nodes: int
+    capacitance: float        # farads
+
+
+_UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
+
+
+def spice_number(token):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([a-z]*)", token.lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {token!r}")
+    value = float(match.group(1))
+    suffix = match.group(2)
+    if suffix.startswith("meg"):
+        return value * 1e6
+    return value * _UNITS.get(suffix[:1], 1.0) if suffix else value
+
+
+def stats(text):
+    """Devices, distinct nodes per subcircuit and total capacitance of a netlist text."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    devices = nodes = 0
+    capacitance = 0.0
+    scope = set()
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        head = fields[0].lower()
+        fields = [field.lower() if "=" not in field else field for field in fields]
+        if head == ".subckt":
+            scope = set(fields[2:])
+        elif head == ".ends":
+            nodes += len(scope)
+            scope = set()
+        elif head[0] in "mn":
+            devices += 1
+            scope.update(fields[1:5])
+        elif head[0] in "rc":
+            scope.update(fields[1:3])
+            if head[0] == "c":
+                capacitance += spice_number(fields[3])
+        elif head[0] == "x":
+            pins = [field for field in fields[1:] if "=" not in field][:-1]
+            scope.update(pins)
+    return NetlistStats(devices, nodes, capacitance)
+
+
+# logic state of the cell's own nodes
+
+def _joined(lines):
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return joined
+
+
+def logic_nodes(base, flavour, levels):
+    """Switch-level values of the cell's nodes for port levels, for .nodeset lines.
+
+    Each PM_ block is one net (its pins apart from the ground reference), and a device conducts when
+    its gate is known and on. Nodes that no conducting path reaches are left out.
+    """
+    body = _joined(source_blocks(base, flavour)[-1].splitlines())
+    ports_list = body[0].split()[2:]
+    parent = {}
+
+    def find(node):
+        node = node.lower()
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    def union(first, second):
+        parent[find(first)] = find(second)
+
+    devices = []
+    for line in body[1:]:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        head = fields[0].lower()
+        if head.startswith("x"):
+            pins = [field for field in fields[1:] if "=" not in field][:-1]
+            for pin in pins[2:]:
+                union(pin, pins[1])
+        elif head.startswith("m"):
+            drain, gate, source, _, model = fields[1:6]
+            devices.append((drain, gate, source, model.lower().startswith("p")))
+            for node in (drain, gate, source):
+                find(node)
+
+    values = {find("VDD"): 1, find("VSS"): 0}
+    for port, level in levels.items():
+        if port not in ports_list:
+            raise KitError(f"{cell_name(base, flavour)} has no port {port}")
+        values[find(port)] = int(level)
+    for _ in range(4 * len(devices) + 4):
+        changed = False
+        for drain, gate, source, is_p in devices:
+            level = values.get(find(gate))
+            if level is None or level == is_p:
+                continue
+            ends = find(drain), find(source)
+            known = [values[end] for end in ends if end in values]
+            for end in ends:
+                if end not in values and known:
+                    values[end] = known[0]
+                    changed = True
+        if not changed:
+            break
+    nodes = {}
+    for node in list(parent):
+        if find(node) in values and node not in ("vdd", "vss"):
+            nodes[node] = values[find(node)]
+    return nodes

@@ -1,0 +1,411 @@
+"""NLDM characterisation: delay and transition tables, pin capacitance and leakage."""
+
+import itertools
+import math
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from imsep import kit, pool, spice
+from imsep.cells import ROOT
+
+PS = 1e-12
+FF = 1e-15
+START_PS = 10.0
+PROBE_STOP_PS = 20000.0
+CHUNK = 16
+
+# centre rule: insert where bilinear interpolation misses by more than half the arcs bound
+CENTRE_PCT = 2.5
+CENTRE_PS = 1.0
+ROUNDS = 2
+
+
+class CharacterisationError(Exception):
+    pass
+
+
+def settings(path=None):
+    path = Path(path or ROOT / "config" / "liberty.toml")
+    return tomllib.loads(path.read_text())
+
+
+def corner(name, config=None):
+    config = config or settings()
+    for entry in config["corner"]:
+        if entry["name"] == name:
+            return entry
+    known = ", ".join(entry["name"] for entry in config["corner"])
+    raise CharacterisationError(f"unknown corner {name!r}; the configuration has {known}")
+
+
+# interpolation
+
+def bilinear(xs, ys, table, x, y):
+    """Bilinear interpolation inside a table, as OpenSTA does between points."""
+    xs, ys, table = np.asarray(xs, float), np.asarray(ys, float), np.asarray(table, float)
+    if table.shape != (len(xs), len(ys)):
+        raise ValueError(f"table shape {table.shape} does not fit {len(xs)} by {len(ys)} indices")
+    if not (xs[0] <= x <= xs[-1] and ys[0] <= y <= ys[-1]):
+        raise ValueError(f"point ({x}, {y}) is outside the table")
+    i = min(max(int(np.searchsorted(xs, x, side="right")) - 1, 0), len(xs) - 2)
+    j = min(max(int(np.searchsorted(ys, y, side="right")) - 1, 0), len(ys) - 2)
+    u = (x - xs[i]) / (xs[i + 1] - xs[i])
+    v = (y - ys[j]) / (ys[j + 1] - ys[j])
+    return ((1 - u) * (1 - v) * table[i, j] + u * (1 - v) * table[i + 1, j]
+            + (1 - u) * v * table[i, j + 1] + u * v * table[i + 1, j + 1])
+
+
+def misses(interpolated, simulated, pct=CENTRE_PCT, absolute=CENTRE_PS):
+    if not (math.isfinite(interpolated) and math.isfinite(simulated)):
+        raise CharacterisationError(f"centre value is not finite ({interpolated}, {simulated})")
+    return abs(interpolated - simulated) > max(pct / 100 * abs(simulated), absolute)
+
+
+def centres(values):
+    return [(a + b) / 2 for a, b in zip(values, values[1:])]
+
+
+def centre_misses(slews, loads, tables, simulate):
+    """Cells whose centre misses, as (slew, load) pairs; tables maps a name to its 2-D values."""
+    found = []
+    for i, slew in enumerate(centres(slews)):
+        for j, load in enumerate(centres(loads)):
+            actual = simulate(slew, load)
+            for name, table in tables.items():
+                if misses(bilinear(slews, loads, table, slew, load), actual[name]):
+                    found.append((slew, load))
+                    break
+    return found
+
+
+# decks
+
+@dataclass(frozen=True)
+class Edge:
+    state: object          # cells.SideState
+    input_edge: str        # rise or fall
+
+    @property
+    def output_edge(self):
+        if self.state.positive:
+            return self.input_edge
+        return "fall" if self.input_edge == "rise" else "rise"
+
+
+@dataclass
+class Setting:
+    cell: object
+    flavour: str
+    corner: dict
+    vdd: float
+
+    @property
+    def name(self):
+        return kit.cell_name(self.cell.base, self.flavour)
+
+
+def _start_levels(edge):
+    levels = dict(edge.state.sides)
+    levels[edge.state.pin] = 1 if edge.input_edge == "fall" else 0
+    return levels
+
+
+def _sources(setting, edge):
+    vdd = setting.vdd
+    lines = []
+    for pin, level in edge.state.sides:
+        lines.append(f"vside_{pin} {pin} 0 {vdd if level else 0}")
+    start, end = (0, vdd) if edge.input_edge == "rise" else (vdd, 0)
+    lines.append(f"vin {edge.state.pin} 0 pwl(0 {start} {START_PS}p {start} '{START_PS}p+slew/0.8' {end})")
+    return "\n".join(lines)
+
+
+def nodesets(setting, levels):
+    """.nodeset lines for the outputs and the cell's own nodes in a logic state."""
+    vdd = setting.vdd
+    lines = []
+    for output in setting.cell.outputs:
+        lines.append(f".nodeset v({output})={vdd if setting.cell.evaluate(output, levels) else 0}")
+    ports = {port.lower() for port in setting.cell.ports}
+    for node, level in sorted(kit.logic_nodes(setting.cell.base, setting.flavour, levels).items()):
+        if node not in ports:
+            lines.append(f".nodeset v(xdut.{node})={vdd if level else 0}")
+    return "\n".join(lines)
+
+
+def window(slew_ps, load_ff, probe, step_scale=1.0):
+    """Stop time and largest step in ps from the probe's delay and transition at the largest load."""
+    scale = load_ff / probe["load_ff"]
+    transition = probe["transition_ps"] * scale + 0.5 * slew_ps + 2.0
+    delay = probe["delay_ps"] * scale + 0.6 * slew_ps + 2.0
+    stop = START_PS + slew_ps / 0.8 + 3.0 * (delay + transition)
+    step = min(max(min(slew_ps, transition) / 25.0, 0.1), 1.0)
+    return stop, step * step_scale
+
+
+def arc_deck(setting, edge, points, probe=None, step_scale=1.0):
+    """One deck for one side state and input edge, sweeping (slew, load) points."""
+    vdd = setting.vdd
+    output = edge.state.output
+    rising = edge.output_edge == "rise"
+    blocks, expected = [], []
+    for index, (slew, load) in enumerate(points):
+        if probe is None:
+            stop, step = PROBE_STOP_PS, 2.0
+        else:
+            stop, step = window(slew, load, probe, step_scale)
+        key = f"p{index}"
+        blocks.append(spice.render(
+            "arc_point.sp", slew=f"{slew:.6g}p", load=f"{load:.6g}f", step=f"{step:.4g}p",
+            stop=f"{stop:.6g}p", final_at=f"{stop - 2 * step:.6g}p", pin=edge.state.pin, output=output, mid=f"{vdd / 2:.6g}",
+            input_edge=edge.input_edge, output_edge=edge.output_edge,
+            first_level=f"{vdd * (0.1 if rising else 0.9):.6g}",
+            second_level=f"{vdd * (0.9 if rising else 0.1):.6g}", key=key))
+        expected += [f"{key}.{name}" for name in ("delay", "transition", "final", "input_charge", "supply_charge")]
+    text = spice.render(
+        "arc.sp", cell=setting.name, pin=edge.state.pin, output=output, input_edge=edge.input_edge,
+        side=edge.state.label(), corner=setting.corner["name"], models=kit.model_card(setting.corner["process"]),
+        temp=setting.corner["temperature"], options=spice.TRANSIENT, first_slew=f"{points[0][0]:.6g}p",
+        first_load=f"{points[0][1]:.6g}f", netlist=kit.cell_netlist(setting.cell.base, setting.flavour),
+        vdd=vdd, sources=_sources(setting, edge), nodes=" ".join(setting.cell.ports), subckt=setting.name,
+        nodesets=nodesets(setting, _start_levels(edge)), points="\n".join(blocks))
+    return text, expected
+
+
+def read_point(values, key, vdd, rising):
+    delay = values[f"{key}.delay"] / PS
+    transition = values[f"{key}.transition"] / PS
+    final = values[f"{key}.final"]
+    target = vdd if rising else 0.0
+    if abs(final - target) > 0.02 * vdd:
+        raise CharacterisationError(f"output ends at {final:.4g} V, not at {target} V: window too short")
+    if transition <= 0:
+        raise CharacterisationError(f"transition {transition} ps is not positive")
+    return {
+        "delay": delay,
+        "transition": transition,
+        "input_charge": -values[f"{key}.input_charge"],
+        "supply_charge": -values[f"{key}.supply_charge"],
+    }
+
+
+def leakage_deck(setting, state):
+    vdd = setting.vdd
+    sources = "\n".join(f"vin_{pin} {pin} 0 {vdd if level else 0}" for pin, level in state.items())
+    checks = []
+    for output in setting.cell.outputs:
+        checks.append(f"let level_{output} = v({output})\necho \"RESULT {output} $&level_{output}\"")
+    label = "_".join(f"{pin}{level}" for pin, level in state.items())
+    text = spice.render(
+        "leakage.sp", cell=setting.name, state=label, corner=setting.corner["name"],
+        models=kit.model_card(setting.corner["process"]), temp=setting.corner["temperature"],
+        options=spice.OPERATING_POINT, netlist=kit.cell_netlist(setting.cell.base, setting.flavour), vdd=vdd,
+        sources=sources, nodes=" ".join(setting.cell.ports), subckt=setting.name,
+        nodesets=nodesets(setting, state), output_checks="\n".join(checks))
+    return text, ["leakage_current"] + list(setting.cell.outputs)
+
+
+# characterisation
+
+@dataclass
+class Table:
+    pin: str
+    output: str
+    output_edge: str
+    slews: list
+    loads: list
+    delay: np.ndarray = None
+    transition: np.ndarray = None
+    worst: dict = field(default_factory=dict)     # (slew, load) -> side state label
+
+
+@dataclass
+class CellResult:
+    setting: Setting
+    groups: list                                 # (TimingGroup, {"rise": Table, "fall": Table})
+    capacitance: dict                            # pin -> {"rise": fF, "fall": fF}
+    leakage: list                                # ({pin: level}, pW)
+    energy: dict                                 # (group index, output edge) -> 2-D fJ
+    inserted: list = field(default_factory=list)
+    centre_misses: list = field(default_factory=list)
+    transients: int = 0
+    timed: int = 0
+    seconds: float = 0.0
+
+
+class Runner:
+    """Collects points for many edges, runs them in chunks and keeps the results."""
+
+    def __init__(self, setting, jobs):
+        self.setting = setting
+        self.jobs = jobs
+        self.results = {}
+        self.transients = 0
+        self.timed = 0
+        self.seconds = 0.0
+
+    def run(self, wanted, probes, label):
+        tasks, owners = [], []
+        for edge, points in wanted.items():
+            points = [p for p in points if (edge, p) not in self.results]
+            for start in range(0, len(points), CHUNK):
+                chunk = points[start:start + CHUNK]
+                tasks.append(arc_deck(self.setting, edge, chunk, probes.get(edge)))
+                owners.append((edge, chunk))
+        outcomes = pool.run_decks(tasks, self.jobs, label)
+        for (edge, chunk), (deck, _), (values, seconds) in zip(owners, tasks, outcomes):
+            rising = edge.output_edge == "rise"
+            for index, point in enumerate(chunk):
+                try:
+                    self.results[(edge, point)] = read_point(values, f"p{index}", self.setting.vdd, rising)
+                except CharacterisationError as error:
+                    raise CharacterisationError(
+                        f"{self.setting.name} {edge.state.pin} {edge.input_edge} {edge.state.label()} "
+                        f"at {point[0]} ps, {point[1]} fF: {error}") from None
+            self.transients += len(chunk)
+            if seconds is not None:
+                self.timed += len(chunk)
+                self.seconds += seconds
+
+
+def characterise(cell, flavour, corner_name, jobs=None, config=None, rounds=ROUNDS):
+    config = config or settings()
+    setting = Setting(cell, flavour, corner(corner_name, config), config["supply"]["vdd"])
+    slews = [float(x) for x in config["index"]["slew_ps"]]
+    loads = [float(x) for x in config["index"]["load_ff"]]
+    groups = cell.timing_groups()
+    edges = [Edge(state, input_edge) for group in groups for state in group.states
+             for input_edge in ("rise", "fall")]
+    runner = Runner(setting, jobs)
+
+    # probe at the largest load sets each edge's window
+    probe_point = (slews[0], loads[-1])
+    runner.run({edge: [probe_point] for edge in edges}, {}, f"{setting.name} {corner_name} probe")
+    probes = {}
+    for edge in edges:
+        found = runner.results.pop((edge, probe_point))
+        probes[edge] = {"load_ff": loads[-1], "delay_ps": found["delay"], "transition_ps": found["transition"]}
+
+    indices = {(g, out): (list(slews), list(loads)) for g in range(len(groups)) for out in ("rise", "fall")}
+
+    def owner(edge):
+        for g, group in enumerate(groups):
+            if edge.state in group.states:
+                return g
+        raise CharacterisationError(f"side state {edge.state} has no timing group")
+
+    def grid_points():
+        return {edge: list(itertools.product(*indices[(owner(edge), edge.output_edge)])) for edge in edges}
+
+    runner.run(grid_points(), probes, f"{setting.name} {corner_name} grid")
+    inserted, remaining = [], []
+    for round_number in range(rounds + 1):
+        tables = _tables(groups, edges, indices, runner.results, owner)
+        wanted = {}
+        for edge in edges:
+            slews_now, loads_now = indices[(owner(edge), edge.output_edge)]
+            wanted[edge] = [(s, c) for s in centres(slews_now) for c in centres(loads_now)]
+        runner.run(wanted, probes, f"{setting.name} {corner_name} centres {round_number + 1}")
+        remaining = []
+        for (g, out), table in tables.items():
+            members = [edge for edge in edges if owner(edge) == g and edge.output_edge == out]
+
+            def simulate(slew, load, members=members):
+                found = [runner.results[(edge, (slew, load))] for edge in members]
+                return {"delay": max(f["delay"] for f in found), "transition": max(f["transition"] for f in found)}
+
+            missed = centre_misses(table.slews, table.loads,
+                                   {"delay": table.delay, "transition": table.transition}, simulate)
+            remaining += [(groups[g].name(), out, slew, load) for slew, load in missed]
+            if missed and round_number < rounds:
+                slews_now, loads_now = indices[(g, out)]
+                for slew, load in missed:
+                    inserted.append((groups[g].name(), out, slew, load))
+                indices[(g, out)] = (sorted(set(slews_now) | {s for s, _ in missed}),
+                                     sorted(set(loads_now) | {c for _, c in missed}))
+        if not remaining or round_number == rounds:
+            break
+        runner.run(grid_points(), probes, f"{setting.name} {corner_name} inserted {round_number + 1}")
+
+    tables = _tables(groups, edges, indices, runner.results, owner)
+    result = CellResult(setting, [], _capacitance(cell, edges, runner.results, setting.vdd, slews, loads),
+                        _leakage(setting, jobs), {}, inserted, remaining)
+    for g, group in enumerate(groups):
+        result.groups.append((group, {"rise": tables[(g, "rise")], "fall": tables[(g, "fall")]}))
+    result.energy = _energy(groups, edges, indices, runner.results, owner, setting, result.leakage, probes)
+    result.transients, result.timed, result.seconds = runner.transients, runner.timed, runner.seconds
+    return result
+
+
+def _tables(groups, edges, indices, results, owner):
+    tables = {}
+    for (g, out), (slews, loads) in indices.items():
+        members = [edge for edge in edges if owner(edge) == g and edge.output_edge == out]
+        table = Table(groups[g].pin, groups[g].output, out, slews, loads,
+                      np.zeros((len(slews), len(loads))), np.zeros((len(slews), len(loads))))
+        for i, slew in enumerate(slews):
+            for j, load in enumerate(loads):
+                found = [(results[(edge, (slew, load))], edge) for edge in members]
+                slowest = max(found, key=lambda pair: pair[0]["delay"])
+                table.delay[i, j] = slowest[0]["delay"]
+                table.transition[i, j] = max(f["transition"] for f, _ in found)
+                table.worst[(slew, load)] = f"{slowest[1].state.label()} {slowest[1].input_edge}"
+        tables[(g, out)] = table
+    return tables
+
+
+def _capacitance(cell, edges, results, vdd, slews, loads):
+    """Charge over swing at 20 ps and the smallest load, averaged over side states."""
+    point = (20.0 if 20.0 in slews else slews[len(slews) // 2], loads[0])
+    capacitance = {}
+    for pin in cell.inputs:
+        values = {}
+        for input_edge in ("rise", "fall"):
+            charges = [abs(results[(edge, point)]["input_charge"]) for edge in edges
+                       if edge.state.pin == pin and edge.input_edge == input_edge and (edge, point) in results]
+            if not charges:
+                raise CharacterisationError(f"no run gives the capacitance of pin {pin}")
+            values[input_edge] = float(np.mean(charges)) / vdd / FF
+        capacitance[pin] = values
+    return capacitance
+
+
+def _leakage(setting, jobs):
+    inputs = setting.cell.inputs
+    states = [dict(zip(inputs, levels)) for levels in itertools.product((0, 1), repeat=len(inputs))]
+    outcomes = pool.run_decks([leakage_deck(setting, state) for state in states], jobs,
+                              f"{setting.name} {setting.corner['name']} leakage")
+    leakage = []
+    for state, (values, _) in zip(states, outcomes):
+        for output in setting.cell.outputs:
+            expected = setting.vdd if setting.cell.evaluate(output, state) else 0.0
+            if abs(values[output] - expected) > 0.1 * setting.vdd:
+                raise CharacterisationError(f"{setting.name} output {output} sits at {values[output]:.3g} V "
+                                            f"in state {state}, not {expected} V")
+        leakage.append((state, values["leakage_current"] * setting.vdd / 1e-12))
+    return leakage
+
+
+def _energy(groups, edges, indices, results, owner, setting, leakage, probes):
+    """Internal energy in fJ from the supply, less leakage over the window and the load's CV2."""
+    leak_watts = max(p for _, p in leakage) * 1e-12
+    energy = {}
+    for (g, out), (slews, loads) in indices.items():
+        members = [edge for edge in edges if owner(edge) == g and edge.output_edge == out]
+        table = np.zeros((len(slews), len(loads)))
+        for i, slew in enumerate(slews):
+            for j, load in enumerate(loads):
+                values = []
+                for edge in members:
+                    found = results[(edge, (slew, load))]
+                    stop, _ = window(slew, load, probes[edge])
+                    total = found["supply_charge"] * setting.vdd - leak_watts * stop * PS
+                    if out == "rise":
+                        total -= load * FF * setting.vdd ** 2
+                    values.append(total / 1e-15)
+                table[i, j] = float(np.mean(values))
+        energy[(g, out)] = table
+    return energy

@@ -1,0 +1,182 @@
+import math
+
+import numpy as np
+import pytest
+
+from imsep import cells, nldm, spice
+
+SLEWS = [5.0, 20.0, 80.0, 320.0]
+LOADS = [0.72, 2.88, 11.52]
+
+
+def plane(slew, load):
+    return 3.0 + 0.5 * slew + 7.0 * load + 0.01 * slew * load
+
+
+def table_of(function):
+    return np.array([[function(s, c) for c in LOADS] for s in SLEWS])
+
+
+# interpolation
+
+def test_bilinear_is_exact_on_a_bilinear_surface_off_the_grid():
+    table = table_of(plane)
+    assert len({table[0, 0], table[0, -1], table[-1, 0], table[-1, -1]}) == 4
+    for slew, load in [(12.0, 1.5), (50.0, 5.0), (200.0, 8.0), (319.0, 11.0)]:
+        assert nldm.bilinear(SLEWS, LOADS, table, slew, load) == pytest.approx(plane(slew, load), rel=1e-12)
+
+
+def test_bilinear_by_hand_in_the_last_interval():
+    table = np.array([[1.0, 2.0, 4.0], [3.0, 5.0, 9.0], [6.0, 10.0, 15.0], [11.0, 17.0, 30.0]])
+    slew, load = 200.0, 8.0
+    u = (200.0 - 80.0) / (320.0 - 80.0)
+    v = (8.0 - 2.88) / (11.52 - 2.88)
+    hand = (1 - u) * (1 - v) * 10.0 + u * (1 - v) * 17.0 + (1 - u) * v * 15.0 + u * v * 30.0
+    assert nldm.bilinear(SLEWS, LOADS, table, slew, load) == pytest.approx(hand, rel=1e-12)
+    assert nldm.bilinear(SLEWS, LOADS, table, 320.0, 11.52) == 30.0
+    assert nldm.bilinear(SLEWS, LOADS, table, 5.0, 0.72) == 1.0
+
+
+def test_bilinear_swapped_axes_differ():
+    table = table_of(plane)
+    assert nldm.bilinear(SLEWS, LOADS, table, 50.0, 5.0) != pytest.approx(
+        nldm.bilinear(SLEWS, LOADS, table, 5.0, 50.0 / 10), rel=1e-3)
+
+
+def test_bilinear_rejects_points_outside_and_bad_shapes():
+    table = table_of(plane)
+    with pytest.raises(ValueError):
+        nldm.bilinear(SLEWS, LOADS, table, 400.0, 1.0)
+    with pytest.raises(ValueError):
+        nldm.bilinear(SLEWS, LOADS, table, 10.0, 0.5)
+    with pytest.raises(ValueError):
+        nldm.bilinear(SLEWS, LOADS, table.T, 10.0, 1.0)
+
+
+# centre rule
+
+def test_misses_just_past_each_limit():
+    assert not nldm.misses(102.49, 100.0)
+    assert nldm.misses(102.51, 100.0)
+    assert nldm.misses(97.49, 100.0)
+    assert not nldm.misses(10.99, 10.0)
+    assert nldm.misses(11.01, 10.0)
+    assert nldm.misses(8.99, 10.0)
+
+
+def test_misses_fails_on_nan():
+    with pytest.raises(nldm.CharacterisationError):
+        nldm.misses(math.nan, 10.0)
+    with pytest.raises(nldm.CharacterisationError):
+        nldm.misses(10.0, math.inf)
+
+
+def test_centre_misses_finds_the_one_bad_cell():
+    table = table_of(plane)
+    bad = (nldm.centres(SLEWS)[2], nldm.centres(LOADS)[1])
+
+    def simulate(slew, load):
+        value = plane(slew, load)
+        return {"delay": value * (1.04 if (slew, load) == bad else 1.0), "transition": value}
+
+    assert nldm.centre_misses(SLEWS, LOADS, {"delay": table, "transition": table}, simulate) == [bad]
+
+
+def test_centre_misses_reads_every_table():
+    table = table_of(plane)
+    bad = (nldm.centres(SLEWS)[0], nldm.centres(LOADS)[0])
+
+    def simulate(slew, load):
+        value = plane(slew, load)
+        return {"delay": value, "transition": value + (5.0 if (slew, load) == bad else 0.0)}
+
+    assert nldm.centre_misses(SLEWS, LOADS, {"delay": table, "transition": table}, simulate) == [bad]
+
+
+# slowest side state
+
+class FakeState:
+    def __init__(self, label):
+        self.name = label
+        self.positive = False
+
+    def label(self):
+        return self.name
+
+
+class FakeGroup:
+    pin, output = "A", "Y"
+
+
+def _two_states(first, second):
+    states = [FakeState("s0"), FakeState("s1")]
+    edges = [nldm.Edge(state, "fall") for state in states]
+    results = {}
+    for edge, (delay, transition) in zip(edges, (first, second)):
+        results[(edge, (5.0, 0.72))] = {"delay": delay, "transition": transition}
+    indices = {(0, "rise"): ([5.0], [0.72])}
+    tables = nldm._tables([FakeGroup()], edges, indices, results, lambda edge: 0)
+    return tables[(0, "rise")]
+
+
+@pytest.mark.parametrize("first, second", [((10.0, 4.0), (12.0, 3.0)), ((12.0, 3.0), (10.0, 4.0))])
+def test_tables_take_the_slowest_side_state_in_either_order(first, second):
+    table = _two_states(first, second)
+    assert table.delay[0, 0] == 12.0
+    assert table.transition[0, 0] == 4.0
+    slowest = "s1" if second[0] > first[0] else "s0"
+    assert table.worst[(5.0, 0.72)].startswith(slowest)
+
+
+# point reading
+
+def test_read_point_rejects_an_unsettled_output_and_a_negative_transition():
+    good = {"p0.delay": 20e-12, "p0.transition": 30e-12, "p0.final": 0.699,
+            "p0.input_charge": -4e-16, "p0.supply_charge": -5e-16}
+    found = nldm.read_point(good, "p0", 0.7, rising=True)
+    assert found["delay"] == pytest.approx(20.0)
+    assert found["input_charge"] == pytest.approx(4e-16)
+    with pytest.raises(nldm.CharacterisationError):
+        nldm.read_point(dict(good, **{"p0.final": 0.6}), "p0", 0.7, rising=True)
+    with pytest.raises(nldm.CharacterisationError):
+        nldm.read_point(good, "p0", 0.7, rising=False)
+    with pytest.raises(nldm.CharacterisationError):
+        nldm.read_point(dict(good, **{"p0.transition": -1e-12}), "p0", 0.7, rising=True)
+    with pytest.raises(KeyError):
+        nldm.read_point({"p0.delay": 1e-12}, "p0", 0.7, rising=True)
+
+
+def test_window_grows_with_load_and_slew_and_clamps_the_step():
+    probe = {"load_ff": 46.08, "delay_ps": 200.0, "transition_ps": 400.0}
+    small_stop, small_step = nldm.window(5.0, 0.72, probe)
+    large_stop, large_step = nldm.window(320.0, 46.08, probe)
+    assert small_stop < large_stop
+    assert large_stop > nldm.START_PS + 320.0 / 0.8 + 200.0 + 400.0
+    assert 0.1 <= small_step <= large_step <= 1.0
+
+
+def test_unknown_corner_is_an_error():
+    with pytest.raises(nldm.CharacterisationError, match="nokit_25c"):
+        nldm.corner("nokit_25c")
+
+
+# time step
+
+def test_chosen_step_is_within_one_percent_of_a_tenth_of_it(tmp_path, monkeypatch):
+    monkeypatch.setenv("IMSEP_BUILD", str(tmp_path))
+    config = nldm.settings()
+    cell = cells.load()["AOI22xp5"]
+    setting = nldm.Setting(cell, "R", nldm.corner("tt_125c", config), config["supply"]["vdd"])
+    state = cell.side_states()[0]
+    points = [(5.0, 0.72), (20.0, 2.88), (320.0, 46.08)]
+    for input_edge in ("rise", "fall"):
+        edge = nldm.Edge(state, input_edge)
+        probe_deck, _ = nldm.arc_deck(setting, edge, [(5.0, 46.08)])
+        found = nldm.read_point(spice.run(probe_deck), "p0", setting.vdd, edge.output_edge == "rise")
+        probe = {"load_ff": 46.08, "delay_ps": found["delay"], "transition_ps": found["transition"]}
+        coarse = spice.run(nldm.arc_deck(setting, edge, points, probe)[0])
+        fine = spice.run(nldm.arc_deck(setting, edge, points, probe, step_scale=0.1)[0])
+        for index in range(len(points)):
+            for name in ("delay", "transition"):
+                key = f"p{index}.{name}"
+                assert coarse[key] == pytest.approx(fine[key], rel=0.01), (input_edge, points[index], name)
