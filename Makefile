@@ -37,9 +37,9 @@ release: install
 	  $(IMSEP) cells --group INVBUF --flavour $$flavour $(CORNERS) --out lib $(JOBS_FLAG) || exit 1; \
 	  $(IMSEP) cells --group AO --flavour $$flavour $(CORNERS) --out lib $(JOBS_FLAG) || exit 1; \
 	done
-	$(MAKE) reports
 
-reports: install
+# the kit median and arcs figures come from a fresh signoff run on the committed libraries
+reports: signoff
 	$(PYTHON) -m imsep.report --lib lib --out reports/nldm.md
 
 clean:

@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import os
 import subprocess
 import sys
 import time
@@ -65,7 +66,6 @@ def _summary(result):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="imsep")
-    parser.add_argument("--jobs", type=int, default=None, help="workers (default: all cores)")
     commands = parser.add_subparsers(dest="command", required=True)
 
     run_cells = commands.add_parser("cells", help="characterise a library group into Liberty")
@@ -74,10 +74,13 @@ def main(argv=None):
     run_cells.add_argument("--corner", action="append", required=True)
     run_cells.add_argument("--cell", dest="cells", action="append", help="only these cells of the group")
     run_cells.add_argument("--out", default="build/lib")
-    run_cells.add_argument("--jobs", type=int, default=None)
+    run_cells.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: all cores)")
+    run_cells.add_argument("--keep", action="store_true", help="keep each run folder under build/runs")
     run_cells.set_defaults(func=cmd_cells)
 
     args = parser.parse_args(argv)
+    if getattr(args, "keep", False):
+        os.environ["IMSEP_KEEP"] = "1"
     try:
         args.func(args)
     except (spice.SimulationError, kit.KitError, cells.CellError, nldm.CharacterisationError) as error:

@@ -169,11 +169,13 @@ def _joined(lines):
     return joined
 
 
-def logic_nodes(base, flavour, levels):
-    """Switch-level values of the cell's nodes for port levels, for .nodeset lines.
+def logic_nodes(base, flavour, levels, floating=False):
+    """Switch-level values of the cell's nodes for port levels, for .nodeset and .ic lines.
 
     Each PM_ block is one net (its pins apart from the ground reference), and a device conducts when
-    its gate is known and on. Nodes that no conducting path reaches are left out.
+    its gate is known and on. Nodes that no conducting path reaches are left out, or with floating=True
+    given the rail of the one device type whose channels touch them (an nfet stack node leaks to
+    near ground), and None where both types touch them.
     """
     body = _joined(source_blocks(base, flavour)[-1].splitlines())
     ports_list = body[0].split()[2:]
@@ -225,8 +227,17 @@ def logic_nodes(base, flavour, levels):
                     changed = True
         if not changed:
             break
+    kinds = {}
+    for drain, _, source, is_p in devices:
+        for end in (find(drain), find(source)):
+            kinds.setdefault(end, set()).add(is_p)
     nodes = {}
     for node in list(parent):
-        if find(node) in values and node not in ("vdd", "vss"):
+        if node in ("vdd", "vss"):
+            continue
+        if find(node) in values:
             nodes[node] = values[find(node)]
+        elif floating:
+            touching = kinds.get(find(node), set())
+            nodes[node] = int(touching.pop()) if len(touching) == 1 else None
     return nodes

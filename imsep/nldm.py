@@ -123,16 +123,22 @@ def _sources(setting, edge):
     return "\n".join(lines)
 
 
-def nodesets(setting, levels):
-    """.nodeset lines for the outputs and the cell's own nodes in a logic state."""
+def nodesets(setting, levels, directive=".nodeset"):
+    """.nodeset (or .ic) lines for the outputs and the cell's own nodes in a logic state.
+
+    With .ic, a floating stack node starts at half the supply and settles in the transient.
+    """
     vdd = setting.vdd
+    floating = directive == ".ic"
     lines = []
     for output in setting.cell.outputs:
-        lines.append(f".nodeset v({output})={vdd if setting.cell.evaluate(output, levels) else 0}")
+        lines.append(f"{directive} v({output})={vdd if setting.cell.evaluate(output, levels) else 0}")
     ports = {port.lower() for port in setting.cell.ports}
-    for node, level in sorted(kit.logic_nodes(setting.cell.base, setting.flavour, levels).items()):
+    nodes = kit.logic_nodes(setting.cell.base, setting.flavour, levels, floating)
+    for node, level in sorted(nodes.items()):
         if node not in ports:
-            lines.append(f".nodeset v(xdut.{node})={vdd if level else 0}")
+            value = vdd / 2 if level is None else vdd if level else 0
+            lines.append(f"{directive} v(xdut.{node})={value:g}")
     return "\n".join(lines)
 
 
@@ -192,20 +198,46 @@ def read_point(values, key, vdd, rising):
     }
 
 
+# A free operating point of FAx1 converges falsely (A0 B0 CI1 R gave -1.7 nA to 0.3 nA as the solver's
+# options changed), so leakage is the supply current of a transient that starts with the logic state's
+# nodes held by .ic and lets the floating ones settle.
+LEAKAGE_STOP_NS = 5000.0
+LEAKAGE_STEP_NS = 5.0
+LEAKAGE_DRIFT = 0.01
+
+
 def leakage_deck(setting, state):
     vdd = setting.vdd
     sources = "\n".join(f"vin_{pin} {pin} 0 {vdd if level else 0}" for pin, level in state.items())
     checks = []
     for output in setting.cell.outputs:
-        checks.append(f"let level_{output} = v({output})\necho \"RESULT {output} $&level_{output}\"")
+        checks.append(f"meas tran level_{output} find v({output}) at={LEAKAGE_STOP_NS - LEAKAGE_STEP_NS}n\n"
+                      f"echo \"RESULT {output} $&level_{output}\"")
     label = "_".join(f"{pin}{level}" for pin, level in state.items())
+    stop = LEAKAGE_STOP_NS
     text = spice.render(
         "leakage.sp", cell=setting.name, state=label, corner=setting.corner["name"],
         models=kit.model_card(setting.corner["process"]), temp=setting.corner["temperature"],
-        options=spice.OPERATING_POINT, netlist=kit.cell_netlist(setting.cell.base, setting.flavour), vdd=vdd,
+        options=spice.TRANSIENT, netlist=kit.cell_netlist(setting.cell.base, setting.flavour), vdd=vdd,
         sources=sources, nodes=" ".join(setting.cell.ports), subckt=setting.name,
-        nodesets=nodesets(setting, state), output_checks="\n".join(checks))
-    return text, ["leakage_current"] + list(setting.cell.outputs)
+        initial=nodesets(setting, state, ".ic"), step=f"{LEAKAGE_STEP_NS:g}n", stop=f"{stop:g}n",
+        early_from=f"{0.8 * stop:g}n", early_to=f"{0.9 * stop:g}n", late_from=f"{0.9 * stop:g}n",
+        output_checks="\n".join(checks))
+    return text, ["leakage_current", "leakage_drift"] + list(setting.cell.outputs)
+
+
+def read_leakage(setting, state, values):
+    """Leakage in pW of a settled state; an unsettled, negative or wrong-level state is an error."""
+    where = f"{setting.name} {setting.corner['name']} state {state}"
+    for output in setting.cell.outputs:
+        expected = setting.vdd if setting.cell.evaluate(output, state) else 0.0
+        if abs(values[output] - expected) > 0.1 * setting.vdd:
+            raise CharacterisationError(f"{where}: output {output} sits at {values[output]:.3g} V, not {expected} V")
+    if values["leakage_current"] <= 0:
+        raise CharacterisationError(f"{where}: supply current {values['leakage_current']:.3g} A is not positive")
+    if values["leakage_drift"] > LEAKAGE_DRIFT:
+        raise CharacterisationError(f"{where}: supply current still drifts by {values['leakage_drift']:.2%}")
+    return values["leakage_current"] * setting.vdd / 1e-12
 
 
 # characterisation
@@ -378,15 +410,7 @@ def _leakage(setting, jobs):
     states = [dict(zip(inputs, levels)) for levels in itertools.product((0, 1), repeat=len(inputs))]
     outcomes = pool.run_decks([leakage_deck(setting, state) for state in states], jobs,
                               f"{setting.name} {setting.corner['name']} leakage")
-    leakage = []
-    for state, (values, _) in zip(states, outcomes):
-        for output in setting.cell.outputs:
-            expected = setting.vdd if setting.cell.evaluate(output, state) else 0.0
-            if abs(values[output] - expected) > 0.1 * setting.vdd:
-                raise CharacterisationError(f"{setting.name} output {output} sits at {values[output]:.3g} V "
-                                            f"in state {state}, not {expected} V")
-        leakage.append((state, values["leakage_current"] * setting.vdd / 1e-12))
-    return leakage
+    return [(state, read_leakage(setting, state, values)) for state, (values, _) in zip(states, outcomes)]
 
 
 def _energy(groups, edges, indices, results, owner, setting, leakage, probes):

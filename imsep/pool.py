@@ -24,8 +24,9 @@ def run_decks(tasks, jobs=None, label="decks"):
         return []
     print(f"{label}: {total} decks on {jobs} workers", file=sys.stderr, flush=True)
     build = spice.build_dir()
+    keep = spice.keep_runs()
     results = Parallel(n_jobs=jobs, backend="loky", verbose=0)(
-        delayed(spice.run_timed)(deck, expected, build=build) for deck, expected in tasks)
+        delayed(spice.run_timed)(deck, expected, keep=keep, build=build) for deck, expected in tasks)
     print(f"{label}: done", file=sys.stderr, flush=True)
     return results
 

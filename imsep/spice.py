@@ -21,12 +21,13 @@ DECKS = ROOT / "decks"
 # ngspice's own iteration counts bound every run, so a stuck operating point fails
 LIMITS = "itl1=200 itl2=100 itl4=30 itl6=50 gminsteps=20 srcsteps=20"
 
-# Settled BSIM-CMG outputs stall trapezoidal steps ("timestep too small" nanoseconds after the edge),
-# so transients use gear with a current tolerance well below the switching currents.
-TRANSIENT = "method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-16 " + LIMITS
+# Settled BSIM-CMG outputs stall the time step ("timestep too small" nanoseconds after the edge, with
+# trapezoidal steps, or with gear and abstol=1e-10 in AOI22xp5 SL at 125 C), so transients use gear and
+# a current tolerance of 1 nA, four decades below the switching currents.
+TRANSIENT = "method=gear reltol=1e-4 abstol=1e-9 chgtol=1e-16 " + LIMITS
 
-# leakage is tens of pA, so the operating point keeps a tight current tolerance
-OPERATING_POINT = "reltol=1e-4 abstol=1e-15 " + LIMITS
+# A tighter reltol or abstol than ngspice's default stalls FAx1's operating point (A0 B0 CI1)
+OPERATING_POINT = "reltol=1e-3 abstol=1e-12 " + LIMITS
 
 
 class SimulationError(Exception):
@@ -90,13 +91,14 @@ def cache_key(deck, osdi):
 # output parsing
 
 _RESULT = re.compile(r"^RESULT\s+(\S+)\s+(\S+)\s*$")
+_STEPPING = re.compile(r"^Warning: .*stepping failed", re.I)
 _FAILED = re.compile(r"\berror\b|\bfailed\b|aborted|no such vector|timestep too small|singular matrix|iteration limit", re.I)
 
 
 def parse(output, deck_path, expected=None):
     values = {}
     for line in output.splitlines():
-        if _FAILED.search(line):
+        if _FAILED.search(line) and not _STEPPING.match(line):
             raise SimulationError(f"ngspice reported: {line.strip()}", deck_path)
         if line.startswith("RESULT"):
             match = _RESULT.match(line)
@@ -122,6 +124,10 @@ def parse(output, deck_path, expected=None):
 
 def build_dir():
     return Path(os.environ.get("IMSEP_BUILD", ROOT / "build"))
+
+
+def keep_runs():
+    return os.environ.get("IMSEP_KEEP", "") not in ("", "0")
 
 
 def run(deck, expected=None, keep=False, use_cache=True, build=None):

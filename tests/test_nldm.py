@@ -180,3 +180,34 @@ def test_chosen_step_is_within_one_percent_of_a_tenth_of_it(tmp_path, monkeypatc
             for name in ("delay", "transition"):
                 key = f"p{index}.{name}"
                 assert coarse[key] == pytest.approx(fine[key], rel=0.01), (input_edge, points[index], name)
+
+
+# leakage
+
+def _inverter_setting():
+    config = nldm.settings()
+    cell = cells.load()["INVx1"]
+    return nldm.Setting(cell, "R", nldm.corner("tt_25c", config), config["supply"]["vdd"])
+
+
+def test_leakage_is_current_times_supply_in_picowatts():
+    setting = _inverter_setting()
+    values = {"leakage_current": 50e-12, "leakage_drift": 0.0099, "Y": 0.7}
+    assert nldm.read_leakage(setting, {"A": 0}, values) == pytest.approx(35.0)
+
+
+@pytest.mark.parametrize("change", [{"leakage_drift": 0.0101}, {"leakage_current": -1e-12},
+                                    {"leakage_current": 0.0}, {"Y": 0.62}])
+def test_leakage_rejects_drift_sign_and_level(change):
+    setting = _inverter_setting()
+    values = dict({"leakage_current": 50e-12, "leakage_drift": 0.001, "Y": 0.7}, **change)
+    with pytest.raises(nldm.CharacterisationError):
+        nldm.read_leakage(setting, {"A": 0}, values)
+
+
+def test_leakage_deck_holds_the_logic_state():
+    setting = _inverter_setting()
+    deck, expected = nldm.leakage_deck(setting, {"A": 1})
+    assert ".ic v(Y)=0\n" in deck
+    assert "vin_A A 0 0.7" in deck
+    assert set(expected) == {"leakage_current", "leakage_drift", "Y"}

@@ -1,0 +1,607 @@
+Design review
+=============
+
+imsep fits four BSIM-CMG parameters (PHIG, U0, XL and EOT) to the ASAP7 FF and SS
+model cards, separates die-to-die from within-die variation with matching circuits,
+and writes NLDM and LVF Liberty for seven combinational cells in R, L and SL. Every
+number comes from our own ngspice runs of the kit's model cards and cell netlists.
+
+Only part of this is built so far. We have the simulation layer (the runner, cache
+and pool of ``imsep/spice.py`` and ``imsep/pool.py``), the kit netlist conversion
+(``imsep/kit.py``), cells and arcs (``imsep/cells.py`` and ``config/cells.toml``),
+NLDM characterisation with cell-centre point insertion (``imsep/nldm.py``) and the
+Liberty writer (``imsep/liberty.py``). They cover INVx1, BUFx8 and AOI22xp5 in R, L
+and SL at tt_25c and tt_125c. CI runs signoff and rebuilds the AO group in R. Corner
+extraction, separation, LVF, the rings, timed paths and the Yosys mapping are not
+built yet, so a finding that belongs to one of them names the open row of
+``signoff/pending`` that stands for it until the part lands.
+
+
+First review
+------------
+
+The first design review of the plan gave thirteen findings. The table keeps each one
+with the fix now in the design and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The first plan committed LVF for all 21 cells while CI built it for two.
+       Signoff's rebuilt check compares whole Liberty groups, ``ocv_`` groups
+       included, so no landing could ever pass it.
+     - high
+     - Libraries are split by group as the kit splits its own (INVBUF, AO, OA,
+       SIMPLE). CI rebuilds whole files only, the AO group in R at both corners,
+       and ``[[rebuilt]]`` names just those files. The locked corners still read
+       every committed library.
+     - Signoff's rebuilt item on every CI run. The LVF part of the AO rebuild
+       waits for ``imsep:spec:lvf_sigma``.
+   * - R2
+     - With only the mirror and the hysteresis stage, a one-sigma U0 or XL shift
+       moves the 10 nA mirror by less than 1 mV against about 15 mV for PHIG. U0
+       and XL then sit under the sampling error of a 100-die variance, and a
+       die-to-die PHIG of about 2 mV is lost in the within-die spread.
+     - high
+     - A linear-region pair and a reference device were added. Each die carries K
+       copies of every structure, K is chosen from the predicted estimator spread,
+       and population draws are whitened. The per-copy solve of this fix is itself
+       biased (case 2 of the second review), so stage 2 must fit variances instead.
+     - Open rows ``imsep:spec:wid_recovery`` and ``imsep:spec:d2d_recovery``.
+   * - R3
+     - Flipping the PHIG, U0 or XL column of the sign table pushed both deltas of
+       that parameter to zero while the replay still met FF and SS. The planned
+       fast-to-slow split then divided zero by zero and crashed or gave NaN.
+       Flipping EOT failed ``corner_replay`` rather than the row it was aimed at.
+     - high
+     - Stage 2 no longer reads stage 1, which removes the split and its division.
+       A zero delta is a result, and every worst fails on NaN. The fault is built
+       for each of the four columns and aimed at ``corner_replay``, and a listed
+       miss will give each column's figures and state that no stage-2 or stage-3
+       row catches it.
+     - Open rows ``planned:fault:sign_column_flipped`` and
+       ``imsep:spec:corner_replay``.
+   * - R4
+     - At 125 C the SLVT devices leak 21 nA (n) and 47 nA (p) at zero gate bias,
+       more than the 10 nA mirror current. A population with no within-die
+       variation then shows 23 to 77% of the die-to-die sigma as within-die.
+     - high
+     - Stage 2 runs at TT, 25 C only and declares ``no_corners``. Each bench checks
+       its own operating point (leakage at most Iin/10, every abs(Vds) at least
+       4 kT/q) and fails by name where it does not hold.
+     - Open row ``imsep:spec:zero_wid``, with the planned operating-point test on
+       SLVT at 125 C that must fail.
+   * - R5
+     - The RMS over an arc class is dominated by the two 46.08 fF points, so a
+       sensitivity sigma 24 times the Monte Carlo value at 5 ps and 0.72 fF still
+       passed.
+     - medium
+     - Each reference point is judged on its own against 15% or 0.3 ps, and a class
+       takes its worst point over its allowance.
+     - Open row ``imsep:spec:lvf_sigma``, with the planned unit case of one bad
+       small point.
+   * - R6
+     - The first plan's CI needed about 3.5 hours on 2 cores. NLDM for 21 cells at
+       two corners took 122 minutes of it and LVF for two cells another 63.
+     - high
+     - CI rebuilds only the AO group in R. LVF uses a 4 by 4 subset of the index and
+       the side state that sets each point, and FAx1 must come down to about 0.5 s
+       a transient.
+     - The wall time that ``make test`` prints for each part in CI. The LVF budget
+       waits for ``imsep:spec:lvf_sigma`` and ``planned:lvf:every_cell``, and the
+       FAx1 target for the ``imsep:liberty:FAx1_ASAP7_75t_{R,L,SL}/*/present``
+       rows.
+   * - R7
+     - A sigma from 100 samples has a standard error of 7.1%, and a one-sided
+       one-sigma step biased AOI22xp5 by about 3.5%. A perfect method would still
+       have failed some release class with a chance of 77 to 96%, and a ring with
+       42%.
+     - high
+     - Monte Carlo draws are whitened, and the sensitivity step is a quarter sigma
+       that a time-step test resolves to 1%.
+     - Open rows ``imsep:spec:lvf_sigma`` and ``imsep:spec:ring_sigma``.
+   * - R8
+     - With Ion, Vth, gm and gds alone, the nfet R SS fit has a condition number
+       near 50. Fits that both pass disagree on U0 by half, and plain least squares
+       stops at 5.4% (n) and 6.0% (p) from some starts.
+     - medium
+     - Idlin and subthreshold swing join the fit figures, the fit starts from a
+       fixed set of points and keeps the best worst error, and the report gives the
+       spread of the deltas over the passing starts.
+     - Open row ``imsep:spec:corner_replay``.
+   * - R9
+     - INVx1 R at 25 C between 80 and 160 ps and 2.88 and 5.76 fF. The two edge
+       midpoints missed by 1.53% and 1.27%, and the errors add to 2.79% at the cell
+       centre, which is where signoff samples.
+     - medium
+     - Every cell centre is simulated, and a point is inserted on both axes where
+       bilinear interpolation misses the centre by more than 2.5% or 1 ps
+       (``imsep/nldm.py``).
+     - The unit tests of the insertion rule in ``tests/test_nldm.py`` and signoff's
+       between-point arcs items.
+   * - R10
+     - Several stage-1 deltas were not identified. The pfet U0 of R and L fits best
+       against its fast direction (-12.1% at FF), nmos SLVT wants XL slower at FF,
+       and the nmos R FF fit still passes with PHIG, U0 or XL held at zero.
+     - high
+     - Gate capacitance and Ion at 40 nm join the fit figures, the report gives the
+       condition number, a delta on its bound is reported as zero and accepted, and
+       the planted die-to-die sigmas are fixed test inputs above zero.
+     - Open row ``imsep:spec:corner_replay``.
+   * - R11
+     - With one diode per die, within-die PHIG is 94% of the variance of Vgs at
+       10 nA and die-to-die PHIG 1.5%, so a 100-die variance cannot resolve the
+       die-to-die term. A linearised run failed in every one of 300 seeds.
+     - high
+     - Each die carries K copies, the die-to-die solve uses per-die averages of the
+       reference device at 20 and 40 nm with Newton steps, and K comes from the
+       predicted spread.
+     - Open row ``imsep:spec:d2d_recovery``.
+   * - R12
+     - FAx1 R at tt_25c with B = 1 and CI = 0 failed gmin and source stepping and
+       had not returned after 120 s. A shunt on every node converged but would
+       swamp the leakage being measured.
+     - high
+     - Partly built. Decks set node voltages from the logic state with
+       ``.nodeset``, and every run is bounded by ngspice's iteration counts
+       (``itl1``, ``itl2``, ``itl4``, ``itl6``, ``gminsteps``, ``srcsteps``), so a
+       run fails instead of hanging.
+     - The runs of the built cells at both corners in CI. FAx1 is not
+       characterised yet, which the ``imsep:liberty:FAx1_ASAP7_75t_{R,L,SL}/*/present``
+       rows state.
+   * - R13
+     - A 4-bit ripple-carry adder could not be mapped onto the seven R cells with
+       ``abc -liberty``. ABC asserts, and the older mapper finds no two-input NAND,
+       NOR, AND or OR.
+     - high
+     - Map with ``abc -g`` to simple gates, then ``techmap`` onto the written cells.
+       The first fix made NAND2 and NOR2 from AOI22xp5 with tied inputs, which case 3
+       of the second review shows to be 40 to 49% faster than the arc, so
+       ``synth/`` must switch one pin per signal.
+     - Open rows ``planned:paths:yosys_map`` and ``planned:paths:timed``.
+
+
+Second review (issue 5)
+-----------------------
+
+Issue 5 raised four cases found by reading the plan, with nothing simulated. For each
+we ran the shortest simulation or calculation that shows whether it holds. All four
+hold. None can be fixed in code yet, because the parts they concern are not built, so
+each ends in a rule that the part must follow when it lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 50 16
+
+   * - Case
+     - The case
+     - What we ran and what it showed
+     - Status
+   * - 1
+     - CI judges ``lvf_sigma`` on AOI22xp5 R alone and ``ring_sigma`` on R at 11
+       and 21 stages, and signoff's arcs check skips ``ocv_`` groups. A wrong sigma
+       table of any other cell, or a wrong ring prediction, could therefore ship
+       with SIGNOFF PASS.
+     - A count from ``config/cells.toml`` and the design's timing groups. CI's Monte
+       Carlo reference reaches 16 of the 312 sigma tables of a release (5.1%), 4 of
+       84 arc classes and 2 of 9 rings. From the design's per-transient costs, a
+       reference for every cell of one flavour would take about 12,900
+       core-seconds (27 minutes on 8 cores) at FAx1's present 2.13 s, or 5,600
+       (12 minutes) at its 0.5 s target. Nothing was simulated.
+     - not built yet
+   * - 2
+     - The within-die solve treats observables of different transistor pairs (PHIG
+       from the mirror, U0 from the linear-region pair) as one parameter
+       difference, so the linear pair's own PHIG mismatch is read as U0.
+     - ngspice on one nmos_rvt device. 15 mV of PHIG moves Idlin by 1.9% and 3% of
+       U0 by 1.2%, not 3% each as the case assumed, and the overdrive is 0.40 V.
+       The PHIG term is thus 1.6 times the U0 term, so the bias is worse than
+       claimed. A linear Monte Carlo of the planned solve extracts a U0 sigma of
+       8.0% against the planted 3% (2.67 times, 167% high), and 7.3% when no U0
+       mismatch is planted at all. A variance fit recovers 3.01%.
+     - not built yet
+   * - 3
+     - NAND2 and NOR2 made from AOI22xp5 with tied inputs switch two devices of one
+       network at once, while each Liberty arc was characterised with one input
+       switching, so timed paths through them cannot meet the 10% gate.
+     - ngspice transients of the kit's AOI22xp5 R netlist at 20 ps. The tied NAND2
+       falls in 16.5 ps against the arc's 28.0 ps at 2.88 fF (ratio 0.59) and in
+       146.5 against 287.7 ps at 46.08 fF (0.51). The tied NOR2 rises in 20.4
+       against 36.2 ps (0.56) and 192.7 against 380.1 ps (0.51). Where two series
+       devices switch, the tied cell is up to 7.1% slower than the arc. With one
+       pin per signal, every delay lies within 1.7% of its arc.
+     - not built yet
+   * - 4
+     - For equal die-to-die and within-die parameter sigmas, the within-die part of
+       an N-stage ring is 1/sqrt(N) of the die-to-die part. ``ring_sigma`` at 20%
+       then passes with the within-die prediction left out or doubled.
+     - Closed form and a linear Monte Carlo in numpy. At 11 stages the total is
+       1.044 times the die-to-die part, so leaving out the within-die term moves the
+       prediction by -4.3% and doubling its sigma by +11.8%, both within 20%. The
+       check stays blind to either while the within-die sigma is below 2.49 (left
+       out) or 1.38 (doubled) times the die-to-die one.
+     - not built yet
+
+The rules below are what each part must follow when it is built. Each stays under the
+open row named beside it until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 56 20
+
+   * - Case
+     - Part
+     - Rule
+     - Open row
+   * - 1
+     - LVF and rings
+     - The release commits the Monte Carlo sigma of every reference point of every
+       cell and flavour, and of every ring, each with the digests of its inputs
+       (deck text, netlist, model cards, extracted sigmas, the OSDI binary and the
+       ngspice version line). The ``lvf`` and ring benches compare every committed
+       table and prediction with these entries and fail on a missing or stale one.
+       CI reruns the Monte Carlo of its own sample only.
+     - ``imsep:spec:lvf_sigma``, ``imsep:spec:ring_sigma``,
+       ``planned:lvf:every_cell``
+   * - 2
+     - Stage 2, within-die solve
+     - The within-die variances are fitted to the sample variances and covariances
+       of the observables, each modelled as a sum over that structure's own
+       transistors. No per-copy solve mixes observables of different structures. K
+       is sized from the predicted spread of this fit, and a population with
+       within-die PHIG alone must give a U0 sigma near zero.
+     - ``imsep:spec:wid_recovery``
+   * - 3
+     - Mapping in ``synth/``
+     - Each signal drives one pin of a mapped cell. NAND2 is AOI22xp5 with A1 = a,
+       A2 = b, B1 = 0 and B2 = 1, and NOR2 is AOI22xp5 with A1 = a, A2 = 1, B1 = b
+       and B2 = 1. Tied inputs are not used.
+     - ``planned:paths:yosys_map``, ``planned:paths:timed``
+   * - 4
+     - Rings
+     - A second Monte Carlo holds the die deltas at zero, and ``ring_sigma`` is the
+       worse of the total error and the within-die-only error. The within-die draws
+       of that run must be whitened, which takes at least 187 samples at 31 stages
+       (186 variables).
+     - ``imsep:spec:ring_sigma``
+
+
+How the cases were run
+----------------------
+
+Every simulation here is ngspice-45 in batch mode (``ngspice -b deck.sp``) in a
+folder of its own, with ``set num_threads=1`` and the kit's ``bsimcmg.osdi`` loaded
+from its ``.spiceinit``. Models are the kit's TT card at 25 C and VDD = 0.7 V. The
+calculations use numpy with fixed seeds from ``numpy.random.SeedSequence``.
+
+Case 1
+~~~~~~
+
+We counted what CI's Monte Carlo reference reaches against what a release commits,
+using the seven cells of ``config/cells.toml``, the design's timing groups (26 a
+flavour) and four sigma tables per timing group.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Item
+     - Release
+     - CI Monte Carlo
+   * - Cells
+     - 21
+     - 1
+   * - Sigma tables
+     - 312
+     - 16
+   * - Arc classes
+     - 84
+     - 4
+   * - Rings (flavour and length)
+     - 9
+     - 2
+
+The cost estimate multiplies 100 samples and five reference points per timing group
+by the design's seconds a transient. It is an estimate from those figures, not a
+measured run. We did not run signoff on a library with ``ocv_`` groups, since none is
+written yet, so the statement that its arcs check skips them rests on the design.
+
+Case 2
+~~~~~~
+
+One device (``L=20n nfin=3``, no ``W``) was run on the kit's ``nmos_rvt`` card and on
+copies of it with one parameter changed each (PHIG by 15 mV, U0 by 3%, XL by
+0.5 nm, up and down). Idlin is the drain current at Vgs = 0.7 V and Vds = 0.05 V from
+an operating point. Vgs at 10 nA comes from a DC sweep of the diode-connected device
+in 0.5 mV steps, interpolated in log current. The constant-current threshold (100 nA
+times Weff/L, which is 1.06 uA at Vds = 0.05 V) is 0.30 V, so the overdrive at 0.7 V
+is 0.40 V rather than the 0.5 V of the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Card
+     - Idlin
+     - Vgs at 10 nA
+   * - TT
+     - 24.76 uA
+     - 164.91 mV
+   * - PHIG + 15 mV
+     - -1.94%
+     - +14.63 mV
+   * - PHIG - 15 mV
+     - +1.83%
+     - -14.61 mV
+   * - U0 + 3%
+     - +1.16%
+     - -0.63 mV
+   * - U0 - 3%
+     - -1.20%
+     - +0.66 mV
+   * - XL + 0.5 nm
+     - -0.72%
+     - +0.89 mV
+   * - XL - 0.5 nm
+     - +0.73%
+     - -0.93 mV
+
+As the case says, a higher PHIG raises the nfet's threshold and lowers its current.
+From central differences, one sigma of PHIG moves ln(Idlin) by -1.89% and one sigma
+of U0 by +1.18%.
+
+The Monte Carlo models the two-structure core of the planned solve. Each copy has a
+mirror pair and a linear-region pair, each of two transistors with their own PHIG and
+U0 deltas (planted 15 mV and 3%). The observables are the mirror's difference of Vgs
+at 10 nA and the linear pair's ln(I1/I2), linearised with the sensitivities above.
+The planned solve inverts the 2 by 2 sensitivity matrix for every copy and divides
+the sample sigma of the solved differences by sqrt(2). The variance fit solves the two
+observables' variances, each twice the sum of squared sensitivity times sigma over
+the parameters, for the two within-die variances. XL, die deltas and the hysteresis
+stage are left out. We used a million copies, so sampling error is about 0.3% or less.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 26 20 20
+
+   * - Planted within-die
+     - Solve
+     - PHIG sigma
+     - U0 sigma
+   * - PHIG 15 mV, U0 3%
+     - planned, per copy
+     - 16.2 mV
+     - 8.01%
+   * - PHIG 15 mV, U0 3%
+     - variance fit
+     - 15.0 mV
+     - 3.01%
+   * - PHIG 15 mV, U0 none
+     - planned, per copy
+     - 16.2 mV
+     - 7.33%
+   * - PHIG 15 mV, U0 none
+     - variance fit
+     - 15.0 mV
+     - 0.26%
+
+The variance fit has its own spread. Over 400 seeds its U0 sigma spreads by 9.7% at
+1,000 copies (96% of seeds within 20%) and by 7.1% at 2,000 copies, so three times the
+spread stays above 20% until about 2,300 copies. K must be sized for this fit, not for
+the per-copy solve.
+
+Case 3
+~~~~~~
+
+The subcircuit ``AOI22xp5_ASAP7_75t_R`` and its ``PM_AOI22xp5_ASAP7_75t_R%`` parasitic
+subcircuits were taken from ``asap7sc7p5t_28_R.sp``, with device lines renamed to
+``NM...`` and ``W=`` dropped, as ``imsep/kit.py`` does. Each input switches on an ideal
+straight ramp of 20 ps from 10 to 90%, constant inputs sit at a rail, and ``.nodeset``
+gives the starting output level. The delay runs from the input's 50% to the output's
+50%, with a maximum step of 0.5 ps. A rerun at 2.88 fF with a 0.1 ps step moved no
+delay by more than 0.03%.
+
+The arc value of a pin is the slowest of its three side states, as the writer takes
+it. These values agree with the committed ``lib/imsep_AO_R_tt_0p70v_25c.lib`` at 20 ps
+within 0.01 ps. For A1 rising, B1B2 = 00 is the slowest side state (28.02 ps against
+27.55 and 27.28 ps at 2.88 fF). Where a net drives two pins, the arc column is the
+larger of the two pins' arcs, which is what OpenSTA takes. All delays are in ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 10 10
+
+   * - Wiring and event
+     - 2.88 fF
+     - arc
+     - ratio
+     - 46.08 fF
+     - arc
+     - ratio
+   * - NAND2 tied, a rises, output falls
+     - 16.50
+     - 28.02
+     - 0.589
+     - 146.53
+     - 287.70
+     - 0.509
+   * - NAND2 tied, b rises, output falls
+     - 17.38
+     - 28.93
+     - 0.601
+     - 147.47
+     - 288.68
+     - 0.511
+   * - NAND2 tied, a falls, output rises
+     - 38.26
+     - 36.21
+     - 1.057
+     - 382.63
+     - 380.12
+     - 1.007
+   * - NAND2 tied, b falls, output rises
+     - 36.71
+     - 35.69
+     - 1.028
+     - 381.86
+     - 379.83
+     - 1.005
+   * - NOR2 tied, a falls, output rises
+     - 20.40
+     - 36.21
+     - 0.563
+     - 192.68
+     - 380.12
+     - 0.507
+   * - NOR2 tied, b falls, output rises
+     - 20.92
+     - 36.08
+     - 0.580
+     - 193.31
+     - 380.12
+     - 0.509
+   * - NOR2 tied, a rises, output falls
+     - 30.61
+     - 28.93
+     - 1.058
+     - 290.55
+     - 288.68
+     - 1.006
+   * - NOR2 tied, b rises, output falls
+     - 29.65
+     - 27.69
+     - 1.071
+     - 290.09
+     - 287.70
+     - 1.008
+   * - NAND2 one pin, a rises
+     - 27.55
+     - 28.02
+     - 0.983
+     - 287.38
+     - 287.70
+     - 0.999
+   * - NAND2 one pin, b rises
+     - 28.47
+     - 28.93
+     - 0.984
+     - 288.37
+     - 288.68
+     - 0.999
+   * - NAND2 one pin, a falls
+     - 36.21
+     - 36.21
+     - 1.000
+     - 380.12
+     - 380.12
+     - 1.000
+   * - NAND2 one pin, b falls
+     - 35.69
+     - 35.69
+     - 1.000
+     - 379.83
+     - 379.83
+     - 1.000
+   * - NOR2 one pin, a falls
+     - 36.21
+     - 36.21
+     - 1.000
+     - 380.12
+     - 380.12
+     - 1.000
+   * - NOR2 one pin, b falls
+     - 36.08
+     - 36.08
+     - 1.000
+     - 380.12
+     - 380.12
+     - 1.000
+   * - NOR2 one pin, a rises
+     - 27.55
+     - 28.02
+     - 0.983
+     - 287.38
+     - 287.70
+     - 0.999
+   * - NOR2 one pin, b rises
+     - 26.87
+     - 26.87
+     - 1.000
+     - 286.82
+     - 286.82
+     - 1.000
+
+The tied NAND2 has A1 = B1 = a and A2 = B2 = b, and the tied NOR2 has A1 = A2 = a and
+B1 = B2 = b. The one-pin NAND2 has A1 = a, A2 = b, B1 = 0 and B2 = 1, and the one-pin
+NOR2 has A1 = a, A2 = 1, B1 = b and B2 = 1. With one pin per signal every event is one
+of the characterised side states, which is why the ratios are 1 or within 1.7% of it.
+
+Case 4
+~~~~~~
+
+The linear ring has N stages, each delayed by its own nfet and pfet. Die deltas are
+shared by every stage and within-die deltas are drawn per transistor, with equal
+sigmas and sensitivities. A Monte Carlo of 200,000 samples gave a within-die to
+die-to-die ratio of 0.3015 at 11 stages, equal to 1/sqrt(11), and the closed form
+gives the rest of the table. This is the stage-number dependence shown in
+"Extraction of Device Variation Using Circuit Variation Analysis", section
+"Prediction of ring oscillator variation".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 15 15 15 15 15 15
+
+   * - Stages
+     - Total over die-to-die
+     - Within-die left out
+     - Within-die sigma doubled
+     - Within-die variance doubled
+     - Left out passes below ratio
+     - Doubled passes below ratio
+   * - 11
+     - 1.0445
+     - -4.26%
+     - +11.80%
+     - +4.08%
+     - 2.49
+     - 1.38
+   * - 21
+     - 1.0235
+     - -2.30%
+     - +6.60%
+     - +2.25%
+     - 3.44
+     - 1.90
+   * - 31
+     - 1.0160
+     - -1.57%
+     - +4.58%
+     - +1.55%
+     - 4.18
+     - 2.31
+
+The last two columns give the within-die to die-to-die sigma ratio below which the
+20% bound cannot see the fault. The suggested within-die-only Monte Carlo has a cost
+of its own. Its per-transistor draws cannot be whitened with 50 samples (66 variables
+at 11 stages against 49 degrees of freedom), and an unwhitened sigma from 50 samples
+has a standard error of 10.1%, so a perfect prediction misses 20% with a chance of
+4.7% for each ring. With 100 samples that chance is 0.48%, and with 200 it is 0.01%.
+
+
+What was not run
+----------------
+
+All four cases were run at TT, 25 C only. Case 1 is a count and a cost estimate, and
+no LVF table, Monte Carlo reference or signoff run was involved. Case 2 used the
+nmos_rvt card alone, and its Monte Carlo leaves out XL, die deltas, the pfet and the
+hysteresis stage, whose sensitivities we did not simulate. Case 3 covers AOI22xp5 in
+R at one input slew (20 ps) and two loads, driven by ideal ramps, and no design was
+mapped or timed by OpenSTA. Case 4 is arithmetic on a linear ring model, and no ring
+was simulated. The scratch decks and scripts of these runs were not committed, so the
+figures above stand as recorded here.

@@ -10,7 +10,8 @@ The design is described in `doc/` and the current results in `reports/`.
 |---|---|
 | `make` | installs what is missing (a virtual environment in `build/venv`) and builds the default sample, the AO group in R at tt_25c and tt_125c, into `build/lib/` |
 | `make test` | the unit tests, the same sample build and `signoff run signoff/imsep.toml`, as CI runs them |
-| `make release` | characterises every built group and flavour into `lib/` and writes `reports/nldm.md` |
+| `make release` | characterises every built group and flavour into `lib/` |
+| `make reports` | runs signoff on the committed libraries and writes `reports/nldm.md` from it |
 
 `imsep cells --group AO --flavour R --corner tt_25c --corner tt_125c --out build/lib` runs one group by hand, and `--jobs N` sets the number of ngspice workers (default all cores).
 
