@@ -148,13 +148,19 @@ with the fix now in the design and the test or run that covers it.
        had not returned after 120 s. A shunt on every node converged but would
        swamp the leakage being measured.
      - high
-     - Partly built. Decks set node voltages from the logic state with
-       ``.nodeset``, and every run is bounded by ngspice's iteration counts
-       (``itl1``, ``itl2``, ``itl4``, ``itl6``, ``gminsteps``, ``srcsteps``), so a
-       run fails instead of hanging.
-     - The runs of the built cells at both corners in CI. FAx1 is not
-       characterised yet, which the ``imsep:liberty:FAx1_ASAP7_75t_{R,L,SL}/*/present``
-       rows state.
+     - Partly built. Every run is bounded by ngspice's iteration counts (``itl1``,
+       ``itl2``, ``itl4``, ``itl6``, ``gminsteps``, ``srcsteps``), so it fails instead
+       of hanging. Arc decks set ``.nodeset`` on every node whose level a
+       switch-level pass over the cell's transistors gives. We found that a free
+       operating point of FAx1 can also converge falsely (A0 B0 CI1 in R gave
+       supply currents from -1.7 nA to 0.3 nA as the solver's options changed), so
+       leakage holds the logic state with ``.ic``, lets floating stack nodes settle
+       for 5 us and fails if the supply current still drifts by more than 1%.
+     - ``tests/test_operating_points.py`` settles every input state of all seven
+       cells, FAx1 included, in R, L and SL at both corners, and shows that the
+       free operating point of FAx1 fails within its iteration counts. FAx1's
+       transients are not run yet, which the
+       ``imsep:liberty:FAx1_ASAP7_75t_{R,L,SL}/*/present`` rows state.
    * - R13
      - A 4-bit ripple-carry adder could not be mapped onto the seven R cells with
        ``abc -liberty``. ABC asserts, and the older mapper finds no two-input NAND,

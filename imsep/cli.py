@@ -13,12 +13,21 @@ from imsep.cells import ROOT
 
 
 def _run_stamp(command):
+    return {"command": command, "commit": source_commit(), "date": time.strftime("%Y-%m-%d")}
+
+
+def source_commit():
+    """The commit of the sources, marked when the package, decks or configuration differ from it."""
+    def git(*args):
+        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True).stdout.strip() or "uncommitted"
+        commit = git("rev-parse", "--short", "HEAD") or "uncommitted"
+        if git("status", "--porcelain", "--", "imsep", "decks", "config"):
+            commit += " with uncommitted changes"
     except OSError:
         commit = "unknown"
-    return {"command": command, "commit": commit, "date": time.strftime("%Y-%m-%d")}
+    return commit
 
 
 def cmd_cells(args):

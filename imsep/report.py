@@ -2,17 +2,11 @@
 
 import argparse
 import json
-import subprocess
 import sys
 import time
 from pathlib import Path
 
-from imsep.cells import ROOT
-
-
-def _commit():
-    out = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    return out.stdout.strip() or "uncommitted"
+from imsep.cli import source_commit
 
 
 def load_summaries(folder):
@@ -54,7 +48,9 @@ def render(summaries, figures, stamp):
         f"library and from the report of the last signoff run. Written on {stamp['date']} at commit "
         f"{stamp['commit']}.",
         "",
-        "Each library below was written by the command in its row. Every timing table holds, at each point, "
+        "Each library below was written by the command listed under the table. Seconds a transient are the "
+        "wall seconds of the ngspice runs that made the values, one thread each, divided by their transients "
+        "(a run taken from the cache keeps the seconds it was made in). Every timing table holds, at each point, "
         "the slowest side state of its timing group. Each cell centre was simulated, and a point was "
         "inserted on both axes where bilinear interpolation missed the centre by more than 2.5% or 1 ps.",
         "",
@@ -66,7 +62,7 @@ def render(summaries, figures, stamp):
     for summary in summaries:
         for cell in summary["cells"]:
             timed = cell.get("timed_transients", 0)
-            speed = f"{cell['seconds'] / timed:.3f}" if timed else "cached"
+            speed = f"{cell['seconds'] / timed:.3f}" if timed else "not timed"
             lines.append(f"| {summary['library']} | {cell['cell']} | {cell['side_states']} | {cell['groups']} | "
                          f"{cell['transients']} | {speed} | {len(cell['inserted'])} | "
                          f"{len(cell['centre_misses'])} |")
@@ -96,7 +92,7 @@ def main(argv=None):
     parser.add_argument("--signoff", default="build/signoff/imsep/report.json")
     parser.add_argument("--out", default="reports/nldm.md")
     args = parser.parse_args(argv)
-    stamp = {"date": time.strftime("%Y-%m-%d"), "commit": _commit()}
+    stamp = {"date": time.strftime("%Y-%m-%d"), "commit": source_commit()}
     text = render(load_summaries(args.lib), signoff_figures(args.signoff), stamp)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(text)

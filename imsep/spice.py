@@ -136,18 +136,20 @@ def run(deck, expected=None, keep=False, use_cache=True, build=None):
 
 
 def run_timed(deck, expected=None, keep=False, use_cache=True, build=None):
-    """As run, with the wall seconds of the ngspice process (None for a cache hit).
+    """As run, with the wall seconds of the ngspice process that made the values.
 
-    Pool workers outlive a change of IMSEP_BUILD, so the pool passes the build folder with each task.
+    A cache hit returns the seconds stored with the values, so a report of the cost stays true when a
+    release is written again from the cache. Pool workers outlive a change of IMSEP_BUILD, so the pool
+    passes the build folder with each task.
     """
     build = Path(build) if build else build_dir()
     osdi = kit.osdi_path()
     key = cache_key(deck, osdi)
     cache_file = build / "cache" / key[:2] / f"{key}.json"
     if use_cache and cache_file.is_file():
-        values = json.loads(cache_file.read_text())
-        if not set(expected or ()) - set(values):
-            return values, None
+        entry = json.loads(cache_file.read_text())
+        if isinstance(entry.get("values"), dict) and not set(expected or ()) - set(entry["values"]):
+            return entry["values"], entry.get("seconds")
 
     folder = build / "runs" / f"{key[:12]}-{uuid.uuid4().hex[:8]}"
     folder.mkdir(parents=True)
@@ -168,7 +170,7 @@ def run_timed(deck, expected=None, keep=False, use_cache=True, build=None):
     if use_cache:
         cache_file.parent.mkdir(parents=True, exist_ok=True)
         temporary = cache_file.with_suffix(f".{uuid.uuid4().hex[:6]}.tmp")
-        temporary.write_text(json.dumps(values, sort_keys=True))
+        temporary.write_text(json.dumps({"values": values, "seconds": round(seconds, 4)}, sort_keys=True))
         temporary.replace(cache_file)
     if not keep:
         shutil.rmtree(folder, ignore_errors=True)

@@ -63,13 +63,15 @@ def test_failed_run_is_not_cached(build, deck):
 
 # cache
 
-def test_cache_hit_returns_same_values(build, deck):
+def test_cache_hit_returns_same_values_and_their_seconds(build, deck):
     text = deck("divider.sp", top="3k")
     first, seconds = spice.run_timed(text, ["vout"])
-    again, hit = spice.run_timed(text, ["vout"])
+    assert len(cached_files(build)) == 1
+    again, stored = spice.run_timed(text, ["vout"], keep=True)
 
-    assert seconds is not None and hit is None
+    assert seconds is not None and stored == pytest.approx(seconds, abs=1e-4)
     assert again == first
+    assert not (build / "runs").exists() or not any((build / "runs").iterdir())
 
 
 def test_edited_model_file_misses_cache(build, deck, tmp_path):
@@ -77,13 +79,13 @@ def test_edited_model_file_misses_cache(build, deck, tmp_path):
     shutil.copy(kit.model_card("tt"), models)
     text = deck("inverter.sp", models=models, netlist=kit.cell_netlist("INVx1", "R"))
 
-    first, seconds = spice.run_timed(text, ["vy"])
-    assert seconds is not None
-    assert spice.run_timed(text, ["vy"])[1] is None
+    first, _ = spice.run_timed(text, ["vy"])
+    spice.run_timed(text, ["vy"])
+    assert len(cached_files(build)) == 1
 
     models.write_text(models.read_text().replace("* BSD 3-Clause License", "* BSD 3-Clause licence", 1))
-    again, seconds = spice.run_timed(text, ["vy"])
-    assert seconds is not None
+    again, _ = spice.run_timed(text, ["vy"])
+    assert len(cached_files(build)) == 2
     assert again == first
 
 

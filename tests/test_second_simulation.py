@@ -1,0 +1,44 @@
+import pytest
+
+from imsep import cells, kit, nldm, spice
+
+VDD = 0.7
+
+
+@pytest.fixture
+def inverter():
+    config = nldm.settings()
+    return nldm.Setting(cells.load()["INVx1"], "R", nldm.corner("tt_25c", config), VDD)
+
+
+def point(setting, input_edge, slew, load):
+    edge = nldm.Edge(setting.cell.side_states()[0], input_edge)
+    probe_found = nldm.read_point(spice.run(nldm.arc_deck(setting, edge, [(5.0, 46.08)])[0]), "p0", VDD,
+                                  edge.output_edge == "rise")
+    probe = {"load_ff": 46.08, "delay_ps": probe_found["delay"], "transition_ps": probe_found["transition"]}
+    values = spice.run(nldm.arc_deck(setting, edge, [(slew, load)], probe)[0])
+    return nldm.read_point(values, "p0", VDD, edge.output_edge == "rise")
+
+
+def test_leakage_agrees_with_a_free_operating_point(build, deck, inverter):
+    netlist = kit.cell_netlist("INVx1", "R")
+    for level in (0, 1):
+        settling = nldm.read_leakage(inverter, {"A": level}, spice.run(*nldm.leakage_deck(inverter, {"A": level})))
+        text = deck("inverter_operating_point.sp", models=kit.model_card("tt"), netlist=netlist, level=VDD * level)
+        free = spice.run(text, ["supply"])["supply"] * VDD / 1e-12
+        assert settling == pytest.approx(free, rel=0.02)
+
+
+def test_input_charge_agrees_with_a_series_ammeter(build, deck, inverter):
+    found = point(inverter, "rise", 20.0, 0.72)
+    text = deck("inverter_sensed.sp", models=kit.model_card("tt"), netlist=kit.cell_netlist("INVx1", "R"))
+    sensed = spice.run(text, ["charge"])["charge"]
+    assert found["input_charge"] / VDD / 1e-15 == pytest.approx(sensed / VDD / 1e-15, rel=0.01)
+    assert 0.3 < sensed / VDD / 1e-15 < 1.2
+
+
+def test_rising_supply_charge_is_the_load_charge_and_a_little_more(build, inverter):
+    load = 46.08
+    found = point(inverter, "fall", 5.0, load)
+    hand = load * 1e-15 * VDD
+    assert hand < found["supply_charge"] < 1.15 * hand
