@@ -54,7 +54,8 @@ def cmd_cells(args):
         name = liberty.library_name(args.group, args.flavour, corner)
         path = liberty.write(Path(args.out) / f"{name}.lib", results, config, args.group, args.flavour,
                              corner, command)
-        summary = {"library": path.name, "run": _run_stamp(command), "cells": [_summary(r) for r in results]}
+        run = dict(_run_stamp(command), workers=args.jobs or pool.cores(), cores=pool.cores())
+        summary = {"library": path.name, "run": run, "cells": [_summary(r) for r in results]}
         path.with_suffix(".json").write_text(json.dumps(summary, indent=1))
         print(f"wrote {path}", file=sys.stderr)
 

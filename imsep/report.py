@@ -71,7 +71,8 @@ def render(summaries, figures, stamp):
     lines += ["", "The command and commit of each library:", ""]
     for summary in summaries:
         run = summary["run"]
-        lines.append(f"- {summary['library']}: `{run['command']}`, commit {run['commit']}, {run['date']}")
+        lines.append(f"- {summary['library']}: `{run['command']}`, commit {run['commit']}, {run['date']}, "
+                     f"{run['workers']} workers on {run['cores']} cores")
     lines += ["", "## Sign-off", "",
               f"The last `signoff run signoff/imsep.toml` (signoff {figures['version']}, read from its report "
               f"on {stamp['date']}) ended {figures['verdict']}. It gave a kit median error at tt_25c of "
