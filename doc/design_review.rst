@@ -611,3 +611,64 @@ R at one input slew (20 ps) and two loads, driven by ideal ramps, and no design 
 mapped or timed by OpenSTA. Case 4 is arithmetic on a linear ring model, and no ring
 was simulated. The scratch decks and scripts of these runs were not committed, so the
 figures above stand as recorded here.
+
+
+Review of the leakage and operating-point change
+------------------------------------------------
+
+The simulation layer changed in three ways after the plan: every node gets a level from a
+switch-level pass over the cell's transistors, leakage comes from a 5 us transient that
+starts with those levels held by ``.ic`` rather than from a free operating point, and
+transients run with gear and ``abstol=1e-9``. A fresh reviewer was given the design and the
+change and hunted for faults with ngspice runs of the package's own decks (at most two
+workers, TT card, VDD = 0.7 V). These are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The kit netlists of OAI211xp5 and FAx1 hold parasitic resistors of 1e-5 ohm. With
+       them, the VDD branch current is off by about 10 pA, so OAI211xp5 R at tt_25c read
+       9 to 32% low in 12 of its 16 states (state 1100 gave 20.05 pA against 29.31 pA)
+       and FAx1 R up to 6.3% high, while the drift check passed. The ground-side current
+       did not move with the time step or with the resistors raised to 1 mohm.
+     - high
+     - Fixed. Leakage is read on the ground side, as the current of VSS and of the inputs
+       held low, which by Kirchhoff's current law is the power of every source, gate
+       leakage of the inputs held high included (the definition signoff's leakage item
+       uses). The committed INVx1, BUFx8 and AOI22xp5 tables were written again with it.
+     - ``tests/test_second_simulation.py``: the ground-side leakage of OAI211xp5 1100
+       stays within 1% when the 1e-5 ohm resistors are raised to 1 mohm, and INVx1's
+       leakage equals the power of every source at a free operating point within 1%.
+   * - L2
+     - At -40 C the VDD branch current has a noise floor of 0.2 to 0.5 pA, comparable to
+       stacked-state leakage (AOI22xp5 R 1011 read 16% high with a drift of 2e-5), and some
+       states gave negative currents.
+     - low
+     - The ground-side reading of L1. No -40 C corner is configured yet. A run of every
+       state of the seven cells in R at -40 C with the ground-side reading passes five
+       cells and fails AOI22xp5 (1101) and XOR2xp5 (11) by name on the drift check.
+     - The row ``miss:leakage:m40c_settling``.
+   * - L3
+     - At -40 C a floating stack node is still settling after 5 us. OAI211xp5 R 1100 read
+       3.0% low (13.27 pA against 13.68 pA from a 200 us run) with a current drift of
+       0.77%, which passes the 1% check, because a drift over the last tenth of the window
+       cannot see a time constant several times longer than the window.
+     - low
+     - Open. Settling should be judged on the floating nodes' voltages, or on a run ten
+       times longer below 25 C, before a -40 C corner is added.
+     - The row ``miss:leakage:m40c_settling``.
+
+The reviewer found no fault in the other parts it ran. The switch-level levels held within
+0.35 V of the settled node voltages in every input state of all seven cells (R at 25 C, L at
+25 C and SL at 125 C). Against ``abstol=1e-12``, delay, transition and input charge moved by
+less than 0.01% and supply charge by less than 0.12% on AOI22xp5 (R at tt_25c, SL at tt_125c)
+and FAx1 (R at tt_25c), and FAx1's rising-input run at ``abstol=1e-12`` failed with NaN node
+voltages, which is the reason for the change. Against a tenth of the chosen time step, delay
+and transition agreed within 0.1%.

@@ -199,8 +199,10 @@ def read_point(values, key, vdd, rising):
 
 
 # A free operating point of FAx1 converges falsely (A0 B0 CI1 R gave -1.7 nA to 0.3 nA as the solver's
-# options changed), so leakage is the supply current of a transient that starts with the logic state's
-# nodes held by .ic and lets the floating ones settle.
+# options changed), so leakage comes from a transient that starts with the logic state's nodes held by
+# .ic and lets the floating ones settle. The current is read on the ground side (VSS and the inputs held
+# low), which gives the power of every source, gate leakage included. The VDD branch current is off by
+# about 10 pA in cells with 1e-5 ohm parasitic resistors (OAI211xp5, FAx1), while the ground side is not.
 LEAKAGE_STOP_NS = 5000.0
 LEAKAGE_STEP_NS = 5.0
 LEAKAGE_DRIFT = 0.01
@@ -214,6 +216,7 @@ def leakage_deck(setting, state):
         checks.append(f"meas tran level_{output} find v({output}) at={LEAKAGE_STOP_NS - LEAKAGE_STEP_NS}n\n"
                       f"echo \"RESULT {output} $&level_{output}\"")
     label = "_".join(f"{pin}{level}" for pin, level in state.items())
+    ground = " + ".join(["i(vss)"] + [f"i(vin_{pin})" for pin, level in state.items() if not level])
     stop = LEAKAGE_STOP_NS
     text = spice.render(
         "leakage.sp", cell=setting.name, state=label, corner=setting.corner["name"],
@@ -222,8 +225,8 @@ def leakage_deck(setting, state):
         sources=sources, nodes=" ".join(setting.cell.ports), subckt=setting.name,
         initial=nodesets(setting, state, ".ic"), step=f"{LEAKAGE_STEP_NS:g}n", stop=f"{stop:g}n",
         early_from=f"{0.8 * stop:g}n", early_to=f"{0.9 * stop:g}n", late_from=f"{0.9 * stop:g}n",
-        output_checks="\n".join(checks))
-    return text, ["leakage_current", "leakage_drift"] + list(setting.cell.outputs)
+        ground_current=ground, output_checks="\n".join(checks))
+    return text, ["leakage_current", "leakage_drift", "supply_current"] + list(setting.cell.outputs)
 
 
 def read_leakage(setting, state, values):
@@ -234,9 +237,9 @@ def read_leakage(setting, state, values):
         if abs(values[output] - expected) > 0.1 * setting.vdd:
             raise CharacterisationError(f"{where}: output {output} sits at {values[output]:.3g} V, not {expected} V")
     if values["leakage_current"] <= 0:
-        raise CharacterisationError(f"{where}: supply current {values['leakage_current']:.3g} A is not positive")
+        raise CharacterisationError(f"{where}: ground current {values['leakage_current']:.3g} A is not positive")
     if values["leakage_drift"] > LEAKAGE_DRIFT:
-        raise CharacterisationError(f"{where}: supply current still drifts by {values['leakage_drift']:.2%}")
+        raise CharacterisationError(f"{where}: ground current still drifts by {values['leakage_drift']:.2%}")
     return values["leakage_current"] * setting.vdd / 1e-12
 
 

@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from imsep import cells, kit, nldm, spice
@@ -20,13 +22,14 @@ def point(setting, input_edge, slew, load):
     return nldm.read_point(values, "p0", VDD, edge.output_edge == "rise")
 
 
-def test_leakage_agrees_with_a_free_operating_point(build, deck, inverter):
+def test_leakage_is_the_power_of_every_source_at_a_free_operating_point(build, deck, inverter):
     netlist = kit.cell_netlist("INVx1", "R")
     for level in (0, 1):
         settling = nldm.read_leakage(inverter, {"A": level}, spice.run(*nldm.leakage_deck(inverter, {"A": level})))
         text = deck("inverter_operating_point.sp", models=kit.model_card("tt"), netlist=netlist, level=VDD * level)
-        free = spice.run(text, ["supply"])["supply"] * VDD / 1e-12
-        assert settling == pytest.approx(free, rel=0.02)
+        free = spice.run(text, ["supply", "input"])
+        power = (free["supply"] + level * free["input"]) * VDD / 1e-12
+        assert settling == pytest.approx(power, rel=0.01)
 
 
 def test_input_charge_agrees_with_a_series_ammeter(build, deck, inverter):
@@ -42,3 +45,15 @@ def test_rising_supply_charge_is_the_load_charge_and_a_little_more(build, invert
     found = point(inverter, "fall", 5.0, load)
     hand = load * 1e-15 * VDD
     assert hand < found["supply_charge"] < 1.15 * hand
+
+
+def test_ground_side_leakage_ignores_the_kit_s_milliohm_parasitics(build):
+    config = nldm.settings()
+    setting = nldm.Setting(cells.load()["OAI211xp5"], "R", nldm.corner("tt_25c", config), VDD)
+    state = {"A2": 1, "A1": 1, "B": 0, "C": 0}
+    deck, expected = nldm.leakage_deck(setting, state)
+    raised, count = re.subn(r"^(r\S+ \S+ \S+) 1e-05\b", r"\1 1e-03", deck, flags=re.M | re.I)
+    assert count >= 1
+    kit_netlist = spice.run(deck, expected)["leakage_current"]
+    second = spice.run(raised, expected)
+    assert kit_netlist == pytest.approx(second["leakage_current"], rel=0.01)

@@ -12,6 +12,8 @@ xdut VSS VDD A Y INVx1_ASAP7_75t_R
 .control
 op
 let supply = -i(vdd)
+let input = -i(vin)
 echo "RESULT supply $&supply"
+echo "RESULT input $&input"
 .endc
 .end
