@@ -115,3 +115,10 @@ def test_parse_rejects(output, message):
     with pytest.raises(spice.SimulationError, match=message) as error:
         spice.parse(output, "deck.sp", ["a", "b"])
     assert "deck.sp" in str(error.value)
+
+
+def test_parse_lets_a_stepping_fallback_through_but_not_an_aborted_run():
+    fallback = "Warning: spice3 gmin stepping failed\nNote: Starting source stepping\nRESULT a 1.0\n"
+    assert spice.parse(fallback, "deck.sp", ["a"]) == {"a": 1.0}
+    with pytest.raises(spice.SimulationError, match="aborted"):
+        spice.parse(fallback.replace("RESULT a 1.0", "op simulation(s) aborted\nRESULT a 1.0"), "deck.sp", ["a"])
