@@ -16,12 +16,9 @@ tran ${step} ${stop} 0 ${step}
 let ground = ${ground_current}
 meas tran early avg ground from=${early_from} to=${early_to}
 meas tran late avg ground from=${late_from} to=${stop}
-meas tran supply avg i(vdd) from=${late_from} to=${stop}
 let drift = abs(late - early) / abs(late)
-let supply_side = -supply
 echo "RESULT leakage_current $$&late"
 echo "RESULT leakage_drift $$&drift"
-echo "RESULT supply_current $$&supply_side"
 ${output_checks}
 .endc
 .end

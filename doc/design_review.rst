@@ -158,9 +158,11 @@ with the fix now in the design and the test or run that covers it.
        for 5 us and fails if the supply current still drifts by more than 1%.
      - ``tests/test_operating_points.py`` settles every input state of all seven
        cells, FAx1 included, in R, L and SL at both corners, and shows that the
-       free operating point of FAx1 fails within its iteration counts. FAx1's
-       transients are not run yet, which the
-       ``imsep:liberty:FAx1_ASAP7_75t_{R,L,SL}/*/present`` rows state.
+       free operating point of FAx1 fails within its iteration counts. The same
+       file starts every FAx1 R arc deck at both corners: 33 of 36 start at
+       tt_25c and all 36 at tt_125c, and the three that start from A = B = CI = 1
+       stand as ``miss:start:FAx1_ASAP7_75t_R/tt_25c/A1_B1_CI1``. FAx1 is not
+       characterised yet (``imsep:liberty:FAx1_ASAP7_75t_{R,L,SL}/*/present``).
    * - R13
      - A 4-bit ripple-carry adder could not be mapped onto the seven R cells with
        ``abc -liberty``. ABC asserts, and the older mapper finds no two-input NAND,

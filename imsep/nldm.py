@@ -126,7 +126,8 @@ def _sources(setting, edge):
 def nodesets(setting, levels, directive=".nodeset"):
     """.nodeset (or .ic) lines for the outputs and the cell's own nodes in a logic state.
 
-    With .ic, a floating stack node starts at half the supply and settles in the transient.
+    With .ic, a floating stack node starts at the rail of the device type around it, or at half the
+    supply where both types touch it, and settles in the transient.
     """
     vdd = setting.vdd
     floating = directive == ".ic"
@@ -171,14 +172,23 @@ def arc_deck(setting, edge, points, probe=None, step_scale=1.0):
             first_level=f"{vdd * (0.1 if rising else 0.9):.6g}",
             second_level=f"{vdd * (0.9 if rising else 0.1):.6g}", key=key))
         expected += [f"{key}.{name}" for name in ("delay", "transition", "final", "input_charge", "supply_charge")]
-    text = spice.render(
-        "arc.sp", cell=setting.name, pin=edge.state.pin, output=output, input_edge=edge.input_edge,
+    return _arc_text(setting, edge, points[0], "\n".join(blocks)), expected
+
+
+def start_deck(setting, edge):
+    """The arc deck of an edge with only its starting operating point, to show that it converges."""
+    block = spice.render("start_point.sp", output=edge.state.output)
+    return _arc_text(setting, edge, (5.0, 0.72), block), ["start_level"]
+
+
+def _arc_text(setting, edge, first_point, blocks):
+    return spice.render(
+        "arc.sp", cell=setting.name, pin=edge.state.pin, output=edge.state.output, input_edge=edge.input_edge,
         side=edge.state.label(), corner=setting.corner["name"], models=kit.model_card(setting.corner["process"]),
-        temp=setting.corner["temperature"], options=spice.TRANSIENT, first_slew=f"{points[0][0]:.6g}p",
-        first_load=f"{points[0][1]:.6g}f", netlist=kit.cell_netlist(setting.cell.base, setting.flavour),
-        vdd=vdd, sources=_sources(setting, edge), nodes=" ".join(setting.cell.ports), subckt=setting.name,
-        nodesets=nodesets(setting, _start_levels(edge)), points="\n".join(blocks))
-    return text, expected
+        temp=setting.corner["temperature"], options=spice.TRANSIENT, first_slew=f"{first_point[0]:.6g}p",
+        first_load=f"{first_point[1]:.6g}f", netlist=kit.cell_netlist(setting.cell.base, setting.flavour),
+        vdd=setting.vdd, sources=_sources(setting, edge), nodes=" ".join(setting.cell.ports),
+        subckt=setting.name, nodesets=nodesets(setting, _start_levels(edge)), points=blocks)
 
 
 def read_point(values, key, vdd, rising):
@@ -226,7 +236,7 @@ def leakage_deck(setting, state):
         initial=nodesets(setting, state, ".ic"), step=f"{LEAKAGE_STEP_NS:g}n", stop=f"{stop:g}n",
         early_from=f"{0.8 * stop:g}n", early_to=f"{0.9 * stop:g}n", late_from=f"{0.9 * stop:g}n",
         ground_current=ground, output_checks="\n".join(checks))
-    return text, ["leakage_current", "leakage_drift", "supply_current"] + list(setting.cell.outputs)
+    return text, ["leakage_current", "leakage_drift"] + list(setting.cell.outputs)
 
 
 def read_leakage(setting, state, values):

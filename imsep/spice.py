@@ -26,9 +26,6 @@ LIMITS = "itl1=200 itl2=100 itl4=30 itl6=50 gminsteps=20 srcsteps=20"
 # a current tolerance of 1 nA, four decades below the switching currents.
 TRANSIENT = "method=gear reltol=1e-4 abstol=1e-9 chgtol=1e-16 " + LIMITS
 
-# A tighter reltol or abstol than ngspice's default stalls FAx1's operating point (A0 B0 CI1)
-OPERATING_POINT = "reltol=1e-3 abstol=1e-12 " + LIMITS
-
 
 class SimulationError(Exception):
     def __init__(self, message, deck=None):

@@ -210,7 +210,7 @@ def test_leakage_deck_holds_the_logic_state():
     deck, expected = nldm.leakage_deck(setting, {"A": 1})
     assert ".ic v(Y)=0\n" in deck
     assert "vin_A A 0 0.7" in deck
-    assert set(expected) == {"leakage_current", "leakage_drift", "supply_current", "Y"}
+    assert set(expected) == {"leakage_current", "leakage_drift", "Y"}
     assert "let ground = i(vss)\n" in deck
     low = nldm.leakage_deck(setting, {"A": 0})[0]
     assert "let ground = i(vss) + i(vin_A)\n" in low

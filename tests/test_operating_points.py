@@ -1,6 +1,9 @@
-import pytest
+from pathlib import Path
 
-from imsep import cells, kit, nldm, spice
+import pytest
+from joblib import Parallel, delayed
+
+from imsep import cells, kit, nldm, pool, spice
 
 
 @pytest.mark.parametrize("corner_name", ["tt_25c", "tt_125c"])
@@ -30,3 +33,35 @@ def test_free_operating_point_of_the_full_adder_fails_within_its_iteration_count
                 limits=spice.LIMITS)
     with pytest.raises(spice.SimulationError):
         spice.run(text, ["supply"])
+
+
+def listed_start_misses():
+    """Start states of arc decks that the open list carries as misses."""
+    pending = Path(__file__).resolve().parent.parent / "signoff" / "pending"
+    keys = [line.split()[0] for line in pending.read_text().splitlines() if line.startswith("miss:start:")]
+    return {key.split(":", 2)[2] for key in keys}
+
+
+def _starts(setting, edge, build):
+    try:
+        spice.run(*nldm.start_deck(setting, edge), build=build)
+        return True
+    except spice.SimulationError:
+        return False
+
+
+@pytest.mark.parametrize("corner_name", ["tt_25c", "tt_125c"])
+def test_full_adder_arc_decks_start_except_the_listed_states(build, corner_name):
+    config = nldm.settings()
+    cell = cells.load()["FAx1"]
+    setting = nldm.Setting(cell, "R", nldm.corner(corner_name, config), config["supply"]["vdd"])
+    edges = [nldm.Edge(state, input_edge) for state in cell.side_states() for input_edge in ("rise", "fall")]
+    started = Parallel(n_jobs=pool.cores(), backend="loky")(delayed(_starts)(setting, edge, build) for edge in edges)
+    failed = set()
+    for edge, ok in zip(edges, started):
+        if not ok:
+            levels = nldm._start_levels(edge)
+            label = "_".join(f"{pin}{levels[pin]}" for pin in cell.inputs)
+            failed.add(f"{setting.name}/{corner_name}/{label}")
+    listed = {key for key in listed_start_misses() if key.startswith(f"{setting.name}/{corner_name}/")}
+    assert failed == listed

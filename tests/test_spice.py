@@ -48,7 +48,7 @@ def test_result_must_be_a_number(build, deck, value):
 
 def test_sources_in_parallel_fail_within_iteration_limits(build, deck):
     with pytest.raises(spice.SimulationError):
-        spice.run(deck("fighting_sources.sp", limits=spice.OPERATING_POINT), ["va"])
+        spice.run(deck("fighting_sources.sp", limits=spice.LIMITS), ["va"])
 
 
 def test_failed_run_is_not_cached(build, deck):
@@ -57,7 +57,7 @@ def test_failed_run_is_not_cached(build, deck):
 
     for name in ("garbled.sp", "never_crosses.sp", "fighting_sources.sp"):
         with pytest.raises(spice.SimulationError):
-            spice.run(deck(name, limits=spice.OPERATING_POINT))
+            spice.run(deck(name, limits=spice.LIMITS))
     assert len(cached_files(build)) == 1
 
 

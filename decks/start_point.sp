@@ -1,0 +1,3 @@
+op
+let start_level = v(${output})
+echo "RESULT start_level $$&start_level"
