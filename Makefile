@@ -11,7 +11,7 @@ FLAVOURS ?= R L SL
 CORNERS := --corner tt_25c --corner tt_125c
 timed = start=$$(date +%s); $(2); status=$$?; echo "part $(1): $$(( $$(date +%s) - start )) s on $$(nproc) cores"; exit $$status
 
-.PHONY: all install unit sample signoff test release reports clean
+.PHONY: all install unit corners sample signoff test release reports clean
 
 all: install sample
 
@@ -23,6 +23,10 @@ $(VENV)/.installed: pyproject.toml
 unit: install
 	@$(call timed,unit tests,$(PYTHON) -m pytest -q tests)
 
+# stage 1 afresh, held to the committed corner cards in models/ by [[rebuilt]]
+corners: install
+	@$(call timed,stage 1 corner fit and replay,$(IMSEP) corners --out build/models $(JOBS_FLAG))
+
 # the CI sample: the AO group in R at both corners, held to lib/ by [[rebuilt]]
 sample: install
 	@$(call timed,AO group R both corners,$(IMSEP) cells --group AO --flavour R $(CORNERS) --out build/lib $(JOBS_FLAG))
@@ -30,9 +34,10 @@ sample: install
 signoff: install
 	@$(call timed,signoff,signoff run signoff/imsep.toml | tee build/signoff.txt; test "$${PIPESTATUS[0]}" = 0 && ! tail -n 1 build/signoff.txt | grep -qE 'SIGNOFF (FAIL|ERROR)')
 
-test: unit sample signoff
+test: corners unit sample signoff
 
 release: install
+	$(IMSEP) corners --out models --report reports/corners.md $(JOBS_FLAG)
 	@for flavour in $(FLAVOURS); do \
 	  $(IMSEP) cells --group INVBUF --flavour $$flavour $(CORNERS) --out lib $(JOBS_FLAG) || exit 1; \
 	  $(IMSEP) cells --group AO --flavour $$flavour $(CORNERS) --out lib $(JOBS_FLAG) || exit 1; \

@@ -241,3 +241,53 @@ def logic_nodes(base, flavour, levels, floating=False):
             touching = kinds.get(find(node), set())
             nodes[node] = int(touching.pop()) if len(touching) == 1 else None
     return nodes
+
+
+# model cards
+
+_MODEL = re.compile(r"^\.model\s+(\S+)\s+\S+.*?(?=^\.model\s|^\.end|\Z)", re.M | re.S | re.I)
+
+
+def model_cards(path):
+    """The .model blocks of a card file by model name; a file with none is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"model card file {path} is missing")
+    cards = {match.group(1).lower(): match.group(0).rstrip() + "\n" for match in _MODEL.finditer(path.read_text())}
+    if not cards:
+        raise KitError(f"model card file {path} holds no .model card")
+    return cards
+
+
+def model_card_text(model, process="tt", path=None):
+    path = Path(path) if path else model_card(process)
+    cards = model_cards(path)
+    if model.lower() not in cards:
+        raise KitError(f"model {model} is not in {path}")
+    return cards[model.lower()]
+
+
+def _parameter(key):
+    return re.compile(rf"(?<![\w.]){re.escape(key)}(\s*=\s*)(\S+)", re.I)
+
+
+def card_value(card, key):
+    """A numeric parameter of a .model card; a missing, repeated or garbled value is an error."""
+    found = _parameter(key).findall(card)
+    name = card.split()[1] if len(card.split()) > 1 else "?"
+    if len(found) != 1:
+        raise KitError(f"model {name} has {len(found)} values of {key}, not one")
+    try:
+        return spice_number(found[0][1])
+    except ValueError:
+        raise KitError(f"model {name}: {key} = {found[0][1]!r} is not a number") from None
+
+
+def with_values(card, values, name=None):
+    """A copy of a .model card with parameters replaced and, if given, a new model name."""
+    for key, value in values.items():
+        card_value(card, key)
+        card = _parameter(key).sub(lambda match: f"{key}{match.group(1)}{value:.10g}", card, count=1)
+    if name:
+        card = re.sub(r"^(\.model\s+)\S+", lambda match: match.group(1) + name, card, count=1, flags=re.I)
+    return card
