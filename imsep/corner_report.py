@@ -64,11 +64,13 @@ def render(fits, replays, settings, temperatures, run, plot_name):
         "Each delta is the card change of its row, in the fast direction for FF and against it for SS. The range "
         f"in parentheses is the spread of the unsigned delta over the starts whose worst error stayed within "
         f"{bound:g}%, where it is not zero. The condition number and the smallest singular value belong to the "
-        "row's Jacobian at the fit, with each column scaled to unit length.",
+        "row's Jacobian at the fit, with each column scaled to unit length. Evaluations counts the residual "
+        f"evaluations of the best start, of the {settings.evaluations} that a start may use.",
         "",
         "| Device | Corner | " + " | ".join(f"{p.name} ({p.unit})" for p in settings.parameters)
-        + " | Worst, 4 figures (%) | Worst, 8 figures (%) | Condition | Smallest singular value | Starts within bound |",
-        "|---|---|" + "---|" * (len(settings.parameters) + 5),
+        + " | Worst, 4 figures (%) | Worst, 8 figures (%) | Condition | Smallest singular value | Starts within bound "
+        "| Evaluations |",
+        "|---|---|" + "---|" * (len(settings.parameters) + 6),
     ]
     for fit in fits.values():
         for row, corner in corners.CORNER_ROWS.items():
@@ -78,7 +80,7 @@ def render(fits, replays, settings, temperatures, run, plot_name):
             condition, smallest = fit.condition[corner]
             deltas = " | ".join(_delta_cell(fit, settings, row, name) for name in settings.names())
             lines.append(f"| {fit.device.model} | {corner.upper()} | {deltas} | {worst4:.2f} | {worst8:.2f} | "
-                         f"{condition:.3g} | {smallest:.3g} | {fit.passing} of {len(fit.starts)} |")
+                         f"{condition:.3g} | {smallest:.3g} | {fit.passing} of {len(fit.starts)} | {fit.best.evaluations} |")
 
     lines += ["", f"## The 17 rows at {reference:g} C", "",
               "Rows 1 and 16 are the written corner cards. The other rows take each parameter's value from row 1 "
