@@ -11,10 +11,12 @@ and pool of ``imsep/spice.py`` and ``imsep/pool.py``), the kit netlist conversio
 (``imsep/kit.py``), cells and arcs (``imsep/cells.py`` and ``config/cells.toml``),
 NLDM characterisation with cell-centre point insertion (``imsep/nldm.py``) and the
 Liberty writer (``imsep/liberty.py``). They cover INVx1, BUFx8 and AOI22xp5 in R, L
-and SL at tt_25c and tt_125c. CI runs signoff and rebuilds the AO group in R. Corner
-extraction, separation, LVF, the rings, timed paths and the Yosys mapping are not
-built yet, so a finding that belongs to one of them names the open row of
-``signoff/pending`` that stands for it until the part lands.
+and SL at tt_25c and tt_125c. Stage 1, the corner extraction, is built too
+(``imsep/devices.py``, ``imsep/corners.py`` and the corner cards in ``models/``).
+CI runs signoff, fits stage 1 afresh and rebuilds the AO group in R. Separation,
+LVF, the rings, timed paths and the Yosys mapping are not built yet, so a finding
+that belongs to one of them names the open row of ``signoff/pending`` that stands
+for it until the part lands.
 
 
 First review
@@ -63,10 +65,14 @@ with the fix now in the design and the test or run that covers it.
      - Stage 2 no longer reads stage 1, which removes the split and its division.
        A zero delta is a result, and every worst fails on NaN. The fault is built
        for each of the four columns and aimed at ``corner_replay``, and a listed
-       miss will give each column's figures and state that no stage-2 or stage-3
+       miss gives each column's figures and states that no stage-2 or stage-3
        row catches it.
-     - Open rows ``planned:fault:sign_column_flipped`` and
-       ``imsep:spec:corner_replay``.
+     - The ``[[fault]]`` entry with ``tests/faults/sign_column_eot.patch``, which
+       took ``corner_replay`` to 20.78%. With all eight figures in the fit, the
+       flipped XL and PHIG columns failed it too (8.29% and 7.41%), and the U0
+       column passed it at 4.74%, which ``miss:fault:sign_column_flipped`` keeps.
+       ``corners.worst`` fails on NaN (``tests/test_corners.py``), and a fit with
+       every delta at zero is written and replayed in the same file.
    * - R4
      - At 125 C the SLVT devices leak 21 nA (n) and 47 nA (p) at zero gate bias,
        more than the 10 nA mirror current. A population with no within-die
@@ -114,7 +120,10 @@ with the fix now in the design and the test or run that covers it.
      - Idlin and subthreshold swing join the fit figures, the fit starts from a
        fixed set of points and keeps the best worst error, and the report gives the
        spread of the deltas over the passing starts.
-     - Open row ``imsep:spec:corner_replay``.
+     - ``corner_replay`` (3.31% in ``reports/corners.md``), the test that two of
+       the starts reach the same nfet R deltas, and the report's spread. Every
+       one of the eight starts of every fit came within 5%, and the widest spread
+       was 0.29 points of U0 (pmos_slvt FF, 3.21 to 3.50%).
    * - R9
      - INVx1 R at 25 C between 80 and 160 ps and 2.88 and 5.76 fF. The two edge
        midpoints missed by 1.53% and 1.27%, and the errors add to 2.79% at the cell
@@ -133,7 +142,10 @@ with the fix now in the design and the test or run that covers it.
      - Gate capacitance and Ion at 40 nm join the fit figures, the report gives the
        condition number, a delta on its bound is reported as zero and accepted, and
        the planted die-to-die sigmas are fixed test inputs above zero.
-     - Open row ``imsep:spec:corner_replay``.
+     - ``reports/corners.md``, which gives the condition number of every fit (4.0
+       to 21, the pfet SS fits the highest). The pfet U0 deltas of R and L sit at
+       zero at both corners and of SL at SS, as this finding expected, and the
+       planted sigmas wait for stage 2 under ``imsep:spec:d2d_recovery``.
    * - R11
      - With one diode per die, within-die PHIG is 94% of the variance of Vgs at
        10 nA and die-to-die PHIG 1.5%, so a 100-die variance cannot resolve the

@@ -14,6 +14,11 @@ UNITS = {"ion": ("Ion (uA)", 1e6), "vth": ("Vth (mV)", 1e3), "gm": ("gm (uS)", 1
          "ion40": ("Ion40 (uA)", 1e6)}
 
 
+def _listed(items):
+    items = [str(item) for item in items]
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
 def _delta_cell(fit, settings, row, name):
     signed = corners.row_deltas(row, fit.best.deltas, settings, settings.fast[fit.device.polarity])[name]
     variable = corners.row_variables(row, settings)[settings.names().index(name)]
@@ -32,9 +37,9 @@ def render(fits, replays, settings, temperatures, run, plot_name):
     lines = [
         "# Corner extraction",
         "",
-        f"Stage 1 fits shifts of {', '.join(settings.names())} to the kit's FF and SS cards for each device type and "
+        f"Stage 1 fits shifts of {_listed(settings.names())} to the kit's FF and SS cards for each device type and "
         "flavour, on one fin-3 device at L = 20 nm (Ion40 at 40 nm) and VDD = 0.7 V, at "
-        f"{', '.join(f'{t:g}' for t in temperatures)} C. Row 1 of the sign design is fitted to FF and row 16 to "
+        f"{_listed(f'{t:g}' for t in temperatures)} C. Row 1 of the sign design is fitted to FF and row 16 to "
         "SS, with residuals the relative errors of all eight figures. The corner cards were then written and all "
         "17 rows were simulated again from them.",
         "",
@@ -43,7 +48,7 @@ def render(fits, replays, settings, temperatures, run, plot_name):
         "for the fits).",
     ]
     if outside:
-        lines += ["", f"{', '.join(f'{t:g}' for t in outside)} C lies outside the junction range of -40 to 125 C, "
+        lines += ["", f"{_listed(f'{t:g}' for t in outside)} C lies outside the junction range of -40 to 125 C, "
                   "so its figures are extrapolated from the kit's cards."]
     lines += [
         "",
@@ -127,7 +132,7 @@ def plot(path, replays, temperatures):
         axis.grid(alpha=0.3)
     axes[0][0].legend(fontsize=7)
     figure.tight_layout()
-    figure.savefig(path, dpi=90, metadata={"Software": None})
+    figure.savefig(path, dpi=80, metadata={"Software": None})
     plt.close(figure)
 
 
