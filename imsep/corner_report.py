@@ -58,10 +58,15 @@ def render(fits, replays, settings, temperatures, run, plot_name):
         f"temperature, device type and flavour, is {figures['replay_error_pct']:.2f}% against the "
         f"specification's {bound:g}% (`corner_replay`). The other four figures are fitted but not bound.",
         "",
-        "| Figure | Worst error (%) |",
-        "|---|---|",
+        "The table gives each figure's worst error over FF, SS and the temperatures, for each card and in all.",
+        "",
+        "| Figure | " + " | ".join(r.device.model for r in replays) + " | All |",
+        "|---|" + "---|" * (len(replays) + 1),
     ]
-    lines += [f"| {UNITS[f][0].split(' (')[0]} | {figures[f'{f}_error_pct']:.2f} |" for f in devices.FIGURES]
+    for figure in devices.FIGURES:
+        each = [100 * corners.worst(r.errors[c][t][figure] for c in r.errors for t in r.errors[c]) for r in replays]
+        lines.append(f"| {UNITS[figure][0].split(' (')[0]} | " + " | ".join(f"{value:.2f}" for value in each)
+                     + f" | {figures[f'{figure}_error_pct']:.2f} |")
     lines += [
         "",
         "## Fitted deltas",

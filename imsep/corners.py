@@ -84,7 +84,7 @@ def row_variables(row, settings):
 def row_deltas(row, deltas, settings, direction):
     """Signed card deltas of a row: + is the fast delta in the fast direction, - the slow one against it."""
     signed = {}
-    for column, (variable, name) in enumerate(zip(row_variables(row, settings), settings.names())):
+    for variable, name in zip(row_variables(row, settings), settings.names()):
         if variable is None:
             signed[name] = 0.0
             continue
@@ -236,6 +236,11 @@ def best_start(starts):
     return min(starts, key=lambda start: (start.worst_corner, start.worst_all))
 
 
+def within(starts, bound):
+    """The starts whose worst error over the corner figures is at most the bound, in %."""
+    return [start for start in starts if start.worst_corner <= bound]
+
+
 def spread(starts):
     """Least and greatest value of each delta over the given starts; empty without a start."""
     if not starts:
@@ -292,9 +297,8 @@ def fit_start(device, settings, target, temperatures, index, initial, build=None
     cards = problem.cards(deltas)
     figures = dict(zip(cards, problem.simulate(list(cards.values()))))
     errors = {CORNER_ROWS[row]: problem.errors(figures[row], CORNER_ROWS[row]) for row in CORNER_ROWS}
-    start = Start(index, initial, deltas, errors, *_worsts(errors), evaluations=int(result.nfev),
-                  message=str(result.message))
-    return start
+    return Start(index, initial, deltas, errors, *_worsts(errors), evaluations=int(result.nfev),
+                 message=str(result.message))
 
 
 def snapped(deltas, settings):
@@ -329,7 +333,7 @@ def fit_all(settings, flavours, temperatures=devices.TEMPERATURES, jobs=None, pr
     for device in chosen:
         own = [result for (owner, _, _), result in zip(tasks, results) if owner == device]
         best = best_start(own)
-        passing = [start for start in own if start.worst_corner <= bound]
+        passing = within(own, bound)
         problem = Problem(device, settings, targets[device], temperatures, build)
         fits[device] = Fit(device, best, own, spread(passing), problem.condition(best.deltas), len(passing))
         say(f"corners: {device.label()} worst {best.worst_corner:.2f}% over Ion, Vth, gm and gds, "

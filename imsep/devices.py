@@ -175,25 +175,23 @@ def _volts(value):
     return f"{value:.6g}"
 
 
-def deck(device, cards, temperatures=TEMPERATURES, width_card=None):
+def deck(device, cards, temperatures=TEMPERATURES):
     """One deck measuring every card of one device type at every temperature.
 
     cards maps a short name to a .model card of the device's type. The threshold and swing currents come
-    from Weff of width_card (the kit's TT card unless given), so every card is judged at the same current.
+    from Weff of the kit's TT card, so every card is judged at the same current.
     """
     if not cards:
         raise ParameterError("a device deck needs at least one card")
-    width = effective_width(width_card or kit_card(device))
+    width = effective_width(kit_card(device))
     threshold_current = 100e-9 * width / LENGTH
     sign = device.sign
     levels = {
         "gate_from": _volts(sign * SWEEP_FROM), "gate_to": _volts(sign * (VDD + 2 * DIFFERENCE)),
         "gate_step": _volts(sign * SWEEP_STEP), "gate_on": _volts(sign * VDD),
         "gate_low": _volts(sign * (VDD - 2 * DIFFERENCE)), "gate_high": _volts(sign * (VDD + 2 * DIFFERENCE)),
-        "gate_below": _volts(sign * (VDD - DIFFERENCE)), "gate_above": _volts(sign * (VDD + DIFFERENCE)),
         "drain_linear": _volts(sign * DRAIN_LINEAR), "drain_on": _volts(sign * VDD),
         "drain_low": _volts(sign * (VDD - 2 * DIFFERENCE)), "drain_high": _volts(sign * (VDD + 2 * DIFFERENCE)),
-        "drain_below": _volts(sign * (VDD - DIFFERENCE)), "drain_above": _volts(sign * (VDD + DIFFERENCE)),
         "difference": _volts(sign * DIFFERENCE), "span": _volts(2 * DIFFERENCE), "frequency": f"{FREQUENCY:g}",
         "threshold_current": f"{threshold_current:.6g}", "swing_current": f"{threshold_current / 10:.6g}",
     }

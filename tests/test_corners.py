@@ -79,6 +79,12 @@ def test_spread_is_the_least_and_greatest_in_either_order():
     assert corners.spread([]) == {}
 
 
+def test_a_start_just_past_the_bound_does_not_count():
+    inside, outside = start(0, 5.0, 9.0), start(1, 5.001, 1.0)
+    assert corners.within([inside, outside], 5.0) == [inside]
+    assert corners.within([outside, inside], 5.0) == [inside]
+
+
 def test_snapped_zeroes_a_delta_within_a_hundredth_of_its_step(settings):
     phig_step = settings.parameters[0].step
     deltas = {name: 1.0 for name in corners.variables(settings)}
@@ -233,4 +239,5 @@ def test_the_report_names_its_run_and_any_extrapolation(settings):
     text = corner_report.render({device: fit}, [replay], settings, temperatures, run, "plot.png")
     assert "`imsep corners --out models` at commit abc1234 on 2026-12-20" in text
     assert "150 C lies outside the junction range" in text
-    assert text.count("| nmos_rvt |") == 2
+    assert text.count("| nmos_rvt | FF |") == text.count("| nmos_rvt | SS |") == 1
+    assert "| Figure | nmos_rvt | All |" in text
