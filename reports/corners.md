@@ -2,22 +2,24 @@
 
 Stage 1 fits shifts of PHIG, U0, XL and EOT to the kit's FF and SS cards for each device type and flavour, on one fin-3 device at L = 20 nm (Ion40 at 40 nm) and VDD = 0.7 V, at -40, 25 and 125 C. Row 1 of the sign design is fitted to FF and row 16 to SS, with residuals the relative errors of all eight figures. The corner cards were then written and all 17 rows were simulated again from them.
 
-Every figure here comes from one run: `imsep corners --out models` at commit 9968c61 on 2026-12-20, 8 workers on 8 cores, 128 s in all (125 s for the fits).
+Every figure here comes from one run: `imsep corners --out models` at commit 0903a9c on 2026-12-20, 8 workers on 8 cores, 135 s in all (132 s for the fits).
 
 ## Replay
 
 The worst error of rows 1 and 16 against the kit's FF and SS cards over Ion, Vth, gm and gds, at every temperature, device type and flavour, is 3.31% against the specification's 5% (`corner_replay`). The other four figures are fitted but not bound.
 
-| Figure | Worst error (%) |
-|---|---|
-| Ion | 1.52 |
-| Vth | 1.21 |
-| gm | 1.67 |
-| gds | 3.31 |
-| Idlin | 5.37 |
-| Swing | 1.85 |
-| Cgg | 2.23 |
-| Ion40 | 2.76 |
+The table gives each figure's worst error over FF, SS and the temperatures, for each card and in all.
+
+| Figure | nmos_rvt | pmos_rvt | nmos_lvt | pmos_lvt | nmos_slvt | pmos_slvt | All |
+|---|---|---|---|---|---|---|---|
+| Ion | 0.94 | 1.32 | 0.95 | 1.07 | 1.52 | 1.20 | 1.52 |
+| Vth | 1.08 | 1.21 | 1.08 | 1.06 | 0.98 | 0.96 | 1.21 |
+| gm | 0.57 | 1.58 | 0.38 | 1.67 | 1.13 | 1.60 | 1.67 |
+| gds | 1.37 | 3.31 | 1.15 | 2.37 | 1.14 | 1.47 | 3.31 |
+| Idlin | 3.88 | 3.51 | 4.35 | 4.68 | 4.83 | 5.37 | 5.37 |
+| Swing | 1.49 | 1.07 | 1.71 | 1.14 | 1.85 | 1.19 | 1.85 |
+| Cgg | 1.32 | 2.23 | 1.17 | 1.39 | 1.07 | 0.81 | 2.23 |
+| Ion40 | 2.50 | 2.76 | 2.73 | 2.54 | 2.58 | 2.52 | 2.76 |
 
 ## Fitted deltas
 
