@@ -74,10 +74,11 @@ def _flavours(args):
 
 
 def cmd_corners(args):
-
     settings = devices.settings()
     flavours = _flavours(args)
     temperatures = _temperatures(args)
+
+    # every kit card before the first run
     for flavour in flavours:
         for polarity in devices.POLARITIES:
             for process in corners.KIT_CORNERS:
