@@ -380,15 +380,13 @@ def replay_cards(device, settings, folder):
     tt = devices.kit_card(device)
     written = {row: kit.model_card_text(device.model, path=card_path(folder, device.flavour, corner))
                for row, corner in CORNER_ROWS.items()}
-    for row, card in written.items():
-        for parameter in settings.parameters:
-            value = kit.card_value(card, parameter.card)
-            if not math.isfinite(value):
-                raise FitError(f"{card_path(folder, device.flavour, CORNER_ROWS[row])}: {parameter.card} is {value}")
     values = {}
     for column, parameter in enumerate(settings.parameters):
         for row, card in written.items():
-            values[(parameter.name, SIGN_DESIGN[row][column])] = kit.card_value(card, parameter.card)
+            value = kit.card_value(card, parameter.card)
+            if not math.isfinite(value):
+                raise FitError(f"{card_path(folder, device.flavour, CORNER_ROWS[row])}: {parameter.card} is {value}")
+            values[(parameter.name, SIGN_DESIGN[row][column])] = value
         if len({SIGN_DESIGN[row][column] for row in written}) != 2:
             raise FitError(f"rows {', '.join(map(str, written))} give {parameter.name} only one sign")
     cards = {}
@@ -397,7 +395,7 @@ def replay_cards(device, settings, folder):
             cards[f"r{row}"] = written[row]
             continue
         chosen = {}
-        for column, (sign, parameter) in enumerate(zip(signs, settings.parameters)):
+        for sign, parameter in zip(signs, settings.parameters):
             chosen[parameter.card] = kit.card_value(tt, parameter.card) if sign == "0" else values[(parameter.name, sign)]
         cards[f"r{row}"] = kit.with_values(tt, chosen)
     for corner in KIT_CORNERS:

@@ -56,7 +56,6 @@ class Parameter:
 class Settings:
     parameters: tuple
     fast: dict            # polarity -> {parameter: +1 or -1}
-    run: str
     evaluations: int
     starts: int
     path: Path
@@ -115,7 +114,7 @@ def settings(path=None):
         raise _config_error(path, f"fit.{missing.args[0]} is missing") from None
     if evaluations < 1 or starts < 1:
         raise _config_error(path, "fit.evaluations and fit.starts must be at least 1")
-    return Settings(tuple(parameters), fast, str(data["fast"].get("run", "")), evaluations, starts, path)
+    return Settings(tuple(parameters), fast, evaluations, starts, path)
 
 
 # devices and cards
