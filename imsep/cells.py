@@ -108,6 +108,11 @@ class Cell:
     group: str
     ports: list
     functions: dict
+    load_scale: float = 1.0
+
+    def load_index(self, x1_loads):
+        """The kit's load index for this cell in fF, from its x1 index."""
+        return [round(load * self.load_scale, 6) for load in x1_loads]
 
     @property
     def inputs(self):
@@ -160,9 +165,12 @@ def load(path=None):
     cells = {}
     for base, entry in data.items():
         try:
-            cell = Cell(base, entry["group"], list(entry["ports"]), dict(entry["functions"]))
+            cell = Cell(base, entry["group"], list(entry["ports"]), dict(entry["functions"]), entry["load_scale"])
         except KeyError as missing:
             raise CellError(f"cell {base} in {path} has no {missing}") from None
+        scale = cell.load_scale
+        if isinstance(scale, bool) or not isinstance(scale, (int, float)) or not scale > 0:
+            raise CellError(f"cell {base} in {path}: load_scale = {scale!r} is not a positive number")
         for output in cell.functions:
             if output not in cell.ports:
                 raise CellError(f"cell {base}: output {output} is not a port")

@@ -108,17 +108,21 @@ class NetlistStats:
     capacitance: float        # farads
 
 
-_UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
+_UNITS = {"t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+_NUMBER = re.compile(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)")
 
 
 def spice_number(token):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([a-z]*)", token.lower())
-    if not match:
+    """A SPICE number with its scale factor; letters after the factor (a unit) are ignored, as SPICE does."""
+    match = _NUMBER.fullmatch(token.lower())
+    if not match or match.group(2).startswith("e"):
         raise ValueError(f"not a SPICE number: {token!r}")
     value = float(match.group(1))
     suffix = match.group(2)
     if suffix.startswith("meg"):
         return value * 1e6
+    if suffix.startswith("mil"):
+        return value * 25.4e-6
     return value * _UNITS.get(suffix[:1], 1.0) if suffix else value
 
 

@@ -16,6 +16,15 @@ FF = 1e-15
 START_PS = 10.0
 PROBE_STOP_PS = 20000.0
 CHUNK = 16
+POINT_RESULTS = ("delay", "transition", "final", "input_charge", "supply_charge", "early_tail_current",
+                 "tail_current", "stop")
+
+# energy window: a point whose tail could still move its energy by more than TAIL_SHARE by four times
+# the window is run again with the window doubled
+TAIL_SPAN = 0.1
+TAIL_SHARE = 0.01
+ENERGY_FLOOR_FJ = 0.01
+STRETCHES = 5
 
 # centre rule: insert where bilinear interpolation misses by more than half the arcs bound
 CENTRE_PCT = 2.5
@@ -143,17 +152,22 @@ def nodesets(setting, levels, directive=".nodeset"):
     return "\n".join(lines)
 
 
-def window(slew_ps, load_ff, probe, step_scale=1.0):
+def window(slew_ps, load_ff, probe, step_scale=1.0, stretch=1.0):
     """Stop time and largest step in ps from the probe's delay and transition at the largest load."""
     scale = load_ff / probe["load_ff"]
     transition = probe["transition_ps"] * scale + 0.5 * slew_ps + 2.0
     delay = probe["delay_ps"] * scale + 0.6 * slew_ps + 2.0
     stop = START_PS + slew_ps / 0.8 + 3.0 * (delay + transition)
     step = min(max(min(slew_ps, transition) / 25.0, 0.1), 1.0)
-    return stop, step * step_scale
+    return stop * stretch, step * step_scale
 
 
-def arc_deck(setting, edge, points, probe=None, step_scale=1.0):
+def input_crossing(slew_ps):
+    """Time in ps at which the input ramp crosses 50%."""
+    return START_PS + 0.5 * slew_ps / 0.8
+
+
+def arc_deck(setting, edge, points, probe=None, step_scale=1.0, stretch=1.0):
     """One deck for one side state and input edge, sweeping (slew, load) points."""
     vdd = setting.vdd
     output = edge.state.output
@@ -163,15 +177,17 @@ def arc_deck(setting, edge, points, probe=None, step_scale=1.0):
         if probe is None:
             stop, step = PROBE_STOP_PS, 2.0
         else:
-            stop, step = window(slew, load, probe, step_scale)
+            stop, step = window(slew, load, probe, step_scale, stretch)
+        span = TAIL_SPAN * (stop - input_crossing(slew))
         key = f"p{index}"
         blocks.append(spice.render(
             "arc_point.sp", slew=f"{slew:.6g}p", load=f"{load:.6g}f", step=f"{step:.4g}p",
-            stop=f"{stop:.6g}p", final_at=f"{stop - 2 * step:.6g}p", pin=edge.state.pin, output=output, mid=f"{vdd / 2:.6g}",
+            stop=f"{stop:.6g}p", stop_seconds=f"{stop:.6g}e-12", final_at=f"{stop - 2 * step:.6g}p",
+            early_tail_from=f"{stop - 2 * span:.6g}p", tail_from=f"{stop - span:.6g}p", pin=edge.state.pin, output=output, mid=f"{vdd / 2:.6g}",
             input_edge=edge.input_edge, output_edge=edge.output_edge,
             first_level=f"{vdd * (0.1 if rising else 0.9):.6g}",
             second_level=f"{vdd * (0.9 if rising else 0.1):.6g}", key=key))
-        expected += [f"{key}.{name}" for name in ("delay", "transition", "final", "input_charge", "supply_charge")]
+        expected += [f"{key}.{name}" for name in POINT_RESULTS]
     return _arc_text(setting, edge, points[0], "\n".join(blocks)), expected
 
 
@@ -205,7 +221,55 @@ def read_point(values, key, vdd, rising):
         "transition": transition,
         "input_charge": -values[f"{key}.input_charge"],
         "supply_charge": -values[f"{key}.supply_charge"],
+        "early_tail_current": -values[f"{key}.early_tail_current"],
+        "tail_current": -values[f"{key}.tail_current"],
+        "stop": values[f"{key}.stop"] / PS,
     }
+
+
+# internal energy
+
+def internal_energy(found, slew_ps, load_ff, vdd, output_rises, start_pw, final_pw):
+    """Internal energy in fJ: supply energy less leakage and, for a rising output, the load's C V^2.
+
+    The starting state's leakage is taken off up to the input's 50% crossing and the final state's after it.
+    """
+    crossing = input_crossing(slew_ps) * PS
+    stop = found["stop"] * PS
+    energy = found["supply_charge"] * vdd - start_pw * 1e-12 * crossing - final_pw * 1e-12 * (stop - crossing)
+    if output_rises:
+        energy -= load_ff * FF * vdd ** 2
+    return energy / 1e-15
+
+
+def tail_energy(found, slew_ps, vdd, final_pw):
+    """Energy in fJ that the supply would still add by four times the window, above the final leakage.
+
+    A stack node left floating charges through subthreshold current, so the supply current can fall as
+    slowly as 1/t (AOI22xp5 R with B1 falling and A2, B2 high), long after a faster start. The excess
+    current over the last two tenths of the window is therefore taken to fall as a power of the time since
+    the input's crossing no steeper than 1/t, and as a constant where it does not fall.
+    """
+    crossing = input_crossing(slew_ps)
+    stop = found["stop"]
+    span = TAIL_SPAN * (stop - crossing)
+    leak = final_pw * 1e-12 / vdd
+    early, late = found["early_tail_current"] - leak, found["tail_current"] - leak
+    early_time, late_time = stop - 1.5 * span - crossing, stop - 0.5 * span - crossing
+    end, far = stop - crossing, 4 * stop - crossing
+    if early * late <= 0 or abs(late) >= abs(early):
+        power = 0.0
+    else:
+        power = min(math.log(early / late) / math.log(late_time / early_time), 1.0)
+    if power > 1 - 1e-6:
+        charge = abs(late) * late_time * math.log(far / end)
+    else:
+        charge = abs(late) * late_time ** power * (far ** (1 - power) - end ** (1 - power)) / (1 - power)
+    return charge * PS * vdd / 1e-15
+
+
+def settled(energy_fj, tail_fj):
+    return tail_fj <= TAIL_SHARE * max(abs(energy_fj), ENERGY_FLOOR_FJ)
 
 
 # A free operating point of FAx1 converges falsely (A0 B0 CI1 R gave -1.7 nA to 0.3 nA as the solver's
@@ -281,58 +345,103 @@ class CellResult:
     seconds: float = 0.0
 
 
-class Runner:
-    """Collects points for many edges, runs them in chunks and keeps the results."""
+def state_key(cell, levels):
+    return tuple(int(levels[pin]) for pin in cell.inputs)
 
-    def __init__(self, setting, jobs):
+
+def edge_states(edge):
+    """Input levels before and after an edge."""
+    start = _start_levels(edge)
+    final = dict(start, **{edge.state.pin: 1 - start[edge.state.pin]})
+    return start, final
+
+
+class Runner:
+    """Collects points for many edges, runs them in chunks and keeps the results.
+
+    With leakage given ({input levels: pW}), every point with a probe also gets its internal energy, and a
+    point whose supply current has not settled is run again with its window doubled, at most STRETCHES times.
+    """
+
+    def __init__(self, setting, jobs, leakage=None):
         self.setting = setting
         self.jobs = jobs
+        self.leakage = leakage
         self.results = {}
         self.transients = 0
         self.timed = 0
         self.seconds = 0.0
 
+    def where(self, edge, point):
+        return (f"{self.setting.name} {self.setting.corner['name']} {edge.state.pin} {edge.input_edge} "
+                f"{edge.state.label()} at {point[0]:g} ps, {point[1]:g} fF")
+
+    def probe(self, edges, point, label):
+        """Delay and transition of each edge at one point in a long window, from which its windows are set."""
+        self.run({edge: [point] for edge in edges}, {}, label)
+        probes = {}
+        for edge in edges:
+            found = self.results.pop((edge, point))
+            probes[edge] = {"load_ff": point[1], "delay_ps": found["delay"], "transition_ps": found["transition"]}
+        return probes
+
     def run(self, wanted, probes, label):
-        tasks, owners = [], []
-        for edge, points in wanted.items():
-            points = [p for p in points if (edge, p) not in self.results]
-            for start in range(0, len(points), CHUNK):
-                chunk = points[start:start + CHUNK]
-                tasks.append(arc_deck(self.setting, edge, chunk, probes.get(edge)))
-                owners.append((edge, chunk))
-        outcomes = pool.run_decks(tasks, self.jobs, label)
-        for (edge, chunk), (deck, _), (values, seconds) in zip(owners, tasks, outcomes):
-            rising = edge.output_edge == "rise"
-            for index, point in enumerate(chunk):
-                try:
-                    self.results[(edge, point)] = read_point(values, f"p{index}", self.setting.vdd, rising)
-                except CharacterisationError as error:
-                    raise CharacterisationError(
-                        f"{self.setting.name} {edge.state.pin} {edge.input_edge} {edge.state.label()} "
-                        f"at {point[0]} ps, {point[1]} fF: {error}") from None
-            self.transients += len(chunk)
-            if seconds is not None:
-                self.timed += len(chunk)
-                self.seconds += seconds
+        pending = {edge: [p for p in points if (edge, p) not in self.results] for edge, points in wanted.items()}
+        stretch = 1
+        for attempt in range(STRETCHES + 1):
+            tasks, owners = [], []
+            for edge, points in pending.items():
+                for start in range(0, len(points), CHUNK):
+                    chunk = points[start:start + CHUNK]
+                    tasks.append(arc_deck(self.setting, edge, chunk, probes.get(edge), stretch=stretch))
+                    owners.append((edge, chunk))
+            suffix = f" window x{stretch}" if attempt else ""
+            outcomes = pool.run_decks(tasks, self.jobs, label + suffix)
+            unsettled = {}
+            for (edge, chunk), (values, seconds) in zip(owners, outcomes):
+                rising = edge.output_edge == "rise"
+                for index, point in enumerate(chunk):
+                    try:
+                        found = read_point(values, f"p{index}", self.setting.vdd, rising)
+                    except CharacterisationError as error:
+                        raise CharacterisationError(f"{self.where(edge, point)}: {error}") from None
+                    found["stretch"] = stretch
+                    if probes.get(edge) is not None and self.leakage is not None:
+                        start, final = (self.leakage[state_key(self.setting.cell, s)] for s in edge_states(edge))
+                        found["energy"] = internal_energy(found, point[0], point[1], self.setting.vdd, rising,
+                                                          start, final)
+                        found["tail_energy"] = tail_energy(found, point[0], self.setting.vdd, final)
+                        if not settled(found["energy"], found["tail_energy"]):
+                            unsettled.setdefault(edge, []).append((point, found))
+                            continue
+                    self.results[(edge, point)] = found
+                self.transients += len(chunk)
+                if seconds is not None:
+                    self.timed += len(chunk)
+                    self.seconds += seconds
+            if not unsettled:
+                return
+            pending = {edge: [point for point, _ in found_list] for edge, found_list in unsettled.items()}
+            stretch *= 2
+        edge, found_list = next(iter(unsettled.items()))
+        point, found = found_list[0]
+        raise CharacterisationError(
+            f"{self.where(edge, point)}: supply current still {found['tail_energy']:.3g} fJ from settled "
+            f"against {found['energy']:.3g} fJ of internal energy with a {found['stop']:.4g} ps window")
 
 
 def characterise(cell, flavour, corner_name, jobs=None, config=None, rounds=ROUNDS):
     config = config or settings()
     setting = Setting(cell, flavour, corner(corner_name, config), config["supply"]["vdd"])
     slews = [float(x) for x in config["index"]["slew_ps"]]
-    loads = [float(x) for x in config["index"]["load_ff"]]
+    loads = cell.load_index(float(x) for x in config["index"]["load_ff"])
     groups = cell.timing_groups()
     edges = [Edge(state, input_edge) for group in groups for state in group.states
              for input_edge in ("rise", "fall")]
-    runner = Runner(setting, jobs)
+    leakage = _leakage(setting, jobs)
+    runner = Runner(setting, jobs, {state_key(cell, state): power for state, power in leakage})
 
-    # probe at the largest load sets each edge's window
-    probe_point = (slews[0], loads[-1])
-    runner.run({edge: [probe_point] for edge in edges}, {}, f"{setting.name} {corner_name} probe")
-    probes = {}
-    for edge in edges:
-        found = runner.results.pop((edge, probe_point))
-        probes[edge] = {"load_ff": loads[-1], "delay_ps": found["delay"], "transition_ps": found["transition"]}
+    probes = runner.probe(edges, (slews[0], loads[-1]), f"{setting.name} {corner_name} probe")
 
     indices = {(g, out): (list(slews), list(loads)) for g in range(len(groups)) for out in ("rise", "fall")}
 
@@ -377,10 +486,10 @@ def characterise(cell, flavour, corner_name, jobs=None, config=None, rounds=ROUN
 
     tables = _tables(groups, edges, indices, runner.results, owner)
     result = CellResult(setting, [], _capacitance(cell, edges, runner.results, setting.vdd, slews, loads),
-                        _leakage(setting, jobs), {}, inserted, remaining)
+                        leakage, {}, inserted, remaining)
     for g, group in enumerate(groups):
         result.groups.append((group, {"rise": tables[(g, "rise")], "fall": tables[(g, "fall")]}))
-    result.energy = _energy(groups, edges, indices, runner.results, owner, setting, result.leakage, probes)
+    result.energy = _energy(groups, edges, indices, runner.results, owner)
     result.transients, result.timed, result.seconds = runner.transients, runner.timed, runner.seconds
     return result
 
@@ -426,23 +535,14 @@ def _leakage(setting, jobs):
     return [(state, read_leakage(setting, state, values)) for state, (values, _) in zip(states, outcomes)]
 
 
-def _energy(groups, edges, indices, results, owner, setting, leakage, probes):
-    """Internal energy in fJ from the supply, less leakage over the window and the load's CV2."""
-    leak_watts = max(p for _, p in leakage) * 1e-12
+def _energy(groups, edges, indices, results, owner):
+    """Internal energy tables in fJ, the mean over the side states of each group."""
     energy = {}
     for (g, out), (slews, loads) in indices.items():
         members = [edge for edge in edges if owner(edge) == g and edge.output_edge == out]
         table = np.zeros((len(slews), len(loads)))
         for i, slew in enumerate(slews):
             for j, load in enumerate(loads):
-                values = []
-                for edge in members:
-                    found = results[(edge, (slew, load))]
-                    stop, _ = window(slew, load, probes[edge])
-                    total = found["supply_charge"] * setting.vdd - leak_watts * stop * PS
-                    if out == "rise":
-                        total -= load * FF * setting.vdd ** 2
-                    values.append(total / 1e-15)
-                table[i, j] = float(np.mean(values))
+                table[i, j] = float(np.mean([results[(edge, (slew, load))]["energy"] for edge in members]))
         energy[(g, out)] = table
     return energy

@@ -2,10 +2,14 @@
 
 import argparse
 import json
+import subprocess
 import sys
 import time
 from pathlib import Path
 
+from liberty.parser import parse_liberty
+
+from imsep.cells import ROOT
 from imsep.cli import source_commit
 
 
@@ -40,7 +44,77 @@ def signoff_figures(path):
             "verdict": report.get("verdict"), "version": report.get("version")}
 
 
-def render(summaries, figures, stamp):
+# energy against an earlier release
+
+def grid_energies(text, slew=5.0):
+    """Internal energy at one slew and every load of each cell, pin and edge of a library text."""
+    found = {}
+    library = parse_liberty(text)
+    for cell in library.get_groups("cell"):
+        name = str(cell.args[0]).strip('"')
+        for pin in cell.get_groups("pin"):
+            for group in pin.get_groups("internal_power"):
+                related = str(group["related_pin"]).strip('"')
+                for edge in ("rise", "fall"):
+                    table = group.get_group(f"{edge}_power")
+                    slews = list(table.get_array("index_1")[0])
+                    loads = list(table.get_array("index_2")[0])
+                    if slew not in slews:
+                        raise SystemExit(f"{name} {related} {edge}_power has no {slew:g} ps point")
+                    row = table.get_array("values")[slews.index(slew)]
+                    found[(name, related, edge)] = dict(zip(loads, (float(value) for value in row)))
+    if not found:
+        raise SystemExit("a library holds no internal power table")
+    return found
+
+
+def previous_file(revision, path):
+    process = subprocess.run(["git", "show", f"{revision}:{path}"], cwd=ROOT, capture_output=True, text=True)
+    if process.returncode:
+        raise SystemExit(f"{path} is not in revision {revision}: {process.stderr.strip()}")
+    return process.stdout
+
+
+def energy_changes(folder, revision):
+    """Rows of old and new energy at 5 ps and the smallest load that both libraries hold."""
+    rows, runs = [], {}
+    for path in sorted(Path(folder).glob("imsep_*.lib")):
+        relative = path.resolve().relative_to(ROOT).as_posix()
+        old_run = json.loads(previous_file(revision, relative[:-4] + ".json"))["run"]
+        new_run = json.loads(path.with_suffix(".json").read_text())["run"]
+        runs[path.name] = (old_run, new_run)
+        old, new = grid_energies(previous_file(revision, relative)), grid_energies(path.read_text())
+        for key in sorted(new, key=lambda key: (key[0], key[1], key[2] != "rise")):
+            if key not in old:
+                raise SystemExit(f"{path.name}: {' '.join(key)} is not in revision {revision}")
+            common = sorted(set(old[key]) & set(new[key]))
+            if not common:
+                raise SystemExit(f"{path.name}: {' '.join(key)} shares no load with revision {revision}")
+            load = common[0]
+            rows.append((path.name, *key, load, old[key][load], new[key][load]))
+    return rows, runs
+
+
+def energy_section(rows, runs, revision):
+    lines = ["## Internal energy against the last release", "",
+             f"Internal energy in fJ at 5 ps and the smallest load held by both this release and revision "
+             f"{revision}, read from the two libraries. The energy is now integrated until the supply current "
+             "has settled, with each state's leakage taken off on its own side of the input's crossing, and the "
+             "load index follows each cell's drive, so the comparison is at the smallest load the two indices "
+             "share.", "",
+             "| Library | Cell | Pin | Output edge | Load (fF) | Old (fJ) | New (fJ) | Change |",
+             "|---|---|---|---|---|---|---|---|"]
+    for library, cell, pin, edge, load, old, new in rows:
+        change = f"{100 * (new / old - 1):+.1f}%" if abs(old) > 1e-12 else "from zero"
+        lines.append(f"| {library} | {cell} | {pin} | {edge} | {load:g} | {old:.4g} | {new:.4g} | {change} |")
+    lines += ["", "The runs that made each pair:", ""]
+    for library, (old_run, new_run) in runs.items():
+        lines.append(f"- {library}: old `{old_run['command']}`, commit {old_run['commit']}, {old_run['date']}; "
+                     f"new `{new_run['command']}`, commit {new_run['commit']}, {new_run['date']}")
+    return lines + [""]
+
+
+def render(summaries, figures, stamp, energy=None):
     lines = [
         "# NLDM characterisation",
         "",
@@ -81,6 +155,8 @@ def render(summaries, figures, stamp):
               "passed.", ""]
     if figures["arcs_failed"]:
         lines += ["Arcs items that failed:", ""] + [f"- {name}" for name in figures["arcs_failed"]] + [""]
+    if energy is not None:
+        lines += energy_section(*energy)
     lines += ["## Inserted points", "",
               "| Cell | Corner | Timing group | Output edge | Slew (ps) | Load (fF) |", "|---|---|---|---|---|---|"]
     lines += inserted or ["| none | | | | | |"]
@@ -92,9 +168,14 @@ def main(argv=None):
     parser.add_argument("--lib", default="lib")
     parser.add_argument("--signoff", default="build/signoff/imsep/report.json")
     parser.add_argument("--out", default="reports/nldm.md")
+    parser.add_argument("--previous", help="git revision of the last release, whose energies are compared")
     args = parser.parse_args(argv)
     stamp = {"date": time.strftime("%Y-%m-%d"), "commit": source_commit()}
-    text = render(load_summaries(args.lib), signoff_figures(args.signoff), stamp)
+    energy = None
+    if args.previous:
+        rows, runs = energy_changes(args.lib, args.previous)
+        energy = (rows, runs, args.previous)
+    text = render(load_summaries(args.lib), signoff_figures(args.signoff), stamp, energy)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(text)
     print(f"wrote {args.out}", file=sys.stderr)

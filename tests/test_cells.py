@@ -98,3 +98,26 @@ def test_entry_without_group(tmp_path):
     path.write_text('[INVx1]\nports = ["VSS", "VDD", "A", "Y"]\nfunctions = { Y = "!A" }\n')
     with pytest.raises(cells.CellError, match="group"):
         cells.load(path)
+
+
+def test_entry_without_load_scale(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text('[INVx1]\ngroup = "INVBUF"\nports = ["VSS", "VDD", "A", "Y"]\nfunctions = { Y = "!A" }\n')
+    with pytest.raises(cells.CellError, match="load_scale"):
+        cells.load(path)
+
+
+@pytest.mark.parametrize("scale", ["0", "-1", '"8"', "true"])
+def test_load_scale_must_be_a_positive_number(tmp_path, scale):
+    path = tmp_path / "cells.toml"
+    path.write_text(f'[BUFx8]\ngroup = "INVBUF"\nload_scale = {scale}\nports = ["VSS", "VDD", "A", "Y"]\n'
+                    'functions = { Y = "A" }\n')
+    with pytest.raises(cells.CellError, match=f"{path}.*load_scale"):
+        cells.load(path)
+
+
+def test_load_index_scales_the_x1_index(library):
+    x1 = [0.72, 1.44, 46.08]
+    assert library["BUFx8"].load_index(x1) == [5.76, 11.52, 368.64]
+    assert library["AOI22xp5"].load_index(x1) == [0.36, 0.72, 23.04]
+    assert library["INVx1"].load_index(x1) == x1

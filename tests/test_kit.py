@@ -119,3 +119,15 @@ def test_logic_nodes_follow_the_state_through_both_stages_of_a_buffer():
 def test_logic_nodes_reject_an_unknown_port():
     with pytest.raises(kit.KitError, match="Q"):
         kit.logic_nodes("INVx1", "R", {"Q": 1})
+
+
+@pytest.mark.parametrize("token, value", [("0.72f", 0.72e-15), ("1.5meg", 1.5e6), ("5", 5.0), ("-2e-3u", -2e-9),
+                                          ("3.3K", 3.3e3), ("10P", 10e-12), ("2mil", 50.8e-6), ("1.2V", 1.2), (".5n", 0.5e-9)])
+def test_spice_number_by_hand(token, value):
+    assert kit.spice_number(token) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("token", ["f0.72", "", "abc", "1e", "0.7-", "1,5", "1.2.3"])
+def test_spice_number_refuses_a_garbled_token(token):
+    with pytest.raises(ValueError, match="not a SPICE number"):
+        kit.spice_number(token)

@@ -9,20 +9,26 @@ from imsep import cells, liberty, nldm
 
 ROOT = Path(__file__).resolve().parent.parent
 
+SLEWS = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
+LOADS = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]
+INSERTED = ([5.0, 10.0, 20.0, 40.0, 80.0, 120.0, 160.0, 320.0],
+            [0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 11.52, 23.04, 46.08])
 
-def fake_result(base):
+
+def fake_result(base, slews=(5.0, 20.0, 320.0), loads=(0.72, 2.88, 11.52, 46.08), inserted=None):
+    """A result with made-up tables; inserted maps (group index, edge) to a table's own (slews, loads)."""
     config = nldm.settings()
     cell = cells.load()[base]
     setting = nldm.Setting(cell, "R", nldm.corner("tt_25c", config), config["supply"]["vdd"])
-    slews = [5.0, 20.0, 320.0]
-    loads = [0.72, 2.88, 11.52, 46.08]
     groups = []
     energy = {}
     for g, group in enumerate(cell.timing_groups()):
         tables = {}
         for offset, edge in enumerate(("rise", "fall")):
-            delay = np.array([[10 * g + offset + i + 0.1 * j for j in range(len(loads))] for i in range(len(slews))])
-            tables[edge] = nldm.Table(group.pin, group.output, edge, slews, loads, delay, 2 * delay)
+            table_slews, table_loads = (list(axis) for axis in (inserted or {}).get((g, edge), (slews, loads)))
+            delay = np.array([[10 * g + offset + i + 0.1 * j for j in range(len(table_loads))]
+                              for i in range(len(table_slews))])
+            tables[edge] = nldm.Table(group.pin, group.output, edge, table_slews, table_loads, delay, 2 * delay)
             energy[(g, edge)] = delay / 100
         groups.append((group, tables))
     capacitance = {pin: {"rise": 0.5 + k / 10, "fall": 0.55 + k / 10} for k, pin in enumerate(cell.inputs)}
@@ -30,11 +36,33 @@ def fake_result(base):
     return nldm.CellResult(setting, groups, capacitance, leakage, energy), config
 
 
+def write_fake(path, results, config):
+    first = results[0].setting
+    return liberty.write(path, results, config, first.cell.group, "R", first.corner, "imsep cells --test")
+
+
 def write_and_parse(tmp_path, base):
     result, config = fake_result(base)
-    path = liberty.write(tmp_path / "sample.lib", [result], config, result.setting.cell.group, "R",
-                         result.setting.corner, "imsep cells --test")
+    path = write_fake(tmp_path / "sample.lib", [result], config)
     return result, parse_liberty(path.read_text())
+
+
+def templates(library, kind):
+    return {group.args[0]: [list(group.get_array("index_1")[0]), list(group.get_array("index_2")[0])]
+            for group in library.get_groups(kind)}
+
+
+def tables(library):
+    """Every table of the library as (template kind, template name, index_1, index_2)."""
+    found = []
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for owner, kind in (("timing", "lu_table_template"), ("internal_power", "power_lut_template")):
+                for group in pin.get_groups(owner):
+                    for table in group.groups:
+                        found.append((kind, table.args[0], list(table.get_array("index_1")[0]),
+                                      list(table.get_array("index_2")[0])))
+    return found
 
 
 def test_tables_read_back_in_both_axes(tmp_path):
@@ -75,6 +103,43 @@ def test_header_states_the_configured_units_and_thresholds(tmp_path):
     assert str(library["time_unit"]).strip('"') == "1ps"
     assert float(library["slew_upper_threshold_pct_rise"]) == 90
     assert float(library["nom_temperature"]) == 25
+
+
+def test_every_table_names_a_template_of_its_own_index(tmp_path):
+    inserted = {(0, "rise"): INSERTED}
+    result, config = fake_result("AOI22xp5", SLEWS, LOADS, inserted)
+    text = write_fake(tmp_path / "inserted.lib", [result], config).read_text()
+    assert text.rindex("_template (") < text.index("cell (")
+    library = parse_liberty(text)
+
+    assert set(templates(library, "lu_table_template")) == {"delay_template_7x7", "delay_template_8x9"}
+    assert set(templates(library, "power_lut_template")) == {"energy_template_7x7", "energy_template_8x9"}
+    assert templates(library, "lu_table_template")["delay_template_8x9"] == [*INSERTED]
+
+    found = tables(library)
+    assert len(found) == 4 * 4 + 4 * 2
+    for kind, name, slews, loads in found:
+        assert templates(library, kind)[name] == [slews, loads], name
+    assert sum(len(slews) == 8 for _, _, slews, _ in found) == 3
+
+
+def test_indices_of_one_shape_are_numbered_and_set_max_capacitance(tmp_path):
+    config = nldm.settings()
+    scaled = {"INVx1": 1, "BUFx8": 8, "AOI22xp5": 0.5}
+    results = [fake_result(base, SLEWS, [round(load * scale, 6) for load in LOADS])[0]
+               for base, scale in scaled.items()]
+    library = parse_liberty(write_fake(tmp_path / "scaled.lib", results, config).read_text())
+
+    delay = templates(library, "lu_table_template")
+    assert list(delay) == ["delay_template_7x7", "delay_template_7x7_2", "delay_template_7x7_3"]
+    assert [loads[0] for _, loads in delay.values()] == [0.36, 0.72, 5.76]
+    for kind, name, slews, loads in tables(library):
+        assert templates(library, kind)[name] == [slews, loads], name
+
+    largest = {"INVx1": 46.08, "BUFx8": 368.64, "AOI22xp5": 23.04}
+    for base, load in largest.items():
+        pin = library.get_group("cell", f"{base}_ASAP7_75t_R").get_group("pin", "Y")
+        assert float(pin["max_capacitance"]) == pytest.approx(load)
 
 
 def test_numbers_refuse_nan():

@@ -132,10 +132,13 @@ def test_tables_take_the_slowest_side_state_in_either_order(first, second):
 
 def test_read_point_rejects_an_unsettled_output_and_a_negative_transition():
     good = {"p0.delay": 20e-12, "p0.transition": 30e-12, "p0.final": 0.699,
-            "p0.input_charge": -4e-16, "p0.supply_charge": -5e-16}
+            "p0.input_charge": -4e-16, "p0.supply_charge": -5e-16, "p0.tail_current": -2e-9,
+            "p0.early_tail_current": -3e-9, "p0.stop": 120e-12}
     found = nldm.read_point(good, "p0", 0.7, rising=True)
     assert found["delay"] == pytest.approx(20.0)
     assert found["input_charge"] == pytest.approx(4e-16)
+    assert found["tail_current"] == pytest.approx(2e-9)
+    assert found["stop"] == pytest.approx(120.0)
     with pytest.raises(nldm.CharacterisationError):
         nldm.read_point(dict(good, **{"p0.final": 0.6}), "p0", 0.7, rising=True)
     with pytest.raises(nldm.CharacterisationError):
@@ -153,6 +156,12 @@ def test_window_grows_with_load_and_slew_and_clamps_the_step():
     assert small_stop < large_stop
     assert large_stop > nldm.START_PS + 320.0 / 0.8 + 200.0 + 400.0
     assert 0.1 <= small_step <= large_step <= 1.0
+
+
+def test_stretch_scales_the_stop_and_not_the_step():
+    probe = {"load_ff": 46.08, "delay_ps": 200.0, "transition_ps": 400.0}
+    stop, step = nldm.window(5.0, 0.72, probe)
+    assert nldm.window(5.0, 0.72, probe, stretch=4) == (pytest.approx(4 * stop), step)
 
 
 def test_unknown_corner_is_an_error():
@@ -214,3 +223,119 @@ def test_leakage_deck_holds_the_logic_state():
     assert "let ground = i(vss)\n" in deck
     low = nldm.leakage_deck(setting, {"A": 0})[0]
     assert "let ground = i(vss) + i(vin_A)\n" in low
+
+
+# internal energy
+
+def _found(supply_fc, stop_ps, tail_na=0.0, early_na=None):
+    return {"supply_charge": supply_fc * 1e-15, "stop": stop_ps, "tail_current": tail_na * 1e-9,
+            "early_tail_current": (tail_na if early_na is None else early_na) * 1e-9}
+
+
+def test_internal_energy_by_hand():
+    # 3 fC from 0.7 V is 2.1 fJ; the input crosses 50% at 10 + 12.5 ps
+    found = _found(3.0, 110.0)
+    start_pw, final_pw = 2e6, 1e6
+    leak = 2e6 * 1e-12 * 22.5e-12 + 1e6 * 1e-12 * 87.5e-12
+    assert nldm.internal_energy(found, 20.0, 1.44, 0.7, False, start_pw, final_pw) == pytest.approx(2.1 - leak / 1e-15)
+    load = 1.44 * 0.7 ** 2
+    assert nldm.internal_energy(found, 20.0, 1.44, 0.7, True, start_pw, final_pw) == pytest.approx(
+        2.1 - leak / 1e-15 - load)
+
+
+def test_internal_energy_takes_each_state_s_leakage_on_its_own_side_of_the_crossing():
+    found = _found(3.0, 110.0)
+    first = nldm.internal_energy(found, 20.0, 1.44, 0.7, False, 2e6, 1e6)
+    second = nldm.internal_energy(found, 20.0, 1.44, 0.7, False, 1e6, 2e6)
+    # swapping the states moves 1 uW over (87.5 - 22.5) ps
+    assert second - first == pytest.approx(-1e6 * 1e-12 * 65e-12 / 1e-15)
+
+
+# A window of 110 ps with the crossing at 22.5 ps: the two tail averages sit at 74.375 and 83.125 ps after
+# the crossing, the window ends 87.5 ps after it, and four times the window 417.5 ps after it.
+EARLY, LATE, END, FAR = 74.375, 83.125, 87.5, 417.5
+
+
+def test_tail_energy_of_a_1_over_t_tail():
+    # 1 nW of leakage at 0.7 V is 1/0.7 nA; the excess falls as 1/t from 2 nA
+    leak_na = 1 / 0.7
+    found = _found(3.0, 110.0, tail_na=leak_na + 2.0, early_na=leak_na + 2.0 * LATE / EARLY)
+    hand = 2e-9 * LATE * math.log(FAR / END) * 1e-12 * 0.7 / 1e-15
+    assert nldm.tail_energy(found, 20.0, 0.7, 1000.0) == pytest.approx(hand, rel=1e-6)
+
+
+def test_tail_energy_of_a_flat_or_rising_tail_is_held_constant():
+    hand = 2e-9 * (FAR - END) * 1e-12 * 0.7 / 1e-15
+    flat = _found(3.0, 110.0, tail_na=2.0)
+    assert nldm.tail_energy(flat, 20.0, 0.7, 0.0) == pytest.approx(hand)
+    rising = _found(3.0, 110.0, tail_na=2.0, early_na=1.5)
+    assert nldm.tail_energy(rising, 20.0, 0.7, 0.0) == pytest.approx(hand)
+    crossing_zero = _found(3.0, 110.0, tail_na=2.0, early_na=-1.0)
+    assert nldm.tail_energy(crossing_zero, 20.0, 0.7, 0.0) == pytest.approx(hand)
+
+
+def test_tail_energy_of_a_fast_tail_is_taken_as_1_over_t():
+    fast = _found(3.0, 110.0, tail_na=2.0, early_na=200.0)
+    slow = _found(3.0, 110.0, tail_na=2.0, early_na=2.0 * LATE / EARLY)
+    assert nldm.tail_energy(fast, 20.0, 0.7, 0.0) == pytest.approx(nldm.tail_energy(slow, 20.0, 0.7, 0.0))
+
+
+def test_tail_energy_of_a_tail_slower_than_1_over_t():
+    # the excess falls as t^-0.5 from 2 nA
+    found = _found(3.0, 110.0, tail_na=2.0, early_na=2.0 * (LATE / EARLY) ** 0.5)
+    hand = 2e-9 * LATE ** 0.5 * (FAR ** 0.5 - END ** 0.5) / 0.5 * 1e-12 * 0.7 / 1e-15
+    assert nldm.tail_energy(found, 20.0, 0.7, 0.0) == pytest.approx(hand, rel=1e-6)
+
+
+def test_settled_just_past_each_limit():
+    limit = nldm.TAIL_SHARE * 2.0
+    assert nldm.settled(2.0, 0.999 * limit)
+    assert not nldm.settled(2.0, 1.001 * limit)
+    assert nldm.settled(-2.0, 0.999 * limit)
+    floor = nldm.TAIL_SHARE * nldm.ENERGY_FLOOR_FJ
+    assert nldm.settled(0.0, 0.999 * floor)
+    assert not nldm.settled(0.0, 1.001 * floor)
+
+
+def _fake_runs(settles_at):
+    """A stand-in for the pool whose supply current settles once the window is settles_at times the first."""
+    import re
+
+    def run_decks(tasks, jobs=None, label=""):
+        outcomes = []
+        for deck, expected in tasks:
+            stretch = float(label.rsplit("x", 1)[1]) if "window x" in label else 1.0
+            values = {}
+            for key in {name.split(".")[0] for name in expected}:
+                stop = float(re.search(rf"RESULT {key}.stop ([^\s\"]+)", deck).group(1))
+                values.update({f"{key}.delay": 10e-12, f"{key}.transition": 12e-12, f"{key}.final": 0.7,
+                               f"{key}.input_charge": -1e-16, f"{key}.supply_charge": -3e-15, f"{key}.stop": stop,
+                               f"{key}.tail_current": -1e-6 if stretch < settles_at else -1e-12,
+                               f"{key}.early_tail_current": -1e-6 if stretch < settles_at else -1e-12})
+            outcomes.append((values, 0.1))
+        return outcomes
+    return run_decks
+
+
+@pytest.mark.parametrize("settles_at, runs", [(1, 1), (4, 3)])
+def test_runner_doubles_the_window_until_the_supply_settles(monkeypatch, settles_at, runs):
+    setting = _inverter_setting()
+    edge = nldm.Edge(setting.cell.side_states()[0], "fall")
+    monkeypatch.setattr(nldm.pool, "run_decks", _fake_runs(settles_at))
+    runner = nldm.Runner(setting, 1, {(0,): 1.0, (1,): 1.0})
+    probe = {"load_ff": 46.08, "delay_ps": 20.0, "transition_ps": 30.0}
+    runner.run({edge: [(5.0, 0.72)]}, {edge: probe}, "test")
+    found = runner.results[(edge, (5.0, 0.72))]
+    assert found["stretch"] == settles_at
+    assert found["stop"] == pytest.approx(nldm.window(5.0, 0.72, probe)[0] * settles_at, rel=1e-5)
+    assert runner.transients == runs
+
+
+def test_runner_names_a_point_that_never_settles(monkeypatch):
+    setting = _inverter_setting()
+    edge = nldm.Edge(setting.cell.side_states()[0], "rise")
+    monkeypatch.setattr(nldm.pool, "run_decks", _fake_runs(2 ** (nldm.STRETCHES + 1)))
+    runner = nldm.Runner(setting, 1, {(0,): 1.0, (1,): 1.0})
+    probe = {"load_ff": 46.08, "delay_ps": 20.0, "transition_ps": 30.0}
+    with pytest.raises(nldm.CharacterisationError, match="INVx1_ASAP7_75t_R tt_25c A rise none at 5 ps, 0.72 fF"):
+        runner.run({edge: [(5.0, 0.72)]}, {edge: probe}, "test")

@@ -59,3 +59,45 @@ def test_cli_rejects_an_unknown_group_and_flavour(capsys):
     assert "NOKIT" in capsys.readouterr().err
     with pytest.raises(SystemExit):
         cli.main(["cells", "--group", "AO", "--flavour", "XL", "--corner", "tt_25c"])
+
+
+# energy against an earlier release
+
+def _library(tmp_path, name, scale):
+    from test_liberty import LOADS, SLEWS, fake_result, write_fake
+    result, config = fake_result("INVx1", SLEWS, LOADS)
+    for key in result.energy:
+        result.energy[key] = result.energy[key] * scale
+    return write_fake(tmp_path / name, [result], config)
+
+
+def test_grid_energies_read_each_pin_and_edge_at_5_ps(tmp_path):
+    from test_liberty import LOADS, SLEWS, fake_result
+    result, _ = fake_result("INVx1", SLEWS, LOADS)
+    found = report.grid_energies(_library(tmp_path, "a.lib", 1.0).read_text())
+    assert found[("INVx1_ASAP7_75t_R", "A", "rise")][LOADS[0]] == pytest.approx(result.energy[(0, "rise")][0, 0])
+    assert found[("INVx1_ASAP7_75t_R", "A", "fall")][LOADS[-1]] == pytest.approx(result.energy[(0, "fall")][0, -1])
+
+
+def test_grid_energies_need_a_5_ps_point(tmp_path):
+    text = _library(tmp_path, "a.lib", 1.0).read_text()
+    with pytest.raises(SystemExit):
+        report.grid_energies(text, slew=7.0)
+    with pytest.raises(SystemExit):
+        report.grid_energies('library (empty) {\n}\n')
+
+
+def test_energy_section_states_the_change_and_both_runs():
+    rows = [("x.lib", "INVx1_ASAP7_75t_R", "A", "rise", 0.72, 0.2, 0.25),
+            ("x.lib", "INVx1_ASAP7_75t_R", "A", "fall", 0.72, -0.05, -0.04)]
+    runs = {"x.lib": ({"command": "imsep cells old", "commit": "aaa", "date": "2026-12-19"},
+                      {"command": "imsep cells new", "commit": "bbb", "date": "2026-12-20"})}
+    text = "\n".join(report.energy_section(rows, runs, "aaa"))
+    assert "| x.lib | INVx1_ASAP7_75t_R | A | rise | 0.72 | 0.2 | 0.25 | +25.0% |" in text
+    assert "| -0.05 | -0.04 | -20.0% |" in text
+    assert "old `imsep cells old`, commit aaa, 2026-12-19; new `imsep cells new`, commit bbb" in text
+
+
+def test_a_revision_without_the_library_fails():
+    with pytest.raises(SystemExit, match="not in revision"):
+        report.previous_file("HEAD", "lib/imsep_NOKIT_R_tt_0p70v_25c.lib")

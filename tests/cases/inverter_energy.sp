@@ -1,0 +1,27 @@
+* INVx1 R with 0 V ammeters on its supply pin and on its load, one input edge at 100 ps
+.include MODELS
+.temp 25
+.options method=gear reltol=1e-5 abstol=1e-12 chgtol=1e-18
+
+NETLIST
+
+vdd supply 0 0.7
+vsupply supply VDD 0
+vss VSS 0 0
+vin A 0 pwl(0 FROM_LEVEL 100p FROM_LEVEL 125p TO_LEVEL)
+xdut VSS VDD A Y INVx1_ASAP7_75t_R
+vload Y loaded 0
+cload loaded 0 2.88f
+
+.control
+tran 0.05p 2100p 0 0.05p
+meas tran before avg i(vsupply) from=20p to=95p
+meas tran after avg i(vsupply) from=1900p to=2100p
+meas tran supply integ i(vsupply) from=0 to=2100p
+meas tran load integ i(vload) from=0 to=2100p
+echo "RESULT before $&before"
+echo "RESULT after $&after"
+echo "RESULT supply $&supply"
+echo "RESULT load $&load"
+.endc
+.end

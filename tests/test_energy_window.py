@@ -1,0 +1,51 @@
+import pytest
+
+from imsep import cells, nldm, pool
+
+# every cell of the INVBUF and AO groups, in every flavour, at both corners
+CELLS = [cell.base for group in ("INVBUF", "AO") for cell in cells.group_cells(cells.load(), group)]
+CASES = [(base, flavour, corner) for base in CELLS for flavour in ("R", "L", "SL") for corner in ("tt_25c", "tt_125c")]
+SLEW = 5.0
+
+
+def energies(base, flavour, corner_name):
+    """Internal energy of every edge at 5 ps and the cell's smallest load, in its chosen window and in four times it."""
+    config = nldm.settings()
+    cell = cells.load()[base]
+    setting = nldm.Setting(cell, flavour, nldm.corner(corner_name, config), config["supply"]["vdd"])
+    loads = cell.load_index(config["index"]["load_ff"])
+    leakage = {nldm.state_key(cell, state): power for state, power in nldm._leakage(setting, None)}
+    runner = nldm.Runner(setting, None, leakage)
+    edges = [nldm.Edge(state, input_edge) for state in cell.side_states() for input_edge in ("rise", "fall")]
+    probes = runner.probe(edges, (SLEW, loads[-1]), "probe")
+    point = (SLEW, loads[0])
+    runner.run({edge: [point] for edge in edges}, probes, "chosen window")
+
+    tasks = [nldm.arc_deck(setting, edge, [point], probes[edge], stretch=4 * runner.results[(edge, point)]["stretch"])
+             for edge in edges]
+    rows = []
+    for edge, (values, _) in zip(edges, pool.run_decks(tasks, None, "four times the window")):
+        rising = edge.output_edge == "rise"
+        longer = nldm.read_point(values, "p0", setting.vdd, rising)
+        start, final = (leakage[nldm.state_key(cell, levels)] for levels in nldm.edge_states(edge))
+        reference = nldm.internal_energy(longer, *point, setting.vdd, rising, start, final)
+        rows.append((edge, runner.results[(edge, point)], reference))
+    return rows
+
+
+@pytest.mark.parametrize("base, flavour, corner", CASES)
+def test_energy_holds_with_four_times_the_window(build, base, flavour, corner):
+    missed = []
+    for edge, found, reference in energies(base, flavour, corner):
+        if abs(found["energy"] - reference) > 0.01 * abs(reference):
+            missed.append(f"{edge.state.pin} {edge.input_edge} {edge.state.label()}: {found['energy']:.4f} fJ "
+                          f"in {found['stop']:.0f} ps against {reference:.4f} fJ")
+    assert not missed, "\n".join(missed)
+
+
+def test_buffer_sl_at_125c_is_among_the_cases_and_leaks_unequally(build):
+    assert ("BUFx8", "SL", "tt_125c") in CASES
+    setting = nldm.Setting(cells.load()["BUFx8"], "SL", nldm.corner("tt_125c"), 0.7)
+    leakage = {state["A"]: power for state, power in nldm._leakage(setting, None)}
+    assert leakage[0] == pytest.approx(852e3, rel=0.02)
+    assert leakage[1] == pytest.approx(494e3, rel=0.02)
