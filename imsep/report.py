@@ -101,7 +101,8 @@ def energy_section(rows, runs, revision):
              f"{revision}, read from the two libraries. The energy is now integrated until the supply current "
              "has settled, with each state's leakage taken off on its own side of the input's crossing, and the "
              "load index follows each cell's drive, so the comparison is at the smallest load the two indices "
-             "share.", "",
+             "share. That is 5.76 fF for BUFx8, whose old smallest load of 0.72 fF lies below its new index, "
+             "and 0.72 fF for AOI22xp5, whose new index starts at 0.36 fF.", "",
              "| Library | Cell | Pin | Output edge | Load (fF) | Old (fJ) | New (fJ) | Change |",
              "|---|---|---|---|---|---|---|---|"]
     for library, cell, pin, edge, load, old, new in rows:
