@@ -91,7 +91,7 @@ def energy_changes(folder, revision):
             if not common:
                 raise SystemExit(f"{path.name}: {' '.join(key)} shares no load with revision {revision}")
             load = common[0]
-            rows.append((path.name, *key, load, old[key][load], new[key][load]))
+            rows.append((path.name, *key, load, old[key][load], new[key][load], min(old[key]), min(new[key])))
     return rows, runs
 
 
@@ -101,11 +101,17 @@ def energy_section(rows, runs, revision):
              f"{revision}, read from the two libraries. The energy is now integrated until the supply current "
              "has settled, with each state's leakage taken off on its own side of the input's crossing, and the "
              "load index follows each cell's drive, so the comparison is at the smallest load the two indices "
-             "share. That is 5.76 fF for BUFx8, whose old smallest load of 0.72 fF lies below its new index, "
-             "and 0.72 fF for AOI22xp5, whose new index starts at 0.36 fF.", "",
+             "share."]
+    moved = {}
+    for _, cell, *_, old_first, new_first in rows:
+        if old_first != new_first:
+            moved[cell.split("_ASAP7_")[0]] = (old_first, new_first)
+    lines[-1] += "".join(f" The index of {cell} started at {old:g} fF and now starts at {new:g} fF."
+                         for cell, (old, new) in sorted(moved.items()))
+    lines += ["",
              "| Library | Cell | Pin | Output edge | Load (fF) | Old (fJ) | New (fJ) | Change |",
              "|---|---|---|---|---|---|---|---|"]
-    for library, cell, pin, edge, load, old, new in rows:
+    for library, cell, pin, edge, load, old, new, *_ in rows:
         change = f"{100 * (new / old - 1):+.1f}%" if abs(old) > 1e-12 else "from zero"
         lines.append(f"| {library} | {cell} | {pin} | {edge} | {load:g} | {old:.4g} | {new:.4g} | {change} |")
     lines += ["", "The runs that made each pair:", ""]

@@ -88,14 +88,17 @@ def test_grid_energies_need_a_5_ps_point(tmp_path):
 
 
 def test_energy_section_states_the_change_and_both_runs():
-    rows = [("x.lib", "INVx1_ASAP7_75t_R", "A", "rise", 0.72, 0.2, 0.25),
-            ("x.lib", "INVx1_ASAP7_75t_R", "A", "fall", 0.72, -0.05, -0.04)]
+    rows = [("x.lib", "INVx1_ASAP7_75t_R", "A", "rise", 0.72, 0.2, 0.25, 0.72, 0.72),
+            ("x.lib", "INVx1_ASAP7_75t_R", "A", "fall", 0.72, -0.05, -0.04, 0.72, 0.72),
+            ("x.lib", "BUFx8_ASAP7_75t_R", "A", "rise", 5.76, 1.0, 1.01, 0.72, 5.76)]
     runs = {"x.lib": ({"command": "imsep cells old", "commit": "aaa", "date": "2026-12-19"},
                       {"command": "imsep cells new", "commit": "bbb", "date": "2026-12-20"})}
     text = "\n".join(report.energy_section(rows, runs, "aaa"))
     assert "| x.lib | INVx1_ASAP7_75t_R | A | rise | 0.72 | 0.2 | 0.25 | +25.0% |" in text
     assert "| -0.05 | -0.04 | -20.0% |" in text
     assert "old `imsep cells old`, commit aaa, 2026-12-19; new `imsep cells new`, commit bbb" in text
+    assert "The index of BUFx8 started at 0.72 fF and now starts at 5.76 fF." in text
+    assert "The index of INVx1" not in text
 
 
 def test_a_revision_without_the_library_fails():
