@@ -627,6 +627,92 @@ was simulated. The scratch decks and scripts of these runs were not committed, s
 figures above stand as recorded here.
 
 
+Review of the libraries in their users' tools (issue 7)
+-------------------------------------------------------
+
+The review of the first libraries ran them in OpenSTA, Yosys and ABC and timed them
+against fresh ngspice runs. Four of its findings are repaired here. E2 to E4, E6 and E7
+and E10 to E14 concern parts that are not built yet and stay with their open rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The stop time of each transient was set from the output alone, so in BUFx8 R at
+       tt_125c, 5 ps and 0.72 fF the first stage was still drawing current when the
+       integral ended. The supply charge was 2.81 fC against 3.30 fC with four times the
+       window for a falling input, and 2.54 against 2.66 fC for a rising one.
+     - medium
+     - Each point is run again with its window doubled, up to 32 times the first, until
+       its supply current has settled. The rule for settled is in the next table. With it,
+       the same point gives 3.30 fC falling and 2.65 fC rising (the second from 1.50 fJ of
+       internal energy plus the load's 0.35 fJ).
+     - ``tests/test_energy_window.py``, which holds every edge of INVx1, BUFx8 and
+       AOI22xp5 in R, L and SL at both corners, at 5 ps and the smallest load, to a run
+       with four times the chosen window within 1%. ``tests/test_nldm.py`` holds the
+       doubling and the error on a point that never settles.
+   * - E5
+     - BUFx8 SL at 125 C leaks 852 nW with A low and 494 nW with A high. Four times the
+       window moved its rise energy by +2.6% with no leakage taken off and by -1.9% with
+       the larger state's leakage over the whole window.
+     - medium
+     - The starting state's leakage is taken off up to the input's 50% crossing and the
+       final state's after it, each from the leakage run of that input state.
+     - The energy window test, whose cases include BUFx8 SL at tt_125c, a test that
+       those two leakages are unequal, hand-worked numbers for the split in
+       ``tests/test_nldm.py``, and a second simulation of INVx1 R at 20 ps and 2.88 fF
+       with 0 V ammeters on the supply pin and the load, which reads its own leakage
+       before and after the edge and agrees within 2% on both edges
+       (``tests/test_second_simulation.py``).
+   * - E8
+     - ``abc -liberty`` stopped on every committed library with ``Assertion
+       '!vIndex1 || Vec_FltSize(vIndex1) == Vec_FltSize(vInd1)' failed`` (status 6),
+       because tables with inserted points carried 8 to 11 index points under one 7 by 7
+       template.
+     - high
+     - Every distinct index of a library gets a template of its own size and values
+       (``delay_template_7x7``, ``delay_template_7x7_2``, ``delay_template_8x9`` and the
+       same for energy), and each table names the template of its own index.
+     - ``tests/test_abc.py``, which reads every written library through Yosys's
+       ``abc -liberty`` and fails on an assertion or error. A group library with fewer
+       than three cell classes is refused by ABC after reading every table, and that
+       refusal is allowed. The same test fails on a planted table longer than its
+       template, and maps an inverter onto a written library of four cells.
+   * - E9
+     - Every cell was characterised to 46.08 fF with that ``max_capacitance``, so a BUFx8
+       driving 150 fF failed OpenSTA's capacitance check with our library and passed with
+       the kit's, and the xp5 cells went to twice the kit's range.
+     - medium
+     - ``config/cells.toml`` states each cell's ``load_scale``, a fact of the kit, and
+       the load index is the kit's x1 index times it (0.36 to 23.04 fF for the xp5 cells,
+       5.76 to 368.64 fF for BUFx8). Each output's ``max_capacitance`` is its last load
+       point.
+     - ``tests/test_load_index.py``, which reads the kit's TT Liberty of every cell and
+       flavour and requires the configured index, and the index of every written cell
+       less its listed inserted points, to equal the kit's, with ``max_capacitance`` at
+       the kit's last point.
+
+A floating stack node decides when the supply current has settled. In AOI22xp5 R at
+tt_25c with B1 falling and A1 = 0, A2 = 1, B2 = 1 (5 ps, 0.36 fF), the output's rise leaves
+a node of the pull-down stack charging through an nfet in subthreshold, and the supply
+current above leakage falls as 1/t (3.3 nA at 1.2 ns, 1.6 nA at 2.3 ns). The internal
+energy of 0.377 fJ then grows by about 0.45% every time the window doubles, and reaches
+the state's leakage only after tens of nanoseconds. Four times the window moved it by
+1.25%, 1.03%, 0.94%, 0.89% and 0.85% from windows of 1, 2, 4, 8 and 16 times the first.
+We therefore judge a window by what the tail would still add by four times it. The deck
+measures the mean supply current over the last tenth of the time after the input's
+crossing and over the tenth before it, and the excess over the final state's leakage is
+taken to fall as a power of time since the crossing, never faster than 1/t, or to stay
+constant where it does not fall. A point has settled when that estimate is at most 1% of
+its internal energy (or of 0.01 fJ, whichever is larger). The worst case above settles at
+eight times the first window, where four times more moved it by 0.89%.
+
 Review of the leakage and operating-point change
 ------------------------------------------------
 

@@ -49,3 +49,18 @@ def test_buffer_sl_at_125c_is_among_the_cases_and_leaks_unequally(build):
     leakage = {state["A"]: power for state, power in nldm._leakage(setting, None)}
     assert leakage[0] == pytest.approx(852e3, rel=0.02)
     assert leakage[1] == pytest.approx(494e3, rel=0.02)
+
+
+def test_buffer_r_at_125c_keeps_its_first_stage_charge(build):
+    # E1: the window set from the output alone ended while the first stage still drew current, and read
+    # 2.81 fC falling and 2.54 fC rising against 3.30 and 2.66 fC in four times that window
+    config = nldm.settings()
+    setting = nldm.Setting(cells.load()["BUFx8"], "R", nldm.corner("tt_125c", config), config["supply"]["vdd"])
+    leakage = {nldm.state_key(setting.cell, state): power for state, power in nldm._leakage(setting, None)}
+    runner = nldm.Runner(setting, None, leakage)
+    edges = [nldm.Edge(setting.cell.side_states()[0], input_edge) for input_edge in ("rise", "fall")]
+    probes = runner.probe(edges, (SLEW, 368.64), "probe")
+    runner.run({edge: [(SLEW, 0.72)] for edge in edges}, probes, "0.72 fF")
+    charge = {edge.input_edge: runner.results[(edge, (SLEW, 0.72))]["supply_charge"] / 1e-15 for edge in edges}
+    assert charge["fall"] == pytest.approx(3.30, rel=0.01)
+    assert charge["rise"] == pytest.approx(2.66, rel=0.01)

@@ -1,8 +1,8 @@
 # imsep
 
-imsep extracts process variation from the ASAP7 kit's model files and writes statistical Liberty that OpenSTA can time. It follows "Extraction of Device Variation Using Circuit Variation Analysis" (Mattausch): corner models are turned into shifts of four BSIM-CMG parameters, die-to-die and within-die variation are separated with matching circuits, and the cells get NLDM tables with LVF sigma tables. Every number comes from our own ngspice runs of the kit's models and cell netlists.
+imsep extracts process variation from the ASAP7 kit's model files and writes statistical Liberty that OpenSTA can time. It follows "Extraction of Device Variation Using Circuit Variation Analysis" (Mattausch): corner models are turned into shifts of four BSIM-CMG parameters, die-to-die and within-die variation are separated with matching circuits, and the cells are to get NLDM tables with LVF sigma tables. Every number comes from our own ngspice runs of the kit's models and cell netlists.
 
-The design is described in `doc/` and the current results in `reports/`. Stage 1 (corner extraction) and the NLDM tables of the INVBUF and AO groups are built. Separation, LVF, the rings and timed paths are not yet, and `signoff/pending` lists what is open.
+The design is described in `doc/` and the current results in `reports/`. Stage 1 (corner extraction) and the NLDM tables of the INVBUF and AO groups are built. Separation, LVF, the rings and timed paths are not yet, so the libraries carry no sigma tables, and `signoff/pending` lists what is open.
 
 ## Commands
 
@@ -11,13 +11,35 @@ The design is described in `doc/` and the current results in `reports/`. Stage 1
 | `make` | installs what is missing (a virtual environment in `build/venv`) and builds the default sample, the AO group in R at tt_25c and tt_125c, into `build/lib/` |
 | `make test` | stage 1 afresh into `build/models/`, the unit tests, the same sample build and `signoff run signoff/imsep.toml`, as CI runs them |
 | `make release` | fits the corner cards into `models/` with `reports/corners.md`, and characterises every built group and flavour into `lib/` |
-| `make reports` | runs signoff on the committed libraries and writes `reports/nldm.md` from it |
+| `make reports PREVIOUS=REV` | runs signoff on the committed libraries and writes `reports/nldm.md` from it, with each library's internal energy against the one committed at revision REV |
 
 `imsep cells --group AO --flavour R --corner tt_25c --corner tt_125c --out build/lib` runs one group by hand, and `--jobs N` sets the number of ngspice workers (default all cores).
 
 `imsep corners --flavour R --out build/models` fits the FF and SS deltas of PHIG, U0, XL and EOT for the R cards and writes the corner cards, and `imsep replay --models models` runs all 17 rows of the sign design from written cards and prints their errors against the kit's FF and SS cards. `imsep directions` measures the fast direction of each parameter, which `config/params.toml` keeps. A temperature given with `--temperature` outside -40 to 125 C is simulated and reported as extrapolated.
 
 The corner cards in `models/` are ngspice model files for the R, L or SL cells. Include `models/asap7_R_ff_fit.pm` where the kit's `7nm_FF.pm` would go to simulate the R cells at the fitted FF corner. Only PHIG, U0, XL and EOT differ from the kit's TT card.
+
+## The libraries
+
+Each file in `lib/` holds one group of cells in one flavour at one operating condition, named `imsep_{GROUP}_{FLAVOUR}_tt_0p70v_{T}c.lib`. The operating condition is the kit's TT card at 0.7 V and 25 or 125 C. Every cell has delay and transition tables for each timing group, pin capacitance, leakage for every input state and internal energy for each arc. There are no LVF sigma tables yet.
+
+| Group | Cells | Load index (fF) |
+|---|---|---|
+| INVBUF | INVx1, BUFx8 | 0.72 to 46.08 for INVx1, 5.76 to 368.64 for BUFx8 |
+| AO | AOI22xp5 | 0.36 to 23.04 |
+
+The slew index is 5 to 320 ps for every cell, and each output's `max_capacitance` is the last point of its load index, which is the kit's own index for that cell. A table may carry extra points where interpolation missed a cell centre, and `reports/nldm.md` lists them.
+
+The cells keep the kit's names (`INVx1_ASAP7_75t_R`), so a library replaces the kit's file for those cells rather than sitting beside it. OpenSTA links each instance to the first library read that holds its cell, so with both files read, the one read first wins. To time a design on the R libraries at 25 C:
+
+```tcl
+read_liberty lib/imsep_INVBUF_R_tt_0p70v_25c.lib
+read_liberty lib/imsep_AO_R_tt_0p70v_25c.lib
+read_verilog design.v
+link_design top
+```
+
+Cells we do not characterise (INVx2, say) still come from the kit's files, which must then be read after ours.
 
 ## Tools the project needs
 
