@@ -650,13 +650,13 @@ and E10 to E14 concern parts that are not built yet and stay with their open row
        window for a falling input, and 2.54 against 2.66 fC for a rising one.
      - medium
      - Each point is run again with its window doubled, up to 32 times the first, until
-       its supply current has settled. The rule for settled is in the next table. With it,
-       the same point gives 3.30 fC falling and 2.65 fC rising (the second from 1.50 fJ of
-       internal energy plus the load's 0.35 fJ).
+       its supply current has settled, by the rule given below the table. The same point
+       then holds 3.30 fC falling and 2.66 fC rising within 1%.
      - ``tests/test_energy_window.py``, which holds every edge of INVx1, BUFx8 and
        AOI22xp5 in R, L and SL at both corners, at 5 ps and the smallest load, to a run
-       with four times the chosen window within 1%. ``tests/test_nldm.py`` holds the
-       doubling and the error on a point that never settles.
+       with four times the chosen window within 1%, and holds the E1 point to 3.30 and
+       2.66 fC. ``tests/test_nldm.py`` holds the doubling and the error on a point that
+       never settles.
    * - E5
      - BUFx8 SL at 125 C leaks 852 nW with A low and 494 nW with A high. Four times the
        window moved its rise energy by +2.6% with no leakage taken off and by -1.9% with
@@ -699,19 +699,97 @@ and E10 to E14 concern parts that are not built yet and stay with their open row
        the kit's last point.
 
 A floating stack node decides when the supply current has settled. In AOI22xp5 R at
-tt_25c with B1 falling and A1 = 0, A2 = 1, B2 = 1 (5 ps, 0.36 fF), the output's rise leaves
-a node of the pull-down stack charging through an nfet in subthreshold, and the supply
-current above leakage falls as 1/t (3.3 nA at 1.2 ns, 1.6 nA at 2.3 ns). The internal
-energy of 0.377 fJ then grows by about 0.45% every time the window doubles, and reaches
-the state's leakage only after tens of nanoseconds. Four times the window moved it by
-1.25%, 1.03%, 0.94%, 0.89% and 0.85% from windows of 1, 2, 4, 8 and 16 times the first.
+tt_25c, when the output rises with A2 or B2 high, a node of the pull-down stack is left
+charging through an nfet in subthreshold, and the supply current above leakage falls as
+1/t. With A1 falling and A2 = B2 = 1, B1 = 0 (5 ps, 0.36 fF) it was 3.3 nA at 1.2 ns and
+1.6 nA at 2.3 ns, and the internal energy of 0.46 fJ grew by about 0.4% every time the
+window doubled. Such a tail reaches the state's leakage only after tens of nanoseconds.
+The worst state is B1 falling with A1 = 0, A2 = B2 = 1, where four times the window moved
+the energy of 0.377 fJ by 1.25%, 1.03%, 0.94%, 0.89% and 0.85% from windows of 1, 2, 4, 8
+and 16 times the first. These figures come from scratch runs of the package's own decks
+and functions before commit 190440e, whose scripts were not committed.
+
 We therefore judge a window by what the tail would still add by four times it. The deck
 measures the mean supply current over the last tenth of the time after the input's
 crossing and over the tenth before it, and the excess over the final state's leakage is
 taken to fall as a power of time since the crossing, never faster than 1/t, or to stay
 constant where it does not fall. A point has settled when that estimate is at most 1% of
-its internal energy (or of 0.01 fJ, whichever is larger). The worst case above settles at
-eight times the first window, where four times more moved it by 0.89%.
+its internal energy (or of 0.01 fJ, whichever is larger). A run of the package's functions
+at commit 441d6cb settles the worst state above at four times the first window (291 ps),
+with an estimate of 0.99%, and four times that window moved its energy by 0.94%.
+
+Review of the energy window change
+----------------------------------
+
+The window rule above was given, with the design, to a fresh reviewer, who ran the
+package's own decks and functions (at most two workers, TT card, VDD = 0.7 V) on AOI22xp5,
+BUFx8, XOR2xp5, MAJIxp5 and OAI211xp5. Its findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The rule can not settle MAJIxp5 and OAI211xp5 R at tt_25c, 5 ps and 0.36 fF, so
+       their characterisation stops. After 32 times the first window four times more
+       would still add 1.58% of 0.568 fJ (MAJIxp5, B falling with C = 0, A = 1) and
+       1.04% of 0.406 fJ (OAI211xp5, C falling with A2 = 1, A1 = 0, B = 1). The tail is
+       a real 1/t tail, which adds 1.5% per four-times window from 8 to 32 times.
+     - high
+     - Open. The OA and SIMPLE groups are not built yet, and the rule for floating-node
+       tails must change before they are. Either the tail is integrated to the final
+       leakage with a coarser step after the output has settled, or the window is given a
+       fixed end and the design text and the 1% test are restated to match.
+     - ``tests/test_energy_window.py`` runs both cells and requires the unsettled edges
+       to be exactly the ``miss:energy`` rows of ``signoff/pending``.
+   * - W2
+     - The written energy is not settled to the final leakage. In AOI22xp5 R at tt_25c,
+       B1 falling with A1 = 0, A2 = B2 = 1, 5 ps and 0.36 fF, the rule stops at 291 ps,
+       where the supply current is still about 150 times the final leakage, and writes
+       0.3818 fJ against 0.3930 fJ at 100 ns (-2.9%). Side states stop at different
+       stretches before ``_energy`` averages them.
+     - medium
+     - Open, with W1. The four-times test of the design holds (0.94% on this edge), the
+       settled value does not.
+     - ``tests/test_energy_window.py`` compares this edge with a 100 ns run and requires
+       its miss to be the listed row.
+   * - W3
+     - The second simulation on INVx1 R at tt_25c could not see the leakage terms (35 and
+       39 pW, about 7e-5 fJ over its window), and no simulation checked the starting
+       state's term.
+     - low
+     - Fixed. The second simulation also runs BUFx8 SL at tt_125c, 320 ps and 5.76 fF
+       (852 and 494 nW), where a swap of the two states' leakage would move the energy by
+       about 0.4 fJ of 10 fJ, and the bound is 1%.
+     - ``tests/test_second_simulation.py``.
+   * - W4
+     - A stretched window is walked at the input slew's step, so each doubling doubles the
+       transient's cost (AOI22xp5 B1 case 0.07 s at the first window, 5.7 s at 128 times).
+     - low
+     - The summary of every library counts the points at each stretch, and
+       ``reports/nldm.md`` prints them. A coarser step for the tail belongs to the fix of
+       W1.
+     - ``tests/test_report.py``, and CI's printed time of the AO sample.
+   * - W5
+     - Times are written as ``{:.6g}p``, so a stop of 1e6 ps becomes ``1e+06p``, which
+       ngspice reads in seconds.
+     - low
+     - Fixed by refusing, by name, a stop time of 1e6 ps or more. Today's longest window
+       is 32 times a first window of a few nanoseconds.
+     - ``tests/test_nldm.py``.
+
+The reviewer found no fault in these. The chosen window against four times it, over every
+side state of AOI22xp5 in four flavour and corner pairs at the four grid corners and one
+centre, and of BUFx8 at 5.76, 46.08 and 368.64 fF, missed 1% nowhere (worst 0.77%). Where a
+tail mattered, the 1/t estimate was 2 to 3% above the real growth. The energy moved by less
+than 0.02% with a quarter and a twentieth of the time step. The current before the edge and
+late in the tail agreed with the leakage of the starting and final states within 7 pW in
+BUFx8 SL at tt_125c, so the states are not swapped.
 
 Review of the leakage and operating-point change
 ------------------------------------------------

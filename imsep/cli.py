@@ -131,6 +131,7 @@ def _summary(result):
         "centre_misses": [list(x) for x in result.centre_misses],
         "transients": result.transients,
         "timed_transients": result.timed,
+        "stretched": {str(stretch): count for stretch, count in result.stretched.items()},
         "seconds": round(result.seconds, 2),
     }
 

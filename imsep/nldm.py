@@ -26,6 +26,9 @@ TAIL_SHARE = 0.01
 ENERGY_FLOOR_FJ = 0.01
 STRETCHES = 5
 
+# times are written as "{:.6g}p", which turns 1e6 ps into "1e+06p", a value ngspice reads in seconds
+LONGEST_STOP_PS = 1e6
+
 # centre rule: insert where bilinear interpolation misses by more than half the arcs bound
 CENTRE_PCT = 2.5
 CENTRE_PS = 1.0
@@ -34,6 +37,14 @@ ROUNDS = 2
 
 class CharacterisationError(Exception):
     pass
+
+
+class UnsettledError(CharacterisationError):
+    """Points whose supply current had not settled in the longest window, as (edge, point, found)."""
+
+    def __init__(self, message, points):
+        super().__init__(message)
+        self.points = points
 
 
 def settings(path=None):
@@ -178,6 +189,10 @@ def arc_deck(setting, edge, points, probe=None, step_scale=1.0, stretch=1.0):
             stop, step = PROBE_STOP_PS, 2.0
         else:
             stop, step = window(slew, load, probe, step_scale, stretch)
+        if stop >= LONGEST_STOP_PS:
+            raise CharacterisationError(
+                f"{setting.name} {edge.state.pin} {edge.input_edge} {edge.state.label()} at {slew:g} ps, "
+                f"{load:g} fF: a stop time of {stop:.4g} ps is beyond the {LONGEST_STOP_PS:g} ps the deck can write")
         span = TAIL_SPAN * (stop - input_crossing(slew))
         key = f"p{index}"
         blocks.append(spice.render(
@@ -341,6 +356,7 @@ class CellResult:
     inserted: list = field(default_factory=list)
     centre_misses: list = field(default_factory=list)
     transients: int = 0
+    stretched: dict = field(default_factory=dict)     # window stretch -> points that needed it
     timed: int = 0
     seconds: float = 0.0
 
@@ -369,6 +385,7 @@ class Runner:
         self.leakage = leakage
         self.results = {}
         self.transients = 0
+        self.stretched = {}
         self.timed = 0
         self.seconds = 0.0
 
@@ -415,6 +432,8 @@ class Runner:
                             unsettled.setdefault(edge, []).append((point, found))
                             continue
                     self.results[(edge, point)] = found
+                    if stretch > 1:
+                        self.stretched[stretch] = self.stretched.get(stretch, 0) + 1
                 self.transients += len(chunk)
                 if seconds is not None:
                     self.timed += len(chunk)
@@ -423,11 +442,12 @@ class Runner:
                 return
             pending = {edge: [point for point, _ in found_list] for edge, found_list in unsettled.items()}
             stretch *= 2
-        edge, found_list = next(iter(unsettled.items()))
-        point, found = found_list[0]
-        raise CharacterisationError(
+        points = [(edge, point, found) for edge, found_list in unsettled.items() for point, found in found_list]
+        edge, point, found = points[0]
+        raise UnsettledError(
             f"{self.where(edge, point)}: supply current still {found['tail_energy']:.3g} fJ from settled "
-            f"against {found['energy']:.3g} fJ of internal energy with a {found['stop']:.4g} ps window")
+            f"against {found['energy']:.3g} fJ of internal energy with a {found['stop']:.4g} ps window"
+            + (f", and {len(points) - 1} more points" if len(points) > 1 else ""), points)
 
 
 def characterise(cell, flavour, corner_name, jobs=None, config=None, rounds=ROUNDS):
@@ -491,6 +511,7 @@ def characterise(cell, flavour, corner_name, jobs=None, config=None, rounds=ROUN
         result.groups.append((group, {"rise": tables[(g, "rise")], "fall": tables[(g, "fall")]}))
     result.energy = _energy(groups, edges, indices, runner.results, owner)
     result.transients, result.timed, result.seconds = runner.transients, runner.timed, runner.seconds
+    result.stretched = dict(sorted(runner.stretched.items()))
     return result
 
 

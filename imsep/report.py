@@ -121,6 +121,13 @@ def energy_section(rows, runs, revision):
     return lines + [""]
 
 
+def _stretched(cell):
+    if "stretched" not in cell:
+        raise SystemExit(f"the summary of {cell['cell']} {cell['corner']} does not count stretched windows")
+    counts = cell["stretched"]
+    return ", ".join(f"{count} at x{stretch}" for stretch, count in counts.items()) if counts else "none"
+
+
 def render(summaries, figures, stamp, energy=None):
     lines = [
         "# NLDM characterisation",
@@ -133,11 +140,14 @@ def render(summaries, figures, stamp, energy=None):
         "wall seconds of the ngspice runs that made the values, one thread each, divided by their transients "
         "(a run taken from the cache keeps the seconds it was made in). Every timing table holds, at each point, "
         "the slowest side state of its timing group. Each cell centre was simulated, and a point was "
-        "inserted on both axes where bilinear interpolation missed the centre by more than 2.5% or 1 ps.",
+        "inserted on both axes where bilinear interpolation missed the centre by more than 2.5% or 1 ps. "
+        "A point whose supply current had not settled was run again with its window doubled, and the "
+        "last column counts the points that needed each stretch of the window (each doubling is one more "
+        "transient, counted among the transients).",
         "",
         "| Library | Cell | Side states | Groups | Transients | Seconds a transient | Inserted points | "
-        "Centres still missing |",
-        "|---|---|---|---|---|---|---|---|",
+        "Centres still missing | Windows stretched |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     inserted = []
     for summary in summaries:
@@ -146,7 +156,7 @@ def render(summaries, figures, stamp, energy=None):
             speed = f"{cell['seconds'] / timed:.3f}" if timed else "not timed"
             lines.append(f"| {summary['library']} | {cell['cell']} | {cell['side_states']} | {cell['groups']} | "
                          f"{cell['transients']} | {speed} | {len(cell['inserted'])} | "
-                         f"{len(cell['centre_misses'])} |")
+                         f"{len(cell['centre_misses'])} | {_stretched(cell)} |")
             for group, edge, slew, load in cell["inserted"]:
                 inserted.append(f"| {cell['cell']} | {cell['corner']} | {group} | {edge} | {slew:g} | {load:g} |")
     lines += ["", "The command and commit of each library:", ""]

@@ -1,6 +1,8 @@
+from pathlib import Path
+
 import pytest
 
-from imsep import cells, nldm, pool
+from imsep import cells, nldm, pool, spice
 
 # every cell of the INVBUF and AO groups, in every flavour, at both corners
 CELLS = [cell.base for group in ("INVBUF", "AO") for cell in cells.group_cells(cells.load(), group)]
@@ -64,3 +66,72 @@ def test_buffer_r_at_125c_keeps_its_first_stage_charge(build):
     charge = {edge.input_edge: runner.results[(edge, (SLEW, 0.72))]["supply_charge"] / 1e-15 for edge in edges}
     assert charge["fall"] == pytest.approx(3.30, rel=0.01)
     assert charge["rise"] == pytest.approx(2.66, rel=0.01)
+
+
+# open cases: tails that the window rule leaves short of the final leakage, or never settles
+
+SETTLED_NS = 100.0
+
+
+def listed_energy_misses():
+    pending = Path(__file__).resolve().parent.parent / "signoff" / "pending"
+    keys = [line.split()[0] for line in pending.read_text().splitlines() if line.startswith("miss:energy:")]
+    return {key.split(":", 2)[2] for key in keys}
+
+
+def _label(setting, edge, corner_name):
+    return f"{setting.name}/{corner_name}/{edge.state.pin}_{edge.input_edge}_{edge.state.label()}"
+
+
+def test_the_written_energy_of_a_floating_stack_node_against_its_settled_value(build):
+    # The tail from the end of the chosen window to 100 ns comes from a run with a 10 ps step, whose
+    # supply current must by then lie within a tenth of the final state's leakage.
+    config = nldm.settings()
+    cell = cells.load()["AOI22xp5"]
+    setting = nldm.Setting(cell, "R", nldm.corner("tt_25c", config), config["supply"]["vdd"])
+    leakage = {nldm.state_key(cell, state): power for state, power in nldm._leakage(setting, None)}
+    state = next(s for s in cell.side_states() if s.pin == "B1" and s.label() == "A10_A21_B21")
+    edge = nldm.Edge(state, "fall")
+    runner = nldm.Runner(setting, None, leakage)
+    probes = runner.probe([edge], (SLEW, 23.04), "probe")
+    point = (SLEW, 0.36)
+    runner.run({edge: [point]}, probes, "chosen window")
+    found = runner.results[(edge, point)]
+
+    first_stop, first_step = nldm.window(*point, probes[edge])
+    deck, expected = nldm.arc_deck(setting, edge, [point], probes[edge], step_scale=10.0 / first_step,
+                                   stretch=SETTLED_NS * 1e3 / first_stop)
+    chosen_end = found["stop"]
+    extra = (f"meas tran late_charge integ i(vdd) from={chosen_end:.6g}p to={SETTLED_NS:g}n\n"
+             f"meas tran end_current avg i(vdd) from={0.9 * SETTLED_NS:g}n to={SETTLED_NS:g}n\n"
+             'echo "RESULT late_charge $&late_charge"\necho "RESULT end_current $&end_current"\n')
+    values = spice.run(deck.replace(".endc", extra + ".endc"), expected + ["late_charge", "end_current"])
+    final = leakage[nldm.state_key(cell, nldm.edge_states(edge)[1])] * 1e-12
+    assert abs(-values["end_current"] * setting.vdd - final) < 0.1 * final, "the 100 ns run has not settled"
+    late = -values["late_charge"] * setting.vdd - final * (SETTLED_NS * 1e-9 - chosen_end * 1e-12)
+    settled = found["energy"] + late / 1e-15
+
+    missed = set()
+    if abs(found["energy"] - settled) > 0.01 * abs(settled):
+        missed.add(_label(setting, edge, "tt_25c"))
+    listed = {key for key in listed_energy_misses() if key.startswith(f"{setting.name}/tt_25c/B1_fall")}
+    assert missed == listed, (found["energy"], settled)
+
+
+@pytest.mark.parametrize("base", ["OAI211xp5", "MAJIxp5"])
+def test_cells_whose_tails_never_settle_are_the_listed_ones(build, base):
+    config = nldm.settings()
+    cell = cells.load()[base]
+    setting = nldm.Setting(cell, "R", nldm.corner("tt_25c", config), config["supply"]["vdd"])
+    loads = cell.load_index(config["index"]["load_ff"])
+    leakage = {nldm.state_key(cell, state): power for state, power in nldm._leakage(setting, None)}
+    runner = nldm.Runner(setting, None, leakage)
+    edges = [nldm.Edge(state, input_edge) for state in cell.side_states() for input_edge in ("rise", "fall")]
+    probes = runner.probe(edges, (SLEW, loads[-1]), "probe")
+    missed = set()
+    try:
+        runner.run({edge: [(SLEW, loads[0])] for edge in edges}, probes, "chosen window")
+    except nldm.UnsettledError as error:
+        missed = {_label(setting, edge, "tt_25c") for edge, _, _ in error.points}
+    listed = {key for key in listed_energy_misses() if key.startswith(f"{setting.name}/")}
+    assert missed == listed

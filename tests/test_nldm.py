@@ -329,6 +329,7 @@ def test_runner_doubles_the_window_until_the_supply_settles(monkeypatch, settles
     assert found["stretch"] == settles_at
     assert found["stop"] == pytest.approx(nldm.window(5.0, 0.72, probe)[0] * settles_at, rel=1e-5)
     assert runner.transients == runs
+    assert runner.stretched == ({} if settles_at == 1 else {settles_at: 1})
 
 
 def test_runner_names_a_point_that_never_settles(monkeypatch):
@@ -339,3 +340,13 @@ def test_runner_names_a_point_that_never_settles(monkeypatch):
     probe = {"load_ff": 46.08, "delay_ps": 20.0, "transition_ps": 30.0}
     with pytest.raises(nldm.CharacterisationError, match="INVx1_ASAP7_75t_R tt_25c A rise none at 5 ps, 0.72 fF"):
         runner.run({edge: [(5.0, 0.72)]}, {edge: probe}, "test")
+
+
+def test_a_stop_time_the_deck_can_not_write_is_refused():
+    setting = _inverter_setting()
+    edge = nldm.Edge(setting.cell.side_states()[0], "rise")
+    probe = {"load_ff": 46.08, "delay_ps": 20.0, "transition_ps": 30.0}
+    stop, _ = nldm.window(5.0, 0.72, probe)
+    nldm.arc_deck(setting, edge, [(5.0, 0.72)], probe, stretch=0.999 * nldm.LONGEST_STOP_PS / stop)
+    with pytest.raises(nldm.CharacterisationError, match="A rise none at 5 ps, 0.72 fF"):
+        nldm.arc_deck(setting, edge, [(5.0, 0.72)], probe, stretch=1.001 * nldm.LONGEST_STOP_PS / stop)

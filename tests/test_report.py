@@ -45,13 +45,18 @@ def test_render_names_the_run_and_the_speed(tmp_path):
                        "workers": 7, "cores": 8},
                "cells": [{"cell": "AOI22xp5_ASAP7_75t_R", "corner": "tt_25c", "groups": 4, "side_states": 12,
                           "inserted": [["A1_Y", "rise", 120.0, 2.16]], "centre_misses": [],
-                          "transients": 100, "timed_transients": 50, "seconds": 16.0}]}
+                          "transients": 100, "timed_transients": 50, "seconds": 16.0,
+                          "stretched": {"2": 40, "4": 3}}]}
     figures = report.signoff_figures(signoff_report(tmp_path / "report.json"))
     text = report.render([summary], figures, {"date": "2026-12-20", "commit": "def456"})
     assert "0.320" in text
     assert "`imsep cells --group AO`, commit abc123, 2026-12-20, 7 workers on 8 cores" in text
     assert "2.64%" in text
     assert "| AOI22xp5_ASAP7_75t_R | tt_25c | A1_Y | rise | 120 | 2.16 |" in text
+    assert "| 1 | 0 | 40 at x2, 3 at x4 |" in text
+    del summary["cells"][0]["stretched"]
+    with pytest.raises(SystemExit):
+        report.render([summary], figures, {"date": "2026-12-20", "commit": "def456"})
 
 
 def test_cli_rejects_an_unknown_group_and_flavour(capsys):

@@ -59,28 +59,38 @@ def test_ground_side_leakage_ignores_the_kit_s_milliohm_parasitics(build):
     assert kit_netlist == pytest.approx(second["leakage_current"], rel=0.01)
 
 
-def test_internal_energy_agrees_with_ammeters_on_supply_and_load(build, deck, inverter):
-    leakage = {nldm.state_key(inverter.cell, state): power for state, power in nldm._leakage(inverter, 2)}
-    runner = nldm.Runner(inverter, 2, leakage)
-    edges = [nldm.Edge(inverter.cell.side_states()[0], input_edge) for input_edge in ("rise", "fall")]
-    probes = runner.probe(edges, (5.0, 46.08), "probe")
-    runner.run({edge: [(20.0, 2.88)] for edge in edges}, probes, "energy")
+@pytest.mark.parametrize("base, flavour, corner_name, slew, load", [
+    ("INVx1", "R", "tt_25c", 20.0, 2.88),
+    ("BUFx8", "SL", "tt_125c", 320.0, 5.76),
+])
+def test_internal_energy_agrees_with_ammeters_on_supply_and_load(build, deck, base, flavour, corner_name, slew, load):
+    config = nldm.settings()
+    cell = cells.load()[base]
+    setting = nldm.Setting(cell, flavour, nldm.corner(corner_name, config), VDD)
+    leakage = {nldm.state_key(cell, state): power for state, power in nldm._leakage(setting, 2)}
+    runner = nldm.Runner(setting, 2, leakage)
+    edges = [nldm.Edge(cell.side_states()[0], input_edge) for input_edge in ("rise", "fall")]
+    largest = cell.load_index(config["index"]["load_ff"])[-1]
+    probes = runner.probe(edges, (5.0, largest), "probe")
+    runner.run({edge: [(slew, load)] for edge in edges}, probes, "energy")
 
     # the second deck reads its own leakage before and after the edge, and the load's charge
     hand = {}
-    crossing, stop = 112.5e-12, 2100e-12
+    crossing, stop = (100 + slew / 1.6) * 1e-12, 2100e-12
     for edge in edges:
         levels = (0, VDD) if edge.input_edge == "rise" else (VDD, 0)
-        text = deck("inverter_energy.sp", models=kit.model_card("tt"), from_level=levels[0], to_level=levels[1],
-                    netlist=kit.cell_netlist("INVx1", "R"))
+        text = deck("cell_energy.sp", cell_name=setting.name, models=kit.model_card("tt"),
+                    temperature=setting.corner["temperature"], ramp_end=f"{100 + slew / 0.8:g}", load_ff=load,
+                    from_level=levels[0], to_level=levels[1], netlist=kit.cell_netlist(base, flavour))
         sensed = spice.run(text, ["before", "after", "supply", "load"])
         energy = VDD * (sensed["supply"] - sensed["before"] * crossing - sensed["after"] * (stop - crossing))
         if edge.output_edge == "rise":
-            assert sensed["load"] == pytest.approx(2.88e-15 * VDD, rel=0.01)
+            assert sensed["load"] == pytest.approx(load * 1e-15 * VDD, rel=0.01)
             energy -= VDD * sensed["load"]
         hand[edge.input_edge] = energy / 1e-15
-        assert runner.results[(edge, (20.0, 2.88))]["energy"] == pytest.approx(hand[edge.input_edge], rel=0.02,
-                                                                               abs=0.002), edge.input_edge
-    # a swap of the edges or a factor of 2 lies far outside the 2%
+        found = runner.results[(edge, (slew, load))]
+        assert found["energy"] == pytest.approx(hand[edge.input_edge], rel=0.01, abs=0.002), edge.input_edge
+    # A swap of the edges or a factor of 2 lies far outside the 1%. In BUFx8 SL at 125 C (852 and 494 nW)
+    # a swap of the two states' leakage would move the energy by about 0.4 fJ of 10 fJ.
     assert abs(hand["fall"] - hand["rise"]) > 0.1
-    assert abs(hand["fall"]) > 0.1
+    assert min(abs(hand["fall"]), abs(hand["rise"])) > 0.04

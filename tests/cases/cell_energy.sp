@@ -1,6 +1,6 @@
-* INVx1 R with 0 V ammeters on its supply pin and on its load, one input edge at 100 ps
+* CELL_NAME with 0 V ammeters on its supply pin and on its load, one input edge starting at 100 ps
 .include MODELS
-.temp 25
+.temp TEMPERATURE
 .options method=gear reltol=1e-5 abstol=1e-12 chgtol=1e-18
 
 NETLIST
@@ -8,10 +8,10 @@ NETLIST
 vdd supply 0 0.7
 vsupply supply VDD 0
 vss VSS 0 0
-vin A 0 pwl(0 FROM_LEVEL 100p FROM_LEVEL 125p TO_LEVEL)
-xdut VSS VDD A Y INVx1_ASAP7_75t_R
+vin A 0 pwl(0 FROM_LEVEL 100p FROM_LEVEL RAMP_ENDp TO_LEVEL)
+xdut VSS VDD A Y CELL_NAME
 vload Y loaded 0
-cload loaded 0 2.88f
+cload loaded 0 LOAD_FFf
 
 .control
 tran 0.05p 2100p 0 0.05p
