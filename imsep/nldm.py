@@ -198,7 +198,8 @@ def arc_deck(setting, edge, points, probe=None, step_scale=1.0, stretch=1.0):
         blocks.append(spice.render(
             "arc_point.sp", slew=f"{slew:.6g}p", load=f"{load:.6g}f", step=f"{step:.4g}p",
             stop=f"{stop:.6g}p", stop_seconds=f"{stop:.6g}e-12", final_at=f"{stop - 2 * step:.6g}p",
-            early_tail_from=f"{stop - 2 * span:.6g}p", tail_from=f"{stop - span:.6g}p", pin=edge.state.pin, output=output, mid=f"{vdd / 2:.6g}",
+            early_tail_from=f"{stop - 2 * span:.6g}p", tail_from=f"{stop - span:.6g}p", pin=edge.state.pin,
+            output=output, mid=f"{vdd / 2:.6g}",
             input_edge=edge.input_edge, output_edge=edge.output_edge,
             first_level=f"{vdd * (0.1 if rising else 0.9):.6g}",
             second_level=f"{vdd * (0.9 if rising else 0.1):.6g}", key=key))
