@@ -366,6 +366,11 @@ def state_key(cell, levels):
     return tuple(int(levels[pin]) for pin in cell.inputs)
 
 
+def by_state(cell, leakage):
+    """Leakage in pW keyed by the input levels in the cell's pin order."""
+    return {state_key(cell, state): power for state, power in leakage}
+
+
 def edge_states(edge):
     """Input levels before and after an edge."""
     start = _start_levels(edge)
@@ -460,7 +465,7 @@ def characterise(cell, flavour, corner_name, jobs=None, config=None, rounds=ROUN
     edges = [Edge(state, input_edge) for group in groups for state in group.states
              for input_edge in ("rise", "fall")]
     leakage = _leakage(setting, jobs)
-    runner = Runner(setting, jobs, {state_key(cell, state): power for state, power in leakage})
+    runner = Runner(setting, jobs, by_state(cell, leakage))
 
     probes = runner.probe(edges, (slews[0], loads[-1]), f"{setting.name} {corner_name} probe")
 

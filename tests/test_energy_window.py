@@ -16,7 +16,7 @@ def energies(base, flavour, corner_name):
     cell = cells.load()[base]
     setting = nldm.Setting(cell, flavour, nldm.corner(corner_name, config), config["supply"]["vdd"])
     loads = cell.load_index(config["index"]["load_ff"])
-    leakage = {nldm.state_key(cell, state): power for state, power in nldm._leakage(setting, None)}
+    leakage = nldm.by_state(cell, nldm._leakage(setting, None))
     runner = nldm.Runner(setting, None, leakage)
     edges = [nldm.Edge(state, input_edge) for state in cell.side_states() for input_edge in ("rise", "fall")]
     probes = runner.probe(edges, (SLEW, loads[-1]), "probe")
@@ -58,7 +58,7 @@ def test_buffer_r_at_125c_keeps_its_first_stage_charge(build):
     # 2.81 fC falling and 2.54 fC rising against 3.30 and 2.66 fC in four times that window
     config = nldm.settings()
     setting = nldm.Setting(cells.load()["BUFx8"], "R", nldm.corner("tt_125c", config), config["supply"]["vdd"])
-    leakage = {nldm.state_key(setting.cell, state): power for state, power in nldm._leakage(setting, None)}
+    leakage = nldm.by_state(setting.cell, nldm._leakage(setting, None))
     runner = nldm.Runner(setting, None, leakage)
     edges = [nldm.Edge(setting.cell.side_states()[0], input_edge) for input_edge in ("rise", "fall")]
     probes = runner.probe(edges, (SLEW, 368.64), "probe")
@@ -89,7 +89,7 @@ def test_the_written_energy_of_a_floating_stack_node_against_its_settled_value(b
     config = nldm.settings()
     cell = cells.load()["AOI22xp5"]
     setting = nldm.Setting(cell, "R", nldm.corner("tt_25c", config), config["supply"]["vdd"])
-    leakage = {nldm.state_key(cell, state): power for state, power in nldm._leakage(setting, None)}
+    leakage = nldm.by_state(cell, nldm._leakage(setting, None))
     state = next(s for s in cell.side_states() if s.pin == "B1" and s.label() == "A10_A21_B21")
     edge = nldm.Edge(state, "fall")
     runner = nldm.Runner(setting, None, leakage)
@@ -124,7 +124,7 @@ def test_cells_whose_tails_never_settle_are_the_listed_ones(build, base):
     cell = cells.load()[base]
     setting = nldm.Setting(cell, "R", nldm.corner("tt_25c", config), config["supply"]["vdd"])
     loads = cell.load_index(config["index"]["load_ff"])
-    leakage = {nldm.state_key(cell, state): power for state, power in nldm._leakage(setting, None)}
+    leakage = nldm.by_state(cell, nldm._leakage(setting, None))
     runner = nldm.Runner(setting, None, leakage)
     edges = [nldm.Edge(state, input_edge) for state in cell.side_states() for input_edge in ("rise", "fall")]
     probes = runner.probe(edges, (SLEW, loads[-1]), "probe")

@@ -67,7 +67,7 @@ def test_internal_energy_agrees_with_ammeters_on_supply_and_load(build, deck, ba
     config = nldm.settings()
     cell = cells.load()[base]
     setting = nldm.Setting(cell, flavour, nldm.corner(corner_name, config), VDD)
-    leakage = {nldm.state_key(cell, state): power for state, power in nldm._leakage(setting, 2)}
+    leakage = nldm.by_state(cell, nldm._leakage(setting, 2))
     runner = nldm.Runner(setting, 2, leakage)
     edges = [nldm.Edge(cell.side_states()[0], input_edge) for input_edge in ("rise", "fall")]
     largest = cell.load_index(config["index"]["load_ff"])[-1]
