@@ -3,6 +3,18 @@ from pathlib import Path
 import pytest
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def written_libraries():
+    """The committed libraries and those of the last sample build."""
+    return sorted((ROOT / "lib").glob("*.lib")) + sorted((ROOT / "build" / "lib").glob("*.lib"))
+
+
+def listed_misses(kind):
+    """Keys after miss:KIND: of the open list, such as a cell, corner and state."""
+    lines = (ROOT / "signoff" / "pending").read_text().splitlines()
+    return {line.split()[0].split(":", 2)[2] for line in lines if line.startswith(f"miss:{kind}:")}
 
 
 @pytest.fixture

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import written_libraries
 from imsep import nldm
 from test_liberty import INSERTED, LOADS, SLEWS, fake_result, write_fake
 
@@ -70,7 +71,7 @@ def fake_library(path):
 
 
 def test_every_written_library_reads_into_abc():
-    paths = sorted((ROOT / "lib").glob("*.lib")) + sorted((ROOT / "build" / "lib").glob("*.lib"))
+    paths = written_libraries()
     assert paths, "no library has been written"
     failed = {}
     for path in paths:

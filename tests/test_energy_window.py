@@ -1,7 +1,6 @@
-from pathlib import Path
-
 import pytest
 
+from conftest import listed_misses
 from imsep import cells, nldm, pool, spice
 
 # every cell of the INVBUF and AO groups, in every flavour, at both corners
@@ -73,12 +72,6 @@ def test_buffer_r_at_125c_keeps_its_first_stage_charge(build):
 SETTLED_NS = 100.0
 
 
-def listed_energy_misses():
-    pending = Path(__file__).resolve().parent.parent / "signoff" / "pending"
-    keys = [line.split()[0] for line in pending.read_text().splitlines() if line.startswith("miss:energy:")]
-    return {key.split(":", 2)[2] for key in keys}
-
-
 def _label(setting, edge, corner_name):
     return f"{setting.name}/{corner_name}/{edge.state.pin}_{edge.input_edge}_{edge.state.label()}"
 
@@ -114,7 +107,7 @@ def test_the_written_energy_of_a_floating_stack_node_against_its_settled_value(b
     missed = set()
     if abs(found["energy"] - settled) > 0.01 * abs(settled):
         missed.add(_label(setting, edge, "tt_25c"))
-    listed = {key for key in listed_energy_misses() if key.startswith(f"{setting.name}/tt_25c/B1_fall")}
+    listed = {key for key in listed_misses("energy") if key.startswith(f"{setting.name}/tt_25c/B1_fall")}
     assert missed == listed, (found["energy"], settled)
 
 
@@ -133,5 +126,5 @@ def test_cells_whose_tails_never_settle_are_the_listed_ones(build, base):
         runner.run({edge: [(SLEW, loads[0])] for edge in edges}, probes, "chosen window")
     except nldm.UnsettledError as error:
         missed = {_label(setting, edge, "tt_25c") for edge, _, _ in error.points}
-    listed = {key for key in listed_energy_misses() if key.startswith(f"{setting.name}/")}
+    listed = {key for key in listed_misses("energy") if key.startswith(f"{setting.name}/")}
     assert missed == listed

@@ -1,13 +1,12 @@
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
+from conftest import written_libraries
 from imsep import cells, liberty, nldm
 
-ROOT = Path(__file__).resolve().parent.parent
 
 SLEWS = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
 LOADS = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]
@@ -149,7 +148,7 @@ def test_numbers_refuse_nan():
 
 
 def test_every_written_library_reads_back():
-    paths = sorted((ROOT / "lib").glob("*.lib")) + sorted((ROOT / "build" / "lib").glob("*.lib"))
+    paths = written_libraries()
     assert paths, "no library has been written"
     for path in paths:
         library = parse_liberty(path.read_text())

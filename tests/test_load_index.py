@@ -7,9 +7,9 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
+from conftest import written_libraries
 from imsep import cells, kit, nldm
 
-ROOT = Path(__file__).resolve().parent.parent
 
 
 def kit_library(group, flavour):
@@ -41,10 +41,6 @@ def test_configured_index_is_the_kit_s(base, flavour):
     index, largest = kit_load_index(base, flavour, cell.group)
     assert cell.load_index(nldm.settings()["index"]["load_ff"]) == index
     assert index[-1] == largest
-
-
-def written_libraries():
-    return sorted((ROOT / "lib").glob("*.lib")) + sorted((ROOT / "build" / "lib").glob("*.lib"))
 
 
 def test_written_index_of_every_cell_is_the_kit_s():

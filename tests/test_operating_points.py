@@ -1,8 +1,7 @@
-from pathlib import Path
-
 import pytest
 from joblib import Parallel, delayed
 
+from conftest import listed_misses
 from imsep import cells, kit, nldm, pool, spice
 
 
@@ -35,13 +34,6 @@ def test_free_operating_point_of_the_full_adder_fails_within_its_iteration_count
         spice.run(text, ["supply"])
 
 
-def listed_start_misses():
-    """Start states of arc decks that the open list carries as misses."""
-    pending = Path(__file__).resolve().parent.parent / "signoff" / "pending"
-    keys = [line.split()[0] for line in pending.read_text().splitlines() if line.startswith("miss:start:")]
-    return {key.split(":", 2)[2] for key in keys}
-
-
 def _starts(setting, edge, build):
     try:
         spice.run(*nldm.start_deck(setting, edge), build=build)
@@ -63,5 +55,5 @@ def test_full_adder_arc_decks_start_except_the_listed_states(build, corner_name)
             levels = nldm._start_levels(edge)
             label = "_".join(f"{pin}{levels[pin]}" for pin in cell.inputs)
             failed.add(f"{setting.name}/{corner_name}/{label}")
-    listed = {key for key in listed_start_misses() if key.startswith(f"{setting.name}/{corner_name}/")}
+    listed = {key for key in listed_misses("start") if key.startswith(f"{setting.name}/{corner_name}/")}
     assert failed == listed
