@@ -2,7 +2,7 @@ alterparam slew=${slew}
 alterparam load=${load}
 reset
 tran ${step} ${stop} 0 ${step}
-meas tran delay trig v(${pin}) val=${mid} ${input_edge}=1 targ v(${output}) val=${mid} ${output_edge}=1
+meas tran delay trig v(${pin}) val=${input_level} ${input_edge}=1 targ v(${output}) val=${output_level} ${output_edge}=1
 meas tran first when v(${output})=${first_level} ${output_edge}=1
 meas tran second when v(${output})=${second_level} ${output_edge}=1
 meas tran final find v(${output}) at=${final_at}

@@ -850,3 +850,173 @@ less than 0.01% and supply charge by less than 0.12% on AOI22xp5 (R at tt_25c, S
 and FAx1 (R at tt_25c), and FAx1's rising-input run at ``abstol=1e-12`` failed with NaN node
 voltages, which is the reason for the change. Against a tenth of the chosen time step, delay
 and transition agreed within 0.1%.
+
+Reliability review (issue 8)
+----------------------------
+
+A review ran imsep with bad input and faults as a new user would, and drew 20 seeded
+mutants of ``imsep/*.py`` (seed 1220). Interrupts, concurrent runs, changed model cards and
+non-converging decks behaved well. The findings below did not, and each has a test. The
+new and changed tests were also run against a copy of 3166532, the commit before the
+repair, with an ``imsep/config.py`` holding only the exception class so that the test
+files import, and with the point limit written into the copied ``tests/test_spice.py``.
+There 84 of them failed. The four new tests that passed check behaviour that was already
+sound (a ``--jobs`` that is not a number, a missing ``--models`` folder, and two good
+configurations kept as controls).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Input was checked late or not at all. ``--cell INVx77`` ended in a bare
+       ``KeyError``, ``--corner nokit_25c`` after ``tt_25c`` was reported only once tt_25c
+       had been simulated and written, a garbled ``config/cells.toml`` or
+       ``config/liberty.toml`` (``ports = 7``, no ``[[corner]]``, a corner without
+       ``process``, ``vdd = 0.7.1``) gave a traceback that did not name the file,
+       ``function = "A +"`` named neither cell nor file, and a ``FLOW_HOME`` without LEF
+       was found after every cell had been simulated.
+     - high
+     - ``imsep cells`` checks its arguments, both files (or those given with
+       ``--cell-config`` and ``--library-config``), each cell's kit netlist with its port
+       order, its LEF macro, the model card of each corner and the output folder before
+       the first ngspice run. Every error names the file and key and prints without a
+       traceback. Thresholds, supply, index and temperatures must be finite, the derate
+       lies in (0, 1], and the units must be those the writer uses.
+     - ``tests/test_input_checks.py``, which fails the test if any deck runs before the
+       error, with one case per garbled key and a case just inside the threshold limits.
+   * - B2
+     - A truncated, empty or non-UTF-8 entry in ``build/cache/`` crashed every later run
+       inside joblib without naming the file, and stayed there.
+     - high
+     - Each entry holds its values, their seconds and the SHA-256 of both. An entry that
+       does not parse, or whose digest does not match, is named on stderr, deleted and
+       simulated again. ``--no-cache`` reads no entry and writes each one afresh, and the
+       pool and the corner fits pass that choice to their workers with each task.
+     - ``tests/test_spice.py`` (six kinds of damage, a forced interleaving of two
+       workers, and an untrusted cache holding false values under a good digest),
+       ``tests/test_devices.py`` and ``tests/test_cli_cells.py``.
+   * - B3
+     - ``arc_deck`` wrote the 10% and 90% levels itself, so a mutant that moved the
+       rising lower level to 20% passed every unit test.
+     - medium
+     - The deck's delay levels, slew levels and ramp, and the derate applied to the
+       written transition, come from the same ``[thresholds]`` table that the Liberty
+       header is written from.
+     - ``tests/test_thresholds.py`` reads the levels of both edges back from the deck for
+       three threshold sets, and simulates INVx1 R at tt_25c (5 ps, 46.08 fF) with 30 to
+       70% slews and a 60% output level. In a run of the test's own function the
+       transition fell to 0.43 and 0.44 of its 10 to 90% value on the two edges, and the
+       test allows 0.3 to 0.6. The rising delay grew
+       and the falling delay shrank by more than 2 ps, as a later level requires.
+   * - B4
+     - A transient asking for a 1 fs step over 10 us ran until it was killed.
+     - medium
+     - A deck whose analysis asks for more than 1,000,000 points is refused by its title
+       line before a run folder is made. A transient counts its stop time over the
+       smaller of its step and largest step, and a DC sweep the product of its sweeps'
+       points. An analysis line that does not parse is refused too.
+     - ``tests/cases/long_transient.sp`` and the limit cases of ``tests/test_spice.py``,
+       exactly at and just past 1,000,000 points for both kinds.
+   * - B5
+     - A library and its summary were written in place, so an interrupted write could
+       leave part of a ``.lib`` where OpenSTA would read it.
+     - medium
+     - Libraries, summaries, corner cards and reports are written to a temporary file
+       beside the target and renamed into place.
+     - ``tests/test_liberty.py`` interrupts a write halfway and requires the last library
+       to stand whole with no temporary file left.
+   * - B6
+     - Survivors of the mutation draw. No test ran ``imsep cells`` end to end, so the
+       summary file was untested. ``kit.spice_number`` with its ``raise`` removed was
+       reported as a survivor.
+     - low
+     - ``tests/test_cli_cells.py`` runs ``imsep cells`` on INVx1 R at tt_25c with the 2 by
+       2 index of ``tests/cases/liberty_small.toml``. The garbled-token cases that issue 7
+       added to ``tests/test_kit.py`` fail on the mutant (7 of 7 in a run on a copy).
+       Two survivors change no output (a longer probe stop time, and the slew of the
+       start deck), so no test can tell them apart.
+     - As named.
+
+Review of the reliability change
+--------------------------------
+
+The change above was given, with the design, to a fresh reviewer, who ran it in a copy of
+the repository with its own build folder. Its findings and what became of them follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The point counter took off ``tstart``, but ngspice integrates from 0 whatever
+       ``tstart`` is, so ``.tran 1f 1u 0.999u`` passed at 1,000 points. Continuation lines
+       were not joined, and the title line was read as an analysis.
+     - high
+     - A transient counts its stop time over its step, ``+`` lines are joined first and
+       the title line is skipped.
+     - ``tests/test_spice.py``.
+   * - C2
+     - ``slew_derate = inf`` ran two leakage decks and then stopped with a
+       ``ZeroDivisionError`` traceback, and ``temperature = nan`` reached ngspice.
+     - medium
+     - Every number of the Liberty configuration must be finite, and the derate at most 1.
+     - ``tests/test_input_checks.py``.
+   * - C3
+     - ``--cell INVx1 --cell INVx1`` wrote the cell twice into one library, which OpenSTA
+       read without a warning.
+     - low
+     - A repeated cell is refused.
+     - ``tests/test_input_checks.py``.
+   * - C4
+     - Two corners at one process and temperature wrote the same file, and the file name
+       and operating condition said 0.70 V whatever the configured supply.
+     - low
+     - Corners whose libraries would share a name are refused, and the name and condition
+       carry the configured supply (``0p70v``, ``PVT_0P70V_25C``).
+     - ``tests/test_input_checks.py`` and ``tests/test_liberty.py``.
+   * - C5
+     - A worker that found a damaged entry could delete a good one that another worker
+       had written after its read. It costs a run, never a wrong value.
+     - low
+     - The entry is deleted only while it is still the file that was read (same inode).
+     - ``tests/test_spice.py`` forces the interleaving.
+   * - C6
+     - The corner fits run their own workers, which read ``--no-cache`` from the
+       environment they started with.
+     - low
+     - The fits pass the choice with each task, as the pool does.
+     - ``tests/test_devices.py``.
+   * - C7
+     - Found by reading: an unreadable configuration file gave a ``PermissionError``
+       traceback, and the plot of the corner report used one fixed temporary name with no
+       clean-up. Entries written before the digest have none, so the first run after the
+       change names each one on stderr and simulates it again.
+     - low
+     - The first two are fixed. The third is kept, because the entries are rebuilt in any
+       case and the message says why. A build folder that holds old entries can be
+       emptied first with ``rm -rf build/cache``.
+     - ``tests/test_input_checks.py`` reads a configuration through a path whose folder
+       is a file, which takes the same branch. A ``PermissionError`` itself was not made,
+       because the tests run as root here.
+
+The reviewer found the rest sound. Digests of values such as 0.1 + 0.2, -0.0 and 5e-324
+read back equal, a ``--no-cache`` run neither read nor reported a damaged entry and
+rewrote it, and the INVx1 R tt_25c cell written by the changed code equalled the committed
+``lib/imsep_INVBUF_R_tt_0p70v_25c.lib`` text. The only levels still written without the
+thresholds are half the supply as a ``.ic`` guess for a floating node and the leakage split
+at the input's mid-swing, and neither is a Liberty threshold.
+
+The design's cache paragraph holds with two additions. Each entry carries the digest of
+its own values, and ``--no-cache`` reads none. A run is bounded by its requested points as
+well as by ngspice's iteration limits.

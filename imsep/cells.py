@@ -2,9 +2,10 @@
 
 import itertools
 import re
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from imsep import config
 
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLIES = ("VSS", "VDD")
@@ -157,30 +158,70 @@ class Cell:
 
 
 def load(path=None):
+    """config/cells.toml, checked entry by entry; every error names the file and the cell."""
     path = Path(path or ROOT / "config" / "cells.toml")
     try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise CellError(f"cell configuration {path} is missing") from None
+        data = config.read_toml(path, "cell configuration")
+    except config.ConfigError as error:
+        raise CellError(str(error)) from None
     cells = {}
     for base, entry in data.items():
-        try:
-            cell = Cell(base, entry["group"], list(entry["ports"]), dict(entry["functions"]), entry["load_scale"])
-        except KeyError as missing:
-            raise CellError(f"cell {base} in {path} has no {missing}") from None
-        scale = cell.load_scale
-        if isinstance(scale, bool) or not isinstance(scale, (int, float)) or not scale > 0:
-            raise CellError(f"cell {base} in {path}: load_scale = {scale!r} is not a positive number")
-        for output in cell.functions:
+        where = f"{path}: cell {base}"
+        if not isinstance(entry, dict):
+            raise CellError(f"{where} is not a table")
+        for key in ("group", "ports", "functions", "load_scale"):
+            if key not in entry:
+                raise CellError(f"{where} has no {key}")
+        if not isinstance(entry["group"], str):
+            raise CellError(f"{where}: group = {entry['group']!r} is not a string")
+        ports = entry["ports"]
+        if not isinstance(ports, list) or not all(isinstance(port, str) for port in ports):
+            raise CellError(f"{where}: ports = {ports!r} is not a list of pin names")
+        if not set(SUPPLIES) <= set(ports) or len(set(ports)) != len(ports):
+            raise CellError(f"{where}: ports = {ports!r} must hold VSS and VDD and no pin twice")
+        functions = entry["functions"]
+        if not isinstance(functions, dict) or not functions or not all(
+                isinstance(text, str) for text in functions.values()):
+            raise CellError(f"{where}: functions must be a table of output = \"function\"")
+        scale = entry["load_scale"]
+        if not config.is_number(scale) or not scale > 0:
+            raise CellError(f"{where}: load_scale = {scale!r} is not a positive number")
+        cell = Cell(base, entry["group"], list(ports), dict(functions), scale)
+        for output, text in cell.functions.items():
             if output not in cell.ports:
-                raise CellError(f"cell {base}: output {output} is not a port")
-            compile_function(cell.functions[output], cell.inputs)
+                raise CellError(f"{where}: output {output} is not a port")
+            try:
+                compile_function(text, cell.inputs)
+            except CellError as error:
+                raise CellError(f"{where}: {error}") from None
         cells[base] = cell
+    if not cells:
+        raise CellError(f"{path} holds no cell")
     return cells
 
 
 def group_cells(cells, group):
     chosen = [cell for cell in cells.values() if cell.group == group]
     if not chosen:
-        raise CellError(f"no cell is in group {group!r}")
+        groups = ", ".join(sorted({cell.group for cell in cells.values()}))
+        raise CellError(f"no cell is in group {group!r}; the groups are {groups}")
+    return chosen
+
+
+def chosen_cells(cells, group, names, path=None):
+    """The named cells, or the whole group; an unknown or misplaced name is an error naming the file."""
+    path = path or ROOT / "config" / "cells.toml"
+    members = group_cells(cells, group)
+    if not names:
+        return members
+    chosen = []
+    for name in names:
+        if names.count(name) > 1:
+            raise CellError(f"cell {name} is given twice")
+        if name not in cells:
+            raise CellError(f"{path} has no cell {name}; group {group} has "
+                            f"{', '.join(cell.base for cell in members)}")
+        if cells[name].group != group:
+            raise CellError(f"cell {name} is in group {cells[name].group}, not {group}")
+        chosen.append(cells[name])
     return chosen

@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from imsep import cells, corner_report, corners, devices, kit, liberty, nldm, pool, spice
+from imsep import cells, config, corner_report, corners, devices, kit, liberty, nldm, pool, spice
 from imsep.cells import ROOT
 
 
@@ -30,33 +30,66 @@ def source_commit():
     return commit
 
 
-def cmd_cells(args):
-    config = nldm.settings()
-    library = cells.load()
-    chosen = [library[name] for name in args.cells] if args.cells else cells.group_cells(library, args.group)
+def check_cells(args):
+    """Everything a cells run reads or writes, checked before its first ngspice run."""
+    settings = nldm.settings(args.library_config)
+    chosen = cells.chosen_cells(cells.load(args.cell_config), args.group, args.cells, args.cell_config)
+    known = [corner["name"] for corner in settings["corner"]]
+    for name in args.corner:
+        if name not in known:
+            raise config.ConfigError(f"unknown corner {name!r}: {args.library_config} has {', '.join(known)}")
+        if args.corner.count(name) > 1:
+            raise config.ConfigError(f"corner {name} is given twice")
+
+    # one library a corner, and its model card
+    names = {}
+    for corner in (corner for corner in settings["corner"] if corner["name"] in args.corner):
+        name = liberty.library_name(args.group, args.flavour, corner, settings["supply"]["vdd"])
+        if name in names:
+            raise config.ConfigError(f"corners {names[name]} and {corner['name']} of {args.library_config} "
+                                     f"would both write {name}.lib")
+        names[name] = corner["name"]
+        kit.model_card(corner["process"])
+
+    # tools and kit files
+    spice.ngspice()
+    kit.osdi_path()
     for cell in chosen:
-        if cell.group != args.group:
-            raise SystemExit(f"cell {cell.base} is in group {cell.group}, not {args.group}")
+        found = kit.ports(cell.base, args.flavour)
+        if found != cell.ports:
+            raise cells.CellError(f"{args.cell_config}: cell {cell.base} has ports {' '.join(cell.ports)}, but "
+                                  f"{kit.netlist_path(args.flavour)} has {' '.join(found)}")
+        kit.cell_size(cell.base, args.flavour)
+    config.writable_folder(args.out, "output folder")
+    return settings, chosen
+
+
+def cmd_cells(args):
+    settings, chosen = check_cells(args)
     command = ("imsep cells --group {} --flavour {} --corner {}{}".format(
         args.group, args.flavour, " --corner ".join(args.corner),
         "".join(f" --cell {name}" for name in args.cells or [])))
+    for option, default in (("library-config", "liberty.toml"), ("cell-config", "cells.toml")):
+        path = getattr(args, option.replace("-", "_"))
+        if Path(path).resolve() != ROOT / "config" / default:
+            command += f" --{option} {path}"
     for corner_name in args.corner:
-        corner = nldm.corner(corner_name, config)
+        corner = nldm.corner(corner_name, settings)
         if not -40 <= corner["temperature"] <= 125:
             print(f"note: {corner['temperature']} C lies outside -40 to 125 C and is extrapolated", file=sys.stderr)
         results = []
         for cell in chosen:
             started = time.time()
-            result = nldm.characterise(cell, args.flavour, corner_name, jobs=args.jobs)
+            result = nldm.characterise(cell, args.flavour, corner_name, jobs=args.jobs, config=settings)
             print(f"{result.setting.name} {corner_name}: {result.transients} transients, "
                   f"{time.time() - started:.0f} s", file=sys.stderr, flush=True)
             results.append(result)
-        name = liberty.library_name(args.group, args.flavour, corner)
-        path = liberty.write(Path(args.out) / f"{name}.lib", results, config, args.group, args.flavour,
+        name = liberty.library_name(args.group, args.flavour, corner, settings["supply"]["vdd"])
+        path = liberty.write(Path(args.out) / f"{name}.lib", results, settings, args.group, args.flavour,
                              corner, command)
         run = dict(_run_stamp(command), workers=args.jobs or pool.cores(), cores=pool.cores())
         summary = {"library": path.name, "run": run, "cells": [_summary(r) for r in results]}
-        path.with_suffix(".json").write_text(json.dumps(summary, indent=1))
+        config.write_whole(path.with_suffix(".json"), json.dumps(summary, indent=1))
         print(f"wrote {path}", file=sys.stderr)
 
 
@@ -75,6 +108,9 @@ def _flavours(args):
 
 def cmd_corners(args):
     settings = devices.settings()
+    config.writable_folder(args.out, "output folder")
+    if args.report:
+        config.writable_folder(Path(args.report).parent, "report folder")
     flavours = _flavours(args)
     temperatures = _temperatures(args)
 
@@ -104,6 +140,8 @@ def cmd_corners(args):
 
 def cmd_replay(args):
     settings = devices.settings()
+    if not Path(args.models).is_dir():
+        raise config.ConfigError(f"model folder {args.models} is missing")
     temperatures = _temperatures(args)
     replays = corners.replay(settings, args.models, _flavours(args), temperatures, jobs=args.jobs)
     for name, value in corners.replay_figures(replays).items():
@@ -136,48 +174,70 @@ def _summary(result):
     }
 
 
+def workers(text):
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"{count} workers: at least 1 is needed")
+    return count
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="imsep")
+    cache = argparse.ArgumentParser(add_help=False)
+    cache.add_argument("--no-cache", action="store_true",
+                       help="read no result from build/cache; every deck runs and its entry is written afresh")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    run_cells = commands.add_parser("cells", help="characterise a library group into Liberty")
+    run_cells = commands.add_parser("cells", parents=[cache], help="characterise a library group into Liberty")
     run_cells.add_argument("--group", required=True)
     run_cells.add_argument("--flavour", required=True, choices=sorted(kit.FLAVOURS))
     run_cells.add_argument("--corner", action="append", required=True)
     run_cells.add_argument("--cell", dest="cells", action="append", help="only these cells of the group")
     run_cells.add_argument("--out", default="build/lib")
-    run_cells.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: all cores)")
+    run_cells.add_argument("--library-config", type=Path, default=ROOT / "config" / "liberty.toml",
+                           help="units, thresholds, index and corners")
+    run_cells.add_argument("--cell-config", type=Path, default=ROOT / "config" / "cells.toml",
+                           help="cells, their groups, ports and functions")
+    run_cells.add_argument("--jobs", type=workers, default=None, help="ngspice workers (default: all cores)")
     run_cells.add_argument("--keep", action="store_true", help="keep each run folder under build/runs")
     run_cells.set_defaults(func=cmd_cells)
 
-    run_corners = commands.add_parser("corners", help="fit FF and SS deltas and write corner cards")
+    run_corners = commands.add_parser("corners", parents=[cache], help="fit FF and SS deltas and write corner cards")
     run_corners.add_argument("--flavour", action="append", choices=sorted(kit.FLAVOURS),
                              help="only these flavours (default: all)")
     run_corners.add_argument("--temperature", action="append", type=float,
                              help="fit at these temperatures in C (default: -40, 25 and 125)")
     run_corners.add_argument("--out", default="build/models", help="folder for the corner cards")
     run_corners.add_argument("--report", help="write this Markdown report and its plot beside it")
-    run_corners.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: all cores)")
+    run_corners.add_argument("--jobs", type=workers, default=None, help="ngspice workers (default: all cores)")
     run_corners.add_argument("--keep", action="store_true", help="keep each run folder under build/runs")
     run_corners.set_defaults(func=cmd_corners)
 
-    run_replay = commands.add_parser("replay", help="replay the 17 rows from corner cards and print the errors")
+    run_replay = commands.add_parser("replay", parents=[cache],
+                                     help="replay the 17 rows from corner cards and print the errors")
     run_replay.add_argument("--models", default="models", help="folder of the corner cards")
     run_replay.add_argument("--flavour", action="append", choices=sorted(kit.FLAVOURS))
     run_replay.add_argument("--temperature", action="append", type=float)
-    run_replay.add_argument("--jobs", type=int, default=None)
+    run_replay.add_argument("--jobs", type=workers, default=None)
     run_replay.set_defaults(func=cmd_replay)
 
-    run_directions = commands.add_parser("directions", help="measure the fast direction of every parameter")
+    run_directions = commands.add_parser("directions", parents=[cache],
+                                         help="measure the fast direction of every parameter")
     run_directions.set_defaults(func=cmd_directions)
 
     args = parser.parse_args(argv)
+    # set before the first worker starts, because workers keep the environment they started with
     if getattr(args, "keep", False):
         os.environ["IMSEP_KEEP"] = "1"
+    if args.no_cache:
+        os.environ["IMSEP_NO_CACHE"] = "1"
     try:
         args.func(args)
     except (spice.SimulationError, kit.KitError, cells.CellError, nldm.CharacterisationError,
-            devices.ParameterError, corners.FitError) as error:
+            devices.ParameterError, corners.FitError, config.ConfigError) as error:
         print(f"imsep: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,5 +1,6 @@
 """reports/corners.md and its Ion against Vth plot, from a fit and the replay of its cards."""
 
+import os
 from pathlib import Path
 
 import matplotlib
@@ -7,7 +8,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from imsep import corners, devices, kit  # noqa: E402
+from imsep import config, corners, devices, kit  # noqa: E402
 
 UNITS = {"ion": ("Ion (uA)", 1e6), "vth": ("Vth (mV)", 1e3), "gm": ("gm (uS)", 1e6), "gds": ("gds (uS)", 1e6),
          "idlin": ("Idlin (uA)", 1e6), "swing": ("Swing (mV/dec)", 1.0), "cgg": ("Cgg (aF)", 1e18),
@@ -137,7 +138,12 @@ def plot(path, replays, temperatures):
         axis.grid(alpha=0.3)
     axes[0][0].legend(fontsize=7)
     figure.tight_layout()
-    figure.savefig(path, dpi=80, metadata={"Software": None})
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    try:
+        figure.savefig(temporary, format="png", dpi=80, metadata={"Software": None})
+        os.replace(temporary, path)
+    finally:
+        temporary.unlink(missing_ok=True)
     plt.close(figure)
 
 
@@ -146,5 +152,5 @@ def write(report, fits, replays, settings, temperatures, run):
     report.parent.mkdir(parents=True, exist_ok=True)
     picture = report.with_name(report.stem + "_ion_vth.png")
     plot(picture, replays, temperatures)
-    report.write_text(render(fits, replays, settings, temperatures, run, picture.name))
+    config.write_whole(report, render(fits, replays, settings, temperatures, run, picture.name))
     return [report, picture]

@@ -10,7 +10,7 @@ import numpy as np
 from joblib import Parallel, delayed
 from scipy.stats import qmc
 
-from imsep import devices, kit, pool, spice
+from imsep import config, devices, kit, pool, spice
 
 ROOT = devices.ROOT
 LIMITS = ROOT / "signoff" / "imsep.limits.toml"
@@ -158,12 +158,13 @@ class Fit:
 class Problem:
     """Rows 1 and 16 of one device type and flavour against the kit's FF and SS figures."""
 
-    def __init__(self, device, settings, target, temperatures, build=None):
+    def __init__(self, device, settings, target, temperatures, build=None, trusted=None):
         self.device = device
         self.settings = settings
         self.target = target
         self.temperatures = tuple(temperatures)
         self.build = build
+        self.trusted = trusted
         self.tt = devices.kit_card(device)
         self.direction = settings.fast[device.polarity]
         self.names = variables(settings)
@@ -176,7 +177,8 @@ class Problem:
         """Figures of card texts, running the ones not yet seen in one deck."""
         missing = {f"c{index}": card for index, card in enumerate(dict.fromkeys(cards)) if card not in self.memo}
         if missing:
-            figures = devices.measure(self.device, missing, self.temperatures, build=self.build)
+            figures = devices.measure(self.device, missing, self.temperatures, build=self.build,
+                                      trusted=self.trusted)
             for name, card in missing.items():
                 self.memo[card] = figures[name]
         return [self.memo[card] for card in cards]
@@ -280,8 +282,8 @@ def start_points(settings):
     return starts
 
 
-def fit_start(device, settings, target, temperatures, index, initial, build=None):
-    problem = Problem(device, settings, target, temperatures, build)
+def fit_start(device, settings, target, temperatures, index, initial, build=None, trusted=None):
+    problem = Problem(device, settings, target, temperatures, build, trusted)
     limits = {name: parameter.limit for name, parameter in zip(problem.names, 2 * list(settings.parameters))}
     params = lmfit.Parameters()
     for name in problem.names:
@@ -315,6 +317,7 @@ def kit_figures(device, temperatures, build=None):
 def fit_all(settings, flavours, temperatures=devices.TEMPERATURES, jobs=None, progress=None):
     """Every start of every device type and flavour, run in parallel; the fits by device."""
     build = spice.build_dir()
+    trusted = spice.cache_trusted()
     chosen = [devices.Device(p, f) for f in flavours for p in devices.POLARITIES]
     targets = {device: kit_figures(device, temperatures, build) for device in chosen}
     starts = start_points(settings)
@@ -323,7 +326,8 @@ def fit_all(settings, flavours, temperatures=devices.TEMPERATURES, jobs=None, pr
     say(f"corners: {len(tasks)} fits ({len(chosen)} devices, {len(starts)} starts) on {jobs or pool.cores()} workers")
     results = []
     runner = Parallel(n_jobs=jobs or pool.cores(), backend="loky", return_as="generator")
-    for result in runner(delayed(fit_start)(device, settings, targets[device], temperatures, index, initial, build)
+    for result in runner(delayed(fit_start)(device, settings, targets[device], temperatures, index, initial, build,
+                                            trusted)
                          for device, index, initial in tasks):
         results.append(result)
         say(f"corners: {len(results)} of {len(tasks)} fits done")
@@ -368,7 +372,7 @@ def write_cards(fits, settings, folder, command, temperatures=devices.TEMPERATUR
                 tt = devices.kit_card(fit.device)
                 cards.append(row_card(tt, row, fit.best.deltas, settings, settings.fast[polarity]))
             path = card_path(folder, flavour, corner)
-            path.write_text("\n".join(lines) + "\n\n" + "\n".join(cards))
+            config.write_whole(path, "\n".join(lines) + "\n\n" + "\n".join(cards))
             written.append(path)
     return written
 

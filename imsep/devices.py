@@ -238,6 +238,6 @@ def read(values, names, temperatures=TEMPERATURES):
     return found
 
 
-def measure(device, cards, temperatures=TEMPERATURES, build=None):
+def measure(device, cards, temperatures=TEMPERATURES, build=None, trusted=None):
     text, expected = deck(device, cards, temperatures)
-    return read(spice.run(text, expected, build=build), list(cards), temperatures)
+    return read(spice.run(text, expected, build=build, trusted=trusted), list(cards), temperatures)

@@ -2,13 +2,12 @@
 
 import itertools
 import math
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from imsep import kit, pool, spice
+from imsep import config, kit, pool, spice
 from imsep.cells import ROOT
 
 PS = 1e-12
@@ -48,8 +47,9 @@ class UnsettledError(CharacterisationError):
 
 
 def settings(path=None):
+    """config/liberty.toml, checked; the Liberty header and every arc deck are written from it."""
     path = Path(path or ROOT / "config" / "liberty.toml")
-    return tomllib.loads(path.read_text())
+    return config.check_liberty(config.read_toml(path, "Liberty configuration"), path)
 
 
 def corner(name, config=None):
@@ -59,6 +59,10 @@ def corner(name, config=None):
             return entry
     known = ", ".join(entry["name"] for entry in config["corner"])
     raise CharacterisationError(f"unknown corner {name!r}; the configuration has {known}")
+
+
+def _thresholds(thresholds):
+    return thresholds if thresholds is not None else settings()["thresholds"]
 
 
 # interpolation
@@ -121,6 +125,7 @@ class Setting:
     flavour: str
     corner: dict
     vdd: float
+    thresholds: dict = field(default_factory=lambda: _thresholds(None))
 
     @property
     def name(self):
@@ -133,13 +138,20 @@ def _start_levels(edge):
     return levels
 
 
+def ramp_share(thresholds=None):
+    """Index slew over the ramp's full time (0.8 for 10 to 90% and a derate of 1)."""
+    thresholds = _thresholds(thresholds)
+    return (thresholds["slew_upper"] - thresholds["slew_lower"]) / 100 / thresholds["slew_derate"]
+
+
 def _sources(setting, edge):
     vdd = setting.vdd
     lines = []
     for pin, level in edge.state.sides:
         lines.append(f"vside_{pin} {pin} 0 {vdd if level else 0}")
     start, end = (0, vdd) if edge.input_edge == "rise" else (vdd, 0)
-    lines.append(f"vin {edge.state.pin} 0 pwl(0 {start} {START_PS}p {start} '{START_PS}p+slew/0.8' {end})")
+    share = f"{ramp_share(setting.thresholds):.6g}"
+    lines.append(f"vin {edge.state.pin} 0 pwl(0 {start} {START_PS}p {start} '{START_PS}p+slew/{share}' {end})")
     return "\n".join(lines)
 
 
@@ -163,19 +175,19 @@ def nodesets(setting, levels, directive=".nodeset"):
     return "\n".join(lines)
 
 
-def window(slew_ps, load_ff, probe, step_scale=1.0, stretch=1.0):
+def window(slew_ps, load_ff, probe, step_scale=1.0, stretch=1.0, thresholds=None):
     """Stop time and largest step in ps from the probe's delay and transition at the largest load."""
     scale = load_ff / probe["load_ff"]
     transition = probe["transition_ps"] * scale + 0.5 * slew_ps + 2.0
     delay = probe["delay_ps"] * scale + 0.6 * slew_ps + 2.0
-    stop = START_PS + slew_ps / 0.8 + 3.0 * (delay + transition)
+    stop = START_PS + slew_ps / ramp_share(thresholds) + 3.0 * (delay + transition)
     step = min(max(min(slew_ps, transition) / 25.0, 0.1), 1.0)
     return stop * stretch, step * step_scale
 
 
-def input_crossing(slew_ps):
-    """Time in ps at which the input ramp crosses 50%."""
-    return START_PS + 0.5 * slew_ps / 0.8
+def input_crossing(slew_ps, thresholds=None):
+    """Time in ps at which the input ramp crosses half the supply."""
+    return START_PS + 0.5 * slew_ps / ramp_share(thresholds)
 
 
 def arc_deck(setting, edge, points, probe=None, step_scale=1.0, stretch=1.0):
@@ -183,26 +195,29 @@ def arc_deck(setting, edge, points, probe=None, step_scale=1.0, stretch=1.0):
     vdd = setting.vdd
     output = edge.state.output
     rising = edge.output_edge == "rise"
+    thresholds = setting.thresholds
+    lower, upper = (vdd * thresholds[key] / 100 for key in ("slew_lower", "slew_upper"))
     blocks, expected = [], []
     for index, (slew, load) in enumerate(points):
         if probe is None:
             stop, step = PROBE_STOP_PS, 2.0
         else:
-            stop, step = window(slew, load, probe, step_scale, stretch)
+            stop, step = window(slew, load, probe, step_scale, stretch, thresholds)
         if stop >= LONGEST_STOP_PS:
             raise CharacterisationError(
                 f"{setting.name} {edge.state.pin} {edge.input_edge} {edge.state.label()} at {slew:g} ps, "
                 f"{load:g} fF: a stop time of {stop:.4g} ps is beyond the {LONGEST_STOP_PS:g} ps the deck can write")
-        span = TAIL_SPAN * (stop - input_crossing(slew))
+        span = TAIL_SPAN * (stop - input_crossing(slew, thresholds))
         key = f"p{index}"
         blocks.append(spice.render(
             "arc_point.sp", slew=f"{slew:.6g}p", load=f"{load:.6g}f", step=f"{step:.4g}p",
             stop=f"{stop:.6g}p", stop_seconds=f"{stop:.6g}e-12", final_at=f"{stop - 2 * step:.6g}p",
             early_tail_from=f"{stop - 2 * span:.6g}p", tail_from=f"{stop - span:.6g}p", pin=edge.state.pin,
-            output=output, mid=f"{vdd / 2:.6g}",
+            output=output, input_level=f"{vdd * thresholds['input'] / 100:.6g}",
+            output_level=f"{vdd * thresholds['output'] / 100:.6g}",
             input_edge=edge.input_edge, output_edge=edge.output_edge,
-            first_level=f"{vdd * (0.1 if rising else 0.9):.6g}",
-            second_level=f"{vdd * (0.9 if rising else 0.1):.6g}", key=key))
+            first_level=f"{lower if rising else upper:.6g}", second_level=f"{upper if rising else lower:.6g}",
+            key=key))
         expected += [f"{key}.{name}" for name in POINT_RESULTS]
     return _arc_text(setting, edge, points[0], "\n".join(blocks)), expected
 
@@ -223,9 +238,9 @@ def _arc_text(setting, edge, first_point, blocks):
         subckt=setting.name, nodesets=nodesets(setting, _start_levels(edge)), points=blocks)
 
 
-def read_point(values, key, vdd, rising):
+def read_point(values, key, vdd, rising, thresholds=None):
     delay = values[f"{key}.delay"] / PS
-    transition = values[f"{key}.transition"] / PS
+    transition = values[f"{key}.transition"] / PS / _thresholds(thresholds)["slew_derate"]
     final = values[f"{key}.final"]
     target = vdd if rising else 0.0
     if abs(final - target) > 0.02 * vdd:
@@ -245,12 +260,12 @@ def read_point(values, key, vdd, rising):
 
 # internal energy
 
-def internal_energy(found, slew_ps, load_ff, vdd, output_rises, start_pw, final_pw):
+def internal_energy(found, slew_ps, load_ff, vdd, output_rises, start_pw, final_pw, thresholds=None):
     """Internal energy in fJ: supply energy less leakage and, for a rising output, the load's C V^2.
 
     The starting state's leakage is taken off up to the input's 50% crossing and the final state's after it.
     """
-    crossing = input_crossing(slew_ps) * PS
+    crossing = input_crossing(slew_ps, thresholds) * PS
     stop = found["stop"] * PS
     energy = found["supply_charge"] * vdd - start_pw * 1e-12 * crossing - final_pw * 1e-12 * (stop - crossing)
     if output_rises:
@@ -258,7 +273,7 @@ def internal_energy(found, slew_ps, load_ff, vdd, output_rises, start_pw, final_
     return energy / 1e-15
 
 
-def tail_energy(found, slew_ps, vdd, final_pw):
+def tail_energy(found, slew_ps, vdd, final_pw, thresholds=None):
     """Energy in fJ that the supply would still add by four times the window, above the final leakage.
 
     A stack node left floating charges through subthreshold current, so the supply current can fall as
@@ -266,7 +281,7 @@ def tail_energy(found, slew_ps, vdd, final_pw):
     current over the last two tenths of the window is therefore taken to fall as a power of the time since
     the input's crossing no steeper than 1/t, and as a constant where it does not fall.
     """
-    crossing = input_crossing(slew_ps)
+    crossing = input_crossing(slew_ps, thresholds)
     stop = found["stop"]
     span = TAIL_SPAN * (stop - crossing)
     leak = final_pw * 1e-12 / vdd
@@ -425,15 +440,16 @@ class Runner:
                 rising = edge.output_edge == "rise"
                 for index, point in enumerate(chunk):
                     try:
-                        found = read_point(values, f"p{index}", self.setting.vdd, rising)
+                        found = read_point(values, f"p{index}", self.setting.vdd, rising, self.setting.thresholds)
                     except CharacterisationError as error:
                         raise CharacterisationError(f"{self.where(edge, point)}: {error}") from None
                     found["stretch"] = stretch
                     if probes.get(edge) is not None and self.leakage is not None:
                         start, final = (self.leakage[state_key(self.setting.cell, s)] for s in edge_states(edge))
                         found["energy"] = internal_energy(found, point[0], point[1], self.setting.vdd, rising,
-                                                          start, final)
-                        found["tail_energy"] = tail_energy(found, point[0], self.setting.vdd, final)
+                                                          start, final, self.setting.thresholds)
+                        found["tail_energy"] = tail_energy(found, point[0], self.setting.vdd, final,
+                                                           self.setting.thresholds)
                         if not settled(found["energy"], found["tail_energy"]):
                             unsettled.setdefault(edge, []).append((point, found))
                             continue
@@ -458,7 +474,7 @@ class Runner:
 
 def characterise(cell, flavour, corner_name, jobs=None, config=None, rounds=ROUNDS):
     config = config or settings()
-    setting = Setting(cell, flavour, corner(corner_name, config), config["supply"]["vdd"])
+    setting = Setting(cell, flavour, corner(corner_name, config), config["supply"]["vdd"], config["thresholds"])
     slews = [float(x) for x in config["index"]["slew_ps"]]
     loads = cell.load_index(float(x) for x in config["index"]["load_ff"])
     groups = cell.timing_groups()

@@ -25,8 +25,10 @@ def run_decks(tasks, jobs=None, label="decks"):
     print(f"{label}: {total} decks on {jobs} workers", file=sys.stderr, flush=True)
     build = spice.build_dir()
     keep = spice.keep_runs()
+    trusted = spice.cache_trusted()
     results = Parallel(n_jobs=jobs, backend="loky", verbose=0)(
-        delayed(spice.run_timed)(deck, expected, keep=keep, build=build) for deck, expected in tasks)
+        delayed(spice.run_timed)(deck, expected, keep=keep, build=build, trusted=trusted)
+        for deck, expected in tasks)
     print(f"{label}: done", file=sys.stderr, flush=True)
     return results
 

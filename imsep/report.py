@@ -11,6 +11,7 @@ from liberty.parser import parse_liberty
 
 from imsep.cells import ROOT
 from imsep.cli import source_commit
+from imsep.config import write_whole
 
 
 def load_summaries(folder):
@@ -193,8 +194,7 @@ def main(argv=None):
         rows, runs = energy_changes(args.lib, args.previous)
         energy = (rows, runs, args.previous)
     text = render(load_summaries(args.lib), signoff_figures(args.signoff), stamp, energy)
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(text)
+    write_whole(args.out, text)
     print(f"wrote {args.out}", file=sys.stderr)
     return 0
 

@@ -8,6 +8,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import time
 import uuid
 from pathlib import Path
@@ -25,6 +26,11 @@ LIMITS = "itl1=200 itl2=100 itl4=30 itl6=50 gminsteps=20 srcsteps=20"
 # trapezoidal steps, or with gear and abstol=1e-10 in AOI22xp5 SL at 125 C), so transients use gear and
 # a current tolerance of 1 nA, four decades below the switching currents.
 TRANSIENT = "method=gear reltol=1e-4 abstol=1e-9 chgtol=1e-16 " + LIMITS
+
+# Runs are bounded by count, never by seconds: an analysis may ask for at most this many points (its
+# span over its largest step, or the product of its sweep counts). The longest arc window at 32 times
+# its first length asks for about 2e5.
+MOST_POINTS = 1_000_000
 
 
 class SimulationError(Exception):
@@ -119,6 +125,119 @@ def parse(output, deck_path, expected=None):
     return values
 
 
+# run limits
+
+def _title(deck):
+    return deck.splitlines()[0].strip() if deck.strip() else "(empty deck)"
+
+
+def _sweep_points(fields):
+    if len(fields) % 4 or not fields:
+        raise ValueError("not a source with start, stop and step")
+    points = 1.0
+    for index in range(0, len(fields), 4):
+        start, stop, step = (kit.spice_number(field) for field in fields[index + 1:index + 4])
+        if step == 0:
+            raise ValueError("a step of 0")
+        points *= abs(stop - start) / abs(step) + 1
+    return points
+
+
+def _statements(deck):
+    """The deck's lines after the title, with + continuation lines joined."""
+    statements = []
+    for line in deck.splitlines()[1:]:
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        else:
+            statements.append(line)
+    return statements
+
+
+def requested_points(deck):
+    """The largest number of points that one analysis of a deck asks for, from its tran and dc lines.
+
+    ngspice integrates a transient from time 0 whatever its tstart, so the span counted is tstop.
+    """
+    largest = 0.0
+    for line in _statements(deck):
+        fields = line.split()
+        if not fields or fields[0].lower() not in ("tran", ".tran", "dc", ".dc"):
+            continue
+        try:
+            if fields[0].lower().endswith("tran"):
+                values = [kit.spice_number(field) for field in fields[1:] if field.lower() != "uic"]
+                if not 2 <= len(values) <= 4 or min(values[:1] + values[3:]) <= 0:
+                    raise ValueError("not tstep tstop [tstart [tmax]] with positive steps")
+                step = min(values[:1] + values[3:])
+                points = values[1] / step
+            else:
+                points = _sweep_points(fields[1:])
+        except ValueError as error:
+            raise SimulationError(
+                f"deck {_title(deck)!r}: analysis {line.strip()!r} does not parse ({error})") from None
+        largest = max(largest, points)
+    return largest
+
+
+def check_points(deck):
+    points = requested_points(deck)
+    if points > MOST_POINTS:
+        raise SimulationError(f"deck {_title(deck)!r} asks for {points:.3g} points in one analysis, more than "
+                              f"the {MOST_POINTS:g} a run may take")
+    return points
+
+
+# cache entries
+
+def _entry_digest(values, seconds):
+    text = json.dumps({"values": values, "seconds": seconds}, sort_keys=True)
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def read_cache(path, expected=None):
+    """The values and seconds of a cache entry, or None where there is none that holds every expected key.
+
+    An entry that does not parse or whose digest does not match its values is reported by path and
+    deleted, so the deck is simulated again.
+    """
+    try:
+        with open(path, "rb") as handle:
+            data = handle.read()
+            inode = os.fstat(handle.fileno()).st_ino
+    except FileNotFoundError:
+        return None
+    try:
+        entry = json.loads(data.decode("utf-8"))
+        values, seconds, digest = entry["values"], entry["seconds"], entry["digest"]
+        if not isinstance(values, dict):
+            raise ValueError("values are not a table")
+        if digest != _entry_digest(values, seconds):
+            raise ValueError("digest does not match the values")
+    except (UnicodeDecodeError, ValueError, KeyError, TypeError) as error:
+        reason = f"no {error.args[0]}" if isinstance(error, KeyError) else str(error).split(":")[0]
+        print(f"imsep: damaged cache entry {path} ({reason}); deleted, the deck runs again", file=sys.stderr,
+              flush=True)
+        # another worker may have written a good entry since, which must stay
+        try:
+            if os.stat(path).st_ino == inode:
+                path.unlink()
+        except FileNotFoundError:
+            pass
+        return None
+    if set(expected or ()) - set(values):
+        return None
+    return values, seconds
+
+
+def write_cache(path, values, seconds):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(f".{uuid.uuid4().hex[:6]}.tmp")
+    entry = {"values": values, "seconds": seconds, "digest": _entry_digest(values, seconds)}
+    temporary.write_text(json.dumps(entry, sort_keys=True))
+    temporary.replace(path)
+
+
 def build_dir():
     return Path(os.environ.get("IMSEP_BUILD", ROOT / "build"))
 
@@ -127,26 +246,34 @@ def keep_runs():
     return os.environ.get("IMSEP_KEEP", "") not in ("", "0")
 
 
-def run(deck, expected=None, keep=False, use_cache=True, build=None):
+def cache_trusted():
+    """False for a run given --no-cache, which reads nothing from the cache and writes every result afresh."""
+    return os.environ.get("IMSEP_NO_CACHE", "") in ("", "0")
+
+
+def run(deck, expected=None, keep=False, use_cache=True, build=None, trusted=None):
     """Run one deck in a folder of its own and return its RESULT values."""
-    return run_timed(deck, expected, keep, use_cache, build)[0]
+    return run_timed(deck, expected, keep, use_cache, build, trusted)[0]
 
 
-def run_timed(deck, expected=None, keep=False, use_cache=True, build=None):
+def run_timed(deck, expected=None, keep=False, use_cache=True, build=None, trusted=None):
     """As run, with the wall seconds of the ngspice process that made the values.
 
     A cache hit returns the seconds stored with the values, so a report of the cost stays true when a
-    release is written again from the cache. Pool workers outlive a change of IMSEP_BUILD, so the pool
-    passes the build folder with each task.
+    release is written again from the cache. Pool workers outlive a change of IMSEP_BUILD or
+    IMSEP_NO_CACHE, so the pool passes the build folder and the cache's trust with each task. With
+    use_cache False the cache is neither read nor written, and an untrusted cache is written only.
     """
+    check_points(deck)
     build = Path(build) if build else build_dir()
+    read_first = use_cache and (cache_trusted() if trusted is None else trusted)
     osdi = kit.osdi_path()
     key = cache_key(deck, osdi)
     cache_file = build / "cache" / key[:2] / f"{key}.json"
-    if use_cache and cache_file.is_file():
-        entry = json.loads(cache_file.read_text())
-        if isinstance(entry.get("values"), dict) and not set(expected or ()) - set(entry["values"]):
-            return entry["values"], entry.get("seconds")
+    if read_first:
+        hit = read_cache(cache_file, expected)
+        if hit is not None:
+            return hit
 
     folder = build / "runs" / f"{key[:12]}-{uuid.uuid4().hex[:8]}"
     folder.mkdir(parents=True)
@@ -165,10 +292,7 @@ def run_timed(deck, expected=None, keep=False, use_cache=True, build=None):
     values = parse(output, deck_path, expected)
 
     if use_cache:
-        cache_file.parent.mkdir(parents=True, exist_ok=True)
-        temporary = cache_file.with_suffix(f".{uuid.uuid4().hex[:6]}.tmp")
-        temporary.write_text(json.dumps({"values": values, "seconds": round(seconds, 4)}, sort_keys=True))
-        temporary.replace(cache_file)
+        write_cache(cache_file, values, round(seconds, 4))
     if not keep:
         shutil.rmtree(folder, ignore_errors=True)
     return values, seconds

@@ -171,3 +171,17 @@ def test_temperatures_outside_the_junction_range_are_named():
     assert devices.extrapolated((-40, 25, 125)) == []
     assert devices.extrapolated((-41, 25, 125.5)) == [-41, 125.5]
     assert devices.temperature_label(-40) == "tm40"
+
+
+def test_untrusted_measure_reads_nothing_from_the_cache(tmp_path):
+    device = devices.Device("nfet", "R")
+    cards = {"tt": devices.kit_card(device)}
+    build = tmp_path / "build"
+    first = devices.measure(device, cards, (25,), build=build)
+    (entry,) = [path for path in (build / "cache").rglob("*.json")]
+    values, seconds = spice.read_cache(entry)
+    spice.write_cache(entry, {key: 2 * value for key, value in values.items()}, seconds)
+
+    trusted = devices.measure(device, cards, (25,), build=build)
+    assert trusted["tt"][25]["ion"] == pytest.approx(2 * first["tt"][25]["ion"])
+    assert devices.measure(device, cards, (25,), build=build, trusted=False) == first

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -153,3 +154,35 @@ def test_every_written_library_reads_back():
     for path in paths:
         library = parse_liberty(path.read_text())
         assert library.get_groups("cell"), path
+
+
+# whole files
+
+def test_interrupted_write_leaves_the_last_library_whole(tmp_path, monkeypatch):
+    result, config = fake_result("INVx1")
+    path = tmp_path / "sample.lib"
+    path.write_text("library (last) {\n}\n")
+    real = Path.write_text
+
+    def half_then_interrupt(self, text, *args, **kwargs):
+        real(self, text[:len(text) // 2], *args, **kwargs)
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(Path, "write_text", half_then_interrupt)
+    with pytest.raises(KeyboardInterrupt):
+        write_fake(path, [result], config)
+    monkeypatch.undo()
+    assert path.read_text() == "library (last) {\n}\n"
+    assert [item.name for item in tmp_path.iterdir()] == ["sample.lib"]
+
+    write_fake(path, [result], config)
+    assert parse_liberty(path.read_text()).get_groups("cell")
+
+
+def test_name_and_condition_carry_the_configured_supply(tmp_path):
+    result, config = fake_result("INVx1")
+    config = dict(config, supply={"vdd": 0.63})
+    path = write_fake(tmp_path / "sample.lib", [result], config)
+    library = parse_liberty(path.read_text())
+    assert library.args[0] == "imsep_INVBUF_R_tt_0p63v_25c"
+    assert library["default_operating_conditions"] == "PVT_0P63V_25C"

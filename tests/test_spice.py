@@ -1,8 +1,9 @@
+import json
 import shutil
 
 import pytest
 
-from imsep import kit, spice
+from imsep import cli, kit, pool, spice
 
 
 def cached_files(build):
@@ -122,3 +123,127 @@ def test_parse_lets_a_stepping_fallback_through_but_not_an_aborted_run():
     assert spice.parse(fallback, "deck.sp", ["a"]) == {"a": 1.0}
     with pytest.raises(spice.SimulationError, match="aborted"):
         spice.parse(fallback.replace("RESULT a 1.0", "op simulation(s) aborted\nRESULT a 1.0"), "deck.sp", ["a"])
+
+
+# damaged cache entries
+
+def only_entry(build):
+    (path,) = cached_files(build)
+    return path
+
+
+def damaged(good, damage):
+    entry = json.loads(good)
+    if damage == "edited":
+        entry["values"]["vout"] = 0.4
+    elif damage == "no_digest":
+        del entry["digest"]
+    return {
+        "truncated": good[:len(good) // 2],
+        "empty": b"",
+        "not_utf8": b"\xff\xfe" + good,
+        "not_a_table": b"[]",
+        "edited": json.dumps(entry).encode(),
+        "no_digest": json.dumps(entry).encode(),
+    }[damage]
+
+
+@pytest.mark.parametrize("damage", ["truncated", "empty", "not_utf8", "not_a_table", "edited", "no_digest"])
+def test_damaged_cache_entry_is_named_deleted_and_run_again(build, deck, capfd, damage):
+    text = deck("divider.sp", top="3k")
+    spice.run(text, ["vout"])
+    path = only_entry(build)
+    path.write_bytes(damaged(path.read_bytes(), damage))
+    capfd.readouterr()
+
+    assert spice.run(text, ["vout"]) == {"vout": pytest.approx(0.3, rel=1e-9)}
+    message = capfd.readouterr().err
+    assert str(path) in message and "damaged" in message
+    assert spice.read_cache(path, ["vout"])[0] == {"vout": pytest.approx(0.3, rel=1e-9)}
+
+
+def test_damaged_entry_replaced_meanwhile_by_a_good_one_stays(build, deck, monkeypatch):
+    text = deck("divider.sp", top="3k")
+    spice.run(text, ["vout"])
+    path = only_entry(build)
+    good = spice.read_cache(path, ["vout"])
+    path.write_bytes(b"{")
+
+    def another_worker_writes(*args, **kwargs):
+        spice.write_cache(path, *good)
+
+    monkeypatch.setattr(spice, "print", another_worker_writes, raising=False)
+    assert spice.read_cache(path, ["vout"]) is None
+    assert spice.read_cache(path, ["vout"]) == good
+
+
+def test_untrusted_cache_is_not_read_but_written(build, deck, monkeypatch):
+    text = deck("divider.sp", top="3k")
+    spice.run(text, ["vout"])
+    path = only_entry(build)
+    spice.write_cache(path, {"vout": 0.5}, 0.01)
+    assert pool.run_decks([(text, ["vout"])], jobs=1)[0][0] == {"vout": 0.5}
+
+    monkeypatch.setenv("IMSEP_NO_CACHE", "1")
+    assert pool.run_decks([(text, ["vout"])], jobs=1)[0][0] == {"vout": pytest.approx(0.3, rel=1e-9)}
+    assert spice.read_cache(path, ["vout"])[0] == {"vout": pytest.approx(0.3, rel=1e-9)}
+
+
+def test_no_cache_option_reaches_the_workers(monkeypatch, tmp_path):
+    monkeypatch.setenv("IMSEP_NO_CACHE", "")
+    assert spice.cache_trusted()
+    cli.main(["replay", "--no-cache", "--models", str(tmp_path / "none")])
+    assert not spice.cache_trusted()
+
+
+# run limits
+
+def test_unbounded_transient_is_refused_by_name(build, deck):
+    text = deck("long_transient.sp")
+    with pytest.raises(spice.SimulationError, match="RC step asking for a 1 fs step over 10 us") as error:
+        spice.check_points(text)
+    assert "1e+10 points" in str(error.value)
+    with pytest.raises(spice.SimulationError, match="RC step"):
+        spice.run(text, ["vend"])
+    assert not (build / "runs").exists()
+
+
+LIMIT = spice.MOST_POINTS
+
+
+@pytest.mark.parametrize("line, points", [
+    ("tran 1p 1u", LIMIT),
+    ("tran 2p 1u 0 1p", LIMIT),
+    (".tran 1p 1u 0.999u uic", LIMIT),
+    ("tran 1p 1n\n+ 0 1e-15", LIMIT),
+    ("dc vg 0 0.999999 1u", LIMIT),
+    ("dc vg 0 0.999 1m vd 0 0.999 1m", LIMIT),
+    ("tran 5n 5000n 0 5n", 1000),
+])
+def test_points_up_to_the_limit_pass(line, points):
+    assert spice.check_points(f"* limit case\n{line}\n") == pytest.approx(points, rel=1e-9)
+
+
+@pytest.mark.parametrize("line", [
+    "tran 1p 1.000002u",
+    "tran 2p 1.000002u 0 1p",
+    ".tran 1f 1u 0.999u",
+    "tran 1n 100n\n+ 0 1e-16",
+    "dc vg 0 1 1u",
+    "dc vg 0 1 1m vd 0 0.999 1m",
+])
+def test_points_just_past_the_limit_fail(line):
+    with pytest.raises(spice.SimulationError, match="limit case"):
+        spice.check_points(f"* limit case\n{line}\n")
+
+
+def test_title_line_is_not_an_analysis():
+    assert spice.check_points("tran 1f 1u\nv1 a 0 1\n") == 0
+    assert spice.check_points("DC transfer of INVx1\ndc vg 0 0.7 1m\n") == pytest.approx(701)
+
+
+@pytest.mark.parametrize("line", ["tran 1p", "tran 0 1n", "tran {step} 1n", "tran 1p 1n 0 0", "dc vg 0 1",
+                                  "dc vg 0 1 0", "tran 1p 1n 0 1p 2p"])
+def test_garbled_analysis_fails(line):
+    with pytest.raises(spice.SimulationError, match="does not parse"):
+        spice.check_points(f"* garbled case\n{line}\n")
