@@ -917,12 +917,13 @@ configurations kept as controls).
    * - B4
      - A transient asking for a 1 fs step over 10 us ran until it was killed.
      - medium
-     - A deck whose analysis asks for more than 1,000,000 points is refused by its title
+     - A deck whose analysis asks for more than 10,000,000 points is refused by its title
        line before a run folder is made. A transient counts its stop time over the
        smaller of its step and largest step, and a DC sweep the product of its sweeps'
-       points. An analysis line that does not parse is refused too.
+       points. An analysis line that does not parse is refused too. An arc deck stops
+       before 1e6 ps with a step of at least 0.1 ps, so it can never reach the bound.
      - ``tests/cases/long_transient.sp`` and the limit cases of ``tests/test_spice.py``,
-       exactly at and just past 1,000,000 points for both kinds.
+       exactly at and just past 10,000,000 points for both kinds.
    * - B5
      - A library and its summary were written in place, so an interrupted write could
        leave part of a ``.lib`` where OpenSTA would read it.

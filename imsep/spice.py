@@ -28,9 +28,9 @@ LIMITS = "itl1=200 itl2=100 itl4=30 itl6=50 gminsteps=20 srcsteps=20"
 TRANSIENT = "method=gear reltol=1e-4 abstol=1e-9 chgtol=1e-16 " + LIMITS
 
 # Runs are bounded by count, never by seconds: an analysis may ask for at most this many points (its
-# span over its largest step, or the product of its sweep counts). The longest arc window at 32 times
-# its first length asks for about 2e5.
-MOST_POINTS = 1_000_000
+# stop time over its largest step, or the product of its sweep counts). An arc deck stops before
+# 1e6 ps with a step of at least 0.1 ps, so it stays inside the bound by construction.
+MOST_POINTS = 10_000_000
 
 
 class SimulationError(Exception):

@@ -212,12 +212,12 @@ LIMIT = spice.MOST_POINTS
 
 
 @pytest.mark.parametrize("line, points", [
-    ("tran 1p 1u", LIMIT),
-    ("tran 2p 1u 0 1p", LIMIT),
-    (".tran 1p 1u 0.999u uic", LIMIT),
-    ("tran 1p 1n\n+ 0 1e-15", LIMIT),
-    ("dc vg 0 0.999999 1u", LIMIT),
-    ("dc vg 0 0.999 1m vd 0 0.999 1m", LIMIT),
+    ("tran 1p 10u", LIMIT),
+    ("tran 2p 10u 0 1p", LIMIT),
+    (".tran 1p 10u 9.999u uic", LIMIT),
+    ("tran 1p 1n\n+ 0 1e-16", LIMIT),
+    ("dc vg 0 9999999 1", LIMIT),
+    ("dc vg 0 999 1 vd 0 9999 1", LIMIT),
     ("tran 5n 5000n 0 5n", 1000),
 ])
 def test_points_up_to_the_limit_pass(line, points):
@@ -225,12 +225,12 @@ def test_points_up_to_the_limit_pass(line, points):
 
 
 @pytest.mark.parametrize("line", [
-    "tran 1p 1.000002u",
-    "tran 2p 1.000002u 0 1p",
-    ".tran 1f 1u 0.999u",
-    "tran 1n 100n\n+ 0 1e-16",
-    "dc vg 0 1 1u",
-    "dc vg 0 1 1m vd 0 0.999 1m",
+    "tran 1p 10.000001u",
+    "tran 2p 10.000001u 0 1p",
+    ".tran 1f 11n 10.9n",
+    "tran 1n 100n\n+ 0 1e-17",
+    "dc vg 0 10000000 1",
+    "dc vg 0 1000 1 vd 0 9999 1",
 ])
 def test_points_just_past_the_limit_fail(line):
     with pytest.raises(spice.SimulationError, match="limit case"):

@@ -15,7 +15,7 @@ The design is described in `doc/` and the current results in `reports/`. Stage 1
 
 `imsep cells --group AO --flavour R --corner tt_25c --corner tt_125c --out build/lib` runs one group by hand, and `--jobs N` sets the number of ngspice workers (default all cores). `--cell INVx1` limits a run to some cells of the group, and `--library-config` and `--cell-config` name other files in place of `config/liberty.toml` and `config/cells.toml`. Before the first ngspice run, `imsep cells` checks its arguments, both files, the kit netlist and LEF of each cell and the output folder, and an error names the file and key at fault. Each library and its JSON summary are written to a temporary file and renamed into place, so a stopped run leaves the last whole file.
 
-Results are cached in `build/cache/` under a hash of the deck and of every file it includes. Each entry carries a digest of its own values, and an entry that does not read back or whose digest does not match is named on stderr, deleted and simulated again. `--no-cache` reads nothing from the cache and writes every entry afresh. A deck whose analysis asks for more than 1,000,000 points (its span over its largest step, or the points of its sweeps) is refused by name before it runs.
+Results are cached in `build/cache/` under a hash of the deck and of every file it includes. Each entry carries a digest of its own values, and an entry that does not read back or whose digest does not match is named on stderr, deleted and simulated again. `--no-cache` reads nothing from the cache and writes every entry afresh. A deck whose analysis asks for more than 10,000,000 points (its span over its largest step, or the points of its sweeps) is refused by name before it runs.
 
 `imsep corners --flavour R --out build/models` fits the FF and SS deltas of PHIG, U0, XL and EOT for the R cards and writes the corner cards, and `imsep replay --models models` runs all 17 rows of the sign design from written cards and prints their errors against the kit's FF and SS cards. `imsep directions` measures the fast direction of each parameter, which `config/params.toml` keeps. A temperature given with `--temperature` outside -40 to 125 C is simulated and reported as extrapolated.
 
