@@ -1,11 +1,10 @@
 """Process parameters, varied model cards and the figures of one fin-3 transistor."""
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from imsep import kit, spice
+from imsep import config, kit, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -72,11 +71,9 @@ def settings(path=None):
     """config/params.toml, checked on load; every error names the file and the key."""
     path = Path(path or ROOT / "config" / "params.toml")
     try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise ParameterError(f"parameter file {path} is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise _config_error(path, f"does not parse ({error})") from None
+        data = config.read_toml(path, "parameter file")
+    except config.ConfigError as error:
+        raise ParameterError(str(error)) from None
 
     parameters = []
     for name, entry in data.get("parameter", {}).items():

@@ -126,14 +126,20 @@ def spice_number(token):
     return value * _UNITS.get(suffix[:1], 1.0) if suffix else value
 
 
+def joined_lines(lines):
+    """SPICE lines with each + continuation joined to the line before it."""
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return joined
+
+
 def stats(text):
     """Devices, distinct nodes per subcircuit and total capacitance of a netlist text."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = joined_lines(text.splitlines())
     devices = nodes = 0
     capacitance = 0.0
     scope = set()
@@ -163,16 +169,6 @@ def stats(text):
 
 # logic state of the cell's own nodes
 
-def _joined(lines):
-    joined = []
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    return joined
-
-
 def logic_nodes(base, flavour, levels, floating=False):
     """Switch-level values of the cell's nodes for port levels, for .nodeset and .ic lines.
 
@@ -181,7 +177,7 @@ def logic_nodes(base, flavour, levels, floating=False):
     given the rail of the one device type whose channels touch them (an nfet stack node leaks to
     near ground), and None where both types touch them.
     """
-    body = _joined(source_blocks(base, flavour)[-1].splitlines())
+    body = joined_lines(source_blocks(base, flavour)[-1].splitlines())
     ports_list = body[0].split()[2:]
     parent = {}
 

@@ -143,24 +143,13 @@ def _sweep_points(fields):
     return points
 
 
-def _statements(deck):
-    """The deck's lines after the title, with + continuation lines joined."""
-    statements = []
-    for line in deck.splitlines()[1:]:
-        if line.startswith("+") and statements:
-            statements[-1] += " " + line[1:]
-        else:
-            statements.append(line)
-    return statements
-
-
 def requested_points(deck):
     """The largest number of points that one analysis of a deck asks for, from its tran and dc lines.
 
     ngspice integrates a transient from time 0 whatever its tstart, so the span counted is tstop.
     """
     largest = 0.0
-    for line in _statements(deck):
+    for line in kit.joined_lines(deck.splitlines()[1:]):
         fields = line.split()
         if not fields or fields[0].lower() not in ("tran", ".tran", "dc", ".dc"):
             continue
