@@ -1,4 +1,4 @@
-"""Command line: imsep cells | corners | replay | directions."""
+"""Command line: imsep cells | energy-window | corners | replay | directions."""
 
 import argparse
 import json
@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from imsep import cells, config, corner_report, corners, devices, kit, liberty, nldm, pool, spice
+from imsep import cells, config, corner_report, corners, devices, energy_report, kit, liberty, nldm, pool, spice
 from imsep.cells import ROOT
 
 
@@ -30,7 +30,7 @@ def source_commit():
     return commit
 
 
-def check_cells(args):
+def check_cells(args, output=True):
     """Everything a cells run reads or writes, checked before its first ngspice run."""
     settings = nldm.settings(args.library_config)
     chosen = cells.chosen_cells(cells.load(args.cell_config), args.group, args.cells, args.cell_config)
@@ -60,7 +60,8 @@ def check_cells(args):
             raise cells.CellError(f"{args.cell_config}: cell {cell.base} has ports {' '.join(cell.ports)}, but "
                                   f"{kit.netlist_path(args.flavour)} has {' '.join(found)}")
         kit.cell_size(cell.base, args.flavour)
-    config.writable_folder(args.out, "output folder")
+    if output:
+        config.writable_folder(args.out, "output folder")
     return settings, chosen
 
 
@@ -91,6 +92,26 @@ def cmd_cells(args):
         summary = {"library": path.name, "run": run, "cells": [_summary(r) for r in results]}
         config.write_whole(path.with_suffix(".json"), json.dumps(summary, indent=1))
         print(f"wrote {path}", file=sys.stderr)
+
+
+def cmd_energy_window(args):
+    settings, chosen = check_cells(args, output=False)
+    config.writable_folder(Path(args.csv).parent, "report folder")
+    stamp = {"commit": source_commit(), "date": time.strftime("%Y-%m-%d")}
+    rows = []
+    for corner_name in args.corner:
+        for cell in chosen:
+            rows += energy_report.measure(cell, args.flavour, corner_name, jobs=args.jobs, configuration=settings,
+                                          stamp=stamp)
+    merged = energy_report.merge(args.csv, rows)
+    energy_report.write(args.csv, merged)
+    fresh = {energy_report.key_of(row): row for row in rows}
+    for key in energy_report.failures(fresh, settings["supply"]["vdd"]):
+        row = fresh[key]
+        print(f"note: {' '.join(key)} ({row['hold']}): {row['added_pct']}% more in four times the window, "
+              f"held nodes off by up to {row['held_error_mv']} mV", file=sys.stderr)
+    weak = sum(row["hold"] == "weak" for row in rows)
+    print(f"wrote {len(rows)} rows ({weak} weakly held) to {args.csv}", file=sys.stderr)
 
 
 def _temperatures(args):
@@ -205,6 +226,20 @@ def main(argv=None):
     run_cells.add_argument("--keep", action="store_true", help="keep each run folder under build/runs")
     run_cells.set_defaults(func=cmd_cells)
 
+    run_window = commands.add_parser("energy-window", parents=[cache],
+                                     help="every edge's energy window against four times it, into a CSV file")
+    run_window.add_argument("--group", required=True)
+    run_window.add_argument("--flavour", required=True, choices=sorted(kit.FLAVOURS))
+    run_window.add_argument("--corner", action="append", required=True)
+    run_window.add_argument("--cell", dest="cells", action="append", help="only these cells of the group")
+    run_window.add_argument("--csv", default="reports/energy_window.csv",
+                            help="rows of these cells and corners are replaced, the others kept")
+    run_window.add_argument("--library-config", type=Path, default=ROOT / "config" / "liberty.toml")
+    run_window.add_argument("--cell-config", type=Path, default=ROOT / "config" / "cells.toml")
+    run_window.add_argument("--jobs", type=workers, default=None, help="ngspice workers (default: all cores)")
+    run_window.add_argument("--keep", action="store_true", help="keep each run folder under build/runs")
+    run_window.set_defaults(func=cmd_energy_window)
+
     run_corners = commands.add_parser("corners", parents=[cache], help="fit FF and SS deltas and write corner cards")
     run_corners.add_argument("--flavour", action="append", choices=sorted(kit.FLAVOURS),
                              help="only these flavours (default: all)")
@@ -237,7 +272,7 @@ def main(argv=None):
     try:
         args.func(args)
     except (spice.SimulationError, kit.KitError, cells.CellError, nldm.CharacterisationError,
-            devices.ParameterError, corners.FitError, config.ConfigError) as error:
+            devices.ParameterError, corners.FitError, config.ConfigError, energy_report.EnergyReportError) as error:
         print(f"imsep: {error}", file=sys.stderr)
         return 1
     return 0

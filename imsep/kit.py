@@ -169,30 +169,30 @@ def stats(text):
 
 # logic state of the cell's own nodes
 
-def logic_nodes(base, flavour, levels, floating=False):
-    """Switch-level values of the cell's nodes for port levels, for .nodeset and .ic lines.
+@dataclass
+class SwitchNetwork:
+    """The cell's transistors as switches between nets; each PM_ block joins its pins into one net."""
+    ports: list
+    parent: dict
+    devices: list            # (drain, gate, source, is_p), each a net
 
-    Each PM_ block is one net (its pins apart from the ground reference), and a device conducts when
-    its gate is known and on. Nodes that no conducting path reaches are left out, or with floating=True
-    given the rail of the one device type whose channels touch them (an nfet stack node leaks to
-    near ground), and None where both types touch them.
-    """
-    body = joined_lines(source_blocks(base, flavour)[-1].splitlines())
-    ports_list = body[0].split()[2:]
-    parent = {}
-
-    def find(node):
+    def net(self, node):
         node = node.lower()
-        parent.setdefault(node, node)
-        while parent[node] != node:
-            parent[node] = parent[parent[node]]
-            node = parent[node]
+        self.parent.setdefault(node, node)
+        while self.parent[node] != node:
+            self.parent[node] = self.parent[self.parent[node]]
+            node = self.parent[node]
         return node
 
-    def union(first, second):
-        parent[find(first)] = find(second)
+    def conducts(self, device, values):
+        level = values.get(device[1])
+        return level is not None and level != device[3]
 
-    devices = []
+
+def switch_network(base, flavour):
+    body = joined_lines(source_blocks(base, flavour)[-1].splitlines())
+    network = SwitchNetwork(body[0].split()[2:], {}, [])
+    pairs, devices = [], []
     for line in body[1:]:
         fields = line.split()
         if not fields or fields[0].startswith("*"):
@@ -200,26 +200,33 @@ def logic_nodes(base, flavour, levels, floating=False):
         head = fields[0].lower()
         if head.startswith("x"):
             pins = [field for field in fields[1:] if "=" not in field][:-1]
-            for pin in pins[2:]:
-                union(pin, pins[1])
+            pairs += [(pin, pins[1]) for pin in pins[2:]]
         elif head.startswith("m"):
             drain, gate, source, _, model = fields[1:6]
             devices.append((drain, gate, source, model.lower().startswith("p")))
             for node in (drain, gate, source):
-                find(node)
+                network.net(node)
+    for first, second in pairs:
+        network.parent[network.net(first)] = network.net(second)
+    network.devices = [tuple(network.net(node) for node in device[:3]) + (device[3],) for device in devices]
+    return network
 
-    values = {find("VDD"): 1, find("VSS"): 0}
+
+def _levels(network, base, flavour, levels):
+    """Switch-level values of the nets reached from the rails and the given ports."""
+    values = {network.net("VDD"): 1, network.net("VSS"): 0}
     for port, level in levels.items():
-        if port not in ports_list:
+        if port not in network.ports:
             raise KitError(f"{cell_name(base, flavour)} has no port {port}")
-        values[find(port)] = int(level)
-    for _ in range(4 * len(devices) + 4):
+        if level not in (0, 1):
+            raise KitError(f"{cell_name(base, flavour)}: level {level!r} of {port} is neither 0 nor 1")
+        values[network.net(port)] = int(level)
+    for _ in range(4 * len(network.devices) + 4):
         changed = False
-        for drain, gate, source, is_p in devices:
-            level = values.get(find(gate))
-            if level is None or level == is_p:
+        for device in network.devices:
+            if not network.conducts(device, values):
                 continue
-            ends = find(drain), find(source)
+            ends = device[0], device[2]
             known = [values[end] for end in ends if end in values]
             for end in ends:
                 if end not in values and known:
@@ -227,20 +234,67 @@ def logic_nodes(base, flavour, levels, floating=False):
                     changed = True
         if not changed:
             break
+    return values
+
+
+def logic_nodes(base, flavour, levels, floating=False):
+    """Switch-level values of the cell's nodes for port levels, for .nodeset and .ic lines.
+
+    A device conducts when its gate is known and on. Nodes that no conducting path reaches are left out,
+    or with floating=True given the rail of the one device type whose channels touch them (an nfet stack
+    node leaks to near ground), and None where both types touch them.
+    """
+    network = switch_network(base, flavour)
+    values = _levels(network, base, flavour, levels)
     kinds = {}
-    for drain, _, source, is_p in devices:
-        for end in (find(drain), find(source)):
+    for drain, _, source, is_p in network.devices:
+        for end in (drain, source):
             kinds.setdefault(end, set()).add(is_p)
     nodes = {}
-    for node in list(parent):
+    for node in list(network.parent):
         if node in ("vdd", "vss"):
             continue
-        if find(node) in values:
-            nodes[node] = values[find(node)]
+        if network.net(node) in values:
+            nodes[node] = values[network.net(node)]
         elif floating:
-            touching = kinds.get(find(node), set())
+            touching = kinds.get(network.net(node), set())
             nodes[node] = int(touching.pop()) if len(touching) == 1 else None
     return nodes
+
+
+def node_holds(base, flavour, levels):
+    """Level and hold of each net of the cell with every input at the given level, as {net: (level, strong)}.
+
+    A net is held strongly high through on pfets from VDD or an input at 1, and strongly low through on
+    nfets from VSS or an input at 0. A net that no on path reaches (level None), or that reaches a rail
+    only through an nfet to the high side or a pfet to the low side, is weakly held and settles through
+    subthreshold current. The rails and the given inputs are left out.
+    """
+    network = switch_network(base, flavour)
+    values = _levels(network, base, flavour, levels)
+    sources = {network.net(port): int(level) for port, level in levels.items()}
+    strong = set()
+    for level, is_p, rail in ((1, True, "VDD"), (0, False, "VSS")):
+        reached = {network.net(rail)} | {net for net, value in sources.items() if value == level}
+        grown = True
+        while grown:
+            grown = False
+            for device in network.devices:
+                if device[3] != is_p or not network.conducts(device, values):
+                    continue
+                ends = {device[0], device[2]}
+                if ends & reached and not ends <= reached:
+                    reached |= ends
+                    grown = True
+        strong |= reached
+    held = {network.net("VDD"), network.net("VSS")} | set(sources)
+    nets = {end for device in network.devices for end in (device[0], device[2])} - held
+    return {net: (values.get(net), net in strong) for net in sorted(nets)}
+
+
+def weak_nodes(base, flavour, levels):
+    """Nets that no strong path holds with every input at the given level, sorted."""
+    return [net for net, (_, strong) in node_holds(base, flavour, levels).items() if not strong]
 
 
 # model cards

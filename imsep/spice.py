@@ -65,6 +65,13 @@ def version_line():
 
 
 def _digest_file(path):
+    status = os.stat(path)
+    return _digest_contents(str(path), status.st_mtime_ns, status.st_ctime_ns, status.st_size, status.st_ino)
+
+
+# keyed on the file's times, size and inode, so a rewritten file is read again
+@functools.lru_cache(maxsize=256)
+def _digest_contents(path, mtime_ns, ctime_ns, size, inode):
     digest = hashlib.sha256()
     with open(path, "rb") as handle:
         for chunk in iter(lambda: handle.read(1 << 20), b""):

@@ -33,3 +33,11 @@ def deck():
             text = text.replace(key.upper(), str(value))
         return text
     return read
+
+
+def pytest_terminal_summary(terminalreporter):
+    """Figures that a passing test records as "printed", shown also when the tests run in xdist workers."""
+    for report in terminalreporter.stats.get("passed", []):
+        for name, text in getattr(report, "user_properties", []):
+            if name == "printed":
+                terminalreporter.write_line(text)

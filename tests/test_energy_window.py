@@ -1,130 +1,343 @@
+import itertools
+import math
+
 import pytest
 
-from conftest import listed_misses
-from imsep import cells, nldm, pool, spice
+from conftest import CASES, ROOT, listed_misses
+from imsep import cells, energy, energy_report, kit, leakage, nldm, spice
+from imsep.cells import SideState
 
-# every cell of the INVBUF and AO groups, in every flavour, at both corners
-CELLS = [cell.base for group in ("INVBUF", "AO") for cell in cells.group_cells(cells.load(), group)]
-CASES = [(base, flavour, corner) for base in CELLS for flavour in ("R", "L", "SL") for corner in ("tt_25c", "tt_125c")]
 SLEW = 5.0
+VDD = 0.7
+REPORT = ROOT / "reports" / "energy_window.csv"
 
 
-def energies(base, flavour, corner_name):
-    """Internal energy of every edge at 5 ps and the cell's smallest load, in its chosen window and in four times it."""
+def setting_of(base, flavour="R", corner_name="tt_25c"):
     config = nldm.settings()
-    cell = cells.load()[base]
-    setting = nldm.Setting(cell, flavour, nldm.corner(corner_name, config), config["supply"]["vdd"])
-    loads = cell.load_index(config["index"]["load_ff"])
-    leakage = nldm.by_state(cell, nldm._leakage(setting, None))
-    runner = nldm.Runner(setting, None, leakage)
-    edges = [nldm.Edge(state, input_edge) for state in cell.side_states() for input_edge in ("rise", "fall")]
-    probes = runner.probe(edges, (SLEW, loads[-1]), "probe")
-    point = (SLEW, loads[0])
-    runner.run({edge: [point] for edge in edges}, probes, "chosen window")
-
-    tasks = [nldm.arc_deck(setting, edge, [point], probes[edge], stretch=4 * runner.results[(edge, point)]["stretch"])
-             for edge in edges]
-    rows = []
-    for edge, (values, _) in zip(edges, pool.run_decks(tasks, None, "four times the window")):
-        rising = edge.output_edge == "rise"
-        longer = nldm.read_point(values, "p0", setting.vdd, rising)
-        start, final = (leakage[nldm.state_key(cell, levels)] for levels in nldm.edge_states(edge))
-        reference = nldm.internal_energy(longer, *point, setting.vdd, rising, start, final)
-        rows.append((edge, runner.results[(edge, point)], reference))
-    return rows
+    return nldm.Setting(cells.load()[base], flavour, nldm.corner(corner_name, config), config["supply"]["vdd"])
 
 
-@pytest.mark.parametrize("base, flavour, corner", CASES)
-def test_energy_holds_with_four_times_the_window(build, base, flavour, corner):
-    missed = []
-    for edge, found, reference in energies(base, flavour, corner):
-        if abs(found["energy"] - reference) > 0.01 * abs(reference):
-            missed.append(f"{edge.state.pin} {edge.input_edge} {edge.state.label()}: {found['energy']:.4f} fJ "
-                          f"in {found['stop']:.0f} ps against {reference:.4f} fJ")
-    assert not missed, "\n".join(missed)
+def edges_of(cell):
+    return [nldm.Edge(state, input_edge) for state in cell.side_states() for input_edge in ("rise", "fall")]
 
 
-def test_buffer_sl_at_125c_is_among_the_cases_and_leaks_unequally(build):
-    assert ("BUFx8", "SL", "tt_125c") in CASES
-    setting = nldm.Setting(cells.load()["BUFx8"], "SL", nldm.corner("tt_125c"), 0.7)
-    leakage = {state["A"]: power for state, power in nldm._leakage(setting, None)}
-    assert leakage[0] == pytest.approx(852e3, rel=0.02)
-    assert leakage[1] == pytest.approx(494e3, rel=0.02)
+def edge_named(cell, pin, input_edge, label):
+    return next(edge for edge in edges_of(cell)
+                if (edge.state.pin, edge.input_edge, edge.state.label()) == (pin, input_edge, label))
+
+
+# class of every side state
+
+WEAK_EDGES = {"AOI22xp5": (18, 24), "OAI211xp5": (11, 16), "MAJIxp5": (8, 12), "XOR2xp5": (8, 8), "FAx1": (36, 36)}
+
+
+@pytest.mark.parametrize("base", sorted(WEAK_EDGES))
+def test_weak_and_driven_edges_of_each_cell_in_r(base):
+    setting = setting_of(base)
+    weak = 0
+    for edge in edges_of(setting.cell):
+        holds = energy.holds(setting, edge)
+        named = energy.weak_nodes(setting, edge)
+        assert named == [node for node, (_, strong) in holds.items() if not strong]
+        assert not {node.lower() for node in named} & {port.lower() for port in setting.cell.ports}
+        weak += bool(named)
+    assert (weak, len(edges_of(setting.cell))) == WEAK_EDGES[base]
+
+
+@pytest.mark.parametrize("base, pin, input_edge, label, nodes", [
+    ("OAI211xp5", "C", "fall", "A21_A10_B1", ["noxref_7", "noxref_9"]),
+    ("AOI22xp5", "B1", "fall", "A10_A21_B21", ["noxref_10", "noxref_9"]),
+])
+def test_the_states_of_the_design_text_are_weak(base, pin, input_edge, label, nodes):
+    setting = setting_of(base)
+    assert energy.weak_nodes(setting, edge_named(setting.cell, pin, input_edge, label)) == nodes
+
+
+def _aoi22_weak_by_hand(levels):
+    """The AOI22xp5 R stack nodes by reading its netlist: noxref_9 between the A1 and A2 nfets, noxref_10
+    between the B2 and B1 nfets, noxref_7 between the parallel A and parallel B pfets."""
+    a1, a2, b1, b2 = (levels[pin] for pin in ("A1", "A2", "B1", "B2"))
+    y_low = (a1 and a2) or (b1 and b2)
+    weak = set()
+    if not a1 and not (a2 and y_low):
+        weak.add("noxref_9")
+    if not b1 and not (b2 and y_low):
+        weak.add("noxref_10")
+    if a1 and a2:
+        weak.add("noxref_7")
+    return weak
+
+
+def test_aoi22_classes_agree_with_a_reading_of_its_netlist():
+    setting = setting_of("AOI22xp5")
+    for edge in edges_of(setting.cell):
+        final = nldm.edge_states(edge)[1]
+        assert set(energy.weak_nodes(setting, edge)) == _aoi22_weak_by_hand(final), edge
+
+
+@pytest.mark.parametrize("levels, weak", [
+    ({"A": 1, "B": 1, "C": 0}, ["n1", "n2", "n4"]),
+    ({"A": 0, "B": 0, "C": 1}, ["n1", "n2", "n3", "n5", "n6"]),
+    ({"A": 0, "B": 1, "C": 0}, ["n2", "n4", "n5", "n6"]),
+])
+def test_hold_classes_of_pass_devices_and_stacks_by_hand(monkeypatch, levels, weak):
+    # an nfet passing a high input or a pfet passing a low one holds weakly, a transmission gate strongly
+    text = (CASES / "held_hand.sp").read_text()
+    block = text[text.index(".subckt"):]
+    monkeypatch.setattr(kit, "source_blocks", lambda base, flavour: [block])
+    assert kit.weak_nodes("HAND", "R", levels) == weak
+
+
+@pytest.mark.parametrize("sides, message", [
+    ((("A2", 1), ("Q", 0), ("B", 1)), "Q"),
+    ((("A2", 1), ("A1", 2), ("B", 1)), "level 2"),
+    ((("A2", 1), ("B", 1)), "not the inputs"),
+])
+def test_a_garbled_or_unknown_state_fails_by_name(sides, message):
+    setting = setting_of("OAI211xp5")
+    edge = nldm.Edge(SideState("C", "Y", sides, False), "fall")
+    with pytest.raises(nldm.CharacterisationError, match=message) as error:
+        energy.holds(setting, edge)
+    assert "C fall" in str(error.value)
+
+
+# the window rule of a weakly held state
+
+def test_weak_settled_just_past_the_share_of_its_peak():
+    peak = 40e-6
+    assert energy.weak_settled(peak, 0.999 * energy.SETTLE_SHARE * peak)
+    assert not energy.weak_settled(peak, 1.001 * energy.SETTLE_SHARE * peak)
+    assert not energy.weak_settled(peak, -1.001 * energy.SETTLE_SHARE * peak)
+
+
+@pytest.mark.parametrize("peak", [0.0, -1e-6, math.nan])
+def test_a_missing_peak_fails(peak):
+    with pytest.raises(nldm.CharacterisationError, match="no peak"):
+        energy.weak_settled(peak, 0.0)
+
+
+def test_a_point_without_its_peak_fails_by_name():
+    with pytest.raises(nldm.CharacterisationError, match="p0.peak_current"):
+        energy.read_settle({"p0.settle_time": 1e-11}, "p0", {})
+
+
+def test_held_nodes_just_past_their_share_of_the_supply():
+    tolerance = energy.HELD_SHARE * VDD
+    levels = {"y": VDD, "noxref_7": 0.0}
+    assert energy.unsettled_nodes({"y": VDD - 0.999 * tolerance, "noxref_7": 0.999 * tolerance}, levels, VDD) == []
+    assert energy.unsettled_nodes({"y": VDD - 1.001 * tolerance, "noxref_7": 0.0}, levels, VDD) == [
+        ("y", VDD - 1.001 * tolerance)]
+    assert energy.unsettled_nodes({"y": VDD, "noxref_7": 1.001 * tolerance}, levels, VDD) == [
+        ("noxref_7", 1.001 * tolerance)]
+    with pytest.raises(nldm.CharacterisationError):
+        energy.unsettled_nodes({"y": VDD}, levels, VDD)
+
+
+def _settle_deck(setting, first_ua, second_ua, tail_ua, held_volts):
+    """A supply drawing two pulses and then a tail, with the rule's own measures; the load node y falls at 50 ps."""
+    block = energy.settle_lines(setting, "p0", 1e3 * VDD, {"y": held_volts})
+    return (f"* settle rule on a made-up supply current\nvdd VDD 0 {VDD}\n"
+            f"isupply VDD 0 pwl(0 1n 20p 1n 22p {first_ua}u 24p 1n 40p 1n 42p {second_ua}u 44p 1n 60p 1n "
+            f"62p {tail_ua}u 100p {tail_ua}u 102p 1n 200p 1n)\n"
+            "vnode y 0 pwl(0 0.7 50p 0.7 80p 0)\n"
+            f".control\ntran 0.5p 200p 0 0.5p\n{block}\n.endc\n.end\n")
+
+
+@pytest.mark.parametrize("first, second", [(50.0, 20.0), (20.0, 50.0)])
+def test_the_window_follows_the_larger_peak_in_either_order(build, first, second):
+    # a 0.6 uA tail is above 1% of a 50 uA peak and a 0.4 uA tail below it, so the window ends as the
+    # tail falls through 0.5 uA (100.33 ps) or as the load node comes within 7 mV of ground (79.7 ps)
+    setting = setting_of("INVx1")
+    for tail, end_ps in ((0.6, 100.33), (0.4, 79.7)):
+        values = spice.run(_settle_deck(setting, first, second, tail, 0.0), energy.settle_expected("p0", {"y": 0}))
+        found = energy.read_settle(values, "p0", {"y": 0})
+        assert found["peak_current"] == pytest.approx(max(first, second) * 1e-6, rel=1e-3)
+        assert found["settle_time"] == pytest.approx(end_ps, abs=0.6)
+        assert energy.unsettled_nodes(found["held"], {"y": 0.0}, VDD) == []
+
+
+def test_a_held_node_that_never_reaches_its_level_keeps_the_window_open(build):
+    setting = setting_of("INVx1")
+    values = spice.run(_settle_deck(setting, 50.0, 20.0, 0.4, VDD), energy.settle_expected("p0", {"y": VDD}))
+    found = energy.read_settle(values, "p0", {"y": VDD})
+    assert found["settle_time"] == pytest.approx(200.0)
+    assert energy.unsettled_nodes(found["held"], {"y": VDD}, VDD)
+
+
+def _fake_weak_runs(settles_at):
+    """A pool whose supply current, for a weakly held state, settles once the window is settles_at times the first."""
+    import re
+
+    def run_decks(tasks, jobs=None, label=""):
+        stretch = float(label.rsplit("x", 1)[1]) if "window x" in label else 1.0
+        outcomes = []
+        for deck, expected in tasks:
+            values = {}
+            for key in {name.split(".")[0] for name in expected}:
+                stop = float(re.search(rf"RESULT {key}.stop ([^\s\"]+)", deck).group(1))
+                values.update({f"{key}.delay": 10e-12, f"{key}.transition": 12e-12, f"{key}.final": 0.0,
+                               f"{key}.input_charge": -1e-16, f"{key}.supply_charge": -3e-15, f"{key}.stop": stop,
+                               f"{key}.tail_current": -1e-9, f"{key}.early_tail_current": -1e-9,
+                               f"{key}.peak_current": 50e-6, f"{key}.settle_time": 0.5 * stop,
+                               f"{key}.settle_charge": -2e-15,
+                               f"{key}.end_excess": 1e-6 if stretch < settles_at else 1e-9})
+                values.update({name: 0.0 for name in expected if name.startswith(f"{key}.held.")})
+            outcomes.append((values, 0.1))
+        return outcomes
+    return run_decks
+
+
+@pytest.mark.parametrize("settles_at, transients", [(1, 1), (4, 3)])
+def test_runner_doubles_a_weak_window_until_its_current_settles(monkeypatch, settles_at, transients):
+    setting = setting_of("AOI22xp5")
+    edge = edge_named(setting.cell, "A1", "rise", "A21_B20_B10")
+    monkeypatch.setattr(nldm.pool, "run_decks", _fake_weak_runs(settles_at))
+    runner = nldm.Runner(setting, 1, {key: 10.0 for key in itertools.product((0, 1), repeat=4)})
+    probe = {"load_ff": 23.04, "delay_ps": 20.0, "transition_ps": 30.0}
+    runner.run({edge: [(5.0, 0.36)]}, {edge: probe}, "test")
+    found = runner.results[(edge, (5.0, 0.36))]
+    assert found["weak"] and found["stretch"] == settles_at
+    assert found["window"] == pytest.approx(0.5 * found["stop"])
+    assert found["window_charge"] == pytest.approx(2e-15)
+    assert runner.transients == transients
+
+
+# the points that never ended under the rule for driven states
+
+NEVER_ENDED = [("OAI211xp5", "C", "fall", "A21_A10_B1"), ("MAJIxp5", "B", "fall", "C0_A1"),
+               ("MAJIxp5", "C", "fall", "B0_A1"), ("MAJIxp5", "B", "rise", "C1_A0")]
+
+
+def test_the_points_that_never_ended_end_as_weak_states(build, record_property):
+    lines = []
+    for base in ("OAI211xp5", "MAJIxp5"):
+        setting = setting_of(base)
+        loads = setting.cell.load_index(nldm.settings()["index"]["load_ff"])
+        runner = nldm.Runner(setting, None, leakage.by_state(setting.cell, leakage.measure(setting, None)))
+        edges = [edge_named(setting.cell, *case[1:]) for case in NEVER_ENDED if case[0] == base]
+        probes = runner.probe(edges, (SLEW, loads[-1]), "probe")
+        runner.run({edge: [(SLEW, loads[0])] for edge in edges}, probes, "window")
+        for edge in edges:
+            found = runner.results[(edge, (SLEW, loads[0]))]
+            assert found["weak"]
+            assert found["window"] < found["stop"]
+            lines.append(f"{setting.name} {edge.state.pin} {edge.input_edge} {edge.state.label()} at {SLEW:g} ps, "
+                         f"{loads[0]:g} fF: window {found['window']:.1f} ps of {found['stop']:.1f} ps, "
+                         f"stretch {found['stretch']}, internal energy {found['energy']:.4f} fJ")
+    record_property("printed", "\n".join(["weakly held states that never ended under the driven rule:"] + lines))
+    assert len(lines) == len(NEVER_ENDED)
+
+
+# the energy-window matrix: the CI sample afresh, and the committed rows
+
+def test_the_ci_sample_matrix_equals_its_committed_rows(build):
+    setting = setting_of("AOI22xp5")
+    rows = energy_report.measure(setting.cell, "R", "tt_25c")
+    committed = energy_report.read(REPORT)
+    differ = []
+    for row in rows:
+        old = committed.get(energy_report.key_of(row))
+        if old is None:
+            differ.append(f"missing {' '.join(energy_report.key_of(row))}")
+            continue
+        for name in ("hold", "weak_nodes", "stretch", "window_ps", "energy_fj", "longer_fj", "added_pct",
+                     "held_error_mv", "digest"):
+            if row[name] != old[name]:
+                differ.append(f"{' '.join(energy_report.key_of(row))} {name}: {row[name]} against {old[name]}")
+    assert not differ, "\n".join(differ)
+
+    # every driven state holds four times its window, every weak one has its held nodes settled
+    assert energy_report.failures({energy_report.key_of(row): row for row in rows}, setting.vdd) == []
+    weak = [row for row in rows if row["hold"] == "weak"]
+    assert len(weak) == 18
+    assert all(float(row["held_error_mv"]) <= 1e3 * energy.HELD_SHARE * VDD for row in weak)
+
+
+def test_every_committed_library_has_current_rows():
+    assert energy_report.problems(energy_report.read(REPORT), ROOT / "lib") == []
+
+
+def test_committed_rows_that_fail_their_rule_are_the_listed_ones():
+    failed = {"/".join(key) for key in energy_report.failures(energy_report.read(REPORT), VDD)}
+    assert failed == listed_misses("energy_window")
+
+
+def _row_file(tmp_path, rows, lines=None):
+    path = tmp_path / "energy_window.csv"
+    energy_report.write(path, rows)
+    if lines is not None:
+        path.write_text("\n".join(lines(path.read_text().splitlines())) + "\n")
+    return path
+
+
+def test_a_missing_or_stale_row_is_found(tmp_path):
+    rows = energy_report.read(REPORT)
+    key = next(key for key in rows if key[:2] == ("AOI22xp5_ASAP7_75t_R", "tt_25c"))
+    lib = tmp_path / "lib"
+    lib.mkdir()
+    (lib / "imsep_AO_R_tt_0p70v_25c.json").write_text(
+        '{"cells": [{"cell": "AOI22xp5_ASAP7_75t_R", "corner": "tt_25c"}]}')
+    assert energy_report.problems(rows, lib) == []
+
+    missing = {other: row for other, row in rows.items() if other != key}
+    assert energy_report.problems(missing, lib) == [f"missing: {' '.join(key)}"]
+    stale = dict(rows, **{key: dict(rows[key], probe_delay_ps=repr(float(rows[key]["probe_delay_ps"]) * 1.001))})
+    assert energy_report.problems(stale, lib) == [f"stale: {' '.join(key)}"]
+    moved_rule = dict(rows, **{key: dict(rows[key], stretch="2")})
+    assert energy_report.problems(moved_rule, lib) == [f"stale: {' '.join(key)}"]
+
+
+def test_a_changed_transient_option_makes_every_row_stale(tmp_path, monkeypatch):
+    rows = {key: row for key, row in energy_report.read(REPORT).items() if key[:2] == ("INVx1_ASAP7_75t_R", "tt_25c")}
+    lib = tmp_path / "lib"
+    lib.mkdir()
+    (lib / "imsep_INVBUF_R_tt_0p70v_25c.json").write_text(
+        '{"cells": [{"cell": "INVx1_ASAP7_75t_R", "corner": "tt_25c"}]}')
+    monkeypatch.setattr(spice, "TRANSIENT", spice.TRANSIENT.replace("reltol=1e-4", "reltol=1e-5"))
+    assert len(energy_report.problems(rows, lib)) == len(rows) == 2
+
+
+def test_a_garbled_or_missing_row_file_fails(tmp_path):
+    rows = energy_report.read(REPORT)
+    with pytest.raises(energy_report.EnergyReportError, match="missing"):
+        energy_report.read(tmp_path / "absent.csv")
+    cut = _row_file(tmp_path, rows, lambda lines: lines[:-1] + [lines[-1].rsplit(",", 3)[0]])
+    with pytest.raises(energy_report.EnergyReportError, match="fields"):
+        energy_report.read(cut)
+    repeated = _row_file(tmp_path, rows, lambda lines: lines + [lines[-1]])
+    with pytest.raises(energy_report.EnergyReportError, match="repeats"):
+        energy_report.read(repeated)
+    renamed = _row_file(tmp_path, rows, lambda lines: [lines[0], lines[1].replace("digest", "hash")] + lines[2:])
+    with pytest.raises(energy_report.EnergyReportError, match="columns"):
+        energy_report.read(renamed)
+
+
+@pytest.mark.parametrize("hold, added, held_mv, fails", [
+    ("driven", "0.999", "", False), ("driven", "1.001", "", True), ("driven", "-1.001", "", True),
+    ("weak", "3.5", "6.99", False), ("weak", "0", "7.01", True),
+])
+def test_failures_just_past_each_limit(hold, added, held_mv, fails):
+    rows = {("c",): {"hold": hold, "added_pct": added, "held_error_mv": held_mv}}
+    assert (energy_report.failures(rows, VDD) == [("c",)]) == fails
+
+
+# energy of the first-stage charge and of unequal leakage
+
+def test_buffer_sl_at_125c_leaks_unequally(build):
+    setting = setting_of("BUFx8", "SL", "tt_125c")
+    powers = {state["A"]: power for state, power in leakage.measure(setting, None)}
+    assert powers[0] == pytest.approx(852e3, rel=0.02)
+    assert powers[1] == pytest.approx(494e3, rel=0.02)
 
 
 def test_buffer_r_at_125c_keeps_its_first_stage_charge(build):
     # E1: the window set from the output alone ended while the first stage still drew current, and read
     # 2.81 fC falling and 2.54 fC rising against 3.30 and 2.66 fC in four times that window
-    config = nldm.settings()
-    setting = nldm.Setting(cells.load()["BUFx8"], "R", nldm.corner("tt_125c", config), config["supply"]["vdd"])
-    leakage = nldm.by_state(setting.cell, nldm._leakage(setting, None))
-    runner = nldm.Runner(setting, None, leakage)
+    setting = setting_of("BUFx8", "R", "tt_125c")
+    runner = nldm.Runner(setting, None, leakage.by_state(setting.cell, leakage.measure(setting, None)))
     edges = [nldm.Edge(setting.cell.side_states()[0], input_edge) for input_edge in ("rise", "fall")]
     probes = runner.probe(edges, (SLEW, 368.64), "probe")
     runner.run({edge: [(SLEW, 0.72)] for edge in edges}, probes, "0.72 fF")
     charge = {edge.input_edge: runner.results[(edge, (SLEW, 0.72))]["supply_charge"] / 1e-15 for edge in edges}
     assert charge["fall"] == pytest.approx(3.30, rel=0.01)
     assert charge["rise"] == pytest.approx(2.66, rel=0.01)
-
-
-# open cases: tails that the window rule leaves short of the final leakage, or never settles
-
-SETTLED_NS = 100.0
-
-
-def _label(setting, edge, corner_name):
-    return f"{setting.name}/{corner_name}/{edge.state.pin}_{edge.input_edge}_{edge.state.label()}"
-
-
-def test_the_written_energy_of_a_floating_stack_node_against_its_settled_value(build):
-    # The tail from the end of the chosen window to 100 ns comes from a run with a 10 ps step, whose
-    # supply current must by then lie within a tenth of the final state's leakage.
-    config = nldm.settings()
-    cell = cells.load()["AOI22xp5"]
-    setting = nldm.Setting(cell, "R", nldm.corner("tt_25c", config), config["supply"]["vdd"])
-    leakage = nldm.by_state(cell, nldm._leakage(setting, None))
-    state = next(s for s in cell.side_states() if s.pin == "B1" and s.label() == "A10_A21_B21")
-    edge = nldm.Edge(state, "fall")
-    runner = nldm.Runner(setting, None, leakage)
-    probes = runner.probe([edge], (SLEW, 23.04), "probe")
-    point = (SLEW, 0.36)
-    runner.run({edge: [point]}, probes, "chosen window")
-    found = runner.results[(edge, point)]
-
-    first_stop, first_step = nldm.window(*point, probes[edge])
-    deck, expected = nldm.arc_deck(setting, edge, [point], probes[edge], step_scale=10.0 / first_step,
-                                   stretch=SETTLED_NS * 1e3 / first_stop)
-    chosen_end = found["stop"]
-    extra = (f"meas tran late_charge integ i(vdd) from={chosen_end:.6g}p to={SETTLED_NS:g}n\n"
-             f"meas tran end_current avg i(vdd) from={0.9 * SETTLED_NS:g}n to={SETTLED_NS:g}n\n"
-             'echo "RESULT late_charge $&late_charge"\necho "RESULT end_current $&end_current"\n')
-    values = spice.run(deck.replace(".endc", extra + ".endc"), expected + ["late_charge", "end_current"])
-    final = leakage[nldm.state_key(cell, nldm.edge_states(edge)[1])] * 1e-12
-    assert abs(-values["end_current"] * setting.vdd - final) < 0.1 * final, "the 100 ns run has not settled"
-    late = -values["late_charge"] * setting.vdd - final * (SETTLED_NS * 1e-9 - chosen_end * 1e-12)
-    settled = found["energy"] + late / 1e-15
-
-    missed = set()
-    if abs(found["energy"] - settled) > 0.01 * abs(settled):
-        missed.add(_label(setting, edge, "tt_25c"))
-    listed = {key for key in listed_misses("energy") if key.startswith(f"{setting.name}/tt_25c/B1_fall")}
-    assert missed == listed, (found["energy"], settled)
-
-
-@pytest.mark.parametrize("base", ["OAI211xp5", "MAJIxp5"])
-def test_cells_whose_tails_never_settle_are_the_listed_ones(build, base):
-    config = nldm.settings()
-    cell = cells.load()[base]
-    setting = nldm.Setting(cell, "R", nldm.corner("tt_25c", config), config["supply"]["vdd"])
-    loads = cell.load_index(config["index"]["load_ff"])
-    leakage = nldm.by_state(cell, nldm._leakage(setting, None))
-    runner = nldm.Runner(setting, None, leakage)
-    edges = [nldm.Edge(state, input_edge) for state in cell.side_states() for input_edge in ("rise", "fall")]
-    probes = runner.probe(edges, (SLEW, loads[-1]), "probe")
-    missed = set()
-    try:
-        runner.run({edge: [(SLEW, loads[0])] for edge in edges}, probes, "chosen window")
-    except nldm.UnsettledError as error:
-        missed = {_label(setting, edge, "tt_25c") for edge, _, _ in error.points}
-    listed = {key for key in listed_misses("energy") if key.startswith(f"{setting.name}/")}
-    assert missed == listed

@@ -103,6 +103,13 @@ def test_unknown_flavour_names_flavour_and_file():
     assert "asap7sc7p5t_28" in str(error.value)
 
 
+def test_netlist_path_of_an_unknown_flavour_names_the_known_ones():
+    with pytest.raises(kit.KitError) as error:
+        kit.netlist_path("Q")
+    assert "'Q'" in str(error.value)
+    assert "R, L, SL" in str(error.value)
+
+
 def test_missing_kit_file(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(kit.KitError, match="asap7sc7p5t_28_R.sp"):
@@ -114,6 +121,14 @@ def test_logic_nodes_follow_the_state_through_both_stages_of_a_buffer():
     low = kit.logic_nodes("BUFx8", "R", {"A": 0})
     assert high["y"] == 1 and low["y"] == 0
     assert high["n_m0_d"] == 0 and low["n_m0_d"] == 1
+
+
+def test_logic_nodes_leave_floating_nodes_out_unless_asked():
+    # with A1 = A2 = 0 the node between the two A nfets of AOI22xp5 has no on path
+    levels = {"A1": 0, "A2": 0, "B1": 1, "B2": 1}
+    assert "noxref_9" not in kit.logic_nodes("AOI22xp5", "R", levels)
+    assert kit.logic_nodes("AOI22xp5", "R", levels, floating=True)["noxref_9"] == 0
+    assert kit.logic_nodes("AOI22xp5", "R", levels)["noxref_7"] == 1
 
 
 def test_logic_nodes_reject_an_unknown_port():

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from imsep import cells, nldm, spice
+from imsep import cells, energy, leakage, nldm, spice
 
 SLEWS = [5.0, 20.0, 80.0, 320.0]
 LOADS = [0.72, 2.88, 11.52]
@@ -202,7 +202,7 @@ def _inverter_setting():
 def test_leakage_is_current_times_supply_in_picowatts():
     setting = _inverter_setting()
     values = {"leakage_current": 50e-12, "leakage_drift": 0.0099, "Y": 0.7}
-    assert nldm.read_leakage(setting, {"A": 0}, values) == pytest.approx(35.0)
+    assert leakage.read(setting, {"A": 0}, values) == pytest.approx(35.0)
 
 
 @pytest.mark.parametrize("change", [{"leakage_drift": 0.0101}, {"leakage_current": -1e-12},
@@ -211,17 +211,17 @@ def test_leakage_rejects_drift_sign_and_level(change):
     setting = _inverter_setting()
     values = dict({"leakage_current": 50e-12, "leakage_drift": 0.001, "Y": 0.7}, **change)
     with pytest.raises(nldm.CharacterisationError):
-        nldm.read_leakage(setting, {"A": 0}, values)
+        leakage.read(setting, {"A": 0}, values)
 
 
 def test_leakage_deck_holds_the_logic_state():
     setting = _inverter_setting()
-    deck, expected = nldm.leakage_deck(setting, {"A": 1})
+    deck, expected = leakage.deck(setting, {"A": 1})
     assert ".ic v(Y)=0\n" in deck
     assert "vin_A A 0 0.7" in deck
     assert set(expected) == {"leakage_current", "leakage_drift", "Y"}
     assert "let ground = i(vss)\n" in deck
-    low = nldm.leakage_deck(setting, {"A": 0})[0]
+    low = leakage.deck(setting, {"A": 0})[0]
     assert "let ground = i(vss) + i(vin_A)\n" in low
 
 
@@ -229,7 +229,8 @@ def test_leakage_deck_holds_the_logic_state():
 
 def _found(supply_fc, stop_ps, tail_na=0.0, early_na=None):
     return {"supply_charge": supply_fc * 1e-15, "stop": stop_ps, "tail_current": tail_na * 1e-9,
-            "early_tail_current": (tail_na if early_na is None else early_na) * 1e-9}
+            "early_tail_current": (tail_na if early_na is None else early_na) * 1e-9,
+            "window": stop_ps, "window_charge": supply_fc * 1e-15}
 
 
 def test_internal_energy_by_hand():
@@ -237,16 +238,16 @@ def test_internal_energy_by_hand():
     found = _found(3.0, 110.0)
     start_pw, final_pw = 2e6, 1e6
     leak = 2e6 * 1e-12 * 22.5e-12 + 1e6 * 1e-12 * 87.5e-12
-    assert nldm.internal_energy(found, 20.0, 1.44, 0.7, False, start_pw, final_pw) == pytest.approx(2.1 - leak / 1e-15)
+    assert energy.internal_energy(found, 20.0, 1.44, 0.7, False, start_pw, final_pw) == pytest.approx(2.1 - leak / 1e-15)
     load = 1.44 * 0.7 ** 2
-    assert nldm.internal_energy(found, 20.0, 1.44, 0.7, True, start_pw, final_pw) == pytest.approx(
+    assert energy.internal_energy(found, 20.0, 1.44, 0.7, True, start_pw, final_pw) == pytest.approx(
         2.1 - leak / 1e-15 - load)
 
 
 def test_internal_energy_takes_each_state_s_leakage_on_its_own_side_of_the_crossing():
     found = _found(3.0, 110.0)
-    first = nldm.internal_energy(found, 20.0, 1.44, 0.7, False, 2e6, 1e6)
-    second = nldm.internal_energy(found, 20.0, 1.44, 0.7, False, 1e6, 2e6)
+    first = energy.internal_energy(found, 20.0, 1.44, 0.7, False, 2e6, 1e6)
+    second = energy.internal_energy(found, 20.0, 1.44, 0.7, False, 1e6, 2e6)
     # swapping the states moves 1 uW over (87.5 - 22.5) ps
     assert second - first == pytest.approx(-1e6 * 1e-12 * 65e-12 / 1e-15)
 
@@ -261,40 +262,40 @@ def test_tail_energy_of_a_1_over_t_tail():
     leak_na = 1 / 0.7
     found = _found(3.0, 110.0, tail_na=leak_na + 2.0, early_na=leak_na + 2.0 * LATE / EARLY)
     hand = 2e-9 * LATE * math.log(FAR / END) * 1e-12 * 0.7 / 1e-15
-    assert nldm.tail_energy(found, 20.0, 0.7, 1000.0) == pytest.approx(hand, rel=1e-6)
+    assert energy.tail_energy(found, 20.0, 0.7, 1000.0) == pytest.approx(hand, rel=1e-6)
 
 
 def test_tail_energy_of_a_flat_or_rising_tail_is_held_constant():
     hand = 2e-9 * (FAR - END) * 1e-12 * 0.7 / 1e-15
     flat = _found(3.0, 110.0, tail_na=2.0)
-    assert nldm.tail_energy(flat, 20.0, 0.7, 0.0) == pytest.approx(hand)
+    assert energy.tail_energy(flat, 20.0, 0.7, 0.0) == pytest.approx(hand)
     rising = _found(3.0, 110.0, tail_na=2.0, early_na=1.5)
-    assert nldm.tail_energy(rising, 20.0, 0.7, 0.0) == pytest.approx(hand)
+    assert energy.tail_energy(rising, 20.0, 0.7, 0.0) == pytest.approx(hand)
     crossing_zero = _found(3.0, 110.0, tail_na=2.0, early_na=-1.0)
-    assert nldm.tail_energy(crossing_zero, 20.0, 0.7, 0.0) == pytest.approx(hand)
+    assert energy.tail_energy(crossing_zero, 20.0, 0.7, 0.0) == pytest.approx(hand)
 
 
 def test_tail_energy_of_a_fast_tail_is_taken_as_1_over_t():
     fast = _found(3.0, 110.0, tail_na=2.0, early_na=200.0)
     slow = _found(3.0, 110.0, tail_na=2.0, early_na=2.0 * LATE / EARLY)
-    assert nldm.tail_energy(fast, 20.0, 0.7, 0.0) == pytest.approx(nldm.tail_energy(slow, 20.0, 0.7, 0.0))
+    assert energy.tail_energy(fast, 20.0, 0.7, 0.0) == pytest.approx(energy.tail_energy(slow, 20.0, 0.7, 0.0))
 
 
 def test_tail_energy_of_a_tail_slower_than_1_over_t():
     # the excess falls as t^-0.5 from 2 nA
     found = _found(3.0, 110.0, tail_na=2.0, early_na=2.0 * (LATE / EARLY) ** 0.5)
     hand = 2e-9 * LATE ** 0.5 * (FAR ** 0.5 - END ** 0.5) / 0.5 * 1e-12 * 0.7 / 1e-15
-    assert nldm.tail_energy(found, 20.0, 0.7, 0.0) == pytest.approx(hand, rel=1e-6)
+    assert energy.tail_energy(found, 20.0, 0.7, 0.0) == pytest.approx(hand, rel=1e-6)
 
 
 def test_settled_just_past_each_limit():
-    limit = nldm.TAIL_SHARE * 2.0
-    assert nldm.settled(2.0, 0.999 * limit)
-    assert not nldm.settled(2.0, 1.001 * limit)
-    assert nldm.settled(-2.0, 0.999 * limit)
-    floor = nldm.TAIL_SHARE * nldm.ENERGY_FLOOR_FJ
-    assert nldm.settled(0.0, 0.999 * floor)
-    assert not nldm.settled(0.0, 1.001 * floor)
+    limit = energy.TAIL_SHARE * 2.0
+    assert energy.settled(2.0, 0.999 * limit)
+    assert not energy.settled(2.0, 1.001 * limit)
+    assert energy.settled(-2.0, 0.999 * limit)
+    floor = energy.TAIL_SHARE * energy.ENERGY_FLOOR_FJ
+    assert energy.settled(0.0, 0.999 * floor)
+    assert not energy.settled(0.0, 1.001 * floor)
 
 
 def _fake_runs(settles_at):
@@ -335,7 +336,7 @@ def test_runner_doubles_the_window_until_the_supply_settles(monkeypatch, settles
 def test_runner_names_a_point_that_never_settles(monkeypatch):
     setting = _inverter_setting()
     edge = nldm.Edge(setting.cell.side_states()[0], "rise")
-    monkeypatch.setattr(nldm.pool, "run_decks", _fake_runs(2 ** (nldm.STRETCHES + 1)))
+    monkeypatch.setattr(nldm.pool, "run_decks", _fake_runs(2 ** (energy.STRETCHES + 1)))
     runner = nldm.Runner(setting, 1, {(0,): 1.0, (1,): 1.0})
     probe = {"load_ff": 46.08, "delay_ps": 20.0, "transition_ps": 30.0}
     with pytest.raises(nldm.CharacterisationError, match="INVx1_ASAP7_75t_R tt_25c A rise none at 5 ps, 0.72 fF"):
@@ -350,3 +351,33 @@ def test_a_stop_time_the_deck_can_not_write_is_refused():
     nldm.arc_deck(setting, edge, [(5.0, 0.72)], probe, stretch=0.999 * nldm.LONGEST_STOP_PS / stop)
     with pytest.raises(nldm.CharacterisationError, match="A rise none at 5 ps, 0.72 fF"):
         nldm.arc_deck(setting, edge, [(5.0, 0.72)], probe, stretch=1.001 * nldm.LONGEST_STOP_PS / stop)
+
+
+def _flat_by_output_edge(tasks, jobs=None, label=""):
+    """A pool whose delays and slews are flat over the grid but differ by the output's edge."""
+    import re
+
+    outcomes = []
+    for deck, expected in tasks:
+        rising = re.search(r"targ v\(\S+\) val=\S+ (rise|fall)=1", deck).group(1) == "rise"
+        values = {}
+        for key in {name.split(".")[0] for name in expected}:
+            stop = float(re.search(rf"RESULT {key}.stop ([^\s\"]+)", deck).group(1))
+            values.update({f"{key}.delay": (10e-12 if rising else 30e-12),
+                           f"{key}.transition": (12e-12 if rising else 25e-12), f"{key}.final": 0.7 if rising else 0.0,
+                           f"{key}.input_charge": -1e-16, f"{key}.supply_charge": -3e-15, f"{key}.stop": stop,
+                           f"{key}.tail_current": 0.0, f"{key}.early_tail_current": 0.0})
+        outcomes.append((values, 0.1))
+    return outcomes
+
+
+def test_flat_tables_that_differ_by_output_edge_insert_no_point(monkeypatch):
+    # each table's centres come from its own output edge; read from the other edge, every centre would
+    # miss by 20 ps and get a point
+    monkeypatch.setattr(nldm.pool, "run_decks", _flat_by_output_edge)
+    monkeypatch.setattr(nldm.leakage, "measure", lambda setting, jobs: [({"A": 0}, 1.0), ({"A": 1}, 1.0)])
+    result = nldm.characterise(cells.load()["INVx1"], "R", "tt_25c", jobs=1)
+    assert result.inserted == [] and result.centre_misses == []
+    tables = result.groups[0][1]
+    assert tables["rise"].delay.min() == tables["rise"].delay.max() == pytest.approx(10.0)
+    assert tables["fall"].delay.min() == tables["fall"].delay.max() == pytest.approx(30.0)

@@ -2,7 +2,7 @@ import pytest
 from joblib import Parallel, delayed
 
 from conftest import listed_misses
-from imsep import cells, kit, nldm, pool, spice
+from imsep import cells, kit, leakage, nldm, pool, spice, stimulus
 
 
 @pytest.mark.parametrize("corner_name", ["tt_25c", "tt_125c"])
@@ -11,16 +11,16 @@ def test_every_input_state_of_every_cell_settles(build, flavour, corner_name):
     config = nldm.settings()
     for cell in cells.load().values():
         setting = nldm.Setting(cell, flavour, nldm.corner(corner_name, config), config["supply"]["vdd"])
-        leakage = nldm._leakage(setting, jobs=None)
-        assert len(leakage) == 2 ** len(cell.inputs)
-        assert all(power > 0 for _, power in leakage), cell.base
+        powers = leakage.measure(setting, jobs=None)
+        assert len(powers) == 2 ** len(cell.inputs)
+        assert all(power > 0 for _, power in powers), cell.base
 
 
 def test_fa_stalled_state_of_the_first_review_converges(build):
     config = nldm.settings()
     cell = cells.load()["FAx1"]
     setting = nldm.Setting(cell, "R", nldm.corner("tt_25c", config), config["supply"]["vdd"])
-    deck, expected = nldm.leakage_deck(setting, {"A": 0, "B": 1, "CI": 0})
+    deck, expected = leakage.deck(setting, {"A": 0, "B": 1, "CI": 0})
     assert ".ic v(xdut." in deck
     values = spice.run(deck, expected)
     assert values["CON"] == pytest.approx(0.7, abs=0.07)
@@ -52,7 +52,7 @@ def test_full_adder_arc_decks_start_except_the_listed_states(build, corner_name)
     failed = set()
     for edge, ok in zip(edges, started):
         if not ok:
-            levels = nldm._start_levels(edge)
+            levels = stimulus.start_levels(edge)
             label = "_".join(f"{pin}{levels[pin]}" for pin in cell.inputs)
             failed.add(f"{setting.name}/{corner_name}/{label}")
     listed = {key for key in listed_misses("start") if key.startswith(f"{setting.name}/{corner_name}/")}

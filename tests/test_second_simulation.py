@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from imsep import cells, kit, nldm, spice
+from imsep import cells, kit, leakage, nldm, spice
 
 VDD = 0.7
 
@@ -25,7 +25,7 @@ def point(setting, input_edge, slew, load):
 def test_leakage_is_the_power_of_every_source_at_a_free_operating_point(build, deck, inverter):
     netlist = kit.cell_netlist("INVx1", "R")
     for level in (0, 1):
-        settling = nldm.read_leakage(inverter, {"A": level}, spice.run(*nldm.leakage_deck(inverter, {"A": level})))
+        settling = leakage.read(inverter, {"A": level}, spice.run(*leakage.deck(inverter, {"A": level})))
         text = deck("inverter_operating_point.sp", models=kit.model_card("tt"), netlist=netlist, level=VDD * level)
         free = spice.run(text, ["supply", "input"])
         power = (free["supply"] + level * free["input"]) * VDD / 1e-12
@@ -51,7 +51,7 @@ def test_ground_side_leakage_ignores_the_kit_s_milliohm_parasitics(build):
     config = nldm.settings()
     setting = nldm.Setting(cells.load()["OAI211xp5"], "R", nldm.corner("tt_25c", config), VDD)
     state = {"A2": 1, "A1": 1, "B": 0, "C": 0}
-    deck, expected = nldm.leakage_deck(setting, state)
+    deck, expected = leakage.deck(setting, state)
     raised, count = re.subn(r"^(r\S+ \S+ \S+) 1e-05\b", r"\1 1e-03", deck, flags=re.M | re.I)
     assert count >= 1
     kit_netlist = spice.run(deck, expected)["leakage_current"]
@@ -67,8 +67,7 @@ def test_internal_energy_agrees_with_ammeters_on_supply_and_load(build, deck, ba
     config = nldm.settings()
     cell = cells.load()[base]
     setting = nldm.Setting(cell, flavour, nldm.corner(corner_name, config), VDD)
-    leakage = nldm.by_state(cell, nldm._leakage(setting, 2))
-    runner = nldm.Runner(setting, 2, leakage)
+    runner = nldm.Runner(setting, 2, leakage.by_state(cell, leakage.measure(setting, 2)))
     edges = [nldm.Edge(cell.side_states()[0], input_edge) for input_edge in ("rise", "fall")]
     largest = cell.load_index(config["index"]["load_ff"])[-1]
     probes = runner.probe(edges, (5.0, largest), "probe")
