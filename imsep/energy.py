@@ -52,6 +52,11 @@ def weak_nodes(setting, edge):
     return [node for node, (_, strong) in holds(setting, edge).items() if not strong]
 
 
+def output_node(setting, edge):
+    """The net of the edge's output, as the held nodes name it."""
+    return kit.switch_network(setting.cell.base, setting.flavour).net(edge.state.output)
+
+
 def held_levels(setting, edge):
     """Final level in volts of each strongly held node."""
     return {node: setting.vdd * level for node, (level, strong) in holds(setting, edge).items() if strong}
@@ -110,16 +115,19 @@ def unsettled_nodes(held, levels, vdd):
 
 # energy of a point
 
-def internal_energy(found, slew_ps, load_ff, vdd, output_rises, start_pw, final_pw, thresholds=None):
+def internal_energy(found, slew_ps, load_ff, vdd, output_rises, start_pw, final_pw, thresholds=None,
+                    output_volts=None):
     """Internal energy in fJ: supply energy over the window less leakage and, for a rising output, the load's C V^2.
 
     The starting state's leakage is taken off up to the input's 50% crossing and the final state's after it.
+    With output_volts, the output's level at the window's end, only the supply energy that has charged the
+    load by then is taken off.
     """
     crossing = input_crossing(slew_ps, thresholds) * PS
     end = found["window"] * PS
     energy = found["window_charge"] * vdd - start_pw * 1e-12 * crossing - final_pw * 1e-12 * (end - crossing)
     if output_rises:
-        energy -= load_ff * FF * vdd ** 2
+        energy -= load_ff * FF * vdd * (vdd if output_volts is None else output_volts)
     return energy / 1e-15
 
 
@@ -151,17 +159,21 @@ def settled(energy_fj, tail_fj):
     return tail_fj <= TAIL_SHARE * max(abs(energy_fj), ENERGY_FLOOR_FJ)
 
 
-def point_energy(found, point, vdd, output_rises, start_pw, final_pw, held=None, thresholds=None):
+def point_energy(found, point, vdd, output_rises, start_pw, final_pw, held=None, output=None, thresholds=None):
     """Fill in the point's window and internal energy; False where its supply has not settled yet.
 
     held, for a weakly held state, maps each strongly held node to its final level in volts, and the
-    window ends once the supply current and every one of those nodes have settled.
+    window ends once the supply current and every one of those nodes have settled. The load is then
+    charged to the level of its output node at that time, not to the supply.
     """
     if held is not None:
         if not weak_settled(found["peak_current"], found["end_excess"]) or unsettled_nodes(found["held"], held, vdd):
             return False
+        if output not in found["held"]:
+            raise CharacterisationError(f"the output node {output} is not among the held nodes measured")
         found["window"], found["window_charge"] = found["settle_time"], found["settle_charge"]
-        found["energy"] = internal_energy(found, *point, vdd, output_rises, start_pw, final_pw, thresholds)
+        found["energy"] = internal_energy(found, *point, vdd, output_rises, start_pw, final_pw, thresholds,
+                                          found["held"][output])
         return True
     found["energy"] = internal_energy(found, *point, vdd, output_rises, start_pw, final_pw, thresholds)
     found["tail_energy"] = tail_energy(found, point[0], vdd, final_pw, thresholds)

@@ -17,6 +17,8 @@ from imsep.stimulus import CharacterisationError, Edge, Setting, corner, edge_st
 FIELDS = ("cell", "corner", "pin", "input_edge", "side", "output_edge", "hold", "weak_nodes", "slew_ps", "load_ff",
           "probe_delay_ps", "probe_transition_ps", "start_leakage_pw", "final_leakage_pw", "stretch", "window_ps",
           "energy_fj", "longer_fj", "added_pct", "held_error_mv", "digest", "commit", "date")
+# the energy formulas and window rules live in Python, not in the decks, so their source is hashed too
+RULE_SOURCE = hashlib.sha256(Path(energy.__file__).read_bytes()).hexdigest()
 RULES = {"tail_span": energy.TAIL_SPAN, "tail_share": energy.TAIL_SHARE, "energy_floor_fj": energy.ENERGY_FLOOR_FJ,
          "stretches": energy.STRETCHES, "settle_share": energy.SETTLE_SHARE, "held_share": energy.HELD_SHARE}
 
@@ -68,7 +70,7 @@ def digest(setting, edge, point, probe_point, probe, leakages, stretch, window, 
              longer_deck(setting, edge, point, probe, stretch, window, held)[0]]
     osdi = kit.osdi_path()
     text = json.dumps({"decks": [spice.cache_key(deck, osdi) for deck in decks], "rules": RULES,
-                       "leakage_pw": [repr(value) for value in leakages]}, sort_keys=True)
+                       "formulas": RULE_SOURCE, "leakage_pw": [repr(value) for value in leakages]}, sort_keys=True)
     return hashlib.sha256(text.encode()).hexdigest()[:16]
 
 

@@ -92,7 +92,8 @@ def window(slew_ps, load_ff, probe, step_scale=1.0, stretch=1.0, thresholds=None
 def arc_deck(setting, edge, points, probe=None, step_scale=1.0, stretch=1.0, settle=None, charges=()):
     """One deck for one side state and input edge, sweeping (slew, load) points.
 
-    settle, for a weakly held state, is {"leakage_pw": final state's leakage, "held": {node: final volts}},
+    settle, for a weakly held state, is {"leakage_pw": final state's leakage, "held": {node: final volts}, "output":
+    the output's net},
     and adds the measures of its window; charges are (name, from ps, to ps) of extra supply charges.
     """
     vdd = setting.vdd
@@ -239,7 +240,8 @@ class Runner:
         final = edge_states(edge)[1]
         return {"leakage_pw": self.leakage[state_key(self.setting.cell, final)],
                 "held": {node: self.setting.vdd * level for node, (level, strong) in self.holds(edge).items()
-                         if strong}}
+                         if strong},
+                "output": energy.output_node(self.setting, edge)}
 
     def probe(self, edges, point, label):
         """Delay and transition of each edge at one point in a long window, from which its windows are set."""
@@ -281,8 +283,9 @@ class Runner:
                         if probes.get(edge) is not None and self.leakage is not None:
                             start, final = (self.leakage[state_key(self.setting.cell, s)] for s in edge_states(edge))
                             found["weak"] = settle is not None
+                            weak = settle or {}
                             if not energy.point_energy(found, point, self.setting.vdd, rising, start, final,
-                                                       settle and settle["held"], self.setting.thresholds):
+                                                       weak.get("held"), weak.get("output"), self.setting.thresholds):
                                 unsettled.setdefault(edge, []).append((point, found))
                                 continue
                     except CharacterisationError as error:

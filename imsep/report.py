@@ -9,6 +9,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from imsep import energy_report
 from imsep.cells import ROOT
 from imsep.cli import source_commit
 from imsep.config import write_whole
@@ -122,6 +123,51 @@ def energy_section(rows, runs, revision):
     return lines + [""]
 
 
+def _flavour_corner(row):
+    """A column key that orders R, L, SL and each flavour's corners by temperature."""
+    flavour = row["cell"].rsplit("_", 1)[1]
+    try:
+        return ("R", "L", "SL").index(flavour), int(row["corner"].split("_")[1].rstrip("c")), flavour, row["corner"]
+    except (ValueError, IndexError):
+        raise SystemExit(f"energy-window row of {row['cell']} {row['corner']} names no flavour and corner") from None
+
+
+def window_section(rows):
+    """The energy windows of reports/energy_window.csv: the driven states' worst and every weak state's later energy."""
+    weak = [row for row in rows.values() if row["hold"] == "weak"]
+    driven = [row for row in rows.values() if row["hold"] == "driven"]
+    if not weak or not driven:
+        raise SystemExit("the energy-window rows hold no weakly held or no driven state")
+    worst = max(driven, key=lambda row: abs(float(row["added_pct"])))
+    columns = sorted({_flavour_corner(row) for row in rows.values()})
+    runs = sorted({(row["commit"], row["date"]) for row in rows.values()})
+    lines = ["## Energy windows", "",
+             "Every edge of every built cell was run at 5 ps and its smallest load by `imsep energy-window`, which "
+             "`make release` runs beside each library (`reports/energy_window.csv`, one row an edge with the digest "
+             "of its decks). A driven state's internal energy is held to a run with four times its window, and over "
+             f"the {len(driven)} driven rows the largest change is {float(worst['added_pct']):+.3f}% "
+             f"({worst['cell']} {worst['corner']} {worst['pin']} {worst['input_edge']} with {worst['side']}).", "",
+             "A weakly held state leaves a stack node that settles only through subthreshold current, so its window "
+             "ends once the supply current above the final state's leakage is below 1% of its peak and every "
+             "strongly held node is within 1% of the supply of its final level. What the supply draws after that "
+             "is counted with the final state's leakage. The table gives that part up to four times the window, "
+             f"in percent of the internal energy, for the {len(weak)} weakly held rows.", "",
+             "| Cell | Pin | Input edge | Side state | Weak nodes | "
+             + " | ".join(f"{flavour} {corner}" for _, _, flavour, corner in columns) + " |",
+             "|---|---|---|---|---|" + "---|" * len(columns)]
+    table = {}
+    for row in weak:
+        base = row["cell"].split("_ASAP7_")[0]
+        key = (base, row["pin"], row["input_edge"], row["side"])
+        table.setdefault(key, {"nodes": row["weak_nodes"]})[_flavour_corner(row)] = float(row["added_pct"])
+    for (base, pin, input_edge, side), values in sorted(table.items()):
+        cells = [f"{values[column]:.2f}" if column in values else "" for column in columns]
+        lines.append(f"| {base} | {pin} | {input_edge} | {side} | {values['nodes']} | " + " | ".join(cells) + " |")
+    lines += ["", "The rows were written by `imsep energy-window` at "
+              + "; ".join(f"commit {commit}, {date}" for commit, date in runs) + ".", ""]
+    return lines
+
+
 def _stretched(cell):
     if "stretched" not in cell:
         raise SystemExit(f"the summary of {cell['cell']} {cell['corner']} does not count stretched windows")
@@ -129,7 +175,7 @@ def _stretched(cell):
     return ", ".join(f"{count} at x{stretch}" for stretch, count in counts.items()) if counts else "none"
 
 
-def render(summaries, figures, stamp, energy=None):
+def render(summaries, figures, stamp, energy=None, windows=None):
     lines = [
         "# NLDM characterisation",
         "",
@@ -175,6 +221,8 @@ def render(summaries, figures, stamp, energy=None):
         lines += ["Arcs items that failed:", ""] + [f"- {name}" for name in figures["arcs_failed"]] + [""]
     if energy is not None:
         lines += energy_section(*energy)
+    if windows is not None:
+        lines += window_section(windows)
     lines += ["## Inserted points", "",
               "| Cell | Corner | Timing group | Output edge | Slew (ps) | Load (fF) |", "|---|---|---|---|---|---|"]
     lines += inserted or ["| none | | | | | |"]
@@ -187,13 +235,19 @@ def main(argv=None):
     parser.add_argument("--signoff", default="build/signoff/imsep/report.json")
     parser.add_argument("--out", default="reports/nldm.md")
     parser.add_argument("--previous", help="git revision of the last release, whose energies are compared")
+    parser.add_argument("--energy-window", default="reports/energy_window.csv",
+                        help="rows of imsep energy-window for the section on energy windows")
     args = parser.parse_args(argv)
     stamp = {"date": time.strftime("%Y-%m-%d"), "commit": source_commit()}
     energy = None
     if args.previous:
         rows, runs = energy_changes(args.lib, args.previous)
         energy = (rows, runs, args.previous)
-    text = render(load_summaries(args.lib), signoff_figures(args.signoff), stamp, energy)
+    try:
+        windows = energy_report.read(args.energy_window)
+    except energy_report.EnergyReportError as error:
+        raise SystemExit(str(error)) from None
+    text = render(load_summaries(args.lib), signoff_figures(args.signoff), stamp, energy, windows)
     write_whole(args.out, text)
     print(f"wrote {args.out}", file=sys.stderr)
     return 0

@@ -164,6 +164,36 @@ def test_a_held_node_that_never_reaches_its_level_keeps_the_window_open(build):
     assert energy.unsettled_nodes(found["held"], {"y": VDD}, VDD)
 
 
+def test_a_weak_window_takes_off_only_the_load_charge_drawn_so_far():
+    # 3 fC from 0.7 V is 2.1 fJ; the input crosses 50% at 22.5 ps; 1.44 fF charged to 0.693 V by 110 ps
+    found = {"window": 110.0, "window_charge": 3e-15}
+    leak = 2e6 * 1e-12 * 22.5e-12 + 1e6 * 1e-12 * 87.5e-12
+    hand = 2.1 - leak / 1e-15 - 1.44 * 0.7 * 0.693
+    assert energy.internal_energy(found, 20.0, 1.44, 0.7, True, 2e6, 1e6, output_volts=0.693) == pytest.approx(hand)
+    assert energy.internal_energy(found, 20.0, 1.44, 0.7, True, 2e6, 1e6) == pytest.approx(hand - 1.44 * 0.7 * 0.007)
+    assert energy.internal_energy(found, 20.0, 1.44, 0.7, False, 2e6, 1e6, output_volts=0.693) == pytest.approx(
+        2.1 - leak / 1e-15)
+
+
+def test_a_weak_window_at_the_largest_load_agrees_with_the_whole_run(build):
+    # With the load's whole C V^2 taken off at a window that ends 7 mV short of VDD, AOI22xp5 R with A1
+    # falling read 0.3777 fJ at 5 ps and 23.04 fF against 0.4389 fJ; the rows at the smallest load put
+    # the later charge, which the design counts with leakage, at up to 1.7%.
+    setting = setting_of("AOI22xp5")
+    edge = edge_named(setting.cell, "A1", "fall", "A21_B20_B10")
+    by_state = leakage.by_state(setting.cell, leakage.measure(setting, None))
+    runner = nldm.Runner(setting, None, by_state)
+    point = (SLEW, 23.04)
+    probes = runner.probe([edge], point, "probe")
+    runner.run({edge: [point]}, probes, "window")
+    found = runner.results[(edge, point)]
+    assert found["weak"] and found["window"] < 0.6 * found["stop"]
+    whole = dict(found, window=found["stop"], window_charge=found["supply_charge"])
+    start, final = (by_state[nldm.state_key(setting.cell, levels)] for levels in nldm.edge_states(edge))
+    reference = energy.internal_energy(whole, *point, VDD, True, start, final)
+    assert found["energy"] == pytest.approx(reference, rel=0.02)
+
+
 def _fake_weak_runs(settles_at):
     """A pool whose supply current, for a weakly held state, settles once the window is settles_at times the first."""
     import re

@@ -109,3 +109,35 @@ def test_energy_section_states_the_change_and_both_runs():
 def test_a_revision_without_the_library_fails():
     with pytest.raises(SystemExit, match="not in revision"):
         report.previous_file("HEAD", "lib/imsep_NOKIT_R_tt_0p70v_25c.lib")
+
+
+# energy windows
+
+def window_row(cell, corner, pin, hold, added, side="A10"):
+    return {"cell": cell, "corner": corner, "pin": pin, "input_edge": "fall", "side": side, "hold": hold,
+            "weak_nodes": "noxref_9" if hold == "weak" else "", "added_pct": added, "commit": "d43545e",
+            "date": "2026-12-21"}
+
+
+@pytest.mark.parametrize("first, second", [("0.2", "-0.6"), ("-0.6", "0.2")])
+def test_window_section_takes_the_largest_driven_change_in_either_order(first, second):
+    rows = [window_row("AOI22xp5_ASAP7_75t_SL", "tt_125c", "A1", "weak", "1.5"),
+            window_row("AOI22xp5_ASAP7_75t_R", "tt_25c", "A1", "weak", "0.75"),
+            window_row("AOI22xp5_ASAP7_75t_R", "tt_125c", "A1", "weak", "1.25"),
+            window_row("AOI22xp5_ASAP7_75t_R", "tt_25c", "B1", "driven", first),
+            window_row("AOI22xp5_ASAP7_75t_R", "tt_25c", "B2", "driven", second)]
+    text = "\n".join(report.window_section({(index,): row for index, row in enumerate(rows)}))
+    assert "the largest change is -0.600% (AOI22xp5_ASAP7_75t_R tt_25c B" in text
+    assert "| R tt_25c | R tt_125c | SL tt_125c |" in text
+    assert "| AOI22xp5 | A1 | fall | A10 | noxref_9 | 0.75 | 1.25 | 1.50 |" in text
+    assert "commit d43545e, 2026-12-21" in text
+
+
+def test_window_section_without_weak_or_driven_rows_fails():
+    only_driven = {(0,): window_row("INVx1_ASAP7_75t_R", "tt_25c", "A", "driven", "0.1")}
+    with pytest.raises(SystemExit):
+        report.window_section(only_driven)
+    garbled = {(0,): window_row("INVx1_ASAP7_75t_Q", "tt_25c", "A", "weak", "0.1"),
+               (1,): window_row("INVx1_ASAP7_75t_R", "tt_25c", "A", "driven", "0.1")}
+    with pytest.raises(SystemExit):
+        report.window_section(garbled)

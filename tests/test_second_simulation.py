@@ -59,11 +59,13 @@ def test_ground_side_leakage_ignores_the_kit_s_milliohm_parasitics(build):
     assert kit_netlist == pytest.approx(second["leakage_current"], rel=0.01)
 
 
-@pytest.mark.parametrize("base, flavour, corner_name, slew, load", [
-    ("INVx1", "R", "tt_25c", 20.0, 2.88),
-    ("BUFx8", "SL", "tt_125c", 320.0, 5.76),
+# A 0.5 ps step moved BUFx8 SL's supply and load charges by under 0.01% against 0.05 ps, at a ninth of the cost.
+@pytest.mark.parametrize("base, flavour, corner_name, slew, load, step", [
+    ("INVx1", "R", "tt_25c", 20.0, 2.88, 0.05),
+    ("BUFx8", "SL", "tt_125c", 320.0, 5.76, 0.5),
 ])
-def test_internal_energy_agrees_with_ammeters_on_supply_and_load(build, deck, base, flavour, corner_name, slew, load):
+def test_internal_energy_agrees_with_ammeters_on_supply_and_load(build, deck, base, flavour, corner_name, slew, load,
+                                                                 step):
     config = nldm.settings()
     cell = cells.load()[base]
     setting = nldm.Setting(cell, flavour, nldm.corner(corner_name, config), VDD)
@@ -80,7 +82,7 @@ def test_internal_energy_agrees_with_ammeters_on_supply_and_load(build, deck, ba
         levels = (0, VDD) if edge.input_edge == "rise" else (VDD, 0)
         text = deck("cell_energy.sp", cell_name=setting.name, models=kit.model_card("tt"),
                     temperature=setting.corner["temperature"], ramp_end=f"{100 + slew / 0.8:g}", load_ff=load,
-                    from_level=levels[0], to_level=levels[1], netlist=kit.cell_netlist(base, flavour))
+                    from_level=levels[0], to_level=levels[1], netlist=kit.cell_netlist(base, flavour), step=step)
         sensed = spice.run(text, ["before", "after", "supply", "load"])
         energy = VDD * (sensed["supply"] - sensed["before"] * crossing - sensed["after"] * (stop - crossing))
         if edge.output_edge == "rise":

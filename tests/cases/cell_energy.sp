@@ -14,7 +14,7 @@ vload Y loaded 0
 cload loaded 0 LOAD_FFf
 
 .control
-tran 0.05p 2100p 0 0.05p
+tran STEPp 2100p 0 STEPp
 meas tran before avg i(vsupply) from=20p to=95p
 meas tran after avg i(vsupply) from=1900p to=2100p
 meas tran supply integ i(vsupply) from=0 to=2100p
