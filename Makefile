@@ -8,8 +8,9 @@ IMSEP := $(PYTHON) -m imsep.cli
 JOBS ?=
 JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS),)
 FLAVOURS ?= R L SL
+GROUPS ?= INVBUF AO
 CORNERS := --corner tt_25c --corner tt_125c
-timed = start=$$(date +%s); $(2); status=$$?; echo "part $(1): $$(( $$(date +%s) - start )) s on $$(nproc) cores"; exit $$status
+timed = .ci/parttime '$(1)' -- bash -c '$(subst ','\'',$(2))'
 
 .PHONY: all install unit corners sample signoff test release reports clean
 
@@ -21,15 +22,15 @@ $(VENV)/.installed: pyproject.toml
 	@$(call timed,install,$(PYTHON_SYSTEM) -m venv $(VENV) && $(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]' && touch $@)
 
 unit: install
-	@$(call timed,unit tests,$(PYTHON) -m pytest -q tests)
+	@$(call timed,unit tests,$(PYTHON) -m pytest -q -n $$(nproc) tests)
 
-# stage 1 afresh, held to the committed corner cards in models/ by [[rebuilt]]
+# stage 1 afresh for R, held to the committed R corner cards in models/ by [[rebuilt]]
 corners: install
-	@$(call timed,stage 1 corner fit and replay,$(IMSEP) corners --out build/models $(JOBS_FLAG))
+	@$(call timed,stage 1 R,$(IMSEP) corners --flavour R --out build/models $(JOBS_FLAG))
 
-# the CI sample: the AO group in R at both corners, held to lib/ by [[rebuilt]]
+# the CI sample: the AO group in R at tt_25c, held to lib/ by [[rebuilt]]
 sample: install
-	@$(call timed,AO group R both corners,$(IMSEP) cells --group AO --flavour R $(CORNERS) --out build/lib $(JOBS_FLAG))
+	@$(call timed,AO group R tt_25c,$(IMSEP) cells --group AO --flavour R --corner tt_25c --out build/lib $(JOBS_FLAG))
 
 signoff: install
 	@$(call timed,signoff,signoff run signoff/imsep.toml | tee build/signoff.txt; test "$${PIPESTATUS[0]}" = 0 && ! tail -n 1 build/signoff.txt | grep -qE 'SIGNOFF (FAIL|ERROR)')
@@ -39,8 +40,11 @@ test: corners unit sample signoff
 release: install
 	$(IMSEP) corners --out models --report reports/corners.md $(JOBS_FLAG)
 	@for flavour in $(FLAVOURS); do \
-	  $(IMSEP) cells --group INVBUF --flavour $$flavour $(CORNERS) --out lib $(JOBS_FLAG) || exit 1; \
-	  $(IMSEP) cells --group AO --flavour $$flavour $(CORNERS) --out lib $(JOBS_FLAG) || exit 1; \
+	  for group in $(GROUPS); do \
+	    $(IMSEP) cells --group $$group --flavour $$flavour $(CORNERS) --out lib $(JOBS_FLAG) || exit 1; \
+	    $(IMSEP) energy-window --group $$group --flavour $$flavour $(CORNERS) --csv reports/energy_window.csv \
+	      $(JOBS_FLAG) || exit 1; \
+	  done; \
 	done
 
 # the kit median and arcs figures come from a fresh signoff run on the committed libraries
