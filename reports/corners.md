@@ -2,7 +2,7 @@
 
 Stage 1 fits shifts of PHIG, U0, XL and EOT to the kit's FF and SS cards for each device type and flavour, on one fin-3 device at L = 20 nm (Ion40 at 40 nm) and VDD = 0.7 V, at -40, 25 and 125 C. Row 1 of the sign design is fitted to FF and row 16 to SS, with residuals the relative errors of all eight figures. The corner cards were then written and all 17 rows were simulated again from them.
 
-Every figure here comes from one run: `imsep corners --out models` at commit 0903a9c on 2026-12-20, 8 workers on 8 cores, 135 s in all (132 s for the fits).
+Every figure here comes from one run: `imsep corners --out models` at commit 6c64d0e on 2026-12-21, 6 workers on 8 cores, 25 s in all (24 s for the fits).
 
 ## Replay
 
