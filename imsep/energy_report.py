@@ -5,9 +5,12 @@ with a digest of the decks that made it, so a test can find a missing or stale r
 """
 
 import csv
+import functools
 import hashlib
+import inspect
 import io
 import json
+import sys
 import time
 from pathlib import Path
 
@@ -17,8 +20,6 @@ from imsep.stimulus import CharacterisationError, Edge, Setting, corner, edge_st
 FIELDS = ("cell", "corner", "pin", "input_edge", "side", "output_edge", "hold", "weak_nodes", "slew_ps", "load_ff",
           "probe_delay_ps", "probe_transition_ps", "start_leakage_pw", "final_leakage_pw", "stretch", "window_ps",
           "energy_fj", "longer_fj", "added_pct", "held_error_mv", "digest", "commit", "date")
-# the energy formulas and window rules live in Python, not in the decks, so their source is hashed too
-RULE_SOURCE = hashlib.sha256(Path(energy.__file__).read_bytes()).hexdigest()
 RULES = {"tail_span": energy.TAIL_SPAN, "tail_share": energy.TAIL_SHARE, "energy_floor_fj": energy.ENERGY_FLOOR_FJ,
          "stretches": energy.STRETCHES, "settle_share": energy.SETTLE_SHARE, "held_share": energy.HELD_SHARE}
 
@@ -59,9 +60,22 @@ def longer_deck(setting, edge, point, probe, stretch, window, held):
                          charges=[("far_charge", 0.0, LONGER * window)])
 
 
-def digest(setting, edge, point, probe_point, probe, leakages, stretch, window, weak):
-    """Digest of every deck behind a row and of the window rules; needs no simulation."""
-    held = held_levels(setting, edge, weak)
+@functools.lru_cache(maxsize=1)
+def rule_source():
+    """The energy formulas, window rules and leakage reading live in Python, not in the decks, so their
+    source is hashed too."""
+    text = Path(energy.__file__).read_text() + Path(leakage.__file__).read_text()
+    this = sys.modules[__name__]
+    text += "".join(inspect.getsource(function) for function in (this.measure, this.longer_deck, this.added_pct))
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def digest(setting, edge, point, probe_point, probe, leakages, stretch, window):
+    """Digest of every deck behind a row and of the window rules; needs no simulation.
+
+    The state's class comes from the netlist as it is now, so a changed class changes the decks hashed.
+    """
+    held = held_levels(setting, edge, bool(energy.weak_nodes(setting, edge)))
     start, final = edge_states(edge)
     settle = None if held is None else {"leakage_pw": leakages[1], "held": held}
     decks = [nldm.arc_deck(setting, edge, [probe_point])[0],
@@ -70,7 +84,7 @@ def digest(setting, edge, point, probe_point, probe, leakages, stretch, window, 
              longer_deck(setting, edge, point, probe, stretch, window, held)[0]]
     osdi = kit.osdi_path()
     text = json.dumps({"decks": [spice.cache_key(deck, osdi) for deck in decks], "rules": RULES,
-                       "formulas": RULE_SOURCE, "leakage_pw": [repr(value) for value in leakages]}, sort_keys=True)
+                       "formulas": rule_source(), "leakage_pw": [repr(value) for value in leakages]}, sort_keys=True)
     return hashlib.sha256(text.encode()).hexdigest()[:16]
 
 
@@ -123,8 +137,7 @@ def measure(cell, flavour, corner_name, jobs=None, configuration=None, stamp=Non
             "energy_fj": f"{found['energy']:.6g}", "longer_fj": f"{longer_energy:.6g}",
             "added_pct": f"{added_pct(found['energy'], longer_energy):.4g}",
             "held_error_mv": held_error,
-            "digest": digest(setting, edge, point, probe_point, probe, leakages, found["stretch"], found["window"],
-                             found["weak"]),
+            "digest": digest(setting, edge, point, probe_point, probe, leakages, found["stretch"], found["window"]),
             "commit": stamp["commit"], "date": stamp["date"]})
     return rows
 
@@ -144,8 +157,7 @@ def row_digest(row, configuration=None, cells_by_name=None):
     probe = {"load_ff": probe_point[1], "delay_ps": float(row["probe_delay_ps"]),
              "transition_ps": float(row["probe_transition_ps"])}
     leakages = (float(row["start_leakage_pw"]), float(row["final_leakage_pw"]))
-    return digest(setting, edge, point, probe_point, probe, leakages, int(row["stretch"]), float(row["window_ps"]),
-                  row["hold"] == "weak")
+    return digest(setting, edge, point, probe_point, probe, leakages, int(row["stretch"]), float(row["window_ps"]))
 
 
 def cell_of(name, cells_by_name=None):
@@ -238,7 +250,13 @@ def problems(rows, folder, configuration=None):
             key = (name, corner_name, edge.state.pin, edge.input_edge, edge.state.label())
             if key not in rows:
                 found.append(f"missing: {' '.join(key)}")
-            elif row_digest(rows[key], configuration, cells_by_name) != rows[key]["digest"]:
+                continue
+            setting = setting_of(cell, name.partition("_ASAP7_75t_")[2], corner_name, configuration)
+            weak = energy.weak_nodes(setting, edge)
+            row = rows[key]
+            if (row["hold"], row["weak_nodes"]) != ("weak" if weak else "driven", " ".join(weak)):
+                found.append(f"stale: {' '.join(key)} (class)")
+            elif row_digest(row, configuration, cells_by_name) != row["digest"]:
                 found.append(f"stale: {' '.join(key)}")
     return found
 

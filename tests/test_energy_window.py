@@ -133,6 +133,30 @@ def test_held_nodes_just_past_their_share_of_the_supply():
         energy.unsettled_nodes({"y": VDD}, levels, VDD)
 
 
+def test_a_weak_point_waits_for_a_held_node_even_after_its_current_has_settled():
+    found = {"peak_current": 50e-6, "end_excess": 1e-9, "settle_time": 80.0, "settle_charge": 1e-15,
+             "held": {"y": 0.69, "noxref_7": 0.0}}
+    held = {"y": VDD, "noxref_7": 0.0}
+    assert not energy.point_energy(dict(found), (5.0, 0.36), VDD, True, 10.0, 10.0, held, "y")
+    settled = dict(found, held={"y": 0.695, "noxref_7": 0.0})
+    assert energy.point_energy(settled, (5.0, 0.36), VDD, True, 10.0, 10.0, held, "y")
+    assert settled["window"] == 80.0 and settled["window_charge"] == 1e-15
+    with pytest.raises(nldm.CharacterisationError, match="output node"):
+        energy.point_energy(dict(settled), (5.0, 0.36), VDD, True, 10.0, 10.0, held, "q")
+
+
+def test_a_weak_deck_measures_its_excess_above_the_final_state_s_leakage():
+    setting = setting_of("AOI22xp5")
+    edge = edge_named(setting.cell, "B1", "fall", "A10_A21_B21")
+    start, final = (nldm.state_key(setting.cell, levels) for levels in nldm.edge_states(edge))
+    by_state = {key: 7.0 for key in itertools.product((0, 1), repeat=4)}
+    by_state[start], by_state[final] = 70.0, 35.0
+    settle = nldm.Runner(setting, 1, by_state).settle(edge, {"load_ff": 23.04, "delay_ps": 20.0,
+                                                           "transition_ps": 30.0})
+    assert settle["leakage_pw"] == 35.0 and settle["output"] == "y"
+    assert "abs(-i(vdd) - 5e-11)" in energy.settle_lines(setting, "p0", settle["leakage_pw"], settle["held"])
+
+
 def _settle_deck(setting, first_ua, second_ua, tail_ua, held_volts):
     """A supply drawing two pulses and then a tail, with the rule's own measures; the load node y falls at 50 ps."""
     block = energy.settle_lines(setting, "p0", 1e3 * VDD, {"y": held_volts})
@@ -311,10 +335,10 @@ def test_a_missing_or_stale_row_is_found(tmp_path):
 
     missing = {other: row for other, row in rows.items() if other != key}
     assert energy_report.problems(missing, lib) == [f"missing: {' '.join(key)}"]
-    stale = dict(rows, **{key: dict(rows[key], probe_delay_ps=repr(float(rows[key]["probe_delay_ps"]) * 1.001))})
+    stale = {**rows, key: dict(rows[key], probe_delay_ps=repr(float(rows[key]["probe_delay_ps"]) * 1.001))}
     assert energy_report.problems(stale, lib) == [f"stale: {' '.join(key)}"]
-    moved_rule = dict(rows, **{key: dict(rows[key], stretch="2")})
-    assert energy_report.problems(moved_rule, lib) == [f"stale: {' '.join(key)}"]
+    stretched = {**rows, key: dict(rows[key], stretch="2")}
+    assert energy_report.problems(stretched, lib) == [f"stale: {' '.join(key)}"]
 
 
 def test_a_changed_transient_option_makes_every_row_stale(tmp_path, monkeypatch):
@@ -325,6 +349,17 @@ def test_a_changed_transient_option_makes_every_row_stale(tmp_path, monkeypatch)
         '{"cells": [{"cell": "INVx1_ASAP7_75t_R", "corner": "tt_25c"}]}')
     monkeypatch.setattr(spice, "TRANSIENT", spice.TRANSIENT.replace("reltol=1e-4", "reltol=1e-5"))
     assert len(energy_report.problems(rows, lib)) == len(rows) == 2
+
+
+def test_a_changed_class_makes_a_row_stale(tmp_path, monkeypatch):
+    rows = {key: row for key, row in energy_report.read(REPORT).items() if key[:2] == ("INVx1_ASAP7_75t_R", "tt_25c")}
+    lib = tmp_path / "lib"
+    lib.mkdir()
+    (lib / "imsep_INVBUF_R_tt_0p70v_25c.json").write_text(
+        '{"cells": [{"cell": "INVx1_ASAP7_75t_R", "corner": "tt_25c"}]}')
+    monkeypatch.setattr(energy, "weak_nodes", lambda setting, edge: ["y"])
+    assert all(problem.endswith("(class)") for problem in energy_report.problems(rows, lib))
+    assert len(energy_report.problems(rows, lib)) == 2
 
 
 def test_a_garbled_or_missing_row_file_fails(tmp_path):
