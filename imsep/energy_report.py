@@ -17,7 +17,7 @@ from pathlib import Path
 from imsep import config, energy, kit, leakage, nldm, pool, spice
 from imsep.stimulus import CharacterisationError, Edge, Setting, corner, edge_states, settings
 
-FIELDS = ("cell", "corner", "pin", "input_edge", "side", "output_edge", "hold", "weak_nodes", "slew_ps", "load_ff",
+FIELDS = ("cell", "corner", "output", "pin", "input_edge", "side", "output_edge", "hold", "weak_nodes", "slew_ps", "load_ff",
           "probe_delay_ps", "probe_transition_ps", "start_leakage_pw", "final_leakage_pw", "stretch", "window_ps",
           "energy_fj", "longer_fj", "added_pct", "held_error_mv", "digest", "commit", "date")
 RULES = {"tail_span": energy.TAIL_SPAN, "tail_share": energy.TAIL_SHARE, "energy_floor_fj": energy.ENERGY_FLOOR_FJ,
@@ -126,7 +126,8 @@ def measure(cell, flavour, corner_name, jobs=None, configuration=None, stamp=Non
         longer_energy = energy.internal_energy(longer, *point, setting.vdd, rising, *leakages, setting.thresholds)
         probe = probes[edge]
         rows.append({
-            "cell": setting.name, "corner": corner_name, "pin": edge.state.pin, "input_edge": edge.input_edge,
+            "cell": setting.name, "corner": corner_name, "output": edge.state.output, "pin": edge.state.pin,
+            "input_edge": edge.input_edge,
             "side": edge.state.label(), "output_edge": edge.output_edge,
             "hold": "weak" if found["weak"] else "driven",
             "weak_nodes": " ".join(energy.weak_nodes(setting, edge)),
@@ -171,13 +172,15 @@ def cell_of(name, cells_by_name=None):
 
 def edge_of(cell, row):
     for edge in edges_of(cell):
-        if (edge.state.pin, edge.input_edge, edge.state.label()) == (row["pin"], row["input_edge"], row["side"]):
+        if (edge.state.output, edge.state.pin, edge.input_edge, edge.state.label()) == (
+                row["output"], row["pin"], row["input_edge"], row["side"]):
             return edge
-    raise EnergyReportError(f"{row['cell']} has no edge {row['pin']} {row['input_edge']} {row['side']}")
+    raise EnergyReportError(f"{row['cell']} has no edge {row['pin']} {row['input_edge']} {row['side']} to "
+                            f"{row['output']}")
 
 
 def key_of(row):
-    return row["cell"], row["corner"], row["pin"], row["input_edge"], row["side"]
+    return row["cell"], row["corner"], row["output"], row["pin"], row["input_edge"], row["side"]
 
 
 # the committed file
@@ -247,7 +250,7 @@ def problems(rows, folder, configuration=None):
     for name, corner_name in libraries(folder):
         cell, _ = cell_of(name, cells_by_name)
         for edge in edges_of(cell):
-            key = (name, corner_name, edge.state.pin, edge.input_edge, edge.state.label())
+            key = (name, corner_name, edge.state.output, edge.state.pin, edge.input_edge, edge.state.label())
             if key not in rows:
                 found.append(f"missing: {' '.join(key)}")
                 continue

@@ -146,23 +146,25 @@ def window_section(rows):
              "`make release` runs beside each library (`reports/energy_window.csv`, one row an edge with the digest "
              "of its decks). A driven state's internal energy is held to a run with four times its window, and over "
              f"the {len(driven)} driven rows the largest change is {float(worst['added_pct']):+.3f}% "
-             f"({worst['cell']} {worst['corner']} {worst['pin']} {worst['input_edge']} with {worst['side']}).", "",
+             f"({worst['cell']} {worst['corner']} {worst['pin']} {worst['input_edge']} to {worst['output']} with "
+             f"{worst['side']}).", "",
              "A weakly held state leaves a stack node that settles only through subthreshold current, so its window "
              "ends once the supply current above the final state's leakage is below 1% of its peak and every "
              "strongly held node is within 1% of the supply of its final level. What the supply draws after that "
              "is counted with the final state's leakage. The table gives that part up to four times the window, "
              f"in percent of the internal energy, for the {len(weak)} weakly held rows.", "",
-             "| Cell | Pin | Input edge | Side state | Weak nodes | "
+             "| Cell | Output | Pin | Input edge | Side state | Weak nodes | "
              + " | ".join(f"{flavour} {corner}" for _, _, flavour, corner in columns) + " |",
-             "|---|---|---|---|---|" + "---|" * len(columns)]
+             "|---|---|---|---|---|---|" + "---|" * len(columns)]
     table = {}
     for row in weak:
         base = row["cell"].split("_ASAP7_")[0]
-        key = (base, row["pin"], row["input_edge"], row["side"])
+        key = (base, row["output"], row["pin"], row["input_edge"], row["side"])
         table.setdefault(key, {"nodes": row["weak_nodes"]})[_flavour_corner(row)] = float(row["added_pct"])
-    for (base, pin, input_edge, side), values in sorted(table.items()):
+    for (base, output, pin, input_edge, side), values in sorted(table.items()):
         cells = [f"{values[column]:.2f}" if column in values else "" for column in columns]
-        lines.append(f"| {base} | {pin} | {input_edge} | {side} | {values['nodes']} | " + " | ".join(cells) + " |")
+        lines.append(f"| {base} | {output} | {pin} | {input_edge} | {side} | {values['nodes']} | "
+                     + " | ".join(cells) + " |")
     lines += ["", "The rows were written by `imsep energy-window` at "
               + "; ".join(f"commit {commit}, {date}" for commit, date in runs) + ".", ""]
     return lines

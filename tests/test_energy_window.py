@@ -282,6 +282,54 @@ def test_the_points_that_never_ended_end_as_weak_states(build, record_property):
     assert len(lines) == len(NEVER_ENDED)
 
 
+# charge after a weak window that arrives too soon to pass for leakage
+
+LATE_PS = 3000.0
+LATE_SHARE_PCT = 5.0        # the design counts with leakage about 5% after 100 ps in OAI211xp5 R (E18)
+LATE_CASES = [("FAx1", "SL", "tt_125c", "SN", "CI", "rise", "A0_B1"),
+              ("AOI22xp5", "R", "tt_25c", "Y", "B1", "fall", "A10_A21_B21")]
+
+
+def late_share(base, flavour, corner_name, output, pin, input_edge, label):
+    """Energy drawn from a weak window's end to 3 ns, in percent of the window's internal energy."""
+    setting = setting_of(base, flavour, corner_name)
+    edge = next(edge for edge in edges_of(setting.cell) if (edge.state.output, edge.state.pin, edge.input_edge,
+                                                            edge.state.label()) == (output, pin, input_edge, label))
+    states = nldm.edge_states(edge)
+    by_state = {nldm.state_key(setting.cell, levels): leakage.read(setting, levels, spice.run(*leakage.deck(setting, levels)))
+                for levels in states}
+    runner = nldm.Runner(setting, None, by_state)
+    loads = setting.cell.load_index(nldm.settings()["index"]["load_ff"])
+    point = (SLEW, loads[0])
+    probes = runner.probe([edge], (SLEW, loads[-1]), "probe")
+    runner.run({edge: [point]}, probes, "window")
+    found = runner.results[(edge, point)]
+    assert found["weak"]
+
+    stop = nldm.window(*point, probes[edge])[0]
+    deck, expected = nldm.arc_deck(setting, edge, [point], probes[edge], stretch=1.05 * LATE_PS / stop,
+                                   charges=[("late_charge", 0.0, LATE_PS)])
+    values = spice.run(deck, expected)
+    later = {"window": LATE_PS, "window_charge": -values["p0.late_charge"]}
+    start, final = (by_state[nldm.state_key(setting.cell, levels)] for levels in states)
+    longer = energy.internal_energy(later, *point, setting.vdd, edge.output_edge == "rise", start, final)
+    return found, 100 * (longer - found["energy"]) / abs(found["energy"])
+
+
+def test_charge_after_a_weak_window_within_3_ns_is_small_or_listed(build, record_property):
+    lines, missed = [], set()
+    for case in LATE_CASES:
+        found, share = late_share(*case)
+        base, flavour, corner_name, output, pin, input_edge, label = case
+        key = f"{base}_ASAP7_75t_{flavour}/{corner_name}/{output}/{pin}/{input_edge}/{label}"
+        lines.append(f"{key}: window {found['window']:.1f} ps, {found['energy']:.4f} fJ, "
+                     f"{share:+.1f}% more by {LATE_PS:g} ps")
+        if share > LATE_SHARE_PCT:
+            missed.add(key)
+    record_property("printed", "\n".join(["energy after a weak window:"] + lines))
+    assert missed == listed_misses("weak_energy"), "\n".join(lines)
+
+
 # the energy-window matrix: the CI sample afresh, and the committed rows
 
 def test_the_ci_sample_matrix_equals_its_committed_rows(build):

@@ -114,7 +114,8 @@ def test_a_revision_without_the_library_fails():
 # energy windows
 
 def window_row(cell, corner, pin, hold, added, side="A10"):
-    return {"cell": cell, "corner": corner, "pin": pin, "input_edge": "fall", "side": side, "hold": hold,
+    return {"cell": cell, "corner": corner, "output": "Y", "pin": pin, "input_edge": "fall", "side": side,
+            "hold": hold,
             "weak_nodes": "noxref_9" if hold == "weak" else "", "added_pct": added, "commit": "d43545e",
             "date": "2026-12-21"}
 
@@ -129,7 +130,7 @@ def test_window_section_takes_the_largest_driven_change_in_either_order(first, s
     text = "\n".join(report.window_section({(index,): row for index, row in enumerate(rows)}))
     assert "the largest change is -0.600% (AOI22xp5_ASAP7_75t_R tt_25c B" in text
     assert "| R tt_25c | R tt_125c | SL tt_125c |" in text
-    assert "| AOI22xp5 | A1 | fall | A10 | noxref_9 | 0.75 | 1.25 | 1.50 |" in text
+    assert "| AOI22xp5 | Y | A1 | fall | A10 | noxref_9 | 0.75 | 1.25 | 1.50 |" in text
     assert "commit d43545e, 2026-12-21" in text
 
 
