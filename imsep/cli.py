@@ -146,7 +146,9 @@ def cmd_corners(args):
     fits, _ = corners.fit_all(settings, flavours, temperatures, jobs=args.jobs,
                               progress=lambda text: print(text, file=sys.stderr, flush=True))
     fitted = time.time() - started
-    for path in corners.write_cards(fits, settings, args.out, command, temperatures):
+    card_command = "imsep corners --flavour {flavour}"
+    card_command += "".join(f" --temperature {t:g}" for t in args.temperature or [])
+    for path in corners.write_cards(fits, settings, args.out, card_command, temperatures):
         print(f"wrote {path}", file=sys.stderr)
     replays = corners.replay(settings, args.out, flavours, temperatures, jobs=args.jobs)
     figures = corners.replay_figures(replays)
