@@ -1021,3 +1021,188 @@ at the input's mid-swing, and neither is a Liberty threshold.
 The design's cache paragraph holds with two additions. Each entry carries the digest of
 its own values, and ``--no-cache`` reads none. A run is bounded by its requested points as
 well as by ngspice's iteration limits.
+
+Weakly held states and CI in core-minutes (issue 17)
+----------------------------------------------------
+
+The third turn of the design review measured the landings of stage 1 and of issues 7
+and 8 and changed the plan for weakly held stack nodes and for the cost of CI. The
+table keeps each of its findings that this issue answers, with what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E15
+     - MAJIxp5 R at tt_25c, B falling with C = 0 and A = 1, at 5 ps and 0.36 fF, still
+       had 1.58% of 0.5676 fJ to come after 32 windows, and OAI211xp5 R with C falling
+       1.04% of 0.4061 fJ, so neither group could be characterised. AOI22xp5 R with B1
+       falling and A1 = 0 passed the four-times test 2.9% short of its value at 100 ns.
+     - high
+     - Each edge's final state is classed from the netlist (``kit.node_holds``). A
+       driven state keeps the four-times rule. A weakly held state's window ends by its
+       own rule (see E18 and the change below), and what the supply draws after it is
+       counted with the final state's leakage.
+     - ``tests/test_energy_window.py``: the class of every edge of AOI22xp5, OAI211xp5,
+       MAJIxp5, XOR2xp5 and FAx1 in R (18 of 24, 11 of 16, 8 of 12, 8 of 8 and 36 of 36
+       weakly held, the design's counts), a second reading of the AOI22xp5 netlist
+       written into the test, a made-up cell with pass devices and a transmission gate,
+       and the four points of the former ``miss:energy`` rows, which end and print
+       their windows. ``reports/nldm.md`` gives the later energy of every weakly held
+       state at 5 ps and its smallest load.
+   * - E16
+     - The clean-clone CI run of ba373f6 took 97 core-minutes before any statistical
+       stage, about 50 minutes on 2 cores.
+     - high
+     - ``.ci/run`` prints each part's wall and CPU time, with every descendant's CPU
+       counted (``.ci/parttime``), against the rows of ``.ci/budget``. Stage 1 and the
+       flipped-EOT fault refit R only, and the sample is the AO group in R at tt_25c.
+     - CI's printed table, and ``tests/test_parttime.py``.
+   * - E17
+     - The cache paragraph of the design did not say what an entry holds.
+     - low
+     - The design now says it, so ``miss:review:cache_design_text`` is gone.
+     - ``tests/test_spice.py``, as before.
+   * - E18
+     - OAI211xp5 R with C falling, A2 = 1, A1 = 0 and B = 1 has no floating node, since
+       its stack nodes reach Y through on nfets, and E15's first rule classed it as
+       driven. Its node noxref_7 stood at 0.489 V after 100 ps and 0.656 V after 100 ns.
+     - high
+     - A node is weakly held when it has no on path to a rail, or reaches the high side
+       only through an nfet or the low side only through a pfet. A driven input counts
+       as a rail at its level.
+     - The class tests above, in which that edge names noxref_7 and noxref_9.
+   * - E19
+     - On 2 cores the unit tests took 20.6 core-minutes, 13.4 of them the energy-window
+       matrix.
+     - high
+     - The matrix runs in ``make release`` (``imsep energy-window``) and its rows are
+       committed in ``reports/energy_window.csv``, each with a digest of the cache keys
+       of the decks behind it (probe, both leakage states, the chosen window and the
+       longer run, rebuilt from the probe, leakage, stretch and window the row records)
+       and of the window rules. The unit tests run on every core.
+     - ``test_every_committed_library_has_current_rows``, which fails on a missing or
+       stale row without simulating, ``test_a_changed_transient_option_makes_every_row_stale``,
+       and ``test_the_ci_sample_matrix_equals_its_committed_rows``, which runs the
+       matrix of AOI22xp5 R at tt_25c afresh.
+   * - E21
+     - The committed sigmas of R, L and SL could never equal a file rebuilt from R.
+     - medium
+     - ``[[rebuilt]]`` names only the AO sample and the R corner cards. The separation
+       bench that holds fresh R sigmas to the committed ones is not built yet.
+     - Open rows ``imsep:spec:d2d_recovery``, ``imsep:spec:wid_recovery`` and
+       ``imsep:spec:zero_wid``, until stage 2 lands.
+
+The design ends a weakly held state's window once the supply current above the final
+state's leakage is below 1% of its peak, and requires every strongly held node to be within
+1% of the supply of its final level by then. On the CI sample that requirement failed for 8
+of the 18 weakly held edges, every one with a falling output. The supply current of such an
+edge falls below 1% of its peak as soon as the input ramp ends (16.4 ps for A1 rising with
+A2 = 1 at 5 ps and 0.36 fF), while Y still stood at 0.66 to 0.68 V. We therefore end the
+window once both hold: the deck takes the last sample at which the current or any strongly
+held node is still outside its 1%, and the window ends at the next sample. On those 8 edges
+the energy moved by at most 0.3% against the window of the current alone, which ended 17 to
+24 ps earlier, because the supply takes little part in a falling output once its pull-up is
+off. On the rising-output edges
+the window ends where the current rule alone ends it. These figures come from scratch runs
+of the package's functions at commit d43545e, whose scripts were not committed.
+
+The first release with that window showed a second fault, in the design's energy
+formula rather than in its window. Internal energy takes the load's C V^2 off a rising
+output, which assumes the load has charged to VDD by the window's end. A weakly held
+window ends with the output up to 7 mV short of it, and at the largest load that
+shortfall (C V times 7 mV, about 0.1 fJ at 23.04 fF) is a large part of an internal
+energy near 0.4 fJ. The rise power of AOI22xp5 R fell by 9 to 15% at 23.04 fF against
+the libraries committed at ba373f6, while its delays and slews did not move. A weakly held window
+therefore takes off only the supply energy that has charged the load by its end, C V
+times the output's level then, which its deck measures as a held node. A driven window
+keeps C V^2, because its four-times test already holds the load's last charge to 1%.
+With that, every rising-output weakly held edge of AOI22xp5 R at tt_25c, at 5 ps and at
+320 ps with 23.04 fF and at 80 ps with 5.76 fF, came within 1.1% of the same run
+integrated to its end with C V^2 taken off (a scratch run at commit 0859f1e).
+``test_a_weak_window_at_the_largest_load_agrees_with_the_whole_run`` holds A1 falling at 5 ps
+and 23.04 fF to 2% of that, and reads 0.3886 against 0.4411 fJ on the formula before the
+change. Each row of ``reports/energy_window.csv`` now also hashes the source of
+``imsep/energy.py``, because this change moved every weakly held row while leaving every
+deck as it was.
+
+Review of the weak-state change
+-------------------------------
+
+The change at d43545e was given, with the design, to a fresh reviewer, who ran the
+package's own decks and functions in a copy with two workers. Its findings and what
+became of them follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The weakly held window ends with the load short of VDD while the whole C V^2 is
+       taken off. AOI22xp5 R at tt_25c with B1 falling and A1 = 0 gained 12.9% at
+       5 ps and 23.04 fF in four times its window, with Y at 0.6975 V at the window's
+       end. The same fault was found in the release comparison above.
+     - high
+     - Fixed at 0859f1e, as described above.
+     - ``test_a_weak_window_at_the_largest_load_agrees_with_the_whole_run`` and a
+       hand-worked case of the load term.
+   * - V2
+     - FAx1 SL at tt_125c, CI rising with A = 0 and B = 1 to SN: the window ends at
+       77.3 ps with 0.2515 fJ, and the floating nodes n_m17_d and n_m18_d charge from
+       0.23 V to 0.69 V within 1 ns at about 0.2 uA above leakage, so the supply draws
+       43% more by 3 ns. The design counts that charge with leakage because at 25 C it
+       comes over about 100 ns, which does not hold here.
+     - high
+     - Not fixed, because FAx1 is not characterised yet and the fix changes the design.
+       The reviewer suggests ending the window once the charge that the weak nodes still
+       need, from their settled levels in the leakage run, is at most 1% of the
+       internal energy.
+     - ``test_charge_after_a_weak_window_within_3_ns_is_small_or_listed``, which
+       measures 42.8% for this edge and 3.4% for AOI22xp5 R with B1 falling, against 5%,
+       and the open row ``miss:weak_energy:FAx1_ASAP7_75t_SL/tt_125c/SN/CI/rise/A0_B1``.
+   * - V3
+     - The digest of a row trusted the class the row recorded and hashed none of the
+       Python that makes its numbers. A changed load term moved 10 of 24 energies of
+       AOI22xp5 R at tt_25c and no digest, and a class change that made two driven rows
+       weak left them current.
+     - medium
+     - Each row's class is found again from the netlist and compared, and the digest
+       hashes the source of ``imsep/energy.py``, ``imsep/leakage.py`` and the matrix's
+       own measuring functions.
+     - ``test_a_changed_class_makes_a_row_stale`` and the stale cases before it.
+   * - V4
+     - The check that strongly held nodes have settled by the window's end cannot fail,
+       because the window waits for them, and removing the Python side of that check
+       passed every fast test.
+     - medium
+     - Kept as a rule rather than a check, as described above. The Python side still
+       refuses a window whose deck ended before a held node settled.
+     - ``test_a_weak_point_waits_for_a_held_node_even_after_its_current_has_settled``.
+   * - V5
+     - Every rule constant is hashed into every row, so a change of ``STRETCHES`` makes
+       rows stale whose stretch it cannot touch. Using the starting state's leakage in
+       a weak deck passed every fast test.
+     - low
+     - The first is kept: the decks do not change, so the matrix is rewritten from the
+       cache in about a minute. The second has a test.
+     - ``test_a_weak_deck_measures_its_excess_above_the_final_state_s_leakage``.
+
+The reviewer found sound the class counts of the design, the joining of the PM_ blocks
+(each is one resistive net, and no cell body holds a resistor), supply-side against
+ground-side leakage (equal to four digits in FAx1 and AOI22xp5 SL at 125 C), the driven
+rule against ba373f6, the weak window's end at a half and a tenth of the time step, and the
+window's end in every weak state of AOI22xp5, OAI211xp5, MAJIxp5 and XOR2xp5 (R at 25 C
+and SL at 125 C) and FAx1 (R and SL at 125 C). It did not run the L flavour, SL at 25 C,
+INVx1, BUFx8 or the full release. Its suggestion to add the largest load and slew of every
+state to the release matrix was not taken up. One unit test covers the largest load, for
+AOI22xp5 R.

@@ -100,10 +100,9 @@ def energy_changes(folder, revision):
 def energy_section(rows, runs, revision):
     lines = ["## Internal energy against the last release", "",
              f"Internal energy in fJ at 5 ps and the smallest load held by both this release and revision "
-             f"{revision}, read from the two libraries. The energy is now integrated until the supply current "
-             "has settled, with each state's leakage taken off on its own side of the input's crossing, and the "
-             "load index follows each cell's drive, so the comparison is at the smallest load the two indices "
-             "share."]
+             f"{revision}, read from the two libraries. Where the two load indices differ, the comparison is at "
+             "the smallest load they share. Each value is the mean over the side states of its timing group, so "
+             "a change in how a window ends shows here as a share of that mean."]
     moved = {}
     for _, cell, *_, old_first, new_first in rows:
         if old_first != new_first:

@@ -8,14 +8,16 @@ The design is described in `doc/` and the current results in `reports/`. Stage 1
 
 | Command | What it does |
 |---|---|
-| `make` | installs what is missing (a virtual environment in `build/venv`) and builds the default sample, the AO group in R at tt_25c and tt_125c, into `build/lib/` |
-| `make test` | stage 1 afresh into `build/models/`, the unit tests, the same sample build and `signoff run signoff/imsep.toml`, as CI runs them |
-| `make release` | fits the corner cards into `models/` with `reports/corners.md`, and characterises every built group and flavour into `lib/` |
+| `make` | installs what is missing (a virtual environment in `build/venv`) and builds the default sample, the AO group in R at tt_25c, into `build/lib/` |
+| `make test` | stage 1 for R afresh into `build/models/`, the unit tests on every core, the same sample build and `signoff run signoff/imsep.toml`, as CI runs them |
+| `make release` | fits the corner cards into `models/` with `reports/corners.md`, characterises every built group and flavour into `lib/`, and runs the energy-window matrix of each library into `reports/energy_window.csv` |
 | `make reports PREVIOUS=REV` | runs signoff on the committed libraries and writes `reports/nldm.md` from it, with each library's internal energy against the one committed at revision REV |
 
 `imsep cells --group AO --flavour R --corner tt_25c --corner tt_125c --out build/lib` runs one group by hand, and `--jobs N` sets the number of ngspice workers (default all cores). `--cell INVx1` limits a run to some cells of the group, and `--library-config` and `--cell-config` name other files in place of `config/liberty.toml` and `config/cells.toml`. Before the first ngspice run, `imsep cells` checks its arguments, both files, the kit netlist and LEF of each cell and the output folder, and an error names the file and key at fault. Each library and its JSON summary are written to a temporary file and renamed into place, so a stopped run leaves the last whole file.
 
 Results are cached in `build/cache/` under a hash of the deck and of every file it includes. Each entry carries a digest of its own values, and an entry that does not read back or whose digest does not match is named on stderr, deleted and simulated again. `--no-cache` reads nothing from the cache and writes every entry afresh. A deck whose analysis asks for more than 10,000,000 points (its span over its largest step, or the points of its sweeps) is refused by name before it runs.
+
+`imsep energy-window --group AO --flavour R --corner tt_25c` runs every edge of the group's cells at 5 ps and the smallest load, once in its own energy window and once in four times it, and replaces those cells' rows of `reports/energy_window.csv` (another file with `--csv`). Each row carries a digest of the decks that made it, and the unit tests fail on a row that is missing or stale for a committed library.
 
 `imsep corners --flavour R --out build/models` fits the FF and SS deltas of PHIG, U0, XL and EOT for the R cards and writes the corner cards, and `imsep replay --models models` runs all 17 rows of the sign design from written cards and prints their errors against the kit's FF and SS cards. `imsep directions` measures the fast direction of each parameter, which `config/params.toml` keeps. A temperature given with `--temperature` outside -40 to 125 C is simulated and reported as extrapolated.
 
@@ -24,6 +26,8 @@ The corner cards in `models/` are ngspice model files for the R, L or SL cells. 
 ## The libraries
 
 Each file in `lib/` holds one group of cells in one flavour at one operating condition, named `imsep_{GROUP}_{FLAVOUR}_tt_0p70v_{T}c.lib`. The operating condition is the kit's TT card at 0.7 V and 25 or 125 C. Every cell has delay and transition tables for each timing group, pin capacitance, leakage for every input state and internal energy for each arc. There are no LVF sigma tables yet.
+
+Internal energy is the supply's energy over a window, less the starting state's leakage up to the input's 50% crossing, the final state's after it and, for a rising output, the load's C V^2. How the window ends depends on the final state. Where every stack node has an on path of the right kind to a rail (pfets to VDD, nfets to VSS), the state is driven, and its window grows until four times it would add at most 1% more energy. Where a node has no such path, for example the node between the A nfets of AOI22xp5 once A1 is low and Y is high, it settles only through subthreshold current for about 100 ns. Such a weakly held state's window ends once the supply current above the final state's leakage is below 1% of its peak and every strongly held node is within 1% of the supply of its final level, and the charge drawn after that counts as the final state's leakage. `reports/nldm.md` gives how much that is, up to four times the window, for every weakly held state at 5 ps and its smallest load.
 
 | Group | Cells | Load index (fF) |
 |---|---|---|
@@ -52,18 +56,22 @@ Cells we do not characterise (INVx2, say) still come from the kit's files, which
 
 ## What CI rebuilds
 
-CI fits stage 1 afresh into `build/models/` and signoff's `rebuilt` check holds the result to the committed corner cards in `models/`, which signoff's `corners` bench replays for the spec row `corner_replay`. CI also rebuilds the AO group in R at both corners into `build/lib/` and the same check holds it to the committed `lib/` files. The other committed libraries (the INVBUF group in R, L and SL and the AO group in L and SL) are written by `make release` and are not rebuilt in CI. Signoff still simulates every cell of every committed library again in its `logic` and `arcs` checks and compares the tt_25c tables with the kit's own.
+CI is held to 110 core-minutes, the CPU time of `.ci/run` and of every process it starts, so that it ends within an hour on a machine of 2 cores. `.ci/run` prints each part's wall and CPU time against its row of the budget in `.ci/budget`.
+
+CI fits stage 1 for R afresh into `build/models/`, and signoff's `rebuilt` check holds the result to the committed R corner cards in `models/`, which signoff's `corners` bench replays with the L and SL cards for the spec row `corner_replay`. CI also rebuilds the AO group in R at tt_25c into `build/lib/`, and the same check holds it to the committed file. The other committed libraries (the INVBUF group in R, L and SL, the AO group in R at tt_125c and in L and SL) and the L and SL corner cards are written by `make release` and are not rebuilt in CI. Signoff still simulates every cell of every committed library again in its `logic` and `arcs` checks and compares the tt_25c tables with the kit's own.
+
+The energy-window matrix of every committed library runs in `make release` too. The unit tests run it afresh on the CI sample only and require its rows to equal the committed ones, and they require a current row for every edge of every committed library, which a changed deck, netlist, model card, ngspice or window rule makes stale.
 
 ## Layout
 
 | Path | Holds |
 |---|---|
-| `imsep/` | the Python package (`kit`, `spice`, `pool`, `config`, `devices`, `corners`, `corner_report`, `cells`, `nldm`, `liberty`, `report`, `cli`) |
+| `imsep/` | the Python package (`kit`, `spice`, `pool`, `config`, `devices`, `corners`, `corner_report`, `cells`, `stimulus`, `nldm`, `energy`, `leakage`, `energy_report`, `liberty`, `report`, `cli`) |
 | `decks/` | SPICE deck templates with `${name}` placeholders |
 | `config/` | the varied parameters with their fast directions, cells and their functions, and the Liberty header facts of the kit |
 | `models/` | fitted corner cards, generated by `make release` and committed |
 | `lib/` | release Liberty by group, flavour and corner, generated and committed |
-| `reports/` | short generated reports |
+| `reports/` | short generated reports, and the energy-window rows of every committed library |
 | `signoff/` | signoff configuration, the locked limits and the open list `signoff/pending` |
 | `doc/` | the design review table |
 | `tests/` | pytest tests, `cases/` for inputs we write, `fixtures/` for files from elsewhere, `faults/` for planted patches |
