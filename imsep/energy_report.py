@@ -1,8 +1,4 @@
-"""The energy window of every edge at the first slew and smallest load, against four times that window.
-
-`make release` runs it for every library it writes and keeps the rows in reports/energy_window.csv, each
-with a digest of the decks that made it, so a test can find a missing or stale row without simulating.
-"""
+"""Every edge's energy window at the first slew and smallest load against four times it, as committed rows."""
 
 import csv
 import functools

@@ -21,6 +21,13 @@ def edges_of(cell):
     return [nldm.Edge(state, input_edge) for state in cell.side_states() for input_edge in ("rise", "fall")]
 
 
+def leakage_of(setting, edges):
+    """Leakage in pW of only the states that the edges start and end in."""
+    states = {nldm.state_key(setting.cell, levels): levels for edge in edges for levels in nldm.edge_states(edge)}
+    return {key: leakage.read(setting, levels, spice.run(*leakage.deck(setting, levels)))
+            for key, levels in states.items()}
+
+
 def edge_named(cell, pin, input_edge, label):
     return next(edge for edge in edges_of(cell)
                 if (edge.state.pin, edge.input_edge, edge.state.label()) == (pin, input_edge, label))
@@ -205,7 +212,7 @@ def test_a_weak_window_at_the_largest_load_agrees_with_the_whole_run(build):
     # the later charge, which the design counts with leakage, at up to 1.7%.
     setting = setting_of("AOI22xp5")
     edge = edge_named(setting.cell, "A1", "fall", "A21_B20_B10")
-    by_state = leakage.by_state(setting.cell, leakage.measure(setting, None))
+    by_state = leakage_of(setting, [edge])
     runner = nldm.Runner(setting, None, by_state)
     point = (SLEW, 23.04)
     probes = runner.probe([edge], point, "probe")
@@ -267,8 +274,8 @@ def test_the_points_that_never_ended_end_as_weak_states(build, record_property):
     for base in ("OAI211xp5", "MAJIxp5"):
         setting = setting_of(base)
         loads = setting.cell.load_index(nldm.settings()["index"]["load_ff"])
-        runner = nldm.Runner(setting, None, leakage.by_state(setting.cell, leakage.measure(setting, None)))
         edges = [edge_named(setting.cell, *case[1:]) for case in NEVER_ENDED if case[0] == base]
+        runner = nldm.Runner(setting, None, leakage_of(setting, edges))
         probes = runner.probe(edges, (SLEW, loads[-1]), "probe")
         runner.run({edge: [(SLEW, loads[0])] for edge in edges}, probes, "window")
         for edge in edges:
@@ -296,8 +303,7 @@ def late_share(base, flavour, corner_name, output, pin, input_edge, label):
     edge = next(edge for edge in edges_of(setting.cell) if (edge.state.output, edge.state.pin, edge.input_edge,
                                                             edge.state.label()) == (output, pin, input_edge, label))
     states = nldm.edge_states(edge)
-    by_state = {nldm.state_key(setting.cell, levels): leakage.read(setting, levels, spice.run(*leakage.deck(setting, levels)))
-                for levels in states}
+    by_state = leakage_of(setting, [edge])
     runner = nldm.Runner(setting, None, by_state)
     loads = setting.cell.load_index(nldm.settings()["index"]["load_ff"])
     point = (SLEW, loads[0])
