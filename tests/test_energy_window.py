@@ -370,6 +370,14 @@ def test_committed_rows_that_fail_their_rule_are_the_listed_ones():
     assert failed == listed_misses("energy_window")
 
 
+def one_library(tmp_path, name, cell):
+    """Committed rows of one cell at tt_25c, and a library folder whose summary holds only that cell."""
+    lib = tmp_path / "lib"
+    lib.mkdir()
+    (lib / f"{name}.json").write_text(f'{{"cells": [{{"cell": "{cell}", "corner": "tt_25c"}}]}}')
+    return {key: row for key, row in energy_report.read(REPORT).items() if key[:2] == (cell, "tt_25c")}, lib
+
+
 def _row_file(tmp_path, rows, lines=None):
     path = tmp_path / "energy_window.csv"
     energy_report.write(path, rows)
@@ -379,12 +387,8 @@ def _row_file(tmp_path, rows, lines=None):
 
 
 def test_a_missing_or_stale_row_is_found(tmp_path):
-    rows = energy_report.read(REPORT)
-    key = next(key for key in rows if key[:2] == ("AOI22xp5_ASAP7_75t_R", "tt_25c"))
-    lib = tmp_path / "lib"
-    lib.mkdir()
-    (lib / "imsep_AO_R_tt_0p70v_25c.json").write_text(
-        '{"cells": [{"cell": "AOI22xp5_ASAP7_75t_R", "corner": "tt_25c"}]}')
+    rows, lib = one_library(tmp_path, "imsep_AO_R_tt_0p70v_25c", "AOI22xp5_ASAP7_75t_R")
+    key = next(iter(rows))
     assert energy_report.problems(rows, lib) == []
 
     missing = {other: row for other, row in rows.items() if other != key}
@@ -396,21 +400,13 @@ def test_a_missing_or_stale_row_is_found(tmp_path):
 
 
 def test_a_changed_transient_option_makes_every_row_stale(tmp_path, monkeypatch):
-    rows = {key: row for key, row in energy_report.read(REPORT).items() if key[:2] == ("INVx1_ASAP7_75t_R", "tt_25c")}
-    lib = tmp_path / "lib"
-    lib.mkdir()
-    (lib / "imsep_INVBUF_R_tt_0p70v_25c.json").write_text(
-        '{"cells": [{"cell": "INVx1_ASAP7_75t_R", "corner": "tt_25c"}]}')
+    rows, lib = one_library(tmp_path, "imsep_INVBUF_R_tt_0p70v_25c", "INVx1_ASAP7_75t_R")
     monkeypatch.setattr(spice, "TRANSIENT", spice.TRANSIENT.replace("reltol=1e-4", "reltol=1e-5"))
     assert len(energy_report.problems(rows, lib)) == len(rows) == 2
 
 
 def test_a_changed_class_makes_a_row_stale(tmp_path, monkeypatch):
-    rows = {key: row for key, row in energy_report.read(REPORT).items() if key[:2] == ("INVx1_ASAP7_75t_R", "tt_25c")}
-    lib = tmp_path / "lib"
-    lib.mkdir()
-    (lib / "imsep_INVBUF_R_tt_0p70v_25c.json").write_text(
-        '{"cells": [{"cell": "INVx1_ASAP7_75t_R", "corner": "tt_25c"}]}')
+    rows, lib = one_library(tmp_path, "imsep_INVBUF_R_tt_0p70v_25c", "INVx1_ASAP7_75t_R")
     monkeypatch.setattr(energy, "weak_nodes", lambda setting, edge: ["y"])
     assert all(problem.endswith("(class)") for problem in energy_report.problems(rows, lib))
     assert len(energy_report.problems(rows, lib)) == 2
