@@ -13,9 +13,9 @@ from pathlib import Path
 from imsep import config, energy, kit, leakage, nldm, pool, spice
 from imsep.stimulus import CharacterisationError, Edge, Setting, corner, edge_states, settings
 
-FIELDS = ("cell", "corner", "output", "pin", "input_edge", "side", "output_edge", "hold", "weak_nodes", "slew_ps", "load_ff",
-          "probe_delay_ps", "probe_transition_ps", "start_leakage_pw", "final_leakage_pw", "stretch", "window_ps",
-          "energy_fj", "longer_fj", "added_pct", "held_error_mv", "digest", "commit", "date")
+FIELDS = ("cell", "corner", "output", "pin", "input_edge", "side", "output_edge", "hold", "weak_nodes", "slew_ps",
+          "load_ff", "probe_delay_ps", "probe_transition_ps", "start_leakage_pw", "final_leakage_pw", "stretch",
+          "window_ps", "energy_fj", "longer_fj", "added_pct", "held_error_mv", "digest", "commit", "date")
 RULES = {"tail_span": energy.TAIL_SPAN, "tail_share": energy.TAIL_SHARE, "energy_floor_fj": energy.ENERGY_FLOOR_FJ,
          "stretches": energy.STRETCHES, "settle_share": energy.SETTLE_SHARE, "held_share": energy.HELD_SHARE}
 
@@ -123,8 +123,7 @@ def measure(cell, flavour, corner_name, jobs=None, configuration=None, stamp=Non
         probe = probes[edge]
         rows.append({
             "cell": setting.name, "corner": corner_name, "output": edge.state.output, "pin": edge.state.pin,
-            "input_edge": edge.input_edge,
-            "side": edge.state.label(), "output_edge": edge.output_edge,
+            "input_edge": edge.input_edge, "side": edge.state.label(), "output_edge": edge.output_edge,
             "hold": "weak" if found["weak"] else "driven",
             "weak_nodes": " ".join(energy.weak_nodes(setting, edge)),
             "slew_ps": f"{point[0]:g}", "load_ff": f"{point[1]:g}",
