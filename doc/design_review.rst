@@ -9,12 +9,13 @@ number comes from our own ngspice runs of the kit's model cards and cell netlist
 Only part of this is built so far. We have the simulation layer (the runner, cache
 and pool of ``imsep/spice.py`` and ``imsep/pool.py``), the kit netlist conversion
 (``imsep/kit.py``), cells and arcs (``imsep/cells.py`` and ``config/cells.toml``),
-NLDM characterisation with cell-centre point insertion (``imsep/nldm.py``) and the
-Liberty writer (``imsep/liberty.py``). They cover INVx1, BUFx8 and AOI22xp5 in R, L
-and SL at tt_25c and tt_125c. Stage 1, the corner extraction, is built too
-(``imsep/devices.py``, ``imsep/corners.py`` and the corner cards in ``models/``).
-CI runs signoff, fits stage 1 afresh and rebuilds the AO group in R. Separation,
-LVF, the rings, timed paths and the Yosys mapping are not built yet, so a finding
+NLDM characterisation with cell-centre point insertion (``imsep/nldm.py``), internal
+energy and leakage (``imsep/energy.py`` and ``imsep/leakage.py``) and the Liberty writer
+(``imsep/liberty.py``). They cover INVx1, BUFx8 and AOI22xp5 in R, L and SL at tt_25c
+and tt_125c. Stage 1, the corner extraction, is built too (``imsep/devices.py``,
+``imsep/corners.py`` and the corner cards in ``models/``). CI runs signoff, fits stage 1
+for R afresh and rebuilds the AO group in R at tt_25c. Separation, LVF, the rings,
+timed paths and the Yosys mapping are not built yet, so a finding
 that belongs to one of them names the open row of ``signoff/pending`` that stands
 for it until the part lands.
 
