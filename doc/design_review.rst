@@ -1063,11 +1063,12 @@ table keeps each of its findings that this issue answers, with what covers it no
      - ``.ci/run`` prints each part's wall and CPU time, with every descendant's CPU
        counted (``.ci/parttime``), against the rows of ``.ci/budget``. Stage 1 and the
        flipped-EOT fault refit R only, and the sample is the AO group in R at tt_25c.
-     - CI's printed table, and ``tests/test_parttime.py``. The clean-clone CI run of
-       c0bca90 took 42.8 core-minutes (514 s on 8 cores). Install and the unit tests
-       (11.9 against 8) and stage 1 for R (7.1 against 5) are over their rows and stand
-       in ``signoff/pending``. The AO sample took 13.1 against 14, and signoff with its
-       fault 10.8 against 44.
+     - CI's printed table, and ``tests/test_parttime.py``. The clean-clone CI runs of
+       c0bca90 and cf69ece took 42.8 and 46.1 core-minutes (514 and 560 s on 8 cores).
+       Install and the unit tests (11.9 and 12.6 against 8), stage 1 for R (7.1 and 7.6
+       against 5) and, in the second run, the AO sample (13.1 and 14.4 against 14) are
+       over their rows and stand in ``signoff/pending``. Signoff with its fault took 10.8
+       and 11.5 against 44.
    * - E17
      - The cache paragraph of the design did not say what an entry holds.
      - low
