@@ -52,14 +52,15 @@ def weak_nodes(setting, edge):
     return [node for node, (_, strong) in holds(setting, edge).items() if not strong]
 
 
-def output_node(setting, edge):
-    """The net of the edge's output, as the held nodes name it."""
-    return kit.switch_network(setting.cell.base, setting.flavour).net(edge.state.output)
-
-
-def held_levels(setting, edge):
-    """Final level in volts of each strongly held node."""
-    return {node: setting.vdd * level for node, (level, strong) in holds(setting, edge).items() if strong}
+def settle_of(setting, edge, final_leakage_pw):
+    """What a weakly held state's deck and window need, or None for a driven state: the final state's
+    leakage, each strongly held node's final level in volts and the output's net."""
+    nodes = holds(setting, edge)
+    if all(strong for _, strong in nodes.values()):
+        return None
+    return {"leakage_pw": final_leakage_pw,
+            "held": {node: setting.vdd * level for node, (level, strong) in nodes.items() if strong},
+            "output": kit.switch_network(setting.cell.base, setting.flavour).net(edge.state.output)}
 
 
 # deck lines of a weakly held state
@@ -159,14 +160,15 @@ def settled(energy_fj, tail_fj):
     return tail_fj <= TAIL_SHARE * max(abs(energy_fj), ENERGY_FLOOR_FJ)
 
 
-def point_energy(found, point, vdd, output_rises, start_pw, final_pw, held=None, output=None, thresholds=None):
+def point_energy(found, point, vdd, output_rises, start_pw, final_pw, settle=None, thresholds=None):
     """Fill in the point's window and internal energy; False where its supply has not settled yet.
 
-    held, for a weakly held state, maps each strongly held node to its final level in volts, and the
-    window ends once the supply current and every one of those nodes have settled. The load is then
-    charged to the level of its output node at that time, not to the supply.
+    For a weakly held state (settle from settle_of), the window ends once the supply current and every
+    strongly held node have settled, and the load is charged to its output's level at that time, not to
+    the supply.
     """
-    if held is not None:
+    if settle is not None:
+        held, output = settle["held"], settle["output"]
         if not weak_settled(found["peak_current"], found["end_excess"]) or unsettled_nodes(found["held"], held, vdd):
             return False
         if output not in found["held"]:

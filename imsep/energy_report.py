@@ -10,7 +10,7 @@ import sys
 import time
 from pathlib import Path
 
-from imsep import config, energy, kit, leakage, nldm, pool, spice
+from imsep import cells, config, energy, kit, leakage, nldm, pool, spice
 from imsep.stimulus import CharacterisationError, Edge, Setting, corner, edge_states, settings
 
 FIELDS = ("cell", "corner", "output", "pin", "input_edge", "side", "output_edge", "hold", "weak_nodes", "slew_ps",
@@ -45,12 +45,8 @@ def points_of(cell, configuration):
     return (slew, loads[0]), (slew, loads[-1])
 
 
-def held_levels(setting, edge, weak):
-    return energy.held_levels(setting, edge) if weak else None
-
-
-def longer_deck(setting, edge, point, probe, stretch, window, held):
-    if held is None:
+def longer_deck(setting, edge, point, probe, stretch, window, weak):
+    if not weak:
         return nldm.arc_deck(setting, edge, [point], probe, stretch=LONGER * stretch)
     return nldm.arc_deck(setting, edge, [point], probe, stretch=WEAK_LONGER_STRETCH * stretch,
                          charges=[("far_charge", 0.0, LONGER * window)])
@@ -71,13 +67,12 @@ def digest(setting, edge, point, probe_point, probe, leakages, stretch, window):
 
     The state's class comes from the netlist as it is now, so a changed class changes the decks hashed.
     """
-    held = held_levels(setting, edge, bool(energy.weak_nodes(setting, edge)))
+    settle = energy.settle_of(setting, edge, leakages[1])
     start, final = edge_states(edge)
-    settle = None if held is None else {"leakage_pw": leakages[1], "held": held}
     decks = [nldm.arc_deck(setting, edge, [probe_point])[0],
              leakage.deck(setting, start)[0], leakage.deck(setting, final)[0],
              nldm.arc_deck(setting, edge, [point], probe, stretch=stretch, settle=settle)[0],
-             longer_deck(setting, edge, point, probe, stretch, window, held)[0]]
+             longer_deck(setting, edge, point, probe, stretch, window, settle is not None)[0]]
     osdi = kit.osdi_path()
     text = json.dumps({"decks": [spice.cache_key(deck, osdi) for deck in decks], "rules": RULES,
                        "formulas": rule_source(), "leakage_pw": [repr(value) for value in leakages]}, sort_keys=True)
@@ -99,8 +94,7 @@ def measure(cell, flavour, corner_name, jobs=None, configuration=None, stamp=Non
     tasks = []
     for edge in edges:
         found = runner.results[(edge, point)]
-        held = held_levels(setting, edge, found["weak"])
-        tasks.append(longer_deck(setting, edge, point, probes[edge], found["stretch"], found["window"], held))
+        tasks.append(longer_deck(setting, edge, point, probes[edge], found["stretch"], found["window"], found["weak"]))
     outcomes = pool.run_decks(tasks, jobs, f"{label} four times the window")
 
     stamp = stamp or {"commit": "", "date": time.strftime("%Y-%m-%d")}
@@ -116,7 +110,7 @@ def measure(cell, flavour, corner_name, jobs=None, configuration=None, stamp=Non
         held_error = ""
         if found["weak"]:
             longer["window"], longer["window_charge"] = LONGER * found["window"], -values["p0.far_charge"]
-            levels = energy.held_levels(setting, edge)
+            levels = runner.settle(edge, probes[edge])["held"]
             worst = max((abs(found["held"][node] - level) for node, level in levels.items()), default=0.0)
             held_error = f"{1e3 * worst:.4g}"
         longer_energy = energy.internal_energy(longer, *point, setting.vdd, rising, *leakages, setting.thresholds)
@@ -157,7 +151,6 @@ def row_digest(row, configuration=None, cells_by_name=None):
 
 
 def cell_of(name, cells_by_name=None):
-    from imsep import cells
     cells_by_name = cells_by_name or cells.load()
     base, _, flavour = name.partition("_ASAP7_75t_")
     if base not in cells_by_name or flavour not in kit.FLAVOURS:
@@ -237,8 +230,7 @@ def libraries(folder):
 
 
 def problems(rows, folder, configuration=None):
-    """Rows missing or stale for the libraries of a folder, and rows that fail their rule, as text."""
-    from imsep import cells
+    """Rows missing or stale for the libraries of a folder, as text."""
     cells_by_name = cells.load()
     configuration = configuration or settings()
     found = []

@@ -92,9 +92,8 @@ def window(slew_ps, load_ff, probe, step_scale=1.0, stretch=1.0, thresholds=None
 def arc_deck(setting, edge, points, probe=None, step_scale=1.0, stretch=1.0, settle=None, charges=()):
     """One deck for one side state and input edge, sweeping (slew, load) points.
 
-    settle, for a weakly held state, is {"leakage_pw": final state's leakage, "held": {node: final volts}, "output":
-    the output's net},
-    and adds the measures of its window; charges are (name, from ps, to ps) of extra supply charges.
+    settle, for a weakly held state (energy.settle_of), adds the measures of its window; charges are
+    (name, from ps, to ps) of extra supply charges.
     """
     vdd = setting.vdd
     output = edge.state.output
@@ -219,29 +218,17 @@ class Runner:
         self.stretched = {}
         self.timed = 0
         self.seconds = 0.0
-        self._holds = {}
 
     def where(self, edge, point):
         return (f"{self.setting.name} {self.setting.corner['name']} {edge.state.pin} {edge.input_edge} "
                 f"{edge.state.label()} at {point[0]:g} ps, {point[1]:g} fF")
 
-    def holds(self, edge):
-        if edge not in self._holds:
-            self._holds[edge] = energy.holds(self.setting, edge)
-        return self._holds[edge]
-
-    def weak(self, edge):
-        return any(not strong for _, strong in self.holds(edge).values())
-
     def settle(self, edge, probe):
         """The weak-state measures an edge's deck needs, or None."""
-        if probe is None or self.leakage is None or not self.weak(edge):
+        if probe is None or self.leakage is None:
             return None
         final = edge_states(edge)[1]
-        return {"leakage_pw": self.leakage[state_key(self.setting.cell, final)],
-                "held": {node: self.setting.vdd * level for node, (level, strong) in self.holds(edge).items()
-                         if strong},
-                "output": energy.output_node(self.setting, edge)}
+        return energy.settle_of(self.setting, edge, self.leakage[state_key(self.setting.cell, final)])
 
     def probe(self, edges, point, label):
         """Delay and transition of each edge at one point in a long window, from which its windows are set."""
@@ -283,9 +270,8 @@ class Runner:
                         if probes.get(edge) is not None and self.leakage is not None:
                             start, final = (self.leakage[state_key(self.setting.cell, s)] for s in edge_states(edge))
                             found["weak"] = settle is not None
-                            weak = settle or {}
-                            if not energy.point_energy(found, point, self.setting.vdd, rising, start, final,
-                                                       weak.get("held"), weak.get("output"), self.setting.thresholds):
+                            if not energy.point_energy(found, point, self.setting.vdd, rising, start, final, settle,
+                                                       self.setting.thresholds):
                                 unsettled.setdefault(edge, []).append((point, found))
                                 continue
                     except CharacterisationError as error:

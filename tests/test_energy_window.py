@@ -143,13 +143,13 @@ def test_held_nodes_just_past_their_share_of_the_supply():
 def test_a_weak_point_waits_for_a_held_node_even_after_its_current_has_settled():
     found = {"peak_current": 50e-6, "end_excess": 1e-9, "settle_time": 80.0, "settle_charge": 1e-15,
              "held": {"y": 0.69, "noxref_7": 0.0}}
-    held = {"y": VDD, "noxref_7": 0.0}
-    assert not energy.point_energy(dict(found), (5.0, 0.36), VDD, True, 10.0, 10.0, held, "y")
+    settle = {"leakage_pw": 10.0, "held": {"y": VDD, "noxref_7": 0.0}, "output": "y"}
+    assert not energy.point_energy(dict(found), (5.0, 0.36), VDD, True, 10.0, 10.0, settle)
     settled = dict(found, held={"y": 0.695, "noxref_7": 0.0})
-    assert energy.point_energy(settled, (5.0, 0.36), VDD, True, 10.0, 10.0, held, "y")
+    assert energy.point_energy(settled, (5.0, 0.36), VDD, True, 10.0, 10.0, settle)
     assert settled["window"] == 80.0 and settled["window_charge"] == 1e-15
     with pytest.raises(nldm.CharacterisationError, match="output node"):
-        energy.point_energy(dict(settled), (5.0, 0.36), VDD, True, 10.0, 10.0, held, "q")
+        energy.point_energy(dict(settled), (5.0, 0.36), VDD, True, 10.0, 10.0, dict(settle, output="q"))
 
 
 def test_a_weak_deck_measures_its_excess_above_the_final_state_s_leakage():
