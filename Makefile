@@ -12,7 +12,7 @@ GROUPS ?= INVBUF AO
 CORNERS := --corner tt_25c --corner tt_125c
 timed = .ci/parttime '$(1)' -- bash -c '$(subst ','\'',$(2))'
 
-.PHONY: all install unit corners sample signoff test release reports clean
+.PHONY: all install unit corners population sample signoff test release reports clean
 
 all: install sample
 
@@ -28,6 +28,10 @@ unit: install
 corners: install
 	@$(call timed,stage 1 R,$(IMSEP) corners --flavour R --out build/models $(JOBS_FLAG))
 
+# stage 2 for R: the matching benches, their sensitivities and both populations, into build/stats
+population: install
+	@$(call timed,stage 2 R,$(IMSEP) population --flavour R --stats build/stats $(JOBS_FLAG))
+
 # the CI sample: the AO group in R at tt_25c, held to lib/ by [[rebuilt]]
 sample: install
 	@$(call timed,AO group R tt_25c,$(IMSEP) cells --group AO --flavour R --corner tt_25c --out build/lib $(JOBS_FLAG))
@@ -35,10 +39,13 @@ sample: install
 signoff: install
 	@$(call timed,signoff,signoff run signoff/imsep.toml | tee build/signoff.txt; test "$${PIPESTATUS[0]}" = 0 && ! tail -n 1 build/signoff.txt | grep -qE 'SIGNOFF (FAIL|ERROR)')
 
-test: corners unit sample signoff
+test: corners population unit sample signoff
 
 release: install
 	$(IMSEP) corners --out models --report reports/corners.md $(JOBS_FLAG)
+	@for flavour in $(FLAVOURS); do \
+	  $(IMSEP) population --flavour $$flavour --stats build/stats --report reports/separation.md $(JOBS_FLAG) || exit 1; \
+	done
 	@for flavour in $(FLAVOURS); do \
 	  for group in $(GROUPS); do \
 	    $(IMSEP) cells --group $$group --flavour $$flavour $(CORNERS) --out lib $(JOBS_FLAG) || exit 1; \

@@ -1212,3 +1212,86 @@ and SL at 125 C) and FAx1 (R and SL at 125 C). It did not run the L flavour, SL 
 INVx1, BUFx8 or the full release. Its suggestion to add the largest load and slew of every
 state to the release matrix was not taken up. One unit test covers the largest load, for
 AOI22xp5 R.
+
+
+Stage 2: matching circuits and populations (issue 9)
+----------------------------------------------------
+
+The matching circuits, their sensitivities, the choice of K and both populations are built
+(``imsep/matching.py``, ``imsep/population.py``, ``imsep/separation.py``, ``imsep/stage2.py``,
+``doc/matching.rst``). The separation bench that turns the populations into recovered sigmas is
+not, so the spec rows stay open. This is how far each finding of stage 2 is covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - Finding
+     - Covered so far by
+     - Still open under
+   * - R2
+     - The linear-region pair and the reference device are built, each die carries K copies, and
+       K comes from the predicted spread (``test_prediction_against_ten_seeds`` in
+       ``tests/test_separation.py``). The draws are whitened (``tests/test_population.py``).
+     - ``imsep:spec:wid_recovery``, ``imsep:spec:d2d_recovery``
+   * - R4
+     - Stage 2 runs at 25 C. ``test_slvt_mirror_at_125c_fails_by_name`` sees the SL benches fail
+       at 125 C on pfet leakage (46.9 nA against 30 nA) and on diodes below 4 kT/q, and
+       ``test_operating_points_hold_at_25c`` passes R, L and SL at 25 C.
+     - ``imsep:spec:zero_wid``, and ``miss:operating:SL`` for the fast die
+   * - R11
+     - Die-level observables average K copies, and the predicted spread of every die-to-die leg
+       is within its bound at K = 5 for R (``reports/separation.md``).
+     - ``imsep:spec:d2d_recovery``
+   * - S2
+     - The within-die step fits variances of each structure's own transistors by maximum
+       likelihood (``test_scored_fit_reaches_its_predicted_spread_and_least_squares_does_not`` on a
+       linear population).
+     - ``imsep:spec:wid_recovery``
+
+The changes against the design were given to one fresh reviewer with the architecture. They are:
+Iin of 50 nA for L and 300 nA for SL, two decks a die, the hysteresis stage with resistive tails
+measured by forcing its output, the reference diodes read from a shared swept node with a swing in
+diode connection, the static deck at reltol = 1e-5, operating-point checks on the nominal die, EOT
+die-to-die legs of 10% (with 2%, no K up to 64 held EOT's predicted within-die value to 10% of its
+die-to-die sigma), the predicted leg spread for whitened legs, and sensitivities by central
+differences with a half-step bias estimate. The reviewer ran about ten short ngspice runs and
+leg fits in numpy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The operating-point rules were checked on the nominal die only. At 50 nA the SL diodes sat
+       6 mV above 4 kT/q, a die 15 mV fast in PHIG put them at 94.5 mV, and about a third of the SL
+       dies of the drawn population would have left the rule unseen. L at 10 nA failed at two
+       sigmas (98.4 mV).
+     - high
+     - L runs at 50 nA and SL at 300 nA, the checks also run on a die three sigmas fast in PHIG
+       (64 mV), and the simulated copies report every diode and cascode device below 4 kT/q.
+       SL still fails on the fast die (diodes at 96.5 mV, latch devices at 73.1 mV).
+     - ``test_operating_points_on_a_die_three_sigma_fast_are_the_listed_misses``, and
+       ``miss:operating:SL``
+   * - M2
+     - The forced-output sweep ran to 120 mV. A PHIG mismatch of 85 mV on N3 alone moved a fold
+       beyond it, and the sweep failed with one fold, which over 1,000 stages a population would
+       meet in about one run in four.
+     - medium
+     - The sweep runs to 200 mV.
+     - ``test_hysteresis_keeps_both_folds_with_a_latch_mismatch``
+   * - M3
+     - W falls with the square of the latch offset (3.9 mV nominal, 2.7 mV at a three-sigma
+       offset), so the die average of W is biased low against a first-order model.
+     - medium
+     - Not fixed here. Its effect on the die-to-die legs was not measured.
+     - ``imsep:spec:d2d_recovery``
+
+The reviewer found sound the leg-spread prediction for whitened legs (against 1,500 seeded
+fits, within 2%), the 4/3 bias factor of the half-step estimate, and the fold samples at
+reltol = 1e-6 (first differences near each fold smooth to 0.3 to 2 uV).

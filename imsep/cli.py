@@ -1,4 +1,4 @@
-"""Command line: imsep cells | energy-window | corners | replay | directions."""
+"""Command line: imsep cells | energy-window | corners | replay | directions | population."""
 
 import argparse
 import json
@@ -8,7 +8,8 @@ import sys
 import time
 from pathlib import Path
 
-from imsep import cells, config, corner_report, corners, devices, energy_report, kit, liberty, nldm, pool, spice
+from imsep import (cells, config, corner_report, corners, devices, energy_report, kit, liberty, matching, nldm,
+                   pool, population, separation, spice, stage2)
 from imsep.cells import ROOT
 
 
@@ -182,6 +183,25 @@ def cmd_directions(args):
         print(f"# {polarity} R: Ion {100 * change:+.4f}% for {step.step:g} {step.unit} of {name}")
 
 
+def cmd_population(args):
+    command = f"imsep population --flavour {args.flavour}"
+    spice.ngspice()
+    kit.osdi_path()
+    summary = stage2.run(args.flavour, args.stats, _run_stamp(command), jobs=args.jobs)
+    for check in summary["fast_checks"]:
+        if not check["passed"]:
+            print(f"{args.flavour}: on the die {1e3 * summary['fast_phig']:.0f} mV fast in PHIG, {check['name']} is "
+                  f"{check['value']:.4g}, {check['kind']} {check['limit']:.4g}", file=sys.stderr)
+    for name, found in summary["outside"].items():
+        for where in found:
+            print(f"{args.flavour} {name}: {where} below 4 kT/q", file=sys.stderr)
+    print(f"{args.flavour}: K = {summary['copies']} (needed {summary['chosen_copies']}), "
+          f"{summary['seconds']:.0f} s; wrote {Path(args.stats) / args.flavour}", file=sys.stderr)
+    if args.report:
+        stage2.write(args.report, stage2.summaries(args.stats))
+        print(f"wrote {args.report}", file=sys.stderr)
+
+
 def _summary(result):
     return {
         "cell": result.setting.name,
@@ -265,6 +285,15 @@ def main(argv=None):
                                          help="measure the fast direction of every parameter")
     run_directions.set_defaults(func=cmd_directions)
 
+    run_population = commands.add_parser("population", parents=[cache],
+                                         help="stage 2: matching benches, sensitivities and both populations")
+    run_population.add_argument("--flavour", required=True, choices=sorted(kit.FLAVOURS))
+    run_population.add_argument("--stats", default="build/stats", help="folder for the simulated observables")
+    run_population.add_argument("--report", help="write reports/separation.md from every flavour in --stats")
+    run_population.add_argument("--jobs", type=workers, default=None, help="ngspice workers (default: all cores)")
+    run_population.add_argument("--keep", action="store_true", help="keep each run folder under build/runs")
+    run_population.set_defaults(func=cmd_population)
+
     args = parser.parse_args(argv)
     # set before the first worker starts, because workers keep the environment they started with
     if getattr(args, "keep", False):
@@ -274,7 +303,8 @@ def main(argv=None):
     try:
         args.func(args)
     except (spice.SimulationError, kit.KitError, cells.CellError, nldm.CharacterisationError,
-            devices.ParameterError, corners.FitError, config.ConfigError, energy_report.EnergyReportError) as error:
+            devices.ParameterError, corners.FitError, config.ConfigError, energy_report.EnergyReportError,
+            matching.OperatingPointError, population.PopulationError, separation.SeparationError) as error:
         print(f"imsep: {error}", file=sys.stderr)
         return 1
     return 0

@@ -101,8 +101,21 @@ def cache_key(deck, osdi):
 # output parsing
 
 _RESULT = re.compile(r"^RESULT\s+(\S+)\s+(\S+)\s*$")
+_SERIES = re.compile(r"^SERIES\s+(\S+)((?:\s+\S+)+)\s*$")
 _STEPPING = re.compile(r"^Warning: .*stepping failed", re.I)
 _FAILED = re.compile(r"\berror\b|\bfailed\b|aborted|no such vector|timestep too small|singular matrix|iteration limit", re.I)
+
+
+def _store(values, key, text, deck_path):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SimulationError(f"result {key} is not a number: {text!r}", deck_path) from None
+    if not math.isfinite(value):
+        raise SimulationError(f"result {key} is {text}", deck_path)
+    if key in values:
+        raise SimulationError(f"result {key} printed twice", deck_path)
+    values[key] = value
 
 
 def parse(output, deck_path, expected=None):
@@ -110,20 +123,20 @@ def parse(output, deck_path, expected=None):
     for line in output.splitlines():
         if _FAILED.search(line) and not _STEPPING.match(line):
             raise SimulationError(f"ngspice reported: {line.strip()}", deck_path)
+        if line.startswith("SERIES"):
+            # a whole vector on one line, stored as key.0, key.1 and so on
+            match = _SERIES.match(line)
+            if not match:
+                raise SimulationError(f"series line does not parse: {line.strip()[:60]!r}", deck_path)
+            key, texts = match.group(1), match.group(2).split()
+            for index, text in enumerate(texts):
+                _store(values, f"{key}.{index}", text, deck_path)
+            continue
         if line.startswith("RESULT"):
             match = _RESULT.match(line)
             if not match:
                 raise SimulationError(f"result line does not parse: {line.strip()!r}", deck_path)
-            key, text = match.groups()
-            try:
-                value = float(text)
-            except ValueError:
-                raise SimulationError(f"result {key} is not a number: {text!r}", deck_path) from None
-            if not math.isfinite(value):
-                raise SimulationError(f"result {key} is {text}", deck_path)
-            if key in values:
-                raise SimulationError(f"result {key} printed twice", deck_path)
-            values[key] = value
+            _store(values, *match.groups(), deck_path)
     if not values:
         raise SimulationError("the run printed no result", deck_path)
     missing = sorted(set(expected or ()) - set(values))

@@ -1,0 +1,18 @@
+* imsep matching circuits ${flavour} ${label}: ${copies} copies of each structure, nfet and pfet, at ${temp} C
+.options ${options}
+.temp ${temp}
+
+${cards}
+
+* nfet rails, and the pfet ones mirrored below ground
+vddn vddn 0 ${vdd}
+vlinn linn 0 ${drain_linear}
+vddp vddp 0 -${vdd}
+vlinp linp 0 -${drain_linear}
+${structures}
+
+.control
+op
+${operating}
+.endc
+.end

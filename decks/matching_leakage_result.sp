@@ -1,0 +1,2 @@
+let ${prefix}leak = abs(i(va${prefix}))
+echo "RESULT ${key}.leakage $$&${prefix}leak"

@@ -1,0 +1,531 @@
+"""Matching-circuit testbenches of stage 2: decks, observables, operating-point checks and sensitivities."""
+
+import functools
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from imsep import devices, kit, spice
+
+PARAMETERS = ("PHIG", "U0", "XL", "EOT")
+POLARITIES = devices.POLARITIES
+TEMPERATURE = 25
+VDD = devices.VDD
+DRAIN_LINEAR = devices.DRAIN_LINEAR
+LENGTH = devices.LENGTH
+LONG_LENGTH = devices.LONG_LENGTH
+NFIN = 1
+BOLTZMANN_VOLTS = 8.617333262e-5
+
+# Mirror current, set so that a one-fin diode clears 4 kT/q by three planted PHIG sigmas (64 mV) at
+# 25 C. At 10 nA the L diodes sit at 125 to 127 mV and the SLVT ones at 68 mV, with 1.4 nA (nfet) and
+# 1.9 nA (pfet) of leakage at Vgs = 0.
+MIRROR_CURRENT = {"R": 10e-9, "L": 50e-9, "SL": 300e-9}
+CASCODE_CURRENTS = {"sub": None, "1u": 1e-6, "10u": 10e-6}
+
+# hysteresis stage: resistive loads and tails, so the operating point has a path for every node
+HYSTERESIS = {"common": 0.45, "load": 200e3, "tail": 150e3, "latch": 600e3, "servo": 1e6}
+SWEEP_SPAN = 0.2
+SWEEP_STEP = 0.002
+
+# Reference diodes share one swept node and are read where the log of their current crosses Iin and
+# 10 Iin. A current forced into a 10 nA diode left the operating point of some dies unsolved.
+DIODE_SPAN = 0.5
+DIODE_STEP = 0.002
+
+# The 10 nA cascodes of twelve copies do not reach an operating point at reltol=1e-6, nor four copies
+# at abstol=1e-14, so the static deck converges to reltol=1e-5 (2 uV on a 0.2 V diode).
+OPTIONS = "reltol=1e-5 abstol=1e-12 vntol=1e-9 " + spice.LIMITS
+SWEEP_OPTIONS = "reltol=1e-6 abstol=1e-12 vntol=1e-9 " + spice.LIMITS
+
+ROLES = {
+    "reference": ("short", "long"),
+    "cascode": ("N1", "N2", "N3", "N4"),
+    "hysteresis": ("N1", "N2", "N3", "N4"),
+    "linear": ("N1", "N2"),
+}
+OBSERVABLES = {
+    "reference": tuple(f"{role}.{name}" for role in ("short", "long") for name in ("vgs", "swing", "lnidlin")),
+    "cascode": tuple(f"{name}.{current}" for current in CASCODE_CURRENTS for name in ("vin_half", "lnratio")),
+    "hysteresis": ("width", "shift"),
+    "linear": ("lnpair",),
+}
+DIE_OBSERVABLES = (
+    [("reference", name) for name in OBSERVABLES["reference"]]
+    + [("cascode", f"vin_half.{current}") for current in CASCODE_CURRENTS]
+    + [("hysteresis", "width")]
+)
+
+
+class OperatingPointError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Role:
+    polarity: str
+    structure: str
+    role: str
+
+    @property
+    def card(self):
+        return f"{self.polarity[0]}_{self.structure[:3]}_{self.role}".lower()
+
+
+def roles():
+    return [Role(polarity, structure, role) for polarity in POLARITIES
+            for structure, names in ROLES.items() for role in names]
+
+
+def mirror_current(flavour):
+    if flavour not in MIRROR_CURRENT:
+        raise kit.KitError(f"unknown flavour {flavour!r}; the kit has {', '.join(kit.FLAVOURS)}")
+    return MIRROR_CURRENT[flavour]
+
+
+def thermal_floor(temperature):
+    """4 kT/q in volts."""
+    return 4 * BOLTZMANN_VOLTS * (temperature + 273.15)
+
+
+# cards
+
+def _unit_deltas(settings, deltas):
+    """SI deltas (V, fraction, m, fraction) in the units of config/params.toml."""
+    by_name = {parameter.name: parameter for parameter in settings.parameters}
+    return {name: value / by_name[name].unit_value for name, value in deltas.items()}
+
+
+@functools.lru_cache(maxsize=None)
+def _kit_card(polarity, flavour):
+    return devices.kit_card(devices.Device(polarity, flavour))
+
+
+def copy_cards(flavour, copy_deltas, settings):
+    """Card texts and the card name of every role of one copy.
+
+    copy_deltas maps a Role to {parameter: SI delta}. A role with no delta, or only zeros, uses the
+    nominal card of its type, so a deck carries one card per varied transistor.
+    """
+    texts, names = {}, {}
+    for role in roles():
+        deltas = {name: value for name, value in copy_deltas.get(role, {}).items() if value != 0.0}
+        if not deltas:
+            names[role] = f"nominal_{role.polarity}"
+            continue
+        card = devices.varied_card(_kit_card(role.polarity, flavour), settings.parameters,
+                                   _unit_deltas(settings, deltas))
+        names[role] = role.card
+        texts[role.card] = card
+    return texts, names
+
+
+# decks
+
+def _volts(value):
+    return f"{value:.6g}"
+
+
+def _guesses(flavour):
+    """Node guesses for .nodeset: a diode's Vgs at each mirror current, and the hysteresis stage at y = 0."""
+    low = {"R": 0.19, "L": 0.17, "SL": 0.17}[flavour]
+    return {"sub": low, "1u": low + 0.15, "10u": low + 0.3, "out": 0.553, "tail": 0.151, "latch": 0.277}
+
+
+def structure_lines(flavour, copy, polarity, names, every_point):
+    """Netlist and result fragments of one copy and type, by structure and deck part."""
+    sign = 1 if polarity == "nfet" else -1
+    guess = _guesses(flavour)
+    rails = {"rail": f"vdd{polarity[0]}", "common": f"cm{polarity[0]}", "lin": f"lin{polarity[0]}"}
+    base = f"{polarity[0]}{copy}"
+    key = f"{polarity}.{copy}"
+    size = {"nfin": NFIN, "length": f"{LENGTH * 1e9:g}n"}
+    current = mirror_current(flavour)
+    parts = {structure: {"static": [], "operating": [], "sweep": [], "diodes": [], "rising": [], "falling": []}
+             for structure in ROLES}
+
+    for role, length in (("short", LENGTH), ("long", LONG_LENGTH)):
+        prefix = f"{base}r{role[0]}"
+        card = names[Role(polarity, "reference", role)]
+        shape = dict(size, length=f"{length * 1e9:g}n")
+        parts["reference"]["static"].append(spice.render("matching_reference.sp", prefix=prefix, device=role, card=card,
+                                            **rails, **shape))
+        parts["reference"]["operating"].append(spice.render("matching_reference_result.sp", prefix=prefix, sign=sign,
+                                               key=f"{key}.reference.{role}"))
+        parts["reference"]["sweep"].append(spice.render("matching_diode.sp", prefix=prefix, device=role, card=card,
+                                           diode=f"diode{polarity[0]}", **shape))
+        parts["reference"]["diodes"].append(spice.render("matching_diode_result.sp", prefix=prefix, sign=sign,
+                                            diode=f"diode{polarity[0]}", low_log=f"{math.log(current):.9g}",
+                                            high_log=f"{math.log(10 * current):.9g}",
+                                            key=f"{key}.reference.{role}"))
+
+    for label, fixed in CASCODE_CURRENTS.items():
+        magnitude = fixed or current
+        prefix = f"{base}c{label}"
+        cards = {f"card{index}": names[Role(polarity, "cascode", f"N{index}")] for index in range(1, 5)}
+        parts["cascode"]["static"].append(spice.render(
+            "matching_cascode.sp", prefix=prefix, current=f"{sign * magnitude:.6g}", magnitude=f"{magnitude:.6g}",
+            guess=_volts(sign * guess[label]), guess2=_volts(2 * sign * guess[label]), **cards, **rails, **size))
+        parts["cascode"]["operating"].append(spice.render("matching_cascode_result.sp", prefix=prefix, sign=sign,
+                                               magnitude=f"{magnitude:.6g}", key=f"{key}.cascode.{label}", **rails))
+
+    prefix = f"{base}l"
+    cards = {f"card{index}": names[Role(polarity, "linear", f"N{index}")] for index in (1, 2)}
+    parts["linear"]["static"].append(spice.render("matching_linear.sp", prefix=prefix, **cards, **rails, **size))
+    parts["linear"]["operating"].append(spice.render("matching_linear_result.sp", prefix=prefix, key=f"{key}.linear"))
+
+    prefix = f"{base}h"
+    cards = {f"card{index}": names[Role(polarity, "hysteresis", f"N{index}")] for index in range(1, 5)}
+    parts["hysteresis"]["sweep"].append(spice.render(
+        "matching_hysteresis.sp", prefix=prefix, sign=sign, servo=f"{HYSTERESIS['servo']:g}",
+        load=f"{HYSTERESIS['load']:g}", tail=f"{HYSTERESIS['tail']:g}", latch=f"{HYSTERESIS['latch']:g}",
+        guess_out=_volts(sign * guess["out"]), guess_tail=_volts(sign * guess["tail"]),
+        guess_latch=_volts(sign * guess["latch"]), **cards, **rails, **size))
+    for edge, part in (("up", "rising"), ("down", "falling")):
+        vds_lines = spice.render("matching_hysteresis_vds.sp", prefix=prefix, sign=sign, edge=edge,
+                                 key=f"{key}.hysteresis") if every_point else ""
+        parts["hysteresis"][part].append(spice.render("matching_hysteresis_result.sp", prefix=prefix, sign=sign,
+                                                      edge=edge, key=f"{key}.hysteresis", vds_lines=vds_lines,
+                                                      **rails))
+    return parts
+
+
+def decks(flavour, copies, settings, label="nominal", temperature=TEMPERATURE, every_point=False, only=None):
+    """The two decks of one die, (static, sweep), each with every copy of both types.
+
+    The hysteresis stages have a deck of their own because every point of their sweeps would otherwise
+    evaluate the twenty static devices of each copy again (2.4 s against 0.3 s for four copies).
+    copies is a list of {Role: SI deltas}. The hysteresis stage's Vds is printed at every point of its
+    sweeps only with every_point, for the operating-point checks of the nominal deck. only gives, for each
+    copy, the structures it holds (default all).
+    """
+    only = only or [tuple(ROLES)] * len(copies)
+    if not copies:
+        raise ValueError("a matching deck needs at least one copy")
+    nominal_cards = {}
+    for polarity in POLARITIES:
+        device = devices.Device(polarity, flavour)
+        nominal_cards[f"nominal_{polarity}"] = kit.with_values(devices.kit_card(device), {},
+                                                                name=f"nominal_{polarity}")
+
+    cards = {"static": dict(nominal_cards), "sweep": dict(nominal_cards)}
+    parts = {"static": [], "operating": [], "sweep": [], "diodes": [], "rising": [], "falling": []}
+    for index, copy_deltas in enumerate(copies):
+        texts, names = copy_cards(flavour, copy_deltas, settings)
+        for role, name in names.items():
+            if name.startswith("nominal"):
+                continue
+            card = kit.with_values(texts[name], {}, name=f"{name}_{index}")
+            for deck_part in (("sweep", "static") if role.structure == "reference" else
+                              ("sweep",) if role.structure == "hysteresis" else ("static",)):
+                cards[deck_part][f"{name}_{index}"] = card
+        names = {role: name if name.startswith("nominal") else f"{name}_{index}" for role, name in names.items()}
+        for polarity in POLARITIES:
+            for structure, by_part in structure_lines(flavour, index, polarity, names, every_point).items():
+                if structure in only[index]:
+                    for part, lines in by_part.items():
+                        parts[part] += lines
+
+    for polarity in POLARITIES:
+        prefix = f"{polarity[0]}leak"
+        parts["static"].append(spice.render("matching_leakage.sp", prefix=prefix, device=polarity,
+                                            card=f"nominal_{polarity}", length=f"{LENGTH * 1e9:g}n", nfin=NFIN,
+                                            rail=f"vdd{polarity[0]}"))
+        parts["operating"].append(spice.render("matching_leakage_result.sp", prefix=prefix, key=polarity))
+
+    common = dict(flavour=flavour, label=label, copies=len(copies), temp=f"{temperature:g}", vdd=_volts(VDD))
+    static = spice.render("matching.sp", options=OPTIONS, cards="\n".join(cards["static"].values()),
+                          drain_linear=_volts(DRAIN_LINEAR), structures="\n".join(parts["static"]),
+                          operating="\n".join(parts["operating"]), **common)
+    sweep = spice.render("matching_sweep.sp", options=SWEEP_OPTIONS, cards="\n".join(cards["sweep"].values()),
+                         common=_volts(HYSTERESIS["common"]), structures="\n".join(parts["sweep"]),
+                         sweep_span=_volts(SWEEP_SPAN), sweep_step=_volts(SWEEP_STEP),
+                         diode_span=_volts(DIODE_SPAN), diode_step=_volts(DIODE_STEP), diodes="\n".join(parts["diodes"]),
+                         rising="\n".join(parts["rising"]), falling="\n".join(parts["falling"]), **common)
+    return ((static, expected_keys(len(copies), "static", only=only)),
+            (sweep, expected_keys(len(copies), "sweep", every_point, only)))
+
+
+def expected_keys(count, part, every_point=False, only=None):
+    only = only or [tuple(ROLES)] * count
+    keys = [f"{polarity}.leakage" for polarity in POLARITIES] if part == "static" else []
+    for copy in range(count):
+        for polarity in POLARITIES:
+            key = f"{polarity}.{copy}"
+            if part == "sweep":
+                if "reference" in only[copy]:
+                    for role in ROLES["reference"]:
+                        keys += [f"{key}.reference.{role}.{name}" for name in ("vgs", "swing", "vds.diode")]
+                points = sweep_points() if "hysteresis" in only[copy] else 0
+                for edge in ("up", "down") if points else ():
+                    keys += [f"{key}.hysteresis.{edge}.{index}" for index in range(points)]
+                    if every_point:
+                        keys += [f"{key}.hysteresis.fold_vds.N{device}.{edge}.{index}" for device in range(1, 5)
+                                 for index in range(points)]
+                continue
+            if "reference" in only[copy]:
+                keys += [f"{key}.reference.{role}.lnidlin" for role in ROLES["reference"]]
+            for label in CASCODE_CURRENTS if "cascode" in only[copy] else ():
+                keys += [f"{key}.cascode.{label}.{name}" for name in
+                         ("vin_half", "lnratio", "vds.N1", "vds.N2", "vds.N3", "vds.N4")]
+            if "linear" in only[copy]:
+                keys.append(f"{key}.linear.lnpair")
+    return keys
+
+
+def run_die(flavour, copies, settings, label, temperature=TEMPERATURE, build=None, every_point=False):
+    """Both decks of one die, run here; their values merged."""
+    values = {}
+    for text, expected in decks(flavour, copies, settings, label, temperature, every_point):
+        values.update(spice.run(text, expected, build=build))
+    return values
+
+
+def sweep_points():
+    return int(round(SWEEP_SPAN / SWEEP_STEP)) + 1
+
+
+# observables
+
+def _vertex(y, x, index):
+    """The extremum of the parabola through three samples around index."""
+    y0, y1, y2 = y[index - 1:index + 2]
+    x0, x1, x2 = x[index - 1:index + 2]
+    curvature = (x0 - 2 * x1 + x2) / (SWEEP_STEP ** 2)
+    slope = (x2 - x0) / (2 * SWEEP_STEP)
+    return x1 - slope ** 2 / (2 * curvature)
+
+
+def trip_points(rising, falling, where):
+    """Upward and downward trip points from the two halves of the forced-output sweep.
+
+    The input against the forced output difference is an S: falling at both ends, with a local minimum
+    (the downward trip) below a local maximum (the upward trip). Mismatch in the cross-coupled pair shifts
+    the S along the output axis, so both folds may lie on one side of zero.
+    """
+    y = np.concatenate([-SWEEP_STEP * np.arange(len(falling))[:0:-1], SWEEP_STEP * np.arange(len(rising))])
+    x = np.concatenate([np.asarray(falling)[:0:-1], np.asarray(rising)])
+    if len(rising) < 3 or len(falling) < 3 or not np.isclose(rising[0], falling[0], rtol=0, atol=1e-7):
+        raise spice.SimulationError(f"{where}: the two sweeps of the hysteresis stage do not meet at zero")
+    inner = np.arange(1, len(x) - 1)
+    maxima = inner[(x[inner] > x[inner - 1]) & (x[inner] >= x[inner + 1])]
+    minima = inner[(x[inner] < x[inner - 1]) & (x[inner] <= x[inner + 1])]
+    if len(maxima) != 1 or len(minima) != 1 or not minima[0] < maxima[0]:
+        raise spice.SimulationError(f"{where}: the forced-output sweep of +-{SWEEP_SPAN * 1e3:g} mV shows "
+                                    f"{len(minima)} minima and {len(maxima)} maxima, not one fold each way")
+    return _vertex(y, x, maxima[0]), _vertex(y, x, minima[0]), (_sample(maxima[0], len(falling)),
+                                                                   _sample(minima[0], len(falling)))
+
+
+def _sample(index, falling):
+    """(sweep, index) of a point of the merged curve."""
+    return ("up", index - falling + 1) if index >= falling - 1 else ("down", falling - 1 - index)
+
+
+def _structure_observables(values, key, structure, where):
+    if structure == "reference":
+        return np.array([values[f"{key}.reference.{name}"] for name in OBSERVABLES["reference"]])
+    if structure == "cascode":
+        return np.array([values[f"{key}.cascode.{name.split('.')[1]}.{name.split('.')[0]}"]
+                         for name in OBSERVABLES["cascode"]])
+    if structure == "linear":
+        return np.array([values[f"{key}.linear.lnpair"]])
+    curves = [[values[f"{key}.hysteresis.{edge}.{index}"] for index in range(sweep_points())]
+              for edge in ("up", "down")]
+    up, down, _ = trip_points(*curves, where)
+    return np.array([up - down, (up + down) / 2])
+
+
+def observables(values, count, only=None):
+    """Observables by copy, type and structure, as arrays in the order of OBSERVABLES."""
+    only = only or [tuple(ROLES)] * count
+    found = []
+    for copy in range(count):
+        by_type = {}
+        for polarity in POLARITIES:
+            key = f"{polarity}.{copy}"
+            by_type[polarity] = {structure: _structure_observables(values, key, structure, f"{polarity} copy {copy}")
+                                 for structure in ROLES if structure in only[copy]}
+        found.append(by_type)
+    return found
+
+
+# operating-point checks
+
+@dataclass(frozen=True)
+class Check:
+    name: str
+    value: float
+    limit: float
+    kind: str             # "at least" or "at most"
+
+    @property
+    def passed(self):
+        if not math.isfinite(self.value):
+            return False
+        return self.value >= self.limit if self.kind == "at least" else self.value <= self.limit
+
+
+def operating_checks(values, flavour, temperature=TEMPERATURE, copy=0):
+    """Leakage at Vgs = 0 against Iin/10 and every saturated device's abs(Vds) against 4 kT/q.
+
+    The linear-region devices sit at 50 mV by definition and are not held to 4 kT/q.
+    """
+    floor = thermal_floor(temperature)
+    current = mirror_current(flavour)
+    checks = []
+    for polarity in POLARITIES:
+        leakage = values.get(f"{polarity}.leakage", math.nan)
+        checks.append(Check(f"{flavour} {polarity} leakage at Vgs = 0", leakage, current / 10, "at most"))
+        prefix = f"{polarity}.{copy}."
+        for key in sorted(values):
+            if key.startswith(prefix) and ".vds." in key:
+                where = key[len(prefix):].replace(".vds.", " ")
+                checks.append(Check(f"{flavour} {polarity} {where} Vds", abs(values[key]), floor, "at least"))
+        curves = [[values.get(f"{prefix}hysteresis.{edge}.{index}", math.nan) for index in range(sweep_points())]
+                  for edge in ("up", "down")]
+        try:
+            _, _, folds = trip_points(*curves, f"{flavour} {polarity} copy {copy}")
+        except spice.SimulationError:
+            checks.append(Check(f"{flavour} {polarity} hysteresis folds in the swept range", 0, 2, "at least"))
+            continue
+        for trip, (edge, index) in zip(("upward", "downward"), folds):
+            for device in range(1, 5):
+                value = values.get(f"{prefix}hysteresis.fold_vds.N{device}.{edge}.{index}", math.nan)
+                checks.append(Check(f"{flavour} {polarity} hysteresis N{device} at the {trip} trip Vds",
+                                    abs(value), floor, "at least"))
+    if not any(".vds." in key for key in values):
+        raise OperatingPointError(f"{flavour}: the deck printed no Vds of any device, so no check could run")
+    return checks
+
+
+def require(checks):
+    failed = [check for check in checks if not check.passed]
+    if failed:
+        text = "; ".join(f"{check.name} is {check.value:.4g}, {check.kind} {check.limit:.4g}" for check in failed)
+        raise OperatingPointError(f"operating point does not hold: {text}")
+    return checks
+
+
+def nominal(flavour, settings, temperature=TEMPERATURE, build=None):
+    """The nominal testbenches: values, observables of the one copy, and the checks, which must all hold."""
+    values = run_die(flavour, [{}], settings, "nominal", temperature, build, every_point=True)
+    checks = require(operating_checks(values, flavour, temperature))
+    return values, observables(values, 1)[0], checks
+
+
+def fast_die(flavour, settings, phig, temperature=TEMPERATURE, build=None):
+    """The checks on a die whose every transistor has PHIG moved by phig (V) in its fast direction."""
+    signs = {polarity: settings.fast[polarity]["PHIG"] for polarity in POLARITIES}
+    copy = {role: {"PHIG": signs[role.polarity] * phig} for role in roles()}
+    values = run_die(flavour, [copy], settings, f"PHIG {1e3 * phig:.0f} mV fast", temperature, build,
+                     every_point=True)
+    return operating_checks(values, flavour, temperature)
+
+
+# sensitivities
+
+# Central differences of a quarter of the planted within-die sigma (EOT: 0.5%); the half step is run too,
+# and the bias of the full step is taken as 4/3 of the difference between the two.
+STEPS = {"PHIG": 3.75e-3, "U0": 0.0075, "XL": 0.125e-9, "EOT": 0.005}
+
+
+def sensitivity_decks(flavour, settings, scale=1.0):
+    """((static, sweep), parameter, sign) for every parameter and sign.
+
+    Copy i moves role i of both types and holds only the structure of that role.
+    """
+    structure_roles = [(structure, role) for structure, names in ROLES.items() for role in names]
+    found = []
+    for parameter in PARAMETERS:
+        for sign in (1, -1):
+            copies = []
+            for structure, role in structure_roles:
+                delta = {parameter: sign * scale * STEPS[parameter]}
+                copies.append({Role(polarity, structure, role): delta for polarity in POLARITIES})
+            label = f"{parameter} {'+' if sign > 0 else '-'}{scale * STEPS[parameter]:.4g}"
+            only = [(structure,) for structure, _ in structure_roles]
+            found.append((decks(flavour, copies, settings, label, only=only), parameter, sign))
+    return found, structure_roles
+
+
+def sensitivities(results, structure_roles, scale=1.0):
+    """Observable change per SI unit of each transistor's parameter: {(polarity, structure, role): (n, 4)}."""
+    by_sign = {(parameter, sign): values for (parameter, sign), values in results.items()}
+    found = {}
+    for polarity in POLARITIES:
+        for index, (structure, role) in enumerate(structure_roles):
+            columns = []
+            only = [(name,) for name, _ in structure_roles]
+            for parameter in PARAMETERS:
+                plus = observables(by_sign[(parameter, 1)], len(structure_roles), only)[index][polarity][structure]
+                minus = observables(by_sign[(parameter, -1)], len(structure_roles), only)[index][polarity][structure]
+                columns.append((plus - minus) / (2 * scale * STEPS[parameter]))
+            found[(polarity, structure, role)] = np.column_stack(columns)
+    return found
+
+
+def structures(found):
+    """separation.Structure of every structure and type, named "nfet cascode" and so on."""
+    from imsep import separation
+
+    built = []
+    for polarity in POLARITIES:
+        for structure, names in ROLES.items():
+            transistors = tuple(separation.Transistor(role, polarity, found[(polarity, structure, role)])
+                                for role in names)
+            built.append(separation.Structure(f"{polarity} {structure}", polarity, OBSERVABLES[structure],
+                                              transistors))
+    return built
+
+
+def read_sensitivities(path):
+    """Sensitivities from the JSON that imsep population writes, as structures() takes them."""
+    import json
+
+    try:
+        data = json.loads(open(path).read())
+        return {tuple(key.split("/")): np.array(value, dtype=float) for key, value in data["sensitivities"].items()}
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise spice.SimulationError(f"sensitivities {path} do not read ({error!r})") from None
+
+
+def die_observables():
+    return [(f"{polarity} {structure}", name) for polarity in POLARITIES for structure, name in DIE_OBSERVABLES]
+
+
+def _merged(results, found):
+    """Values of each (static, sweep) pair of decks, keyed by parameter and sign."""
+    merged = {}
+    for index, (_, parameter, sign) in enumerate(found):
+        values = dict(results[2 * index][0])
+        values.update(results[2 * index + 1][0])
+        merged[(parameter, sign)] = values
+    return merged
+
+
+def measure_sensitivities(flavour, settings, jobs=None):
+    """Sensitivities at the full step, and the bias of each entry estimated from the half step.
+
+    The bias of a central difference falls with the square of its step, so the full step's bias is 4/3 of
+    its difference from the half step's result. It is given relative to the largest entry of the same
+    observable in the structure, because entries near zero have no relative error worth stating.
+    """
+    from imsep import pool
+
+    by_scale = {}
+    for scale in (1.0, 0.5):
+        found, structure_roles = sensitivity_decks(flavour, settings, scale)
+        results = pool.run_decks([pair for deck_pair, _, _ in found for pair in deck_pair], jobs,
+                                 label=f"{flavour} sensitivities at {scale:g} of the step")
+        by_scale[scale] = sensitivities(_merged(results, found), structure_roles, scale)
+
+    full, half = by_scale[1.0], by_scale[0.5]
+    bias = {}
+    for key, values in full.items():
+        polarity, structure, _ = key
+        largest = np.max(np.abs(np.stack([found for (other, name, _), found in full.items()
+                                          if other == polarity and name == structure])), axis=(0, 2))
+        bias[key] = 4 / 3 * (values - half[key]) / np.where(largest > 0, largest, np.inf)[:, None]
+    return full, bias

@@ -1,0 +1,316 @@
+"""The virtual population of stage 2: planted sigmas, die deltas and within-die deltas."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from imsep import config, devices, kit, pool
+
+PARAMETERS = ("PHIG", "U0", "XL", "EOT")
+POLARITIES = devices.POLARITIES
+CONFIG = devices.ROOT / "config" / "population.toml"
+
+# legs this close to 2 to 1 count as the required pair
+RATIO_TOLERANCE = 1e-9
+
+
+class PopulationError(Exception):
+    pass
+
+
+def label(index):
+    """The name of entry `index` of an eight-long vector, such as "pfet XL"."""
+    return f"{POLARITIES[index // len(PARAMETERS)]} {PARAMETERS[index % len(PARAMETERS)]}"
+
+
+@dataclass(frozen=True, eq=False)
+class Planted:
+    dies: int
+    copies: int
+    within: np.ndarray    # (2, 4) sigmas in SI, type-major
+    fast: np.ndarray      # (2, 4) die-to-die legs in SI
+    slow: np.ndarray
+    path: Path = None
+
+    def variances(self):
+        return (self.within ** 2).reshape(-1)
+
+    def legs(self):
+        """(8, 2) of fast and slow legs, type-major."""
+        return np.stack([self.fast.reshape(-1), self.slow.reshape(-1)], axis=1)
+
+
+# configuration
+
+def _unknown(data, known, path, where):
+    for key in data:
+        if key not in known:
+            raise config.ConfigError(f"{path}: {where}{key} is not a known key")
+
+
+def _count(data, key, path):
+    value = data.get(key)
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise config.ConfigError(f"{path}: {key} = {value!r} is not an integer")
+    if value < 2:
+        raise config.ConfigError(f"{path}: {key} = {value!r} must be at least 2")
+    return value
+
+
+def _entry(table, keys, path, where):
+    """One parameter's entry: its numbers (each zero or above) and a written reason."""
+    if not isinstance(table, dict):
+        raise config.ConfigError(f"{path}: {where} is missing or not a table")
+    _unknown(table, (*keys, "reason"), path, f"{where}.")
+    reason = table.get("reason")
+    if not isinstance(reason, str) or not reason.strip():
+        raise config.ConfigError(f"{path}: {where}.reason is missing or empty")
+    values = []
+    for key in keys:
+        value = table.get(key)
+        if not config.is_number(value):
+            raise config.ConfigError(f"{path}: {where}.{key} = {value!r} is not a finite number")
+        if value < 0:
+            raise config.ConfigError(f"{path}: {where}.{key} = {value!r} is negative")
+        values.append(float(value))
+    return values
+
+
+def _block(data, name, path):
+    block = data.get(name)
+    if not isinstance(block, dict):
+        raise config.ConfigError(f"{path}: [{name}] is missing or not a table")
+    _unknown(block, POLARITIES, path, f"{name}.")
+    for polarity in POLARITIES:
+        if not isinstance(block.get(polarity), dict):
+            raise config.ConfigError(f"{path}: [{name}.{polarity}] is missing or not a table")
+        _unknown(block[polarity], PARAMETERS, path, f"{name}.{polarity}.")
+    return block
+
+
+def settings(path=None):
+    """config/population.toml, checked on load; every error names the file and the key."""
+    path = Path(path or CONFIG)
+    data = config.read_toml(path, "population file")
+    _unknown(data, ("dies", "copies", "copies_run", "within", "die"), path, "")
+    dies = _count(data, "dies", path)
+    copies = _count(data, "copies", path)
+    run = data.get("copies_run")
+    if not isinstance(run, str) or not run.strip():
+        raise config.ConfigError(f"{path}: copies_run is missing or empty")
+
+    within_block, die_block = _block(data, "within", path), _block(data, "die", path)
+    within = np.zeros((len(POLARITIES), len(PARAMETERS)))
+    fast, slow = np.zeros_like(within), np.zeros_like(within)
+    for t, polarity in enumerate(POLARITIES):
+        for p, name in enumerate(PARAMETERS):
+            within[t, p], = _entry(within_block[polarity].get(name), ("sigma",), path,
+                                   f"within.{polarity}.{name}")
+            where = f"die.{polarity}.{name}"
+            fast[t, p], slow[t, p] = _entry(die_block[polarity].get(name), ("fast", "slow"), path, where)
+            for leg, value in (("fast", fast[t, p]), ("slow", slow[t, p])):
+                if not value > 0:
+                    raise config.ConfigError(f"{path}: {where}.{leg} = {value!r} must be above zero, because "
+                                             f"a zero leg has no relative error")
+        ratio = np.maximum(fast[t], slow[t]) / np.minimum(fast[t], slow[t])
+        if not np.any(np.abs(ratio - 2) < 2 * RATIO_TOLERANCE):
+            raise config.ConfigError(f"{path}: die.{polarity} needs one parameter whose fast and slow legs "
+                                     f"differ 2 to 1")
+    return Planted(dies, copies, within, fast, slow, path)
+
+
+# die deltas
+
+def directions(parameter_settings=None):
+    """(2, 4) of +1 or -1, the fast direction of each type and parameter from config/params.toml."""
+    parameter_settings = parameter_settings or devices.settings()
+    try:
+        return np.array([[parameter_settings.fast[polarity][name] for name in PARAMETERS]
+                         for polarity in POLARITIES], dtype=float)
+    except KeyError as missing:
+        raise PopulationError(f"{parameter_settings.path}: fast direction of {missing} is missing") from None
+
+
+def side_counts(dies, fast, slow):
+    """Dies on the fast and slow sides, the expected counts rounded half up."""
+    on_fast = int(np.floor(dies * fast / (fast + slow) + 0.5))
+    return on_fast, dies - on_fast
+
+
+def die_deltas(planted, signs, dies, rng):
+    """(dies, 8) die deltas in SI from a split normal per type and parameter, whitened leg by leg."""
+    signs = np.asarray(signs, dtype=float)
+    if signs.shape != (len(POLARITIES), len(PARAMETERS)) or not np.all(np.abs(signs) == 1):
+        raise PopulationError(f"fast directions must be a 2 by 4 array of +1 and -1, not {signs!r}")
+    deltas = np.zeros((dies, len(POLARITIES) * len(PARAMETERS)))
+    for t in range(len(POLARITIES)):
+        for p in range(len(PARAMETERS)):
+            index = len(PARAMETERS) * t + p
+            fast, slow = planted.fast[t, p], planted.slow[t, p]
+            on_fast, on_slow = side_counts(dies, fast, slow)
+            if on_fast < 1 or on_slow < 1:
+                raise PopulationError(f"{label(index)}: legs {fast:g} and {slow:g} leave no die on one side "
+                                      f"of {dies}")
+            order = rng.permutation(dies)
+            sizes = np.abs(rng.standard_normal(dies))
+            for dies_on_side, leg, sign in ((order[:on_fast], fast, 1.0), (order[on_fast:], slow, -1.0)):
+                side = sizes[dies_on_side]
+                deltas[dies_on_side, index] = sign * signs[t, p] * side * leg / np.sqrt(np.mean(side ** 2))
+    return deltas
+
+
+# within-die deltas
+
+def within_deltas(planted, dies, copies, roles, rng, whiten=True):
+    """(dies, copies, roles, 4) deltas in SI, one set per transistor role and copy.
+
+    Whitened draws have a sample mean of zero and a sample covariance (n - 1 in the denominator) of exactly
+    diag(sigma^2) for each device type over all dies and copies together.
+    """
+    roles = list(roles)
+    deltas = rng.standard_normal((dies, copies, len(roles), len(PARAMETERS)))
+    types = np.array([_type(polarity) for _, _, polarity in roles], dtype=int)
+    deltas *= planted.within[types][None, None, :, :]
+    if not whiten:
+        return deltas
+
+    samples = dies * copies
+    for t, polarity in enumerate(POLARITIES):
+        sigmas = planted.within[t]
+        mine = np.flatnonzero(types == t)
+        varied = np.flatnonzero(sigmas > 0)
+        if not mine.size or not varied.size:
+            continue
+        block = deltas[:, :, mine][:, :, :, varied].reshape(samples, -1)
+        if block.shape[1] >= samples - 1:
+            raise PopulationError(f"{polarity}: {block.shape[1]} within-die variables can not be whitened over "
+                                  f"{samples} samples")
+        block = block - block.mean(axis=0)
+        factor = np.linalg.cholesky(block.T @ block / (samples - 1))
+        block = block @ np.linalg.inv(factor).T
+        scale = np.tile(sigmas[varied], mine.size)
+        deltas[:, :, mine[:, None], varied[None, :]] = (block * scale).reshape(dies, copies, mine.size, varied.size)
+    return deltas
+
+
+def _type(polarity):
+    if polarity not in POLARITIES:
+        raise PopulationError(f"unknown device type {polarity!r}")
+    return POLARITIES.index(polarity)
+
+
+# populations
+
+def roles(structures):
+    """(structure, role, device type) of every transistor, in the order of the within-die array."""
+    return [(structure.name, transistor.role, transistor.polarity)
+            for structure in structures for transistor in structure.transistors]
+
+
+@dataclass(frozen=True, eq=False)
+class Population:
+    die: np.ndarray       # (dies, 8)
+    within: np.ndarray    # (dies, copies, roles, 4)
+    roles: tuple
+
+
+def draw(planted, flavour, roles_drawn, with_within=True, signs=None, whiten=True, study="population"):
+    """One flavour's population; without within-die deltas it keeps the same die deltas."""
+    if flavour not in kit.FLAVOURS:
+        raise kit.KitError(f"unknown flavour {flavour!r}; the kit has {', '.join(kit.FLAVOURS)}")
+    signs = directions() if signs is None else signs
+    roles_drawn = tuple(roles_drawn)
+
+    # independent named seeds, so the two populations share their die deltas
+    die = die_deltas(planted, signs, planted.dies, np.random.default_rng(pool.study_seed(f"{study}/{flavour}/die")))
+    if with_within:
+        rng = np.random.default_rng(pool.study_seed(f"{study}/{flavour}/within"))
+        within = within_deltas(planted, planted.dies, planted.copies, roles_drawn, rng, whiten)
+    else:
+        within = np.zeros((planted.dies, planted.copies, len(roles_drawn), len(PARAMETERS)))
+    return Population(die, within, roles_drawn)
+
+
+def linear_observables(structures, die, within, roles_drawn):
+    """Observables of every die, copy and structure to first order, nominal zero: {structure: (dies, copies, n)}."""
+    die = np.asarray(die, dtype=float)
+    within = np.asarray(within, dtype=float)
+    roles_drawn = list(roles_drawn)
+    if die.ndim != 2 or die.shape[1] != len(POLARITIES) * len(PARAMETERS):
+        raise PopulationError(f"die deltas must be (dies, 8), not {die.shape}")
+    if within.ndim != 4 or within.shape[0] != die.shape[0] or within.shape[2:] != (len(roles_drawn), len(PARAMETERS)):
+        raise PopulationError(f"within-die deltas must be ({die.shape[0]}, copies, {len(roles_drawn)}, 4), "
+                              f"not {within.shape}")
+    where = {(structure, role): index for index, (structure, role, _) in enumerate(roles_drawn)}
+
+    observables = {}
+    for structure in structures:
+        values = np.zeros((within.shape[0], within.shape[1], len(structure.observables)))
+        for transistor in structure.transistors:
+            key = (structure.name, transistor.role)
+            if key not in where:
+                raise PopulationError(f"{structure.name}/{transistor.role}: no within-die deltas were drawn")
+            t = _type(transistor.polarity)
+            shared = die[:, None, len(PARAMETERS) * t:len(PARAMETERS) * (t + 1)]
+            values += (shared + within[:, :, where[key]]) @ np.asarray(transistor.sensitivity).T
+        observables[structure.name] = values
+    return observables
+
+
+# simulation
+
+def role_map(roles_drawn):
+    """matching.Role of each drawn (structure, role, type)."""
+    from imsep import matching
+
+    found = []
+    for structure, role, polarity in roles_drawn:
+        owner, _, name = structure.partition(" ")
+        if owner != polarity or name not in matching.ROLES:
+            raise PopulationError(f"structure {structure!r} is not one of the matching benches")
+        found.append(matching.Role(polarity, name, role))
+    return found
+
+
+def die_copies(population, die, roles_drawn):
+    """The copies of one die as {matching.Role: {parameter: SI delta}}: its die delta plus each transistor's own."""
+    mapped = role_map(roles_drawn)
+    copies = []
+    for copy in range(population.within.shape[1]):
+        deltas = {}
+        for index, role in enumerate(mapped):
+            start = len(PARAMETERS) * _type(role.polarity)
+            total = population.die[die, start:start + len(PARAMETERS)] + population.within[die, copy, index]
+            deltas[role] = {name: float(value) for name, value in zip(PARAMETERS, total)}
+        copies.append(deltas)
+    return copies
+
+
+def simulate(flavour, population, structures, settings, jobs=None, label="population"):
+    """Observables of every die and copy, {structure name: (dies, copies, n)}, from ngspice through the pool.
+
+    Also returns every diode and cascode device of a copy whose abs(Vds) fell below 4 kT/q.
+    """
+    from imsep import matching
+
+    dies, copies = population.within.shape[:2]
+    tasks = []
+    for die in range(dies):
+        for pair in matching.decks(flavour, die_copies(population, die, population.roles), settings,
+                                   f"{label} die {die}"):
+            tasks.append(pair)
+    results = pool.run_decks(tasks, jobs, label=f"{flavour} {label}")
+
+    per_copy = {structure.name: np.zeros((dies, copies, len(structure.observables))) for structure in structures}
+    outside = []
+    floor = matching.thermal_floor(matching.TEMPERATURE)
+    for die in range(dies):
+        values = dict(results[2 * die][0])
+        values.update(results[2 * die + 1][0])
+        outside += [f"die {die} {key}" for key, value in values.items() if ".vds." in key and abs(value) < floor]
+        for copy, by_type in enumerate(matching.observables(values, copies)):
+            for polarity, found in by_type.items():
+                for name, observed in found.items():
+                    per_copy[f"{polarity} {name}"][die, copy] = observed
+    return per_copy, outside

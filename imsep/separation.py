@@ -1,0 +1,724 @@
+"""Stage 2 on arrays: within-die variances, die deltas and legs, and the spread we expect of each."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy import optimize, special
+
+from imsep.population import PARAMETERS, POLARITIES, label
+
+VARIABLES = len(POLARITIES) * len(PARAMETERS)
+
+# scoring of the within-die fit
+ITERATIONS = 200
+HALVINGS = 40
+DECREMENT = 1e-9          # Newton decrement, in log-likelihood units, at which the fit has converged
+SINGULAR = 1e-12          # smallest eigenvalue of a unit-diagonal information matrix that still counts
+
+# die solve and legs
+SOLVE_STEPS = 4           # Gauss-Newton steps for a nonlinear model; a linear one needs one
+SOLVE_TOLERANCE = 1e-3    # last step at most this share of the solve noise
+LEG_EVALUATIONS = 500
+LEG_GRADIENT = 1e-6       # projected gradient a die, in legs scaled to the values' RMS
+
+# quadrature of the leg prediction
+NOISE_NODES = 40
+FINE_POINTS = 81
+COARSE_POINTS = 161
+HALF_NORMAL_END = 8.5
+
+# choice of K
+RELATIVE_BOUND = 0.20
+ZERO_BOUND = 0.10
+LARGEST_COPIES = 64
+
+LOG_ROOT_TWO_PI = 0.5 * math.log(2 * math.pi)
+
+
+class SeparationError(Exception):
+    pass
+
+
+@dataclass(frozen=True, eq=False)
+class Transistor:
+    role: str
+    polarity: str
+    sensitivity: np.ndarray   # (observables, 4): change of each observable per SI unit of each parameter
+
+    def __post_init__(self):
+        if self.polarity not in POLARITIES:
+            raise SeparationError(f"transistor {self.role}: unknown device type {self.polarity!r}")
+        sensitivity = np.array(self.sensitivity, dtype=float)
+        if sensitivity.ndim != 2 or sensitivity.shape[1] != len(PARAMETERS):
+            raise SeparationError(f"transistor {self.role}: sensitivity must be (observables, 4), "
+                                  f"not {sensitivity.shape}")
+        if not np.all(np.isfinite(sensitivity)):
+            raise SeparationError(f"transistor {self.role}: sensitivity is not finite")
+        sensitivity.setflags(write=False)
+        object.__setattr__(self, "sensitivity", sensitivity)
+
+
+@dataclass(frozen=True, eq=False)
+class Structure:
+    name: str
+    polarity: str
+    observables: tuple[str, ...]
+    transistors: tuple[Transistor, ...]
+
+    def __post_init__(self):
+        if self.polarity not in POLARITIES:
+            raise SeparationError(f"{self.name}: unknown device type {self.polarity!r}")
+        observables, transistors = tuple(self.observables), tuple(self.transistors)
+        if not observables or len(set(observables)) != len(observables):
+            raise SeparationError(f"{self.name}: observables must be named once each, not {observables!r}")
+        if not transistors:
+            raise SeparationError(f"{self.name}: no transistor")
+        roles = [transistor.role for transistor in transistors]
+        if len(set(roles)) != len(roles):
+            raise SeparationError(f"{self.name}: a role is named twice in {roles}")
+        for transistor in transistors:
+            if transistor.polarity != self.polarity:
+                raise SeparationError(f"{self.name}/{transistor.role} is {transistor.polarity} in a "
+                                      f"{self.polarity} structure")
+            if transistor.sensitivity.shape[0] != len(observables):
+                raise SeparationError(f"{self.name}/{transistor.role}: sensitivity has "
+                                      f"{transistor.sensitivity.shape[0]} rows for {len(observables)} observables")
+        object.__setattr__(self, "observables", observables)
+        object.__setattr__(self, "transistors", transistors)
+
+    @property
+    def type_index(self):
+        return POLARITIES.index(self.polarity)
+
+    def basis(self):
+        """(8, n, n): the within-die covariance of the observables per unit of each variance."""
+        size = len(self.observables)
+        basis = np.zeros((VARIABLES, size, size))
+        start = len(PARAMETERS) * self.type_index
+        for transistor in self.transistors:
+            gradient = transistor.sensitivity
+            basis[start:start + len(PARAMETERS)] += np.einsum("ip,jp->pij", gradient, gradient)
+        return basis
+
+
+def _by_name(structures):
+    structures = list(structures)
+    if not structures:
+        raise SeparationError("no structure given")
+    found = {}
+    for structure in structures:
+        if not isinstance(structure, Structure):
+            raise SeparationError(f"{structure!r} is not a Structure")
+        if structure.name in found:
+            raise SeparationError(f"structure {structure.name} is given twice")
+        found[structure.name] = structure
+    return found
+
+
+# worsts
+
+def worst(figures):
+    """(name, value) of the largest magnitude; a NaN or infinite figure fails by name instead of being skipped."""
+    figures = dict(figures)
+    if not figures:
+        raise SeparationError("no figure to take the worst of")
+    for name, value in figures.items():
+        if not (isinstance(value, (int, float, np.floating, np.integer)) and math.isfinite(value)):
+            raise SeparationError(f"{name} is {value!r}, so no worst can be taken")
+    name = max(figures, key=lambda key: abs(figures[key]))
+    return name, abs(float(figures[name]))
+
+
+# within-die variances
+
+def pooled_covariances(per_copy):
+    """({structure: (n, n)}, dof): covariance about each die's mean of its copies, pooled over the dies."""
+    covariances, shape = {}, None
+    for name, values in dict(per_copy).items():
+        values = np.asarray(values, dtype=float)
+        if values.ndim != 3:
+            raise SeparationError(f"{name}: observables must be (dies, copies, observables), not {values.shape}")
+        if values.shape[1] < 2:
+            raise SeparationError(f"{name}: {values.shape[1]} copy a die leaves no within-die spread")
+        if shape is None:
+            shape = values.shape[:2]
+        elif values.shape[:2] != shape:
+            raise SeparationError(f"{name}: {values.shape[0]} dies of {values.shape[1]} copies, where the other "
+                                  f"structures have {shape[0]} of {shape[1]}")
+        if not np.all(np.isfinite(values)):
+            raise SeparationError(f"{name}: an observable is not finite")
+        residual = values - values.mean(axis=1, keepdims=True)
+        covariances[name] = np.einsum("dki,dkj->ij", residual, residual) / (shape[0] * (shape[1] - 1))
+    if not covariances:
+        raise SeparationError("no structure's observables given")
+    return covariances, shape[0] * (shape[1] - 1)
+
+
+def _stack(covariances, structures):
+    """[(name, S, basis)] with every covariance checked against its structure."""
+    found = _by_name(structures)
+    covariances = dict(covariances)
+    for name in covariances:
+        if name not in found:
+            raise SeparationError(f"covariance of {name}, which is no given structure")
+    stack = []
+    for name, structure in found.items():
+        if name not in covariances:
+            raise SeparationError(f"{name}: no pooled covariance")
+        size = len(structure.observables)
+        covariance = np.asarray(covariances[name], dtype=float)
+        if covariance.shape != (size, size):
+            raise SeparationError(f"{name}: covariance is {covariance.shape} for {size} observables")
+        if not np.all(np.isfinite(covariance)):
+            raise SeparationError(f"{name}: covariance is not finite")
+        if not np.allclose(covariance, covariance.T, rtol=1e-9, atol=0):
+            raise SeparationError(f"{name}: covariance is not symmetric")
+        try:
+            np.linalg.cholesky(covariance)
+        except np.linalg.LinAlgError:
+            raise SeparationError(f"{name}: covariance is not positive definite") from None
+        stack.append((name, covariance, structure.basis()))
+    return stack
+
+
+def _check_seen(bases):
+    """Fail by name on a variance that no structure moves, or two that the structures can not tell apart."""
+    for index in range(VARIABLES):
+        if not any(np.any(basis[index]) for basis in bases):
+            raise SeparationError(f"{label(index)}: no structure's observables move with it, so its within-die "
+                                  f"variance has no information")
+    design = np.vstack([basis[:, upper[0], upper[1]].T
+                        for basis in bases for upper in [np.triu_indices(basis.shape[1])]])
+    design = design / np.linalg.norm(design, axis=0)
+    _, values, right = np.linalg.svd(design)
+    values = np.concatenate([values, np.zeros(VARIABLES - len(values))])
+    if values[-1] < 1e-9 * values[0]:
+        raise SeparationError(f"{label(int(np.argmax(np.abs(right[-1]))))}: the structures can not tell its "
+                              f"within-die variance from the others")
+
+
+def least_squares_within(covariances, structures):
+    """Non-negative least squares on the stacked unique entries, each weighted by its own sampling spread."""
+    stack = _stack(covariances, structures)
+    _check_seen([basis for _, _, basis in stack])
+    rows, targets = [], []
+    for _, covariance, basis in stack:
+        upper = np.triu_indices(covariance.shape[0])
+        diagonal = np.diag(covariance)
+        weight = 1 / np.sqrt(covariance[upper] ** 2 + diagonal[upper[0]] * diagonal[upper[1]])
+        rows.append(basis[:, upper[0], upper[1]].T * weight[:, None])
+        targets.append(covariance[upper] * weight)
+    design, target = np.vstack(rows), np.concatenate(targets)
+    scale = np.linalg.norm(design, axis=0)
+    solution, _ = optimize.nnls(design / scale, target)
+    return solution / scale
+
+
+def _covariance(theta, basis):
+    return np.tensordot(theta, basis, axes=1)
+
+
+def _log_likelihood(theta, stack, dof):
+    total = 0.0
+    for _, covariance, basis in stack:
+        try:
+            factor = np.linalg.cholesky(_covariance(theta, basis))
+        except np.linalg.LinAlgError:
+            return -math.inf
+        inverse_factor = np.linalg.inv(factor)
+        total += 2 * np.sum(np.log(np.diag(factor))) + np.sum((inverse_factor @ covariance) * inverse_factor)
+    return -0.5 * dof * total
+
+
+def _score_information(theta, stack, dof):
+    score, information = np.zeros(VARIABLES), np.zeros((VARIABLES, VARIABLES))
+    for name, covariance, basis in stack:
+        model = _covariance(theta, basis)
+        try:
+            np.linalg.cholesky(model)
+        except np.linalg.LinAlgError:
+            raise SeparationError(f"{name}: the modelled within-die covariance is singular, because its "
+                                  f"transistors' parameters move fewer directions than it has observables") from None
+        inverse = np.linalg.inv(model)
+        moved = np.einsum("ij,kjl->kil", inverse, basis)
+        score += 0.5 * dof * (np.einsum("kij,ji->k", moved, inverse @ covariance) - np.einsum("kii->k", moved))
+        information += 0.5 * dof * np.einsum("jab,kba->jk", moved, moved)
+    return score, information
+
+
+def _solve(matrix, vector, indices, what):
+    """matrix^-1 vector on unit-diagonal scaling, failing by name where the matrix is singular."""
+    diagonal = np.diag(matrix)
+    if not np.all(diagonal > 0):
+        raise SeparationError(f"{label(indices[int(np.argmin(diagonal))])}: {what} is singular, so its variance "
+                              f"is not identified")
+    scale = 1 / np.sqrt(diagonal)
+    scaled = matrix * scale[:, None] * scale[None, :]
+    values, vectors = np.linalg.eigh(scaled)
+    if not values[0] > SINGULAR * values[-1]:
+        weakest = indices[int(np.argmax(np.abs(vectors[:, 0])))]
+        raise SeparationError(f"{label(weakest)}: {what} is singular, so its variance is not identified")
+    return scale * np.linalg.solve(scaled, scale * vector)
+
+
+def _inverse(matrix, what):
+    indices = list(range(len(matrix)))
+    return np.column_stack([_solve(matrix, column, indices, what) for column in np.eye(len(matrix))])
+
+
+@dataclass(frozen=True, eq=False)
+class WithinFit:
+    variances: np.ndarray     # (8,), SI squared; zero where the fit sits on its bound
+    start: np.ndarray         # the non-negative least-squares solution it started from
+    information: np.ndarray   # (8, 8) at the fit
+    iterations: int
+
+    @property
+    def sigmas(self):
+        return np.sqrt(self.variances)
+
+
+def fit_within(covariances, structures, dof):
+    """The eight within-die variances by Fisher scoring on the Wishart likelihood of the pooled covariances."""
+    if not (isinstance(dof, (int, np.integer)) and dof > 0):
+        raise SeparationError(f"degrees of freedom must be a positive integer, not {dof!r}")
+    stack = _stack(covariances, structures)
+    bases = [basis for _, _, basis in stack]
+    _check_seen(bases)
+    start = least_squares_within(covariances, structures)
+
+    # Lift every variance a little off zero before scoring, because a start on the bound can leave a structure's
+    # modelled covariance singular. Scoring takes the ones that belong there back to zero.
+    explained = np.full(VARIABLES, np.inf)
+    for _, covariance, basis in stack:
+        for index in range(VARIABLES):
+            moved = np.diag(basis[index]) > 0
+            if np.any(moved):
+                alone = np.max(np.diag(covariance)[moved] / np.diag(basis[index])[moved])
+                explained[index] = min(explained[index], alone)
+    theta = np.maximum(start, 1e-6 * explained)
+
+    current = _log_likelihood(theta, stack, dof)
+    for iteration in range(1, ITERATIONS + 1):
+        score, information = _score_information(theta, stack, dof)
+
+        # a variance on its bound stays there while the step would take it below
+        free = np.flatnonzero((theta > 0) | (score > 0))
+        while free.size:
+            step = _solve(information[np.ix_(free, free)], score[free], free, "the within-die information")
+            blocked = (theta[free] == 0) & (step < 0)
+            if not np.any(blocked):
+                break
+            free = free[~blocked]
+        else:
+            step = np.zeros(0)
+        if score[free] @ step < DECREMENT:
+            # A variance whose maximum lies at zero approaches it without reaching it, so one within 1e-4 of its
+            # own sd of the bound is reported as zero.
+            spread = np.sqrt(np.diag(_inverse(information, "the within-die information")))
+            theta = np.where(theta < 1e-4 * spread, 0.0, theta)
+            return WithinFit(theta, start, information, iteration)
+
+        # projected step, halved until the likelihood does not fall
+        length = 1.0
+        for _ in range(HALVINGS):
+            trial = theta.copy()
+            trial[free] = np.maximum(theta[free] + length * step, 0.0)
+            value = _log_likelihood(trial, stack, dof)
+            if value >= current - 1e-12 * abs(current):
+                break
+            length /= 2
+        else:
+            raise SeparationError(f"the within-die fit found no step that raises its likelihood at iteration "
+                                  f"{iteration}")
+        theta, current = trial, value
+    raise SeparationError(f"the within-die fit did not converge in {ITERATIONS} iterations "
+                          f"(Newton decrement {score[free] @ step:.3g})")
+
+
+def within_errors(variances, planted):
+    """Relative error of each recovered within-die sigma with a planted value above zero, by name."""
+    variances = np.asarray(variances, dtype=float)
+    if variances.shape != (VARIABLES,) or not np.all(np.isfinite(variances)):
+        raise SeparationError(f"within-die variances must be eight finite numbers, not {variances!r}")
+    expected = planted.within.reshape(-1)
+    return {f"{label(index)} within": float(np.sqrt(variances[index]) / expected[index] - 1)
+            for index in range(VARIABLES) if expected[index] > 0}
+
+
+# die deltas
+
+def _locate(structures, die_observables):
+    found = _by_name(structures)
+    places = []
+    for pair in die_observables:
+        name, observable = pair
+        if name not in found:
+            raise SeparationError(f"die-level observable {name}/{observable}: no structure {name}")
+        if observable not in found[name].observables:
+            raise SeparationError(f"die-level observable {name}/{observable}: {name} has no observable "
+                                  f"{observable}")
+        places.append((found[name], found[name].observables.index(observable)))
+    if len(set(map(tuple, die_observables))) != len(places):
+        raise SeparationError("a die-level observable is named twice")
+    if not places:
+        raise SeparationError("no die-level observable")
+    return places
+
+
+def die_jacobian(structures, die_observables):
+    """(n, 8): change of each die-level observable per SI unit of each die delta."""
+    places = _locate(structures, die_observables)
+    jacobian = np.zeros((len(places), VARIABLES))
+    for row, (structure, index) in enumerate(places):
+        start = len(PARAMETERS) * structure.type_index
+        jacobian[row, start:start + len(PARAMETERS)] = sum(transistor.sensitivity[index]
+                                                           for transistor in structure.transistors)
+    return jacobian
+
+
+def average_covariance(structures, die_observables, variances, copies):
+    """(n, n): within-die covariance of the die averages over `copies` copies, zero between structures."""
+    places = _locate(structures, die_observables)
+    variances = np.asarray(variances, dtype=float)
+    if variances.shape != (VARIABLES,) or not np.all(np.isfinite(variances)) or np.any(variances < 0):
+        raise SeparationError(f"within-die variances must be eight finite numbers at or above zero, not "
+                              f"{variances!r}")
+    covariance = np.zeros((len(places), len(places)))
+    for row, (structure, index) in enumerate(places):
+        model = _covariance(variances, structure.basis())
+        for column, (other, other_index) in enumerate(places):
+            if other is structure:
+                covariance[row, column] = model[index, other_index] / copies
+    return covariance
+
+
+def die_averages(per_copy, die_observables, structures):
+    """(dies, n): each die-level observable averaged over the die's copies."""
+    places = _locate(structures, die_observables)
+    columns = []
+    for structure, index in places:
+        if structure.name not in per_copy:
+            raise SeparationError(f"{structure.name}: no observables given")
+        values = np.asarray(per_copy[structure.name], dtype=float)
+        if values.ndim != 3 or values.shape[2] != len(structure.observables):
+            raise SeparationError(f"{structure.name}: observables must be (dies, copies, "
+                                  f"{len(structure.observables)}), not {values.shape}")
+        columns.append(values[:, :, index].mean(axis=1))
+    averages = np.column_stack(columns)
+    if not np.all(np.isfinite(averages)):
+        raise SeparationError("a die average is not finite")
+    return averages
+
+
+def _weighted(jacobian, noise_covariance):
+    """(L^-1 with L L^T the noise covariance, solve noise (J^T W J)^-1)."""
+    try:
+        factor = np.linalg.cholesky(noise_covariance)
+    except np.linalg.LinAlgError:
+        raise SeparationError("the within-die covariance of the die averages is not positive definite") from None
+    inverse_factor = np.linalg.inv(factor)
+    whitened = inverse_factor @ jacobian
+    return inverse_factor, _inverse(whitened.T @ whitened, "the weighted die Jacobian")
+
+
+def solve_dies(averages, nominal, jacobian, noise_covariance, model=None, steps=None):
+    """Each die's eight deltas by weighted Gauss-Newton steps; (deltas (dies, 8), solve noise N (8, 8)).
+
+    model maps deltas (dies, 8) to observables (dies, n) and defaults to nominal + J delta, for which one step
+    is exact. The weight is the inverse of the within-die covariance of the averages.
+    """
+    averages = np.asarray(averages, dtype=float)
+    nominal = np.asarray(nominal, dtype=float)
+    jacobian = np.asarray(jacobian, dtype=float)
+    noise_covariance = np.asarray(noise_covariance, dtype=float)
+    size = jacobian.shape[0] if jacobian.ndim == 2 else -1
+    if jacobian.shape != (size, VARIABLES):
+        raise SeparationError(f"die Jacobian must be (observables, 8), not {jacobian.shape}")
+    if averages.ndim != 2 or averages.shape[1] != size:
+        raise SeparationError(f"die averages must be (dies, {size}), not {averages.shape}")
+    if nominal.shape != (size,):
+        raise SeparationError(f"nominal observables must be ({size},), not {nominal.shape}")
+    if noise_covariance.shape != (size, size):
+        raise SeparationError(f"noise covariance must be ({size}, {size}), not {noise_covariance.shape}")
+    for what, values in (("die averages", averages), ("nominal observables", nominal),
+                         ("die Jacobian", jacobian), ("noise covariance", noise_covariance)):
+        if not np.all(np.isfinite(values)):
+            raise SeparationError(f"{what}: a value is not finite")
+    if steps is not None and not (isinstance(steps, (int, np.integer)) and steps >= 1):
+        raise SeparationError(f"steps must be a positive integer, not {steps!r}")
+    inverse_factor, noise = _weighted(jacobian, noise_covariance)
+    gain = noise @ (inverse_factor @ jacobian).T @ inverse_factor
+
+    if model is None:
+        def model(deltas):
+            return nominal + deltas @ jacobian.T
+        steps = steps or 1
+    steps = steps or SOLVE_STEPS
+    deltas = np.zeros((averages.shape[0], VARIABLES))
+    for _ in range(steps):
+        predicted = np.asarray(model(deltas), dtype=float)
+        if predicted.shape != averages.shape or not np.all(np.isfinite(predicted)):
+            raise SeparationError(f"the die model gave {predicted.shape} values, some not finite, for "
+                                  f"{averages.shape} averages")
+        change = (averages - predicted) @ gain.T
+        deltas = deltas + change
+    if steps > 1:
+        share = np.abs(change) / np.sqrt(np.diag(noise))
+        die, index = np.unravel_index(int(np.argmax(share)), share.shape)
+        if share[die, index] > SOLVE_TOLERANCE:
+            raise SeparationError(f"die {die}, {label(index)}: the solve had not converged after {steps} steps "
+                                  f"(last step {share[die, index]:.3g} of the solve noise)")
+    return deltas, noise
+
+
+# legs
+
+def _side(x, leg, noise):
+    """One side of the convolved split normal, (leg / r) phi(x / r) Phi(c x), as (log term, log phi / r, d/dleg).
+
+    The derivative is given without the factor exp(log phi / r), which the caller divides by the density.
+    """
+    root = math.sqrt(leg ** 2 + noise ** 2)
+    log_normal = -0.5 * (x / root) ** 2 - LOG_ROOT_TWO_PI - math.log(root)
+    argument = leg * x / (noise * root)
+    log_cdf = special.log_ndtr(argument)
+    with np.errstate(divide="ignore"):
+        log_term = math.log(leg) + log_normal + log_cdf if leg > 0 else np.full_like(x, -np.inf)
+    tail = leg * x * noise * np.exp(-0.5 * argument ** 2 - LOG_ROOT_TWO_PI) / root ** 3
+    derivative = np.exp(log_cdf) * (1 - leg ** 2 / root ** 2 + (x * leg) ** 2 / root ** 4) + tail
+    return log_term, log_normal, derivative
+
+
+def _check_legs(fast, slow, noise_sd):
+    for what, value in (("fast leg", fast), ("slow leg", slow)):
+        if not (math.isfinite(value) and value >= 0):
+            raise SeparationError(f"{what} = {value!r} must be finite and at or above zero")
+    if not fast + slow > 0:
+        raise SeparationError("both legs are zero")
+    if not (math.isfinite(noise_sd) and noise_sd > 0):
+        raise SeparationError(f"noise sd = {noise_sd!r} must be finite and above zero")
+
+
+def _log_density_and_score(x, fast, slow, noise_sd, with_score=True):
+    x = np.asarray(x, dtype=float)
+    fast_term, fast_normal, fast_derivative = _side(x, fast, noise_sd)
+    slow_term, slow_normal, slow_derivative = _side(-x, slow, noise_sd)
+    log_sum = np.logaddexp(fast_term, slow_term)
+    log_density = math.log(2 / (fast + slow)) + log_sum
+    if not with_score:
+        return log_density, None
+    score = np.stack([np.exp(fast_normal - log_sum) * fast_derivative,
+                      np.exp(slow_normal - log_sum) * slow_derivative], axis=-1) - 1 / (fast + slow)
+    return log_density, score
+
+
+def log_density(x, fast, slow, noise_sd):
+    """Log density of a split normal (mode zero, fast leg on the positive side) plus N(0, noise_sd^2)."""
+    _check_legs(fast, slow, noise_sd)
+    return _log_density_and_score(x, fast, slow, noise_sd, with_score=False)[0]
+
+
+def fit_legs(values, noise_sd, fast_sign):
+    """(fast, slow) legs in SI by maximum likelihood; a leg the fit puts at zero comes back as 0.0."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise SeparationError(f"legs need a list of die deltas, not an array of shape {values.shape}")
+    if not np.all(np.isfinite(values)):
+        raise SeparationError("a die delta is not finite")
+    if fast_sign not in (-1, 1):
+        raise SeparationError(f"fast direction is {fast_sign!r}, not -1 or 1")
+    if not (math.isfinite(noise_sd) and noise_sd > 0):
+        raise SeparationError(f"noise sd = {noise_sd!r} must be finite and above zero")
+    scale = math.sqrt(np.mean(values ** 2))
+    if scale == 0:
+        raise SeparationError("every die delta is zero")
+    spread, noise = values * fast_sign / scale, noise_sd / scale
+
+    def objective(legs):
+        fast, slow = legs
+        if not fast + slow > 0:
+            return math.inf, np.zeros(2)
+        density, score = _log_density_and_score(spread, fast, slow, noise)
+        return -np.sum(density), -np.sum(score, axis=0)
+
+    start = [max(math.sqrt(np.mean(spread[spread * sign > 0] ** 2)) if np.any(spread * sign > 0) else 0.0, 0.1)
+             for sign in (1, -1)]
+    # TNC, because scipy's L-BFGS-B keeps every BLAS thread of the machine busy for a fit of two numbers
+    result = optimize.minimize(objective, start, jac=True, method="TNC", bounds=[(0, None)] * 2,
+                               options={"maxfun": LEG_EVALUATIONS, "ftol": 0, "xtol": 1e-12, "gtol": 1e-12})
+    legs = np.asarray(result.x, dtype=float)
+    _, gradient = objective(legs)
+    projected = np.where(legs > 0, gradient, np.minimum(gradient, 0))
+    if not np.all(np.isfinite(legs)) or np.max(np.abs(projected)) > LEG_GRADIENT * values.size:
+        raise SeparationError(f"the leg fit did not converge ({result.message}, gradient {projected})")
+    fast, slow = (float(leg * scale) if leg > 0 else 0.0 for leg in legs)
+    return fast, slow
+
+
+def leg_errors(legs, planted):
+    """Relative error of every recovered die-to-die leg by name; a leg fitted at zero fails by name."""
+    legs = np.asarray(legs, dtype=float)
+    if legs.shape != (VARIABLES, 2):
+        raise SeparationError(f"legs must be (8, 2), not {legs.shape}")
+    expected = planted.legs()
+    errors = {}
+    for index in range(VARIABLES):
+        for side, leg in enumerate(("fast", "slow")):
+            name = f"{label(index)} {leg} leg"
+            value = legs[index, side]
+            if not math.isfinite(value):
+                raise SeparationError(f"{name} is {float(value)!r}")
+            if value == 0:
+                raise SeparationError(f"{name} was fitted at zero")
+            if not expected[index, side] > 0:
+                raise SeparationError(f"{name} is planted at {expected[index, side]!r}, so it has no relative error")
+            errors[name] = float(value / expected[index, side] - 1)
+    return errors
+
+
+# whole separation
+
+@dataclass(frozen=True, eq=False)
+class Separation:
+    within: WithinFit
+    deltas: np.ndarray    # (dies, 8) solved die deltas
+    noise: np.ndarray     # (8, 8) solve noise
+    legs: np.ndarray      # (8, 2) fast and slow legs
+
+
+def separate(per_copy, structures, die_observables, signs, nominal=None, model=None):
+    """Within-die variances, die deltas and legs from the observables of every die and copy."""
+    covariances, dof = pooled_covariances(per_copy)
+    within = fit_within(covariances, structures, dof)
+    copies = np.asarray(next(iter(per_copy.values()))).shape[1]
+    averages = die_averages(per_copy, die_observables, structures)
+    jacobian = die_jacobian(structures, die_observables)
+    nominal = np.zeros(len(die_observables)) if nominal is None else nominal
+    noise_covariance = average_covariance(structures, die_observables, within.variances, copies)
+    deltas, noise = solve_dies(averages, nominal, jacobian, noise_covariance, model)
+    signs = np.asarray(signs, dtype=float)
+    if signs.shape != (len(POLARITIES), len(PARAMETERS)):
+        raise SeparationError(f"fast directions must be a 2 by 4 array, not {signs.shape}")
+    signs = signs.reshape(-1)
+    legs = np.array([fit_legs(deltas[:, index], math.sqrt(noise[index, index]), int(signs[index]))
+                     for index in range(VARIABLES)])
+    return Separation(within, deltas, noise, legs)
+
+
+# prediction
+
+def _simpson(low, high, points):
+    nodes = np.linspace(low, high, points)
+    weights = np.ones(points)
+    weights[1:-1:2], weights[2:-1:2] = 4, 2
+    return nodes, weights * (high - low) / (3 * (points - 1))
+
+
+def _half_normal(noise_ratio):
+    """Nodes and weights of E[h(|z|)], z standard normal, finer near zero where the noise blurs the mode."""
+    edge = min(HALF_NORMAL_END, 12 * noise_ratio)
+    nodes, weights = _simpson(0, edge, FINE_POINTS)
+    if edge < HALF_NORMAL_END:
+        coarse_nodes, coarse_weights = _simpson(edge, HALF_NORMAL_END, COARSE_POINTS)
+        nodes, weights = np.concatenate([nodes, coarse_nodes]), np.concatenate([weights, coarse_weights])
+    return nodes, weights * 2 * np.exp(-0.5 * nodes ** 2 - LOG_ROOT_TWO_PI)
+
+
+def leg_spread(fast, slow, noise_sd, dies):
+    """Predicted sd of the fitted (fast, slow) legs for `dies` die deltas with solve noise noise_sd.
+
+    This is the spread for leg-whitened draws. Their side counts and mean squares are fixed, so only the solve
+    noise is left, and we take var = I^-1 E[Var(score | delta)] I^-1 / dies over the noise given each delta.
+    """
+    _check_legs(fast, slow, noise_sd)
+    if not fast > 0 or not slow > 0:
+        raise SeparationError("a leg planted at zero has no spread to predict")
+    scale = max(fast, slow)
+    fast, slow, noise = fast / scale, slow / scale, noise_sd / scale
+    nodes, weights = np.polynomial.hermite_e.hermegauss(NOISE_NODES)
+    weights = weights / math.sqrt(2 * math.pi)
+
+    information, conditional = np.zeros((2, 2)), np.zeros((2, 2))
+    for leg, sign in ((fast, 1.0), (slow, -1.0)):
+        sizes, mass = _half_normal(noise / leg)
+        deltas = sign * leg * sizes
+        _, score = _log_density_and_score(deltas[:, None] + noise * nodes[None, :], fast, slow, noise)
+        mean = np.einsum("h,mhk->mk", weights, score)
+        second = np.einsum("h,mhj,mhk->mjk", weights, score, score)
+        mass = mass * leg / (fast + slow)
+        information += np.einsum("m,mjk->jk", mass, second)
+        conditional += np.einsum("m,mjk->jk", mass, second - mean[:, :, None] * mean[:, None, :])
+    inverse = np.linalg.inv(information)
+    variance = inverse @ conditional @ inverse / dies
+    return tuple(float(value) for value in np.sqrt(np.diag(variance)) * scale)
+
+
+def solve_noise(structures, die_observables, variances, copies):
+    """(8, 8): covariance of the solved die deltas that the within-die spread of the averages leaves."""
+    covariance = average_covariance(structures, die_observables, variances, copies)
+    return _weighted(die_jacobian(structures, die_observables), covariance)[1]
+
+
+@dataclass(frozen=True)
+class Predicted:
+    name: str
+    planted: float
+    sd: float        # sd of the recovered sigma or leg in SI; of the variance for a sigma planted at zero
+    figure: float    # three sd over the planted value, or the three-sigma value of a sigma planted at zero
+    bound: float
+
+    @property
+    def passes(self):
+        return self.figure < self.bound
+
+
+def predict(structures, die_observables, planted, copies, dies):
+    """{name: Predicted} for every within-die sigma and die-to-die leg, from the Fisher information."""
+    if not (isinstance(copies, (int, np.integer)) and copies >= 2):
+        raise SeparationError(f"copies must be an integer of at least 2, not {copies!r}")
+    if not (isinstance(dies, (int, np.integer)) and dies >= 2):
+        raise SeparationError(f"dies must be an integer of at least 2, not {dies!r}")
+    theta = planted.variances()
+    bases = [structure.basis() for structure in _by_name(structures).values()]
+    _check_seen(bases)
+    stack = [(structure.name, _covariance(theta, basis), basis)
+             for structure, basis in zip(_by_name(structures).values(), bases)]
+    _, information = _score_information(theta, stack, dies * (copies - 1))
+    variance_sd = np.sqrt(np.diag(_inverse(information, "the within-die information")))
+    noise = solve_noise(structures, die_observables, theta, copies)
+    legs = planted.legs()
+
+    items = {}
+    for index in range(VARIABLES):
+        name, sigma = label(index), math.sqrt(theta[index])
+        if sigma > 0:
+            sd = variance_sd[index] / (2 * sigma)
+            items[f"{name} within"] = Predicted(f"{name} within", sigma, float(sd), float(3 * sd / sigma),
+                                                RELATIVE_BOUND)
+        else:
+            # no relative error at zero, so the three-sigma value is held to a share of the smaller leg
+            items[f"{name} within"] = Predicted(f"{name} within", 0.0, float(variance_sd[index]),
+                                                math.sqrt(3 * variance_sd[index]),
+                                                float(ZERO_BOUND * legs[index].min()))
+    for index in range(VARIABLES):
+        spreads = leg_spread(legs[index, 0], legs[index, 1], math.sqrt(noise[index, index]), dies)
+        for side, leg in enumerate(("fast", "slow")):
+            name = f"{label(index)} {leg} leg"
+            planted_leg = float(legs[index, side])
+            items[name] = Predicted(name, planted_leg, spreads[side], 3 * spreads[side] / planted_leg, RELATIVE_BOUND)
+    return items
+
+
+def choose_copies(structures, die_observables, planted, dies, largest=LARGEST_COPIES):
+    """The smallest K from 2 to `largest` at which every predicted item is within its bound."""
+    if not (isinstance(largest, (int, np.integer)) and largest >= 2):
+        raise SeparationError(f"largest K must be an integer of at least 2, not {largest!r}")
+    for copies in range(2, largest + 1):
+        items = predict(structures, die_observables, planted, copies, dies)
+        if all(item.passes for item in items.values()):
+            return copies
+    name, share = worst({name: item.figure / item.bound for name, item in items.items()})
+    raise SeparationError(f"no K up to {largest} holds {name} to its bound (at K = {largest} it is {share:.3g} "
+                          f"of its bound)")

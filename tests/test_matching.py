@@ -1,0 +1,195 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from conftest import listed_misses
+from imsep import devices, matching, population, spice, stage2
+from imsep.population import PopulationError
+
+
+@pytest.fixture(scope="module")
+def settings():
+    return devices.settings()
+
+
+# operating-point checks by hand
+
+def test_thermal_floor_is_four_kt_over_q():
+    # k/q = 86.17 uV/K, so 4 kT/q at 298.15 K is 102.77 mV and at 398.15 K 137.24 mV
+    assert matching.thermal_floor(25) == pytest.approx(0.10277, abs=2e-5)
+    assert matching.thermal_floor(125) == pytest.approx(0.13724, abs=2e-5)
+
+
+@pytest.mark.parametrize("value, passed", [(0.10, True), (0.1000001, False), (0.0999, True), (math.nan, False)])
+def test_leakage_check_holds_at_its_limit_and_fails_just_past_it(value, passed):
+    assert matching.Check("leakage", value, 0.10, "at most").passed is passed
+
+
+@pytest.mark.parametrize("value, passed", [(0.1028, True), (0.1027, False), (math.nan, False)])
+def test_vds_check_holds_at_four_kt_and_fails_just_below(value, passed):
+    assert matching.Check("vds", value, matching.thermal_floor(25), "at least").passed is passed
+
+
+def _values(leakage=1e-11, vds=0.2):
+    values = {"nfet.leakage": leakage, "pfet.leakage": leakage}
+    for polarity in matching.POLARITIES:
+        values[f"{polarity}.0.cascode.sub.vds.N1"] = vds
+        values.update(_curves(f"{polarity}.0.hysteresis", vds))
+    return values
+
+
+def _curves(key, vds):
+    """An S whose folds are at y = -0.03 +- 0.04, so both lie below y = 0.012, with every Vds at vds."""
+    points = matching.sweep_points()
+    values = {}
+    for edge, sign in (("up", 1), ("down", -1)):
+        y = sign * matching.SWEEP_STEP * np.arange(points)
+        u = y + 0.03
+        x = 0.002 - u ** 3 + 3 * 0.04 ** 2 * u
+        values.update({f"{key}.{edge}.{index}": value for index, value in enumerate(x)})
+        for device in range(1, 5):
+            values.update({f"{key}.fold_vds.N{device}.{edge}.{index}": vds for index in range(points)})
+    return values
+
+
+def test_operating_checks_name_the_device_that_fails():
+    checks = matching.operating_checks(_values(vds=0.09), "R")
+    failed = [check.name for check in checks if not check.passed]
+    assert "R nfet cascode.sub N1 Vds" in failed
+    assert "R pfet hysteresis N3 at the upward trip Vds" in failed
+    with pytest.raises(matching.OperatingPointError, match="R nfet cascode.sub N1 Vds is 0.09"):
+        matching.require(checks)
+
+
+def test_operating_checks_fail_on_leakage_above_a_tenth_of_iin():
+    checks = matching.operating_checks(_values(leakage=1.01e-9), "R")
+    assert [check.name for check in checks if not check.passed] == ["R nfet leakage at Vgs = 0",
+                                                                    "R pfet leakage at Vgs = 0"]
+    assert all(check.passed for check in matching.operating_checks(_values(leakage=1.0e-9), "R"))
+
+
+def test_operating_checks_fail_on_missing_input():
+    values = _values()
+    del values["pfet.leakage"]
+    assert not all(check.passed for check in matching.operating_checks(values, "R"))
+    with pytest.raises(matching.OperatingPointError, match="no Vds"):
+        matching.operating_checks({"nfet.leakage": 1e-12, "pfet.leakage": 1e-12}, "R")
+
+
+# trip points
+
+def test_trip_points_of_an_s_with_both_folds_on_one_side():
+    curves = _curves("k", 0.2)
+    rising = [curves[f"k.up.{index}"] for index in range(matching.sweep_points())]
+    falling = [curves[f"k.down.{index}"] for index in range(matching.sweep_points())]
+    up, down, folds = matching.trip_points(rising, falling, "test")
+    # x = 0.002 - u^3 + 3 b^2 u has its maximum 0.002 + 2 b^3 at u = b and its minimum at u = -b
+    assert up == pytest.approx(0.002 + 2 * 0.04 ** 3, abs=1e-9)
+    assert down == pytest.approx(0.002 - 2 * 0.04 ** 3, abs=1e-9)
+    assert folds == (("up", round(0.01 / matching.SWEEP_STEP)), ("down", round(0.07 / matching.SWEEP_STEP)))
+
+
+def test_trip_points_fail_without_hysteresis_or_with_the_folds_swapped():
+    points = matching.sweep_points()
+    falling_line = [0.001 * index for index in range(points)]
+    rising_line = [-0.001 * index for index in range(points)]
+    with pytest.raises(spice.SimulationError, match="0 minima and 0 maxima"):
+        matching.trip_points(rising_line, falling_line, "line")
+
+    # an upside-down S: minimum above the maximum
+    y = matching.SWEEP_STEP * np.arange(points)
+    rising = list(y ** 3 - 3 * 0.04 ** 2 * y)
+    falling = list(-(y ** 3) + 3 * 0.04 ** 2 * y)
+    with pytest.raises(spice.SimulationError, match="not one fold each way"):
+        matching.trip_points(rising, falling, "swapped")
+
+    with pytest.raises(spice.SimulationError, match="do not meet at zero"):
+        matching.trip_points([1.0] + rising[1:], falling, "apart")
+
+
+# decks
+
+def test_decks_carry_one_card_per_varied_transistor(settings):
+    role = matching.Role("nfet", "cascode", "N3")
+    (static, expected), (sweep, _) = matching.decks("R", [{role: {"PHIG": 0.01}}, {}], settings)
+    assert static.splitlines()[0].startswith("* imsep matching circuits R nominal: 2 copies")
+    assert static.count(".model n_cas_n3_0 ") == 1 and "n_cas_n3_1" not in static
+    assert "n_cas_n3" not in sweep
+    assert "nfet.1.cascode.sub.lnratio" in expected
+
+
+def test_decks_refuse_no_copies_and_an_unknown_flavour(settings):
+    with pytest.raises(ValueError):
+        matching.decks("R", [], settings)
+    with pytest.raises(Exception, match="nokit"):
+        matching.decks("nokit", [{}], settings)
+
+
+def test_series_lines_are_stored_by_index_and_garbled_ones_fail():
+    values = spice.parse("SERIES a.up 1 2.5 -3E-03\nRESULT b 4\n", "deck.sp", ["a.up.2", "b"])
+    assert values == {"a.up.0": 1.0, "a.up.1": 2.5, "a.up.2": -0.003, "b": 4.0}
+    with pytest.raises(spice.SimulationError, match="not a number"):
+        spice.parse("SERIES a 1 x\n", "deck.sp")
+    with pytest.raises(spice.SimulationError, match="printed twice"):
+        spice.parse("SERIES a 1 2\nRESULT a.1 3\n", "deck.sp")
+
+
+# ngspice
+
+@pytest.mark.parametrize("flavour", ["R", "L", "SL"])
+def test_operating_points_hold_at_25c(build, settings, flavour):
+    _, observed, checks = matching.nominal(flavour, settings)
+    assert all(check.passed for check in checks) and len(checks) > 40
+    assert observed["nfet"]["hysteresis"][0] > 1e-3
+
+
+def test_slvt_mirror_at_125c_fails_by_name(build, settings):
+    with pytest.raises(matching.OperatingPointError, match="SL pfet leakage at Vgs = 0 is 4.694e-08"):
+        matching.nominal("SL", settings, temperature=125)
+
+
+def test_vgs_at_iin_moves_one_for_one_with_phig(build, settings):
+    # In subthreshold the drain current goes as exp((Vgs - Vth) / n kT/q) and PHIG moves Vth one for one,
+    # so a diode at fixed current follows PHIG less only the drain's pull on Vth (DIBL).
+    role = matching.Role("nfet", "reference", "short")
+    step = 0.005
+    values = matching.run_die("R", [{role: {"PHIG": step}}, {role: {"PHIG": -step}}], settings, "hand check")
+    slope = (values["nfet.0.reference.short.vgs"] - values["nfet.1.reference.short.vgs"]) / (2 * step)
+    assert 0.9 < slope < 1.02
+
+
+# report
+
+def test_report_needs_a_summary_and_a_readable_one(tmp_path):
+    with pytest.raises(PopulationError, match="no stage-2 summary"):
+        stage2.write(tmp_path / "separation.md", [])
+    (tmp_path / "R").mkdir()
+    (tmp_path / "R" / "summary.json").write_text("{not json")
+    with pytest.raises(PopulationError, match="does not read"):
+        stage2.summaries(tmp_path)
+    (tmp_path / "R" / "summary.json").write_text(json.dumps({"flavour": "R"}))
+    assert stage2.summaries(tmp_path) == [{"flavour": "R"}]
+
+
+def test_operating_points_on_a_die_three_sigma_fast_are_the_listed_misses(build, settings, record_property):
+    spread = stage2.three_sigma_phig(population.settings())
+    assert spread == pytest.approx(3 * math.hypot(0.015, 0.015))
+    failed, lines = set(), []
+    for flavour in ("R", "L", "SL"):
+        checks = matching.fast_die(flavour, settings, spread)
+        missed = [check for check in checks if not check.passed]
+        if missed:
+            failed.add(flavour)
+        lines += [f"{check.name}: {1e3 * check.value:.1f} mV" for check in missed]
+    record_property("printed", "\n".join(["operating point on the fast die:"] + lines))
+    assert failed == listed_misses("operating"), "\n".join(lines)
+
+
+def test_hysteresis_keeps_both_folds_with_a_latch_mismatch(build, settings):
+    # 85 mV on N3 alone is four sigmas of the N3-N4 difference; at a 120 mV sweep a fold was lost
+    role = matching.Role("nfet", "hysteresis", "N3")
+    values = matching.run_die("R", [{role: {"PHIG": 0.085}}], settings, "latch mismatch")
+    width, _ = matching.observables(values, 1)[0]["nfet"]["hysteresis"]
+    assert 0 < width < 3.9e-3
