@@ -30,7 +30,7 @@ def test_population_file_holds_the_planted_sigmas(planted):
     assert planted.within[1].tolist() == [0.015, 0.03, 0.5e-9, 0.0]
     assert planted.fast[0].tolist() == [0.015, 0.03, 1.0e-9, 0.10]
     assert planted.slow[1].tolist() == [0.015, 0.03, 0.5e-9, 0.10]
-    assert planted.copies == 5
+    assert planted.copies == 6
     assert population.label(6) == "pfet XL"
     assert planted.legs()[2].tolist() == [1.0e-9, 0.5e-9]
 
