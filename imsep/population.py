@@ -308,7 +308,8 @@ def simulate(flavour, population, structures, settings, jobs=None, label="popula
     for die in range(dies):
         values = dict(results[2 * die][0])
         values.update(results[2 * die + 1][0])
-        outside += [f"die {die} {key}" for key, value in values.items() if ".vds." in key and abs(value) < floor]
+        outside += [f"die {die} {key} = {1e3 * abs(value):.1f} mV" for key, value in values.items()
+                    if ".vds." in key and abs(value) < floor]
         for copy, by_type in enumerate(matching.observables(values, copies)):
             for polarity, found in by_type.items():
                 for name, observed in found.items():
