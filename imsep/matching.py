@@ -506,20 +506,22 @@ def _merged(results, found):
 
 
 def measure_sensitivities(flavour, settings, jobs=None):
-    """Sensitivities at the full step, and the bias of each entry estimated from the half step.
+    """Sensitivities at the full step, the bias of each entry estimated from the half step, and ngspice seconds.
 
     The bias of a central difference falls with the square of its step, so the full step's bias is 4/3 of
-    its difference from the half step's result. It is given relative to the largest entry of the same
-    observable in the structure, because entries near zero have no relative error worth stating.
+    its difference from the half step's result, which holds the printed results' rounding too. It is given
+    relative to the largest entry of the same observable in the structure, because entries near zero have
+    no relative error worth stating.
     """
     from imsep import pool
 
-    by_scale = {}
+    by_scale, seconds = {}, 0.0
     for scale in (1.0, 0.5):
         found, structure_roles = sensitivity_decks(flavour, settings, scale)
         results = pool.run_decks([pair for deck_pair, _, _ in found for pair in deck_pair], jobs,
                                  label=f"{flavour} sensitivities at {scale:g} of the step")
         by_scale[scale] = sensitivities(_merged(results, found), structure_roles, scale)
+        seconds += sum(taken for _, taken in results)
 
     full, half = by_scale[1.0], by_scale[0.5]
     bias = {}
@@ -528,4 +530,4 @@ def measure_sensitivities(flavour, settings, jobs=None):
         largest = np.max(np.abs(np.stack([found for (other, name, _), found in full.items()
                                           if other == polarity and name == structure])), axis=(0, 2))
         bias[key] = 4 / 3 * (values - half[key]) / np.where(largest > 0, largest, np.inf)[:, None]
-    return full, bias
+    return full, bias, seconds

@@ -290,7 +290,8 @@ def die_copies(population, die, roles_drawn):
 def simulate(flavour, population, structures, settings, jobs=None, label="population"):
     """Observables of every die and copy, {structure name: (dies, copies, n)}, from ngspice through the pool.
 
-    Also returns every diode and cascode device of a copy whose abs(Vds) fell below 4 kT/q.
+    Also returns every diode and cascode device of a copy whose abs(Vds) fell below 4 kT/q, and the
+    ngspice seconds of the decks (as stored in the cache for a cached deck).
     """
     from imsep import matching
 
@@ -314,4 +315,4 @@ def simulate(flavour, population, structures, settings, jobs=None, label="popula
             for polarity, found in by_type.items():
                 for name, observed in found.items():
                     per_copy[f"{polarity} {name}"][die, copy] = observed
-    return per_copy, outside
+    return per_copy, outside, sum(seconds for _, seconds in results)

@@ -25,7 +25,8 @@ def run(flavour, stats, stamp, jobs=None, planted=None):
     fast = matching.fast_die(flavour, settings, spread)
 
     # sensitivities and K
-    found, bias = matching.measure_sensitivities(flavour, settings, jobs)
+    found, bias, seconds = matching.measure_sensitivities(flavour, settings, jobs)
+    spent = {"sensitivities": round(seconds, 1)}
     structures = matching.structures(found)
     die_observables = matching.die_observables()
     chosen = separation.choose_copies(structures, die_observables, planted, planted.dies)
@@ -39,8 +40,9 @@ def run(flavour, stats, stamp, jobs=None, planted=None):
     simulated, outside = {}, {}
     for name, with_within in POPULATIONS.items():
         drawn = population.draw(planted, flavour, roles_drawn, with_within=with_within)
-        per_copy, outside[name] = population.simulate(flavour, drawn, structures, settings, jobs,
-                                                      name.replace("_", " "))
+        per_copy, outside[name], seconds = population.simulate(flavour, drawn, structures, settings, jobs,
+                                                               name.replace("_", " "))
+        spent[name] = round(seconds, 1)
         np.savez(folder / f"{name}.npz", die=drawn.die, within=drawn.within,
                  **{structure: values for structure, values in per_copy.items()})
         simulated[name] = per_copy
@@ -74,6 +76,7 @@ def run(flavour, stats, stamp, jobs=None, planted=None):
         "predicted": {name: {"planted": item.planted, "sd": item.sd, "figure": item.figure, "bound": item.bound}
                       for name, item in predicted.items()},
         "seconds": round(time.perf_counter() - started, 1),
+        "ngspice_seconds": spent,
     }
     (folder / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     return summary
@@ -117,11 +120,13 @@ def write(path, summaries):
     lines = ["# Stage 2: matching circuits and the virtual population", ""]
     lines += ["Every figure below comes from `imsep population` runs on this machine's ngspice, one a flavour, "
               "at TT and 25 C:", ""]
-    lines += ["| Flavour | Command | Commit | Date | Wall seconds |", "|---|---|---|---|---|"]
+    lines += ["| Flavour | Command | Commit | Date | ngspice seconds: sensitivities, populations |",
+              "|---|---|---|---|---|"]
     for summary in summaries:
-        run = summary["run"]
+        run, spent = summary["run"], summary["ngspice_seconds"]
         lines.append(f"| {summary['flavour']} | `{run['command']}` | {run['commit']} | {run['date']} | "
-                     f"{summary['seconds']:.0f} |")
+                     f"{spent['sensitivities']:.0f}, {spent['population'] + spent['zero_within']:.0f} |")
+    lines += ["", "The ngspice seconds are those of each deck's own run, also where a rerun found it in the cache."]
 
     lines += ["", "## Structures", "",
               "Every device has one fin. Each structure is built in an nfet and a pfet version, the pfet one "
@@ -148,7 +153,8 @@ def write(path, summaries):
             failed = [check["name"] for check in checks if not check["passed"]]
             lines.append(f"| {summary['flavour']} | {die} | {len(checks)} | {len(failed)} | {_percent(least[0])} | "
                          f"{least[1]} |")
-        counts = ", ".join(f"{len(found)} in the {name.replace('_', ' ')}" for name, found in summary["outside"].items())
+        counts = ", ".join(f"{len(found)} in the {name.replace('_', ' ')} population"
+                           for name, found in summary["outside"].items())
         outside_lines.append(f"In {summary['flavour']}, diode and cascode devices of the simulated copies below "
                              f"4 kT/q: {counts}.")
     lines += [""] + outside_lines
@@ -156,9 +162,10 @@ def write(path, summaries):
     lines += ["", "## Sensitivities", "",
               "Each transistor's parameter is moved both ways by a quarter of its planted within-die sigma "
               "(EOT by 0.5%), and the bias of that central difference is estimated from a run at half the "
-              "step. The hand check is the reference device's Vgs at Iin, which in subthreshold moves about "
-              "one for one with PHIG.", "",
-              "| Flavour | dVgs/dPHIG, nfet L = 20 nm | Largest bias, share of the observable's largest entry |",
+              "step, together with the rounding of the printed results (1 uV on a diode's Vgs). The hand check "
+              "is the reference device's Vgs at Iin, which in subthreshold moves about one for one with PHIG.", "",
+              "| Flavour | dVgs/dPHIG, nfet L = 20 nm | Largest bias and rounding, share of the observable's "
+              "largest entry |",
               "|---|---|---|"]
     for summary in summaries:
         lines.append(f"| {summary['flavour']} | {summary['hand_check']['vgs_per_phig']:.3f} | "
