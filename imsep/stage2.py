@@ -153,8 +153,8 @@ def write(path, summaries):
             failed = [check["name"] for check in checks if not check["passed"]]
             lines.append(f"| {summary['flavour']} | {die} | {len(checks)} | {len(failed)} | {_percent(least[0])} | "
                          f"{least[1]} |")
-        counts = ", ".join(f"{len(found)} in the {name.replace('_', ' ')} population"
-                           for name, found in summary["outside"].items())
+        named = {"population": "the population", "zero_within": "the population without within-die deltas"}
+        counts = ", ".join(f"{len(found)} in {named[name]}" for name, found in summary["outside"].items())
         outside_lines.append(f"In {summary['flavour']}, diode and cascode devices of the simulated copies below "
                              f"4 kT/q: {counts}.")
     lines += [""] + outside_lines
