@@ -38,9 +38,9 @@ The same checks run on a die whose every transistor is three sigmas fast in PHIG
 | SL | nominal | 46 | 0 | 21.7% | SL nfet hysteresis N3 at the downward trip Vds |
 | SL | PHIG 64 mV fast | 46 | 10 | -29.6% | SL nfet hysteresis N3 at the downward trip Vds |
 
-In R, diode and cascode devices of the simulated copies below 4 kT/q: 1 in the population population, 0 in the zero within population.
-In L, diode and cascode devices of the simulated copies below 4 kT/q: 5 in the population population, 0 in the zero within population.
-In SL, diode and cascode devices of the simulated copies below 4 kT/q: 21 in the population population, 0 in the zero within population.
+In R, diode and cascode devices of the simulated copies below 4 kT/q: 1 in the population, 0 in the population without within-die deltas.
+In L, diode and cascode devices of the simulated copies below 4 kT/q: 5 in the population, 0 in the population without within-die deltas.
+In SL, diode and cascode devices of the simulated copies below 4 kT/q: 21 in the population, 0 in the population without within-die deltas.
 
 ## Sensitivities
 
