@@ -2,6 +2,7 @@
 
 import functools
 import math
+import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -102,7 +103,46 @@ def _kit_card(polarity, flavour):
     return devices.kit_card(devices.Device(polarity, flavour))
 
 
-def copy_cards(flavour, copy_deltas, settings):
+@functools.lru_cache(maxsize=None)
+def _card_pieces(polarity, flavour, keys):
+    """The kit card cut around its model name and each parameter's value, with those values.
+
+    A population deck carries 144 cards, and searching the 6 kB card for each parameter took 0.6 s a
+    die, so the card is cut once and joined again around the new values.
+    """
+    card = _kit_card(polarity, flavour)
+    cuts = [(match.start(1), match.end(1), None) for match in [re.match(r"\.model\s+(\S+)", card, re.I)]]
+    values = {}
+    for key in keys:
+        found = list(kit._parameter(key).finditer(card))
+        if len(found) != 1:
+            raise kit.KitError(f"model {polarity} {flavour} has {len(found)} values of {key}, not one")
+        cuts.append((found[0].start(2), found[0].end(2), key))
+        values[key] = kit.card_value(card, key)
+    cuts.sort()
+    pieces, start = [], 0
+    for begin, end, _ in cuts:
+        pieces.append(card[start:begin])
+        start = end
+    pieces.append(card[start:])
+    return pieces, [key for _, _, key in cuts], values
+
+
+def varied_card(polarity, flavour, settings, deltas, name):
+    """The kit card named name with each parameter moved by its SI delta, as devices.varied_card writes it."""
+    keys = tuple(parameter.card for parameter in settings.parameters)
+    pieces, order, base = _card_pieces(polarity, flavour, keys)
+    values = {}
+    for parameter in settings.parameters:
+        delta = deltas.get(parameter.name, 0.0) / parameter.unit_value
+        if not math.isfinite(delta):
+            raise devices.ParameterError(f"delta of {parameter.name} is {delta}")
+        values[parameter.card] = parameter.apply(base[parameter.card], delta)
+    texts = [name if key is None else f"{values[key]:.10g}" for key in order]
+    return "".join(piece + text for piece, text in zip(pieces, texts + [""]))
+
+
+def copy_cards(flavour, copy_deltas, settings, index):
     """Card texts and the card name of every role of one copy.
 
     copy_deltas maps a Role to {parameter: SI delta}. A role with no delta, or only zeros, uses the
@@ -114,10 +154,8 @@ def copy_cards(flavour, copy_deltas, settings):
         if not deltas:
             names[role] = f"nominal_{role.polarity}"
             continue
-        card = devices.varied_card(_kit_card(role.polarity, flavour), settings.parameters,
-                                   _unit_deltas(settings, deltas))
-        names[role] = role.card
-        texts[role.card] = card
+        names[role] = f"{role.card}_{index}"
+        texts[names[role]] = varied_card(role.polarity, flavour, settings, deltas, names[role])
     return texts, names
 
 
@@ -212,15 +250,13 @@ def decks(flavour, copies, settings, label="nominal", temperature=TEMPERATURE, e
     cards = {"static": dict(nominal_cards), "sweep": dict(nominal_cards)}
     parts = {"static": [], "operating": [], "sweep": [], "diodes": [], "rising": [], "falling": []}
     for index, copy_deltas in enumerate(copies):
-        texts, names = copy_cards(flavour, copy_deltas, settings)
+        texts, names = copy_cards(flavour, copy_deltas, settings, index)
         for role, name in names.items():
             if name.startswith("nominal"):
                 continue
-            card = kit.with_values(texts[name], {}, name=f"{name}_{index}")
             for deck_part in (("sweep", "static") if role.structure == "reference" else
                               ("sweep",) if role.structure == "hysteresis" else ("static",)):
-                cards[deck_part][f"{name}_{index}"] = card
-        names = {role: name if name.startswith("nominal") else f"{name}_{index}" for role, name in names.items()}
+                cards[deck_part][name] = texts[name]
         for polarity in POLARITIES:
             for structure, by_part in structure_lines(flavour, index, polarity, names, every_point).items():
                 if structure in only[index]:

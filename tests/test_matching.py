@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from conftest import listed_misses
-from imsep import devices, matching, population, spice, stage2
+from imsep import devices, kit, matching, population, spice, stage2
 from imsep.population import PopulationError
 
 
@@ -193,3 +193,12 @@ def test_hysteresis_keeps_both_folds_with_a_latch_mismatch(build, settings):
     values = matching.run_die("R", [{role: {"PHIG": 0.085}}], settings, "latch mismatch")
     width, _ = matching.observables(values, 1)[0]["nfet"]["hysteresis"]
     assert 0 < width < 3.9e-3
+
+
+@pytest.mark.parametrize("polarity", ["nfet", "pfet"])
+def test_a_card_cut_once_equals_the_card_each_parameter_is_searched_for(settings, polarity):
+    deltas = {"PHIG": 0.0123, "U0": -0.031, "XL": 4.4e-10, "EOT": 0.02}
+    units = {parameter.name: deltas[parameter.name] / parameter.unit_value for parameter in settings.parameters}
+    searched = devices.varied_card(devices.kit_card(devices.Device(polarity, "L")), settings.parameters, units)
+    assert matching.varied_card(polarity, "L", settings, deltas, "copy_3") == kit.with_values(searched, {},
+                                                                                           name="copy_3")
