@@ -28,7 +28,7 @@ $(VENV)/.installed: pyproject.toml
 	@$(call timed,install,$(PYTHON_SYSTEM) -m venv $(VENV) && $(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]' && touch $@)
 
 unit: install
-	@$(call timed,unit tests,$(PYTHON) -m pytest -q -n $$(nproc) tests)
+	@$(call timed,unit tests,$(PYTHON) -m pytest -q -n $$(nproc) --durations=8 tests)
 
 # stage 1 afresh for R, held to the committed R corner cards in models/ by [[rebuilt]]
 corners: install
