@@ -10,12 +10,6 @@ JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS),)
 FLAVOURS ?= R L SL
 GROUPS ?= INVBUF AO
 CORNERS := --corner tt_25c --corner tt_125c
-# One BLAS thread a process: the pools and pytest workers already fill the cores, and idle BLAS threads
-# spun at 100% (twenty leg fits took 2.15 s of CPU in 0.32 s of wall time).
-export OPENBLAS_NUM_THREADS := 1
-export OMP_NUM_THREADS := 1
-export MKL_NUM_THREADS := 1
-
 timed = .ci/parttime '$(1)' -- bash -c '$(subst ','\'',$(2))'
 
 .PHONY: all install unit corners population sample signoff test release reports clean
