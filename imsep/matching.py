@@ -1,13 +1,15 @@
 """Matching-circuit testbenches of stage 2: decks, observables, operating-point checks and sensitivities."""
 
 import functools
+import json
 import math
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
-from imsep import devices, kit, spice
+from imsep import devices, kit, pool, spice
 
 PARAMETERS = ("PHIG", "U0", "XL", "EOT")
 POLARITIES = devices.POLARITIES
@@ -518,10 +520,8 @@ def structures(found):
 
 def read_sensitivities(path):
     """Sensitivities from the JSON that imsep population writes, as structures() takes them."""
-    import json
-
     try:
-        data = json.loads(open(path).read())
+        data = json.loads(Path(path).read_text())
         return {tuple(key.split("/")): np.array(value, dtype=float) for key, value in data["sensitivities"].items()}
     except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
         raise spice.SimulationError(f"sensitivities {path} do not read ({error!r})") from None
@@ -549,8 +549,6 @@ def measure_sensitivities(flavour, settings, jobs=None):
     relative to the largest entry of the same observable in the structure, because entries near zero have
     no relative error worth stating.
     """
-    from imsep import pool
-
     by_scale, seconds = {}, 0.0
     for scale in (1.0, 0.5):
         found, structure_roles = sensitivity_decks(flavour, settings, scale)

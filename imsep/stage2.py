@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from imsep import config, devices, matching, pool, population, separation
+from imsep import config, devices, matching, population, separation
 
 POPULATIONS = {"population": True, "zero_within": False}
 
@@ -20,7 +20,7 @@ def run(flavour, stats, stamp, jobs=None, planted=None):
     started = time.perf_counter()
 
     # testbenches at their own operating point
-    values, nominal, checks = matching.nominal(flavour, settings)
+    _, nominal, checks = matching.nominal(flavour, settings)
     spread = three_sigma_phig(planted)
     fast = matching.fast_die(flavour, settings, spread)
 
