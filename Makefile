@@ -44,8 +44,10 @@ test: corners population unit sample signoff
 release: install
 	$(IMSEP) corners --out models --report reports/corners.md $(JOBS_FLAG)
 	@for flavour in $(FLAVOURS); do \
-	  $(IMSEP) population --flavour $$flavour --stats build/stats --report reports/separation.md $(JOBS_FLAG) || exit 1; \
+	  $(IMSEP) population --flavour $$flavour --stats build/stats $(JOBS_FLAG) || exit 1; \
 	done
+	$(IMSEP) separation $(foreach flavour,$(FLAVOURS),--flavour $(flavour)) --stats build/stats --write \
+	  --report reports/separation.md
 	@for flavour in $(FLAVOURS); do \
 	  for group in $(GROUPS); do \
 	    $(IMSEP) cells --group $$group --flavour $$flavour $(CORNERS) --out lib $(JOBS_FLAG) || exit 1; \

@@ -9,7 +9,7 @@ import time
 from pathlib import Path
 
 from imsep import (cells, config, corner_report, corners, devices, energy_report, kit, liberty, matching, nldm,
-                   pool, population, separation, spice, stage2)
+                   pool, population, separation, sigmas, spice, stage2)
 from imsep.cells import ROOT
 
 
@@ -202,6 +202,46 @@ def cmd_population(args):
         print(f"wrote {args.report}", file=sys.stderr)
 
 
+def cmd_separation(args):
+    flavours = list(dict.fromkeys(args.flavour))
+    planted = population.settings()
+    command = f"imsep separation {' '.join(f'--flavour {flavour}' for flavour in flavours)}"
+    stamp = _run_stamp(command + (" --write" if args.write else ""))
+    worst, tables = {}, {}
+    for flavour in flavours:
+        found = stage2.extract(flavour, args.stats)
+        figures = stage2.figures(found, planted)
+        stage2.write_separation(Path(args.stats) / flavour, found, figures, planted, stamp)
+        result = found["population"]
+        tables[flavour] = sigmas.table(result.within.sigmas, result.legs)
+        for name, (item, value) in figures.items():
+            print(f"{flavour}: {name} {100 * value:.2f}% at {item}", file=sys.stderr)
+            if name not in worst or value > worst[name][1]:
+                worst[name] = (f"{flavour} {item}", value)
+
+    if args.write:
+        sigmas.write(args.sigmas, tables, stamp)
+        print(f"wrote {args.sigmas}", file=sys.stderr)
+    else:
+        # a missing or unreadable file counts every sigma as stale, and the spec figures are still printed
+        try:
+            committed = sigmas.read(args.sigmas)
+            changed = [line for flavour in flavours for line in sigmas.differences(tables[flavour], committed, flavour)]
+        except sigmas.SigmasError as error:
+            print(f"imsep: {error}", file=sys.stderr)
+            changed = [f"{flavour} {kind}" for flavour in flavours for kind in sigmas.names()]
+        for line in changed:
+            print(f"{args.sigmas}: {line}", file=sys.stderr)
+    if args.report:
+        stage2.write(args.report, stage2.summaries(args.stats))
+        print(f"wrote {args.report}", file=sys.stderr)
+
+    for name, (_, value) in worst.items():
+        print(f"separation.{name} = {100 * value:.3f}")
+    if not args.write:
+        print(f"separation.stale_sigmas = {len(changed)}")
+
+
 def _summary(result):
     return {
         "cell": result.setting.name,
@@ -294,17 +334,29 @@ def main(argv=None):
     run_population.add_argument("--keep", action="store_true", help="keep each run folder under build/runs")
     run_population.set_defaults(func=cmd_population)
 
+    run_separation = commands.add_parser("separation",
+                                         help="stage 2: separate both populations and print the spec figures")
+    run_separation.add_argument("--flavour", action="append", required=True, choices=sorted(kit.FLAVOURS))
+    run_separation.add_argument("--stats", default="build/stats", help="folder that imsep population wrote")
+    run_separation.add_argument("--sigmas", default="models/sigmas.toml",
+                                help="the committed sigmas, compared with the fresh ones")
+    run_separation.add_argument("--write", action="store_true",
+                                help="write these flavours into --sigmas instead of comparing with it")
+    run_separation.add_argument("--report", help="write reports/separation.md from every flavour in --stats")
+    run_separation.set_defaults(func=cmd_separation)
+
     args = parser.parse_args(argv)
     # set before the first worker starts, because workers keep the environment they started with
     if getattr(args, "keep", False):
         os.environ["IMSEP_KEEP"] = "1"
-    if args.no_cache:
+    if getattr(args, "no_cache", False):
         os.environ["IMSEP_NO_CACHE"] = "1"
     try:
         args.func(args)
     except (spice.SimulationError, kit.KitError, cells.CellError, nldm.CharacterisationError,
             devices.ParameterError, corners.FitError, config.ConfigError, energy_report.EnergyReportError,
-            matching.OperatingPointError, population.PopulationError, separation.SeparationError) as error:
+            matching.OperatingPointError, population.PopulationError, separation.SeparationError,
+            sigmas.SigmasError) as error:
         print(f"imsep: {error}", file=sys.stderr)
         return 1
     return 0

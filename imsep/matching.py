@@ -1,6 +1,7 @@
 """Matching-circuit testbenches of stage 2: decks, observables, operating-point checks and sensitivities."""
 
 import functools
+import itertools
 import json
 import math
 import re
@@ -38,8 +39,10 @@ DIODE_SPAN = 0.5
 DIODE_STEP = 0.002
 
 # The 10 nA cascodes of twelve copies do not reach an operating point at reltol=1e-6, nor four copies
-# at abstol=1e-14, so the static deck converges to reltol=1e-5 (2 uV on a 0.2 V diode).
-OPTIONS = "reltol=1e-5 abstol=1e-12 vntol=1e-9 " + spice.LIMITS
+# at abstol=1e-14, so the static deck converges to reltol=1e-5 (2 uV on a 0.2 V diode). Copies whose
+# devices differ by a die-to-die spread each left a singular matrix at the 10 uA cascode under every
+# stepping method, so every node gets 1e13 Ohm to ground, which moves the pfet ln ratio at 10 nA by 2e-5.
+OPTIONS = "reltol=1e-5 abstol=1e-12 vntol=1e-9 rshunt=1e13 " + spice.LIMITS
 SWEEP_OPTIONS = "reltol=1e-6 abstol=1e-12 vntol=1e-9 " + spice.LIMITS
 
 ROLES = {
@@ -504,7 +507,18 @@ def sensitivities(results, structure_roles, scale=1.0):
     return found
 
 
-def structures(found):
+# Noise that the decks leave on each observable, as an sd. Results are printed to six significant digits,
+# so lnidlin (about -11.7) carries 1e-4 steps; the cascode's ln ratio converges to the static deck's reltol.
+# In the populations without within-die deltas of bca8a02, copies of one die spread by at most 0.67 of these.
+RESOLUTION = {
+    "reference": (3e-7, 4e-7, 3e-5) * 2,
+    "cascode": (3e-7, 1e-5) * len(CASCODE_CURRENTS),
+    "hysteresis": (1e-6, 1e-6),
+    "linear": (1e-5,),
+}
+
+
+def structures(found, hessians=None):
     """separation.Structure of every structure and type, named "nfet cascode" and so on."""
     from imsep import separation
 
@@ -513,9 +527,19 @@ def structures(found):
         for structure, names in ROLES.items():
             transistors = tuple(separation.Transistor(role, polarity, found[(polarity, structure, role)])
                                 for role in names)
+            hessian = None if hessians is None else hessians[(polarity, structure)]
             built.append(separation.Structure(f"{polarity} {structure}", polarity, OBSERVABLES[structure],
-                                              transistors))
+                                              transistors, hessian, RESOLUTION[structure]))
     return built
+
+
+def read_hessians(path):
+    """Hessians from the JSON that imsep population writes, by (type, structure)."""
+    try:
+        data = json.loads(Path(path).read_text())
+        return {tuple(key.split("/")): np.array(value, dtype=float) for key, value in data["hessians"].items()}
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise spice.SimulationError(f"Hessians in {path} do not read ({error!r})") from None
 
 
 def read_sensitivities(path):
@@ -565,3 +589,203 @@ def measure_sensitivities(flavour, settings, jobs=None):
                                           if other == polarity and name == structure])), axis=(0, 2))
         bias[key] = 4 / 3 * (values - half[key]) / np.where(largest > 0, largest, np.inf)[:, None]
     return full, bias, seconds
+
+
+# Hessians
+
+# One planted within-die sigma, so a second difference stands well above the 2 uV noise of a Vgs. EOT is
+# planted only die to die, so its step is one die-to-die leg: at 2% the die-by-within terms, taken out to
+# EOT deltas of 35%, left nfet EOT a within-die sigma of 10.6% of its leg in the R population, at 10% 6.4%.
+HESSIAN_STEPS = {"PHIG": 15e-3, "U0": 0.03, "XL": 0.5e-9, "EOT": 0.10}
+
+# copies of a Hessian deck, its nominal copy among them
+HESSIAN_COPIES = 24
+
+
+def hessian_variables(structure):
+    """(role, parameter) of every variable of a structure, role-major."""
+    return [(role, parameter) for role in ROLES[structure] for parameter in PARAMETERS]
+
+
+def hessian_steps(structure):
+    return np.array([HESSIAN_STEPS[parameter] for _, parameter in hessian_variables(structure)])
+
+
+def _moves(count):
+    """Every variable moved alone either way, then every pair a < b moved together either way."""
+    moves = [((variable, sign),) for variable in range(count) for sign in (1, -1)]
+    moves += [((first, sign), (second, sign)) for first in range(count) for second in range(first + 1, count)
+              for sign in (1, -1)]
+    return moves
+
+
+def _describe(structure, move):
+    variables = hessian_variables(structure)
+    return ", ".join(f"{'+' if sign > 0 else '-'}{'/'.join(variables[index])}" for index, sign in move) or "nominal"
+
+
+def hessian_layout(held=tuple(ROLES)):
+    """The copies of each Hessian deck as (structures, move), a move being ((variable, sign), ...).
+
+    The first copy of every deck is nominal and holds every structure of held, so no sweep deck is left empty.
+    """
+    varied = [((structure,), move) for structure in held
+              for move in _moves(len(ROLES[structure]) * len(PARAMETERS))]
+    size = HESSIAN_COPIES - 1
+    return [[(tuple(held), ())] + varied[start:start + size] for start in range(0, len(varied), size)]
+
+
+def _hessian_copy(structure, move):
+    """{Role: SI deltas} of both types; two variables of one role share its deltas."""
+    variables = hessian_variables(structure)
+    copy = {}
+    for index, sign in move:
+        role, parameter = variables[index]
+        for polarity in POLARITIES:
+            copy.setdefault(Role(polarity, structure, role), {})[parameter] = sign * HESSIAN_STEPS[parameter]
+    return copy
+
+
+def hessian_decks(flavour, settings):
+    """(static, sweep) pairs of every Hessian deck, and the layout of their copies."""
+    layout = hessian_layout()
+    found = []
+    for number, copies in enumerate(layout):
+        varied = [_hessian_copy(held[0], move) if move else {} for held, move in copies]
+        found.append(decks(flavour, varied, settings, f"Hessian {number + 1} of {len(layout)}",
+                           only=[held for held, _ in copies]))
+    return found, layout
+
+
+def _deck_observables(values, copies, number):
+    """Observables of one deck's copies. A missing value or a lost fold is reported with its copy's move."""
+    try:
+        return observables(values, len(copies), [held for held, _ in copies])
+    except (KeyError, spice.SimulationError) as error:
+        text = str(error.args[0])
+        found = re.search(r"(nfet|pfet)(?:\.| copy )(\d+)", text)
+        if not found or int(found.group(2)) >= len(copies):
+            raise
+        held, move = copies[int(found.group(2))]
+        raise spice.SimulationError(f"Hessian deck {number + 1}, {found.group(1)} {'/'.join(held)} at "
+                                    f"{_describe(held[0], move)}: {'no ' if isinstance(error, KeyError) else ''}"
+                                    f"{text}") from None
+
+
+def _hessian(seen, centre, polarity, structure):
+    steps = hessian_steps(structure)
+
+    def value(*move):
+        if move not in seen:
+            raise ValueError(f"Hessian results have no {polarity} {structure} at {_describe(structure, move)}")
+        return seen[move]
+
+    hessian = np.empty((len(centre), len(steps), len(steps)))
+    for first in range(len(steps)):
+        plus, minus = value((first, 1)), value((first, -1))
+        hessian[:, first, first] = (plus - 2 * centre + minus) / steps[first] ** 2
+        for second in range(first + 1, len(steps)):
+            paired = (value((first, 1), (second, 1)) + value((first, -1), (second, -1)) - plus - minus
+                      - value((second, 1)) - value((second, -1)) + 2 * centre)
+            hessian[:, first, second] = hessian[:, second, first] = paired / (2 * steps[first] * steps[second])
+    return hessian
+
+
+def hessians(results, layout):
+    """Second derivatives of every observable per SI unit of two variables: {(polarity, structure): (n, m, m)}.
+
+    results holds the merged values of each deck of layout. The diagonal is the central second difference
+    and an entry off it is (f(+a,+b) + f(-a,-b) - f(+a) - f(-a) - f(+b) - f(-b) + 2 f0) / (2 h_a h_b), both
+    exact for a quadratic and free of third-order terms. f0 is the mean of the decks' nominal copies.
+    """
+    if len(results) != len(layout):
+        raise ValueError(f"{len(results)} Hessian results for {len(layout)} decks")
+    seen, nominals = {}, {}
+    for number, (values, copies) in enumerate(zip(results, layout)):
+        found = _deck_observables(values, copies, number)
+        for index, (held, move) in enumerate(copies):
+            for polarity in POLARITIES:
+                for structure in held:
+                    observed = found[index][polarity][structure]
+                    if not np.all(np.isfinite(observed)):
+                        raise ValueError(f"Hessian deck {number + 1}: {polarity} {structure} at "
+                                         f"{_describe(structure, move)} is not finite ({observed})")
+                    if move:
+                        seen.setdefault((polarity, structure), {})[move] = observed
+                    else:
+                        nominals.setdefault((polarity, structure), []).append(observed)
+
+    built = {}
+    for polarity, structure in seen:
+        if (polarity, structure) not in nominals:
+            raise ValueError(f"Hessian results have no nominal {polarity} {structure}")
+        centre = np.mean(nominals[(polarity, structure)], axis=0)
+        built[(polarity, structure)] = _hessian(seen[(polarity, structure)], centre, polarity, structure)
+    return built
+
+
+def measure_hessians(flavour, settings, jobs=None):
+    """Hessians of every structure and type as hessians gives them, and ngspice seconds."""
+    found, layout = hessian_decks(flavour, settings)
+    results = pool.run_decks([pair for deck_pair in found for pair in deck_pair], jobs,
+                             label=f"{flavour} Hessians")
+    merged = []
+    for index in range(len(found)):
+        values = dict(results[2 * index][0])
+        values.update(results[2 * index + 1][0])
+        merged.append(values)
+    return hessians(merged, layout), sum(taken for _, taken in results)
+
+
+# die-level response
+
+# Every transistor of a copy takes the same delta, on a three-level design over the range a die delta is
+# expected in (3.5 times the largest planted leg). A quadratic fitted over that range stands for the die
+# averages, because local Hessians at one within-die sigma extrapolate badly to an EOT delta of 35%.
+DIE_RANGE = {"PHIG": 0.0525, "U0": 0.105, "XL": 3.5e-9, "EOT": 0.35}
+DIE_STRUCTURES = ("reference", "cascode", "hysteresis")
+
+
+def die_design():
+    """(81, 4) SI deltas of PHIG, U0, XL and EOT: every corner, edge and face of the range and its centre."""
+    levels = np.array(list(itertools.product((-1.0, 0.0, 1.0), repeat=len(PARAMETERS))))
+    return levels * np.array([DIE_RANGE[parameter] for parameter in PARAMETERS])
+
+
+def measure_die_response(flavour, settings, jobs=None):
+    """(design (N, 4), {type: (N, die-level observables)}, ngspice seconds), both types moved alike."""
+    design = die_design()
+    copies = [{role: dict(zip(PARAMETERS, map(float, point))) for role in roles() if role.structure in DIE_STRUCTURES}
+              for point in design]
+    size = HESSIAN_COPIES
+    groups = [range(start, min(start + size, len(copies))) for start in range(0, len(copies), size)]
+    found = [decks(flavour, [copies[index] for index in group], settings,
+                   f"die response {number + 1} of {len(groups)}", only=[DIE_STRUCTURES] * len(group))
+             for number, group in enumerate(groups)]
+    results = pool.run_decks([pair for deck_pair in found for pair in deck_pair], jobs,
+                             label=f"{flavour} die response")
+
+    values = {polarity: np.empty((len(design), len(DIE_OBSERVABLES))) for polarity in POLARITIES}
+    for number, group in enumerate(groups):
+        merged = dict(results[2 * number][0])
+        merged.update(results[2 * number + 1][0])
+        by_copy = observables(merged, len(group), [DIE_STRUCTURES] * len(group))
+        for offset, index in enumerate(group):
+            for polarity in POLARITIES:
+                for column, (structure, name) in enumerate(DIE_OBSERVABLES):
+                    value = by_copy[offset][polarity][structure][OBSERVABLES[structure].index(name)]
+                    if not math.isfinite(value):
+                        raise spice.SimulationError(f"die response {polarity} {structure} {name} at "
+                                                    f"{design[index].tolist()} is {value}")
+                    values[polarity][index, column] = value
+    return design, values, sum(taken for _, taken in results)
+
+
+def read_die_response(path):
+    """(design, {type: values}) from the JSON that imsep population writes."""
+    try:
+        data = json.loads(Path(path).read_text())["die_response"]
+        return (np.array(data["design"], dtype=float),
+                {polarity: np.array(data["values"][polarity], dtype=float) for polarity in POLARITIES})
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise spice.SimulationError(f"die response in {path} does not read ({error!r})") from None

@@ -17,8 +17,9 @@ DECREMENT = 1e-9          # Newton decrement, in log-likelihood units, at which 
 SINGULAR = 1e-12          # smallest eigenvalue of a unit-diagonal information matrix that still counts
 
 # die solve and legs
-SOLVE_STEPS = 4           # Gauss-Newton steps for a nonlinear model; a linear one needs one
+SOLVE_STEPS = 100         # most Gauss-Newton steps for a nonlinear model; a linear one needs one
 SOLVE_TOLERANCE = 1e-3    # last step at most this share of the solve noise
+PASSES = 8                # within-die fit and die solve in turn, with Hessians
 LEG_EVALUATIONS = 500
 LEG_GRADIENT = 1e-6       # projected gradient a die, in legs scaled to the values' RMS
 
@@ -65,6 +66,8 @@ class Structure:
     polarity: str
     observables: tuple[str, ...]
     transistors: tuple[Transistor, ...]
+    hessian: np.ndarray | None = None      # (n, m, m) over every transistor's four parameters, transistor-major
+    resolution: np.ndarray | None = None   # (n,) sd of each observable that the decks' own convergence leaves
 
     def __post_init__(self):
         if self.polarity not in POLARITIES:
@@ -87,19 +90,114 @@ class Structure:
         object.__setattr__(self, "observables", observables)
         object.__setattr__(self, "transistors", transistors)
 
+        size, variables = len(observables), len(PARAMETERS) * len(transistors)
+        if self.hessian is not None:
+            hessian = np.array(self.hessian, dtype=float)
+            if hessian.shape != (size, variables, variables):
+                raise SeparationError(f"{self.name}: Hessian must be ({size}, {variables}, {variables}), "
+                                      f"not {hessian.shape}")
+            if not np.all(np.isfinite(hessian)):
+                raise SeparationError(f"{self.name}: Hessian is not finite")
+            if not np.allclose(hessian, hessian.transpose(0, 2, 1), rtol=1e-9, atol=0):
+                raise SeparationError(f"{self.name}: Hessian is not symmetric")
+            hessian.setflags(write=False)
+            object.__setattr__(self, "hessian", hessian)
+        if self.resolution is not None:
+            resolution = np.array(self.resolution, dtype=float)
+            if resolution.shape != (size,) or not np.all(np.isfinite(resolution)) or np.any(resolution < 0):
+                raise SeparationError(f"{self.name}: resolution must be {size} finite values at or above zero, "
+                                      f"not {self.resolution!r}")
+            resolution.setflags(write=False)
+            object.__setattr__(self, "resolution", resolution)
+
     @property
     def type_index(self):
         return POLARITIES.index(self.polarity)
 
-    def basis(self):
-        """(8, n, n): the within-die covariance of the observables per unit of each variance."""
+    def gradient(self):
+        """(n, m): every observable's change per SI unit of each transistor's parameters, transistor-major."""
+        return np.hstack([transistor.sensitivity for transistor in self.transistors])
+
+    def spread_vector(self, deltas):
+        """(dies, m): each die's delta of this structure's device type, set on every transistor."""
+        deltas = np.asarray(deltas, dtype=float)
+        start = len(PARAMETERS) * self.type_index
+        return np.tile(deltas[:, start:start + len(PARAMETERS)], (1, len(self.transistors)))
+
+    def basis(self, deltas=None):
+        """(8, n, n): the first-order within-die covariance per unit of each variance.
+
+        With die deltas (dies, 8), each die's gradient is taken where its die delta puts it, through the
+        Hessian, and the basis is the mean over the dies.
+        """
         size = len(self.observables)
         basis = np.zeros((VARIABLES, size, size))
         start = len(PARAMETERS) * self.type_index
-        for transistor in self.transistors:
-            gradient = transistor.sensitivity
-            basis[start:start + len(PARAMETERS)] += np.einsum("ip,jp->pij", gradient, gradient)
+        gradient = self.gradient()
+        if deltas is None or self.hessian is None:
+            moved = gradient[None]
+        else:
+            moved = gradient[None] + np.einsum("iab,db->dia", self.hessian, self.spread_vector(deltas))
+        columns = np.einsum("dia,dja->aij", moved, moved) / moved.shape[0]
+        for parameter in range(len(PARAMETERS)):
+            basis[start + parameter] = columns[parameter::len(PARAMETERS)].sum(axis=0)
         return basis
+
+    def quadratic(self):
+        """(8, 8, n, n): the second-order covariance per unit of each product of two variances, or None.
+
+        For normal deltas of variances s, cov(1/2 x'H_i x, 1/2 x'H_j x) = 1/2 sum_ab H_iab H_jab s_a s_b.
+        """
+        if self.hessian is None:
+            return None
+        size, count = len(self.observables), len(PARAMETERS)
+        quadratic = np.zeros((VARIABLES, VARIABLES, size, size))
+        start = count * self.type_index
+        products = 0.5 * np.einsum("iab,jab->abij", self.hessian, self.hessian)
+        for first in range(count):
+            for second in range(count):
+                block = products[first::count, second::count].sum(axis=(0, 1))
+                quadratic[start + first, start + second] = block
+        return quadratic
+
+    def floor(self):
+        """(n, n): the decks' own noise, the covariance left when every variance is zero."""
+        size = len(self.observables)
+        if self.resolution is None:
+            return np.zeros((size, size))
+        return np.diag(self.resolution ** 2)
+
+    def mean_shift(self, variances):
+        """(n,): the change of every observable's mean that the within-die deltas give, 1/2 sum_a H_aa s_a."""
+        if self.hessian is None:
+            return np.zeros(len(self.observables))
+        start = len(PARAMETERS) * self.type_index
+        spread = np.tile(np.asarray(variances)[start:start + len(PARAMETERS)], len(self.transistors))
+        return 0.5 * np.einsum("iaa,a->i", self.hessian, spread)
+
+
+@dataclass(frozen=True, eq=False)
+class _Model:
+    """One structure's modelled within-die covariance as a function of the eight variances."""
+    name: str
+    basis: np.ndarray
+    quadratic: np.ndarray | None
+    floor: np.ndarray
+
+    def value(self, theta):
+        covariance = np.tensordot(theta, self.basis, axes=1) + self.floor
+        if self.quadratic is not None:
+            covariance = covariance + np.einsum("p,q,pqij->ij", theta, theta, self.quadratic)
+        return covariance
+
+    def derivatives(self, theta):
+        if self.quadratic is None:
+            return self.basis
+        return self.basis + 2 * np.einsum("q,pqij->pij", theta, self.quadratic)
+
+
+def _model(structure, deltas=None):
+    return _Model(structure.name, structure.basis(deltas), structure.quadratic(), structure.floor())
 
 
 def _by_name(structures):
@@ -155,8 +253,8 @@ def pooled_covariances(per_copy):
     return covariances, shape[0] * (shape[1] - 1)
 
 
-def _stack(covariances, structures):
-    """[(name, S, basis)] with every covariance checked against its structure."""
+def _stack(covariances, structures, deltas=None):
+    """[(name, S, model)] with every covariance checked against its structure."""
     found = _by_name(structures)
     covariances = dict(covariances)
     for name in covariances:
@@ -174,11 +272,15 @@ def _stack(covariances, structures):
             raise SeparationError(f"{name}: covariance is not finite")
         if not np.allclose(covariance, covariance.T, rtol=1e-9, atol=0):
             raise SeparationError(f"{name}: covariance is not symmetric")
-        try:
-            np.linalg.cholesky(covariance)
-        except np.linalg.LinAlgError:
-            raise SeparationError(f"{name}: covariance is not positive definite") from None
-        stack.append((name, covariance, structure.basis()))
+        if structure.resolution is None or not np.all(structure.resolution > 0):
+            try:
+                np.linalg.cholesky(covariance)
+            except np.linalg.LinAlgError:
+                raise SeparationError(f"{name}: covariance is not positive definite, and the structure gives "
+                                      f"no resolution of its observables to stand for it") from None
+        elif np.min(np.linalg.eigvalsh(covariance)) < -1e-9 * max(np.max(np.diag(covariance)), 0.0):
+            raise SeparationError(f"{name}: covariance has a negative eigenvalue")
+        stack.append((name, covariance, _model(structure, deltas)))
     return stack
 
 
@@ -198,32 +300,32 @@ def _check_seen(bases):
                               f"within-die variance from the others")
 
 
-def least_squares_within(covariances, structures):
-    """Non-negative least squares on the stacked unique entries, each weighted by its own sampling spread."""
-    stack = _stack(covariances, structures)
-    _check_seen([basis for _, _, basis in stack])
+def least_squares_within(covariances, structures, deltas=None):
+    """Non-negative least squares of the first-order model on the stacked unique entries, each weighted by its
+    own sampling spread."""
+    stack = _stack(covariances, structures, deltas)
+    _check_seen([model.basis for _, _, model in stack])
     rows, targets = [], []
-    for _, covariance, basis in stack:
+    for _, covariance, model in stack:
         upper = np.triu_indices(covariance.shape[0])
-        diagonal = np.diag(covariance)
-        weight = 1 / np.sqrt(covariance[upper] ** 2 + diagonal[upper[0]] * diagonal[upper[1]])
-        rows.append(basis[:, upper[0], upper[1]].T * weight[:, None])
-        targets.append(covariance[upper] * weight)
+        diagonal = np.maximum(np.diag(covariance), np.diag(model.floor))
+        spread = np.sqrt(covariance[upper] ** 2 + diagonal[upper[0]] * diagonal[upper[1]])
+        weight = 1 / np.where(spread > 0, spread, np.inf)
+        rows.append(model.basis[:, upper[0], upper[1]].T * weight[:, None])
+        targets.append((covariance - model.floor)[upper] * weight)
     design, target = np.vstack(rows), np.concatenate(targets)
     scale = np.linalg.norm(design, axis=0)
+    if not np.all(scale > 0):
+        return np.zeros(VARIABLES)
     solution, _ = optimize.nnls(design / scale, target)
     return solution / scale
 
 
-def _covariance(theta, basis):
-    return np.tensordot(theta, basis, axes=1)
-
-
 def _log_likelihood(theta, stack, dof):
     total = 0.0
-    for _, covariance, basis in stack:
+    for _, covariance, model in stack:
         try:
-            factor = np.linalg.cholesky(_covariance(theta, basis))
+            factor = np.linalg.cholesky(model.value(theta))
         except np.linalg.LinAlgError:
             return -math.inf
         inverse_factor = np.linalg.inv(factor)
@@ -233,15 +335,15 @@ def _log_likelihood(theta, stack, dof):
 
 def _score_information(theta, stack, dof):
     score, information = np.zeros(VARIABLES), np.zeros((VARIABLES, VARIABLES))
-    for name, covariance, basis in stack:
-        model = _covariance(theta, basis)
+    for name, covariance, model in stack:
+        value = model.value(theta)
         try:
-            np.linalg.cholesky(model)
+            np.linalg.cholesky(value)
         except np.linalg.LinAlgError:
             raise SeparationError(f"{name}: the modelled within-die covariance is singular, because its "
                                   f"transistors' parameters move fewer directions than it has observables") from None
-        inverse = np.linalg.inv(model)
-        moved = np.einsum("ij,kjl->kil", inverse, basis)
+        inverse = np.linalg.inv(value)
+        moved = np.einsum("ij,kjl->kil", inverse, model.derivatives(theta))
         score += 0.5 * dof * (np.einsum("kij,ji->k", moved, inverse @ covariance) - np.einsum("kii->k", moved))
         information += 0.5 * dof * np.einsum("jab,kba->jk", moved, moved)
     return score, information
@@ -279,25 +381,31 @@ class WithinFit:
         return np.sqrt(self.variances)
 
 
-def fit_within(covariances, structures, dof):
-    """The eight within-die variances by Fisher scoring on the Wishart likelihood of the pooled covariances."""
+def fit_within(covariances, structures, dof, deltas=None):
+    """The eight within-die variances by Fisher scoring on the Wishart likelihood of the pooled covariances.
+
+    Given die deltas (dies, 8), each die's gradients are moved through the structures' Hessians to where its
+    die delta puts them.
+    """
     if not (isinstance(dof, (int, np.integer)) and dof > 0):
         raise SeparationError(f"degrees of freedom must be a positive integer, not {dof!r}")
-    stack = _stack(covariances, structures)
-    bases = [basis for _, _, basis in stack]
+    stack = _stack(covariances, structures, deltas)
+    bases = [model.basis for _, _, model in stack]
     _check_seen(bases)
-    start = least_squares_within(covariances, structures)
+    start = least_squares_within(covariances, structures, deltas)
 
     # Lift every variance a little off zero before scoring, because a start on the bound can leave a structure's
     # modelled covariance singular. Scoring takes the ones that belong there back to zero.
     explained = np.full(VARIABLES, np.inf)
-    for _, covariance, basis in stack:
+    for _, covariance, model in stack:
         for index in range(VARIABLES):
-            moved = np.diag(basis[index]) > 0
+            moved = np.diag(model.basis[index]) > 0
             if np.any(moved):
-                alone = np.max(np.diag(covariance)[moved] / np.diag(basis[index])[moved])
+                alone = np.max(np.diag(covariance)[moved] / np.diag(model.basis[index])[moved])
                 explained[index] = min(explained[index], alone)
     theta = np.maximum(start, 1e-6 * explained)
+    if not np.all(np.isfinite(theta)):
+        raise SeparationError("the within-die fit has no finite start")
 
     current = _log_likelihood(theta, stack, dof)
     for iteration in range(1, ITERATIONS + 1):
@@ -378,7 +486,7 @@ def die_jacobian(structures, die_observables):
     return jacobian
 
 
-def average_covariance(structures, die_observables, variances, copies):
+def average_covariance(structures, die_observables, variances, copies, deltas=None):
     """(n, n): within-die covariance of the die averages over `copies` copies, zero between structures."""
     places = _locate(structures, die_observables)
     variances = np.asarray(variances, dtype=float)
@@ -387,7 +495,7 @@ def average_covariance(structures, die_observables, variances, copies):
                               f"{variances!r}")
     covariance = np.zeros((len(places), len(places)))
     for row, (structure, index) in enumerate(places):
-        model = _covariance(variances, structure.basis())
+        model = _model(structure, deltas).value(variances)
         for column, (other, other_index) in enumerate(places):
             if other is structure:
                 covariance[row, column] = model[index, other_index] / copies
@@ -423,11 +531,12 @@ def _weighted(jacobian, noise_covariance):
     return inverse_factor, _inverse(whitened.T @ whitened, "the weighted die Jacobian")
 
 
-def solve_dies(averages, nominal, jacobian, noise_covariance, model=None, steps=None):
+def solve_dies(averages, nominal, jacobian, noise_covariance, model=None, steps=None, start=None):
     """Each die's eight deltas by weighted Gauss-Newton steps; (deltas (dies, 8), solve noise N (8, 8)).
 
     model maps deltas (dies, 8) to observables (dies, n) and defaults to nominal + J delta, for which one step
-    is exact. The weight is the inverse of the within-die covariance of the averages.
+    is exact. A model with a jacobian method, (dies, 8) to (dies, n, 8), gets a Gauss-Newton step of each die's
+    own, and otherwise every step uses J. The weight is the inverse of the within-die covariance of the averages.
     """
     averages = np.asarray(averages, dtype=float)
     nominal = np.asarray(nominal, dtype=float)
@@ -456,14 +565,51 @@ def solve_dies(averages, nominal, jacobian, noise_covariance, model=None, steps=
             return nominal + deltas @ jacobian.T
         steps = steps or 1
     steps = steps or SOLVE_STEPS
+    slopes = getattr(model, "jacobian", None)
+    curvature = model.curvature() if hasattr(model, "curvature") else None
     deltas = np.zeros((averages.shape[0], VARIABLES))
-    for _ in range(steps):
+    if slopes is not None:
+        # from the first-order solution, or a given one, so that each die ends in the minimum nearest to it
+        deltas = (averages - nominal) @ gain.T if start is None else np.array(start, dtype=float)
+        if deltas.shape != (averages.shape[0], VARIABLES) or not np.all(np.isfinite(deltas)):
+            raise SeparationError(f"start of the die solve must be ({averages.shape[0]}, 8) finite deltas")
+
+    def evaluated(deltas):
         predicted = np.asarray(model(deltas), dtype=float)
         if predicted.shape != averages.shape or not np.all(np.isfinite(predicted)):
             raise SeparationError(f"the die model gave {predicted.shape} values, some not finite, for "
                                   f"{averages.shape} averages")
-        change = (averages - predicted) @ gain.T
+        residual = (averages - predicted) @ inverse_factor.T
+        return predicted, residual, np.sum(residual ** 2, axis=1)
+
+    predicted, residual, cost = evaluated(deltas)
+    for _ in range(steps):
+        if slopes is None:
+            change = (averages - predicted) @ gain.T
+            deltas = deltas + change
+            predicted, residual, cost = evaluated(deltas)
+            continue
+
+        # each die's own Newton step, halved where it would raise that die's weighted misfit
+        whitened = np.einsum("ij,djk->dik", inverse_factor, slopes(deltas))
+        normal = np.einsum("dik,dil->dkl", whitened, whitened)
+        if curvature is not None:
+            # the misfit's own curvature, where it leaves the matrix positive definite; Gauss-Newton elsewhere
+            weighted = residual @ inverse_factor
+            newton = normal - np.einsum("di,ikl->dkl", weighted, curvature)
+            definite = np.all(np.linalg.eigvalsh(newton) > 0, axis=1)
+            normal[definite] = newton[definite]
+        change = np.linalg.solve(normal, np.einsum("dik,di->dk", whitened, residual)[..., None])[..., 0]
+        for _ in range(HALVINGS):
+            trial = evaluated(deltas + change)
+            worse = trial[2] > cost * (1 + 1e-12)
+            if not np.any(worse):
+                break
+            change[worse] /= 2
         deltas = deltas + change
+        predicted, residual, cost = evaluated(deltas)
+        if np.max(np.abs(change) / np.sqrt(np.diag(noise))) <= SOLVE_TOLERANCE:
+            break
     if steps > 1:
         share = np.abs(change) / np.sqrt(np.diag(noise))
         die, index = np.unravel_index(int(np.argmax(share)), share.shape)
@@ -558,7 +704,7 @@ def fit_legs(values, noise_sd, fast_sign):
 
 
 def leg_errors(legs, planted):
-    """Relative error of every recovered die-to-die leg by name; a leg fitted at zero fails by name."""
+    """Relative error of every recovered die-to-die leg by name; a leg fitted at zero is -100%, named so."""
     legs = np.asarray(legs, dtype=float)
     if legs.shape != (VARIABLES, 2):
         raise SeparationError(f"legs must be (8, 2), not {legs.shape}")
@@ -570,10 +716,10 @@ def leg_errors(legs, planted):
             value = legs[index, side]
             if not math.isfinite(value):
                 raise SeparationError(f"{name} is {float(value)!r}")
-            if value == 0:
-                raise SeparationError(f"{name} was fitted at zero")
             if not expected[index, side] > 0:
                 raise SeparationError(f"{name} is planted at {expected[index, side]!r}, so it has no relative error")
+            if value == 0:
+                name += " (fitted at zero)"
             errors[name] = float(value / expected[index, side] - 1)
     return errors
 
@@ -588,19 +734,176 @@ class Separation:
     legs: np.ndarray      # (8, 2) fast and slow legs
 
 
-def separate(per_copy, structures, die_observables, signs, nominal=None, model=None):
-    """Within-die variances, die deltas and legs from the observables of every die and copy."""
+def die_model(structures, die_observables, nominal, variances, surfaces=None):
+    """The die averages as a function of the die deltas (dies, 8), to second order where Hessians are given.
+
+    Each average is nominal + J d + 1/2 d'H d over the die delta set on every transistor, plus the mean that the
+    within-die deltas add, 1/2 sum_a H_aa s_a.
+    """
+    places = _locate(structures, die_observables)
+    if surfaces is not None:
+        for structure, index in places:
+            if structure.polarity not in surfaces or \
+                    (structure.name, structure.observables[index]) not in surfaces[structure.polarity][1]:
+                raise SeparationError(f"no response surface gives {structure.name}/{structure.observables[index]}")
+        return _SurfaceModel(places, surfaces, variances)
+    return _DieModel(places, np.asarray(nominal, dtype=float), die_jacobian(structures, die_observables), variances)
+
+
+class ResponseSurface:
+    """A quadratic in the four die deltas of one device type, fitted by least squares to simulated points."""
+
+    def __init__(self, points, values):
+        points, values = np.asarray(points, dtype=float), np.asarray(values, dtype=float)
+        if points.ndim != 2 or points.shape[1] != len(PARAMETERS):
+            raise SeparationError(f"response points must be (N, 4), not {points.shape}")
+        if values.ndim != 2 or values.shape[0] != points.shape[0]:
+            raise SeparationError(f"response values must be ({points.shape[0]}, k), not {values.shape}")
+        if not (np.all(np.isfinite(points)) and np.all(np.isfinite(values))):
+            raise SeparationError("a response point or value is not finite")
+        self.scale = np.max(np.abs(points), axis=0)
+        if not np.all(self.scale > 0):
+            raise SeparationError("the response points do not move every parameter")
+        design = self._terms(points)
+        if np.linalg.matrix_rank(design) < design.shape[1]:
+            raise SeparationError(f"{points.shape[0]} response points do not determine a quadratic in four deltas")
+        self.coefficients, *_ = np.linalg.lstsq(design, values, rcond=None)
+        spread = np.sqrt(np.mean((values - values.mean(axis=0)) ** 2, axis=0))
+        misfit = np.sqrt(np.mean((values - design @ self.coefficients) ** 2, axis=0))
+        self.residual = misfit / np.where(spread > 0, spread, np.inf)
+
+    PAIRS = [(first, second) for first in range(len(PARAMETERS)) for second in range(first, len(PARAMETERS))]
+
+    def _terms(self, deltas):
+        x = np.asarray(deltas, dtype=float) / self.scale
+        return np.column_stack([np.ones(len(x)), x] + [x[:, first] * x[:, second] for first, second in self.PAIRS])
+
+    def __call__(self, deltas):
+        return self._terms(deltas) @ self.coefficients
+
+    def jacobian(self, deltas):
+        """(D, k, 4): change of every value per SI unit of each delta."""
+        x = np.asarray(deltas, dtype=float) / self.scale
+        slopes = np.repeat(self.coefficients[1:1 + len(PARAMETERS)].T[None], len(x), axis=0)
+        for term, (first, second) in enumerate(self.PAIRS):
+            weight = self.coefficients[1 + len(PARAMETERS) + term]
+            slopes[:, :, first] += weight[None] * x[:, second, None]
+            slopes[:, :, second] += weight[None] * x[:, first, None]
+        return slopes / self.scale
+
+
+class _SurfaceModel:
+    """Die averages from a response surface of each type, plus the within-die mean shift."""
+
+    def __init__(self, places, surfaces, variances):
+        self.places, self.surfaces = places, surfaces
+        self.shift = np.array([structure.mean_shift(variances)[index] for structure, index in places])
+
+    def _each(self, deltas, method):
+        deltas = np.asarray(deltas, dtype=float)
+        found = {}
+        for polarity, (surface, _) in self.surfaces.items():
+            start = len(PARAMETERS) * POLARITIES.index(polarity)
+            found[polarity] = getattr(surface, method)(deltas[:, start:start + len(PARAMETERS)])
+        return found
+
+    def __call__(self, deltas):
+        found = self._each(deltas, "__call__")
+        values = np.empty((len(deltas), len(self.places)))
+        for row, (structure, index) in enumerate(self.places):
+            _, columns = self.surfaces[structure.polarity]
+            values[:, row] = found[structure.polarity][:, columns[(structure.name, structure.observables[index])]]
+        return values + self.shift
+
+    def jacobian(self, deltas):
+        found = self._each(deltas, "jacobian")
+        slopes = np.zeros((len(deltas), len(self.places), VARIABLES))
+        for row, (structure, index) in enumerate(self.places):
+            _, columns = self.surfaces[structure.polarity]
+            start = len(PARAMETERS) * structure.type_index
+            slopes[:, row, start:start + len(PARAMETERS)] = \
+                found[structure.polarity][:, columns[(structure.name, structure.observables[index])]]
+        return slopes
+
+
+class _DieModel:
+    def __init__(self, places, nominal, jacobian, variances):
+        self.places, self.jacobian_at_zero = places, jacobian
+        self.offset = nominal + np.array([structure.mean_shift(variances)[index] for structure, index in places])
+
+    def __call__(self, deltas):
+        deltas = np.asarray(deltas, dtype=float)
+        values = self.offset + deltas @ self.jacobian_at_zero.T
+        for row, (structure, index) in enumerate(self.places):
+            if structure.hessian is not None:
+                spread = structure.spread_vector(deltas)
+                values[:, row] += 0.5 * np.einsum("da,ab,db->d", spread, structure.hessian[index], spread)
+        return values
+
+    def curvature(self):
+        """(n, 8, 8): second derivative of every die average in the die deltas, constant for this model."""
+        second = np.zeros((len(self.places), VARIABLES, VARIABLES))
+        count = len(PARAMETERS)
+        for row, (structure, index) in enumerate(self.places):
+            if structure.hessian is not None:
+                start = count * structure.type_index
+                hessian = structure.hessian[index]
+                for first in range(count):
+                    for other in range(count):
+                        second[row, start + first, start + other] = hessian[first::count, other::count].sum()
+        return second
+
+    def jacobian(self, deltas):
+        deltas = np.asarray(deltas, dtype=float)
+        slopes = np.repeat(self.jacobian_at_zero[None], len(deltas), axis=0)
+        for row, (structure, index) in enumerate(self.places):
+            if structure.hessian is not None:
+                moved = structure.spread_vector(deltas) @ structure.hessian[index]
+                start = len(PARAMETERS) * structure.type_index
+                for parameter in range(len(PARAMETERS)):
+                    slopes[:, row, start + parameter] += moved[:, parameter::len(PARAMETERS)].sum(axis=1)
+        return slopes
+
+
+def separate(per_copy, structures, die_observables, signs, nominal=None, model=None, surfaces=None):
+    """Within-die variances, die deltas and legs from the observables of every die and copy.
+
+    With Hessians, the within-die fit needs the die deltas and the die solve needs the within-die variances,
+    so the two alternate until the die deltas move by less than SOLVE_TOLERANCE of their solve noise.
+    surfaces, {type: (ResponseSurface, {(structure, observable): column})}, give the die averages over the whole
+    range of the die deltas in place of the Hessians' local quadratic.
+    """
     covariances, dof = pooled_covariances(per_copy)
-    within = fit_within(covariances, structures, dof)
     copies = np.asarray(next(iter(per_copy.values()))).shape[1]
     averages = die_averages(per_copy, die_observables, structures)
     jacobian = die_jacobian(structures, die_observables)
-    nominal = np.zeros(len(die_observables)) if nominal is None else nominal
-    noise_covariance = average_covariance(structures, die_observables, within.variances, copies)
-    deltas, noise = solve_dies(averages, nominal, jacobian, noise_covariance, model)
+    nominal = np.zeros(len(die_observables)) if nominal is None else np.asarray(nominal, dtype=float)
     signs = np.asarray(signs, dtype=float)
     if signs.shape != (len(POLARITIES), len(PARAMETERS)):
         raise SeparationError(f"fast directions must be a 2 by 4 array, not {signs.shape}")
+    second_order = any(structure.hessian is not None for structure in _by_name(structures).values())
+
+    deltas = None
+    for _ in range(PASSES):
+        within = fit_within(covariances, structures, dof, deltas)
+        noise_covariance = average_covariance(structures, die_observables, within.variances, copies, deltas)
+        if model is None and second_order:
+            solved, noise = solve_dies(averages, nominal, jacobian, noise_covariance,
+                                       die_model(structures, die_observables, nominal, within.variances, surfaces),
+                                       start=deltas)
+        else:
+            solved, noise = solve_dies(averages, nominal, jacobian, noise_covariance, model)
+        if not second_order:
+            deltas = solved
+            break
+        moved = np.inf if deltas is None else np.max(np.abs(solved - deltas) / np.sqrt(np.diag(noise)))
+        deltas = solved
+        if moved < SOLVE_TOLERANCE:
+            break
+    else:
+        raise SeparationError(f"the within-die fit and die solve had not settled after {PASSES} passes "
+                              f"(die deltas still moved {moved:.3g} of their solve noise)")
+
     signs = signs.reshape(-1)
     legs = np.array([fit_legs(deltas[:, index], math.sqrt(noise[index, index]), int(signs[index]))
                      for index in range(VARIABLES)])
@@ -681,10 +984,9 @@ def predict(structures, die_observables, planted, copies, dies):
     if not (isinstance(dies, (int, np.integer)) and dies >= 2):
         raise SeparationError(f"dies must be an integer of at least 2, not {dies!r}")
     theta = planted.variances()
-    bases = [structure.basis() for structure in _by_name(structures).values()]
-    _check_seen(bases)
-    stack = [(structure.name, _covariance(theta, basis), basis)
-             for structure, basis in zip(_by_name(structures).values(), bases)]
+    models = [_model(structure) for structure in _by_name(structures).values()]
+    _check_seen([model.basis for model in models])
+    stack = [(model.name, model.value(theta), model) for model in models]
     _, information = _score_information(theta, stack, dies * (copies - 1))
     variance_sd = np.sqrt(np.diag(_inverse(information, "the within-die information")))
     noise = solve_noise(structures, die_observables, theta, copies)

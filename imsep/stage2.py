@@ -26,8 +26,11 @@ def run(flavour, stats, stamp, jobs=None, planted=None):
 
     # sensitivities and K
     found, bias, seconds = matching.measure_sensitivities(flavour, settings, jobs)
-    spent = {"sensitivities": round(seconds, 1)}
-    structures = matching.structures(found)
+    hessians, hessian_seconds = matching.measure_hessians(flavour, settings, jobs)
+    design, response, response_seconds = matching.measure_die_response(flavour, settings, jobs)
+    spent = {"sensitivities": round(seconds, 1), "hessians": round(hessian_seconds, 1),
+             "die_response": round(response_seconds, 1)}
+    structures = matching.structures(found, hessians)
     die_observables = matching.die_observables()
     chosen = separation.choose_copies(structures, die_observables, planted, planted.dies)
     if planted.copies < chosen:
@@ -52,6 +55,11 @@ def run(flavour, stats, stamp, jobs=None, planted=None):
         "units": "change of each observable per V of PHIG, per unit fraction of U0 and EOT, per m of XL",
         "observables": {name: list(names) for name, names in matching.OBSERVABLES.items()},
         "sensitivities": {"/".join(key): value.tolist() for key, value in found.items()},
+        "hessian_units": "second derivative of each observable in the SI units of two parameters, over every "
+                         "transistor's four parameters, transistor-major",
+        "hessians": {"/".join(key): value.tolist() for key, value in hessians.items()},
+        "die_response": {"design": design.tolist(), "observables": ["/".join(pair) for pair in matching.DIE_OBSERVABLES],
+                         "values": {polarity: values.tolist() for polarity, values in response.items()}},
     }, indent=1) + "\n")
     summary = {
         "run": stamp,
@@ -80,6 +88,103 @@ def run(flavour, stats, stamp, jobs=None, planted=None):
     }
     (folder / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     return summary
+
+
+# separation
+
+def load_surfaces(folder):
+    """{type: (ResponseSurface, {(structure, observable): column})} of one flavour's stats folder."""
+    design, response = matching.read_die_response(Path(folder) / "sensitivities.json")
+    return {polarity: (separation.ResponseSurface(design, response[polarity]),
+                       {(f"{polarity} {structure}", name): column
+                        for column, (structure, name) in enumerate(matching.DIE_OBSERVABLES)})
+            for polarity in matching.POLARITIES}
+
+
+def load_structures(folder):
+    """The structures of one flavour's stats folder, with their Hessians."""
+    path = Path(folder) / "sensitivities.json"
+    return matching.structures(matching.read_sensitivities(path), matching.read_hessians(path))
+
+
+def _summary_of(folder):
+    path = Path(folder) / "summary.json"
+    try:
+        return json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise population.PopulationError(f"{path} does not read ({error}); run imsep population first") from None
+
+
+def _observed(path, structures, dies, copies):
+    """Each structure's observables from a population file; the drawn deltas it also holds are never read."""
+    try:
+        with np.load(path) as data:
+            per_copy = {structure.name: np.array(data[structure.name]) for structure in structures}
+    except (OSError, ValueError, KeyError) as error:
+        raise population.PopulationError(f"{path} does not read ({error!r})") from None
+    for name, values in per_copy.items():
+        if values.shape[:2] != (dies, copies):
+            raise population.PopulationError(f"{path}: {name} holds {values.shape[:2]} dies and copies, the "
+                                             f"summary {dies} and {copies}")
+    return per_copy
+
+
+def extract(flavour, stats):
+    """separation.Separation of both populations of one flavour, from the files imsep population wrote."""
+    folder = Path(stats) / flavour
+    summary = _summary_of(folder)
+    if summary.get("flavour") != flavour:
+        raise population.PopulationError(f"{folder}/summary.json is of flavour {summary.get('flavour')!r}")
+    structures = load_structures(folder)
+    die_level = matching.die_observables()
+    try:
+        nominal = np.array([summary["nominal"][name][observable] for name, observable in die_level], dtype=float)
+    except (KeyError, TypeError) as error:
+        raise population.PopulationError(f"{folder}/summary.json has no nominal {error}") from None
+    surfaces = load_surfaces(folder)
+    found = {}
+    for name in POPULATIONS:
+        per_copy = _observed(folder / f"{name}.npz", structures, summary["dies"], summary["copies"])
+        found[name] = separation.separate(per_copy, structures, die_level, population.directions(), nominal,
+                                          surfaces=surfaces)
+    return found
+
+
+def figures(found, planted):
+    """The three spec figures in percent, each with the item that sets it."""
+    legs = {}
+    for name, result in found.items():
+        legs.update({f"{name}: {item}": error for item, error in separation.leg_errors(result.legs, planted).items()})
+    within = separation.within_errors(found["population"].within.variances, planted)
+
+    # within-die sigmas where none was planted, as a share of the smaller planted die-to-die leg
+    shares = {}
+    smaller = planted.legs().min(axis=1)
+    for name, result in found.items():
+        for index in range(separation.VARIABLES):
+            if name == "zero_within" or planted.within.reshape(-1)[index] == 0:
+                shares[f"{name}: {population.label(index)} within"] = float(result.within.sigmas[index]) / smaller[index]
+    return {"d2d_error_pct": separation.worst(legs), "wid_error_pct": separation.worst(within),
+            "zero_wid_pct": separation.worst(shares)}
+
+
+def write_separation(folder, found, figures, planted, stamp):
+    """separation.json beside the populations, for the report."""
+    rows = []
+    legs = planted.legs()
+    for index in range(separation.VARIABLES):
+        row = {"variable": population.label(index), "planted_within": float(planted.within.reshape(-1)[index]),
+               "planted_fast": float(legs[index, 0]), "planted_slow": float(legs[index, 1])}
+        for name, result in found.items():
+            row[name] = {"within": float(result.within.sigmas[index]), "fast": float(result.legs[index, 0]),
+                         "slow": float(result.legs[index, 1]),
+                         "solve_noise": float(np.sqrt(result.noise[index, index]))}
+        rows.append(row)
+    (Path(folder) / "separation.json").write_text(json.dumps({
+        "run": stamp,
+        "figures": {name: {"item": item, "value": value} for name, (item, value) in figures.items()},
+        "rows": rows,
+    }, indent=1) + "\n")
 
 
 def three_sigma_phig(planted):
@@ -189,8 +294,53 @@ def write(path, summaries):
     for name, item in first["predicted"].items():
         lines.append(f"| {name} | {item['planted']:.4g} | {item['sd']:.3g} | {item['figure']:.3g} | "
                      f"{item['bound']:.3g} |")
+    lines += _separation_lines(summaries)
     lines.append("")
     config.write_whole(path, "\n".join(lines))
+
+
+FIGURES = {"d2d_error_pct": ("d2d_recovery", 20), "wid_error_pct": ("wid_recovery", 20),
+           "zero_wid_pct": ("zero_wid", 10)}
+
+
+def _sigma(value, variable):
+    parameter = variable.split()[1]
+    if parameter == "PHIG":
+        return f"{1e3 * value:.2f} mV"
+    if parameter == "XL":
+        return f"{1e9 * value:.3f} nm"
+    return f"{100 * value:.2f}%"
+
+
+def _separation_lines(summaries):
+    separated = [summary for summary in summaries if "separation" in summary]
+    if not separated:
+        return ["", "## Separation", "", "No flavour has been separated yet (imsep separation)."]
+    lines = ["", "## Separation", "",
+             "Both populations of each flavour are separated by `imsep separation`, which reads only the "
+             "observables. Within-die variances come from the Wishart fit of the pooled covariances with the "
+             "second-order terms of each structure's Hessian, die deltas from a weighted Gauss-Newton solve on "
+             "the die averages, and the legs from the split normal convolved with the solve noise.", "",
+             "| Flavour | Command | Commit | Date | d2d_recovery | wid_recovery | zero_wid |", "|---|---|---|---|---|---|---|"]
+    for summary in separated:
+        run, figures = summary["separation"]["run"], summary["separation"]["figures"]
+        cells = [f"{100 * figures[name]['value']:.2f}% ({figures[name]['item']})" for name in FIGURES]
+        lines.append(f"| {summary['flavour']} | `{run['command']}` | {run['commit']} | {run['date']} | "
+                     + " | ".join(cells) + " |")
+    lines += ["", "The bounds are 20%, 20% and 10%. zero_wid is the within-die sigma where none was planted (every "
+              "parameter of the population without within-die deltas, and EOT in the population) over the smaller "
+              "planted die-to-die leg."]
+    for summary in separated:
+        lines += ["", f"{summary['flavour']}, planted and recovered:", "",
+                  "| Variable | Within, planted | Within | Within, no within-die deltas | Fast leg, planted | "
+                  "Fast leg | Slow leg, planted | Slow leg | Solve noise |", "|---|---|---|---|---|---|---|---|---|"]
+        for row in summary["separation"]["rows"]:
+            name, main, zero = row["variable"], row["population"], row["zero_within"]
+            lines.append(f"| {name} | {_sigma(row['planted_within'], name)} | {_sigma(main['within'], name)} | "
+                         f"{_sigma(zero['within'], name)} | {_sigma(row['planted_fast'], name)} | "
+                         f"{_sigma(main['fast'], name)} | {_sigma(row['planted_slow'], name)} | "
+                         f"{_sigma(main['slow'], name)} | {_sigma(main['solve_noise'], name)} |")
+    return lines
 
 
 def summaries(stats):
@@ -198,6 +348,9 @@ def summaries(stats):
     for path in sorted(Path(stats).glob("*/summary.json")):
         try:
             found.append(json.loads(path.read_text()))
+            separated = path.with_name("separation.json")
+            if separated.exists():
+                found[-1]["separation"] = json.loads(separated.read_text())
         except (OSError, ValueError) as error:
             raise population.PopulationError(f"{path} does not read ({error})") from None
     order = {flavour: index for index, flavour in enumerate(("R", "L", "SL"))}

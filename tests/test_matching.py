@@ -1,5 +1,6 @@
 import json
 import math
+import time
 
 import numpy as np
 import pytest
@@ -202,3 +203,100 @@ def test_a_card_cut_once_equals_the_card_each_parameter_is_searched_for(settings
     searched = devices.varied_card(devices.kit_card(devices.Device(polarity, "L")), settings.parameters, units)
     assert matching.varied_card(polarity, "L", settings, deltas, "copy_3") == kit.with_values(searched, {},
                                                                                            name="copy_3")
+
+
+# Hessians
+
+@pytest.fixture(scope="module")
+def measured_hessians(tmp_path_factory, settings):
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("IMSEP_BUILD", str(tmp_path_factory.mktemp("build")))
+        start = time.perf_counter()
+        found, seconds = matching.measure_hessians("R", settings, jobs=4)
+    return found, seconds, time.perf_counter() - start
+
+
+def _scaled(hessian, structure):
+    """Each entry times its two steps: the second-order part of an observable's change at one step."""
+    steps = matching.hessian_steps(structure)
+    return hessian * np.outer(steps, steps)
+
+
+def _square_symmetric_and_finite(found):
+    for polarity in matching.POLARITIES:
+        for structure, names in matching.OBSERVABLES.items():
+            count = 4 * len(matching.ROLES[structure])
+            hessian = found[(polarity, structure)]
+            assert hessian.shape == (len(names), count, count)
+            assert np.array_equal(hessian, hessian.transpose(0, 2, 1))
+            assert np.all(np.isfinite(hessian))
+    assert found[("nfet", "linear")].shape[1:] == (8, 8) and found[("pfet", "cascode")].shape[1:] == (16, 16)
+
+
+def _linear_pair_two_devices_apart(found):
+    # lnpair is printed to six digits and stays below 0.1 here, so each of the eight values of a cross
+    # term is within 0.5e-7 and the term within 2e-7 at one step. The run gives 5e-8 against 1.5e-3.
+    for polarity in matching.POLARITIES:
+        scaled = _scaled(found[(polarity, "linear")][0], "linear")
+        assert np.abs(scaled[:4, 4:]).max() < 2e-7
+        assert np.abs(scaled[:4, :4] + scaled[4:, 4:]).max() < 2e-7
+        assert np.abs(scaled[:4, :4]).max() > 1e-3
+
+
+def _phig_curvature_of_vgs_by_a_parabola(found, settings):
+    # Vgs prints in 1 uV steps, so rounding moves the second difference by up to 2 uV / h^2 = 0.009 1/V
+    # and the parabola at 2h by a quarter of that. Runs at 3h and 4h put the fourth-order term at 0.002
+    # more. A factor of 2 or a swapped sign would be off by 0.029 or more.
+    role = matching.Role("nfet", "reference", "short")
+    step = 2 * matching.HESSIAN_STEPS["PHIG"]
+    values = matching.run_die("R", [{role: {"PHIG": -step}}, {}, {role: {"PHIG": step}}], settings, "parabola")
+    low, centre, high = (values[f"nfet.{copy}.reference.short.vgs"] for copy in range(3))
+    parabola = (low - 2 * centre + high) / step ** 2
+    assert found[("nfet", "reference")][0, 0, 0] == pytest.approx(parabola, abs=0.015)
+    assert parabola > 0.03
+
+
+def test_hessians_of_r(build, settings, measured_hessians, record_property):
+    # one test, so that xdist measures the Hessians in one worker only
+    found, seconds, wall = measured_hessians
+    _square_symmetric_and_finite(found)
+    _linear_pair_two_devices_apart(found)
+    _phig_curvature_of_vgs_by_a_parabola(found, settings)
+
+    lnratio = found[("nfet", "cascode")][matching.OBSERVABLES["cascode"].index("lnratio.1u")][::4, ::4]
+    record_property("printed", f"R Hessians: {seconds:.0f} ngspice seconds, {wall:.0f} s wall; nfet cascode "
+                               f"lnratio.1u PHIG-PHIG (1/V^2), N1 to N4:\n{np.array2string(lnratio, precision=2)}")
+
+
+def _quadratic_results(scaled):
+    """Merged values of the linear-only Hessian decks, lnpair being 0.01 x/h summed plus 1/2 (x/h)' scaled (x/h)."""
+    layout = matching.hessian_layout(("linear",))
+    results = []
+    for copies in layout:
+        values = {}
+        for index, (_, move) in enumerate(copies):
+            offset = np.zeros(8)
+            for variable, sign in move:
+                offset[variable] = sign
+            for polarity in matching.POLARITIES:
+                values[f"{polarity}.{index}.linear.lnpair"] = 0.01 * offset.sum() + offset @ scaled @ offset / 2
+        results.append(values)
+    return results, layout
+
+
+def test_hessians_of_a_quadratic_are_exact_and_garbled_results_fail_by_name():
+    draw = np.random.default_rng(3).standard_normal((8, 8))
+    scaled = (draw + draw.T) / 2
+    results, layout = _quadratic_results(scaled)
+    found = matching.hessians(results, layout)
+    assert np.abs(_scaled(found[("pfet", "linear")][0], "linear") - scaled).max() < 1e-12
+
+    del results[1]["nfet.5.linear.lnpair"]
+    with pytest.raises(spice.SimulationError, match=r"deck 2, nfet linear at -N1/PHIG, -N2/XL: no nfet.5"):
+        matching.hessians(results, layout)
+    results, _ = _quadratic_results(scaled)
+    results[0]["pfet.4.linear.lnpair"] = math.nan
+    with pytest.raises(ValueError, match=r"deck 1: pfet linear at -N1/U0 is not finite"):
+        matching.hessians(results, layout)
+    with pytest.raises(ValueError, match="2 Hessian results for 4 decks"):
+        matching.hessians(results[:2], layout)

@@ -316,8 +316,9 @@ def test_a_leg_fitted_at_zero_comes_back_as_zero_and_fails_by_name():
     assert slow == 0.0 and fast == pytest.approx(math.sqrt(np.mean(values ** 2)), rel=0.01)
     legs = PLANTED.legs().copy()
     legs[4] = [fast, slow]
-    with pytest.raises(SeparationError, match="pfet PHIG slow leg was fitted at zero"):
-        separation.leg_errors(legs, PLANTED)
+    errors = separation.leg_errors(legs, PLANTED)
+    assert errors["pfet PHIG slow leg (fitted at zero)"] == -1.0
+    assert separation.worst(errors) == ("pfet PHIG slow leg (fitted at zero)", 1.0)
     legs[4, 1] = math.nan
     with pytest.raises(SeparationError, match="pfet PHIG slow leg is nan"):
         separation.leg_errors(legs, PLANTED)

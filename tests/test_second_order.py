@@ -1,0 +1,145 @@
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from imsep import population, separation
+from imsep.separation import SeparationError, Structure, Transistor
+from test_separation import DIE_LEVEL, PLANTED, SIGNS, STRUCTURES
+
+CURVATURE = 0.2     # second-order variance about 2% of the first-order one on every observable
+
+
+def with_hessians(structures, curvature=CURVATURE):
+    """Each observable made a function of its own linear combination, f(G_i x) with f'' = c / sd(G_i x).
+
+    The sd is that of a transistor's whole delta, die-to-die and within-die.
+    """
+    total = PLANTED.variances() + np.mean(PLANTED.legs() ** 2, axis=1)
+    built = []
+    for structure in structures:
+        gradient = structure.gradient()
+        start = 4 * structure.type_index
+        variances = np.tile(total[start:start + 4], len(structure.transistors))
+        spread = np.sqrt(np.einsum("ia,a,ia->i", gradient, variances, gradient))
+        hessian = (curvature / spread)[:, None, None] * np.einsum("ia,ib->iab", gradient, gradient)
+        built.append(dataclasses.replace(structure, hessian=hessian, resolution=np.full(len(structure.observables),
+                                                                                         1e-9)))
+    return built
+
+
+def quadratic_observables(structures, die, within, roles):
+    where = {(structure, role): index for index, (structure, role, _) in enumerate(roles)}
+    found = {}
+    for structure in structures:
+        start = 4 * structure.type_index
+        deltas = np.stack([die[:, None, start:start + 4] + within[:, :, where[(structure.name, transistor.role)]]
+                           for transistor in structure.transistors], axis=2)
+        deltas = deltas.reshape(*deltas.shape[:2], -1)
+        found[structure.name] = deltas @ structure.gradient().T + 0.5 * np.einsum(
+            "dka,iab,dkb->dki", deltas, structure.hessian, deltas)
+    return found
+
+
+def one(gradient=2.0, curvature=10.0, resolution=None):
+    sensitivity = np.zeros((1, 4))
+    sensitivity[0, 0] = gradient
+    hessian = np.zeros((1, 4, 4))
+    hessian[0, 0, 0] = curvature
+    return Structure("one", "nfet", ("y",), (Transistor("N1", "nfet", sensitivity),), hessian, resolution)
+
+
+# the model by hand
+
+def test_covariance_of_one_quadratic_observable_by_hand():
+    # y = g x + h x^2 / 2 with x ~ N(0, s): var = g^2 s + h^2 s^2 / 2
+    theta = np.zeros(8)
+    theta[0] = 1e-4
+    model = separation._model(one())
+    assert model.value(theta)[0, 0] == pytest.approx(4 * 1e-4 + 0.5 * 100 * 1e-8, rel=1e-12)
+    assert model.derivatives(theta)[0, 0, 0] == pytest.approx(4 + 100 * 1e-4, rel=1e-12)
+
+
+def test_die_deltas_move_the_gradient_through_the_hessian():
+    # on dies at +a and -a the gradient is g + h a and g - h a, whose mean square is g^2 + h^2 a^2
+    deltas = np.zeros((2, 8))
+    deltas[:, 0] = [0.05, -0.05]
+    basis = one().basis(deltas)
+    assert basis[0, 0, 0] == pytest.approx(4 + 100 * 0.0025, rel=1e-12)
+    assert one().basis()[0, 0, 0] == pytest.approx(4, rel=1e-12)
+
+
+def test_within_die_deltas_shift_the_mean_by_half_the_curvature_times_the_variance():
+    theta = np.zeros(8)
+    theta[0] = 1e-4
+    assert one().mean_shift(theta)[0] == pytest.approx(0.5 * 10 * 1e-4, rel=1e-12)
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(hessian=np.zeros((1, 4, 3))), "Hessian must be"),
+    (dict(hessian=np.full((1, 4, 4), math.nan)), "Hessian is not finite"),
+    (dict(hessian=np.triu(np.ones((4, 4)))[None]), "Hessian is not symmetric"),
+    (dict(resolution=[-1e-6]), "resolution must be"),
+    (dict(resolution=[1e-6, 1e-6]), "resolution must be"),
+])
+def test_structure_refuses_a_garbled_hessian_or_resolution(change, message):
+    with pytest.raises(SeparationError, match=message):
+        dataclasses.replace(one(), **change)
+
+
+# fits
+
+def test_fit_of_an_exact_second_order_covariance_returns_the_planted_variances():
+    structures = with_hessians(STRUCTURES)
+    deltas = np.random.default_rng(5).standard_normal((20, 8)) * PLANTED.legs().mean(axis=1)
+    covariances = {structure.name: separation._model(structure, deltas).value(PLANTED.variances())
+                   for structure in structures}
+    fit = separation.fit_within(covariances, structures, 500, deltas)
+    np.testing.assert_allclose(fit.variances, PLANTED.variances(), rtol=1e-6, atol=1e-20)
+
+
+def test_a_covariance_of_zero_fits_zero_within_the_resolution_and_fails_without_it():
+    structures = with_hessians(STRUCTURES)
+    zeros = {structure.name: np.zeros((len(structure.observables),) * 2) for structure in structures}
+    fit = separation.fit_within(zeros, structures, 500)
+    assert np.all(fit.variances == 0)
+
+    bare = [dataclasses.replace(structure, resolution=None) for structure in structures]
+    with pytest.raises(SeparationError, match="not positive definite"):
+        separation.fit_within(zeros, bare, 500)
+
+
+def test_die_model_slopes_match_differences():
+    structures = with_hessians(STRUCTURES)
+    nominal = np.linspace(0.1, 0.3, len(DIE_LEVEL))
+    model = separation.die_model(structures, DIE_LEVEL, nominal, PLANTED.variances())
+    deltas = np.random.default_rng(7).standard_normal((3, 8)) * PLANTED.legs().mean(axis=1)
+    steps = 1e-3 * PLANTED.legs().mean(axis=1)
+    slopes = model.jacobian(deltas)
+    for index in range(8):
+        moved = np.zeros(8)
+        moved[index] = steps[index]
+        difference = (model(deltas + moved) - model(deltas - moved)) / (2 * steps[index])
+        np.testing.assert_allclose(slopes[:, :, index], difference, rtol=1e-6, atol=1e-9 * np.abs(slopes).max())
+
+
+def test_separation_of_a_quadratic_population_recovers_its_sigmas_where_the_first_order_model_does_not():
+    structures = with_hessians(STRUCTURES)
+    planted = dataclasses.replace(PLANTED, copies=8)
+    roles = population.roles(structures)
+    drawn = population.draw(planted, "R", roles, signs=SIGNS, study="second order")
+    observables = quadratic_observables(structures, drawn.die, drawn.within, roles)
+
+    result = separation.separate(observables, structures, DIE_LEVEL, SIGNS)
+    predicted = separation.predict(structures, DIE_LEVEL, planted, planted.copies, planted.dies)
+    for name, error in separation.within_errors(result.within.variances, planted).items():
+        assert abs(error) < 3 * predicted[name].sd / predicted[name].planted, name
+    for name, error in separation.leg_errors(result.legs, planted).items():
+        assert abs(error) < max(3 * predicted[name].sd / predicted[name].planted, 0.05), name
+
+    first_order = [dataclasses.replace(structure, hessian=None) for structure in structures]
+    linear = separation.separate(observables, first_order, DIE_LEVEL, SIGNS)
+    _, worst_linear = separation.worst(separation.within_errors(linear.within.variances, planted))
+    _, worst_second = separation.worst(separation.within_errors(result.within.variances, planted))
+    assert worst_linear > 2 * worst_second

@@ -1,0 +1,72 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from imsep import devices, separation, stage2
+
+STATS = devices.ROOT / "build" / "stats"
+
+
+@pytest.fixture(scope="module")
+def separated():
+    folder = STATS / "R"
+    if not (folder / "summary.json").exists():
+        pytest.fail(f"{folder} holds no populations; make population writes them")
+    structures = {structure.name: structure for structure in stage2.load_structures(folder)}
+    found = stage2.extract("R", STATS)
+    with np.load(folder / "population.npz") as data:
+        main = {name: np.array(data[name]) for name in structures}
+    with np.load(folder / "zero_within.npz") as data:
+        zero = {name: np.array(data[name]) for name in structures}
+    nominal = json.loads((folder / "summary.json").read_text())["nominal"]
+    return structures, found, main, zero, nominal
+
+
+def test_within_phig_by_hand_from_the_long_reference_vgs(separated):
+    # in subthreshold the long device's Vgs follows PHIG almost one for one, and U0 and XL add little to it
+    structures, found, main, _, _ = separated
+    for index, polarity in ((0, "nfet"), (4, "pfet")):
+        name = f"{polarity} reference"
+        covariances, _ = separation.pooled_covariances({name: main[name]})
+        row = structures[name].observables.index("long.vgs")
+        slope = structures[name].transistors[1].sensitivity[row, 0]
+        by_hand = math.sqrt(covariances[name][row, row]) / abs(slope)
+        assert found["population"].within.sigmas[index] == pytest.approx(by_hand, rel=0.05)
+
+
+def test_linear_pair_variance_by_hand_from_the_fitted_sigmas(separated):
+    # ln(I1/I2) of two devices with their own deltas: var = 2 sum_p (g_p sigma_p)^2
+    structures, found, main, _, _ = separated
+    for start, polarity in ((0, "nfet"), (4, "pfet")):
+        name = f"{polarity} linear"
+        covariances, _ = separation.pooled_covariances({name: main[name]})
+        slopes = structures[name].transistors[0].sensitivity[0]
+        by_hand = 2 * np.sum((slopes * found["population"].within.sigmas[start:start + 4]) ** 2)
+        assert covariances[name][0, 0] == pytest.approx(by_hand, rel=0.05)
+
+
+def test_phig_legs_by_hand_from_the_die_averages_without_within_die_deltas(separated):
+    # the long device's Vgs averaged over a die moves with the die's PHIG; its RMS over dies is the legs' RMS
+    structures, found, _, zero, nominal = separated
+    for index, polarity in ((0, "nfet"), (4, "pfet")):
+        name = f"{polarity} reference"
+        row = structures[name].observables.index("long.vgs")
+        slope = abs(structures[name].transistors[1].sensitivity[row, 0])
+        averages = zero[name][:, :, row].mean(axis=1) - nominal[name]["long.vgs"]
+        by_hand = math.sqrt(np.mean(averages ** 2)) / slope
+        legs = found["zero_within"].legs[index]
+        assert math.sqrt(np.mean(legs ** 2)) == pytest.approx(by_hand, rel=0.05)
+
+
+
+def test_the_bench_prints_its_figures_and_counts_every_sigma_stale_without_the_file(separated, tmp_path, capsys):
+    from imsep import cli
+
+    assert cli.main(["separation", "--flavour", "R", "--stats", str(STATS), "--sigmas",
+                     str(tmp_path / "missing.toml")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == {"separation.d2d_error_pct", "separation.wid_error_pct", "separation.zero_wid_pct",
+                            "separation.stale_sigmas"}
+    assert printed["separation.stale_sigmas"] == "24"
