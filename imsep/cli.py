@@ -207,21 +207,29 @@ def cmd_separation(args):
     planted = population.settings()
     command = f"imsep separation {' '.join(f'--flavour {flavour}' for flavour in flavours)}"
     stamp = _run_stamp(command + (" --write" if args.write else ""))
-    worst, tables = {}, {}
+    worst, tables, missed = {}, {}, {}
     for flavour in flavours:
         found = stage2.extract(flavour, args.stats)
         figures = stage2.figures(found, planted)
         stage2.write_separation(Path(args.stats) / flavour, found, figures, planted, stamp)
         result = found["population"]
         tables[flavour] = sigmas.table(result.within.sigmas, result.legs)
+        missed[flavour] = [f"{name} is {100 * value:.2f}% at {item}" for name, (item, value) in figures.items()
+                           if 100 * value > stage2.FIGURES[name][1]]
         for name, (item, value) in figures.items():
             print(f"{flavour}: {name} {100 * value:.2f}% at {item}", file=sys.stderr)
             if name not in worst or value > worst[name][1]:
                 worst[name] = (f"{flavour} {item}", value)
 
     if args.write:
-        sigmas.write(args.sigmas, tables, stamp)
-        print(f"wrote {args.sigmas}", file=sys.stderr)
+        # a flavour whose figures miss their bounds is left out, and stays on the open list
+        passed = {flavour: table for flavour, table in tables.items() if not missed[flavour]}
+        for flavour, misses in missed.items():
+            if misses:
+                print(f"{flavour}: not written to {args.sigmas}, because {'; '.join(misses)}", file=sys.stderr)
+        if passed:
+            sigmas.write(args.sigmas, passed, stamp)
+            print(f"wrote {', '.join(passed)} into {args.sigmas}", file=sys.stderr)
     else:
         # a missing or unreadable file counts every sigma as stale, and the spec figures are still printed
         try:

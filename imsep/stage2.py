@@ -312,8 +312,14 @@ def _sigma(value, variable):
     return f"{100 * value:.2f}%"
 
 
+def _missed(summary):
+    return [name for name, (_, bound) in FIGURES.items()
+            if 100 * summary["separation"]["figures"][name]["value"] > bound]
+
+
 def _separation_lines(summaries):
-    separated = [summary for summary in summaries if "separation" in summary]
+    separated = [summary for summary in summaries if "separation" in summary and not _missed(summary)]
+    left_out = [summary["flavour"] for summary in summaries if "separation" in summary and _missed(summary)]
     if not separated:
         return ["", "## Separation", "", "No flavour has been separated yet (imsep separation)."]
     lines = ["", "## Separation", "",
@@ -327,6 +333,9 @@ def _separation_lines(summaries):
         cells = [f"{100 * figures[name]['value']:.2f}% ({figures[name]['item']})" for name in FIGURES]
         lines.append(f"| {summary['flavour']} | `{run['command']}` | {run['commit']} | {run['date']} | "
                      + " | ".join(cells) + " |")
+    if left_out:
+        lines += ["", f"{', '.join(left_out)} misses a bound, so its sigmas are left out of models/sigmas.toml and of "
+                  f"this report, and it stands in signoff/pending with its figures."]
     lines += ["", "The bounds are 20%, 20% and 10%. zero_wid is the within-die sigma where none was planted (every "
               "parameter of the population without within-die deltas, and EOT in the population) over the smaller "
               "planted die-to-die leg."]
