@@ -1289,9 +1289,84 @@ leg fits in numpy.
      - W falls with the square of the latch offset (3.9 mV nominal, 2.7 mV at a three-sigma
        offset), so the die average of W is biased low against a first-order model.
      - medium
-     - Not fixed here. Its effect on the die-to-die legs was not measured.
-     - ``imsep:spec:d2d_recovery``
+     - The separation adds the within-die mean shift 1/2 sum H_aa s_a to every die average (issue
+       10). On the R population it moves the legs by up to 11.6 points, and whether that is the
+       bias or the Hessians' rounding is not settled.
+     - ``miss:review:width_bias``
 
 The reviewer found sound the leg-spread prediction for whitened legs (against 1,500 seeded
 fits, within 2%), the 4/3 bias factor of the half-step estimate, and the fold samples at
 reltol = 1e-6 (first differences near each fold smooth to 0.3 to 2 uV).
+
+
+Stage 2: separation (issue 10)
+------------------------------
+
+The separation departs from the architecture in three places, each explained in
+``doc/separation.rst``: the within-die covariance carries second-order terms from simulated
+Hessians, the die averages come from a quadratic response surface simulated over the range of the
+die deltas, and the static matching deck shunts every node with 1e13 Ohm. The change was given to
+a fresh reviewer with the architecture, who ran scripts on the simulated R populations while the
+design was still moving. Its findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 10 40
+
+   * - Finding
+     - Fault shown
+     - Severity
+     - Fix, or where it stands
+   * - S1
+     - A die model of local Hessians, taken at one within-die sigma (EOT 2%), missed the die
+       averages of the population without within-die deltas by 7.5 to 831 noise sd at the drawn
+       deltas and put its worst leg at 43.6%.
+     - high
+     - The die averages come from a response surface over the die range (worst leg of that
+       population 3%). Its misfit is not yet counted as solve noise (``miss:review:solve_noise_per_die``).
+   * - S2
+     - Results print six significant digits, so ln Idlin's Hessian entries are whole numbers of
+       1e-4 steps, 87.5% of them within two steps of zero.
+     - high
+     - Not fixed. The die solve no longer uses them, the within-die fit still does
+       (``miss:review:hessian_rounding``).
+   * - S3
+     - The leg fit takes the solve noise at zero delta, while each die's own Jacobian gives 0.32
+       to 2.05 times that sd, which biased a stand-in's legs by up to -3.3%.
+     - medium
+     - Not fixed (``miss:review:solve_noise_per_die``).
+   * - S4
+     - A die solve that does not settle in its step count raises, and then no figure is printed.
+     - high
+     - The response-surface solves of R, L and SL settle. A die that needs more steps still
+       stops the bench (``miss:review:solve_step_count``).
+   * - S5
+     - A missing ``models/sigmas.toml`` stopped the bench before it printed any spec figure, so the
+       fault run could only end in a crash.
+     - high
+     - The figures are printed first, and a missing or unreadable file counts all 24 sigmas stale
+       (``test_the_bench_prints_its_figures_and_counts_every_sigma_stale_without_the_file``).
+   * - S6
+     - The stale check compared four-digit roundings exactly, so values a rounding apart could
+       fail it.
+     - medium
+     - One unit of the fourth digit is allowed
+       (``test_a_change_past_one_unit_of_the_fourth_digit_is_stale_either_way``).
+   * - S7
+     - The eight items of the population without within-die deltas are zero for any method, so
+       ``zero_wid`` rests on EOT within in the population alone, whose predicted three-sigma value
+       is 98.9% of the bound at the chosen K.
+     - medium
+     - Not fixed (``miss:review:zero_wid_margin``). The fault is still caught on a real signal:
+       186.5% in a patched copy.
+   * - S8
+     - The shunt contradicts the architecture's simulation layer.
+     - low
+     - Kept for the matching deck only and stated as a departure. It moves the leakage check by
+       0.7% and the pfet ln ratio at 10 nA by 2.25e-5.
+
+The reviewer checked and found true the covariance of the quadratic term (against a Monte Carlo,
+within 0.4%), the derivative of the model covariance, the mean shift, the off-diagonal Hessian
+formula, the 688 varied copies in 30 decks, the resolution values and the shunt's shift of the ln
+ratio. It did not check the release figures, the ngspice seconds, the rise of K or a faulted
+population in ngspice.

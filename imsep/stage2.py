@@ -326,7 +326,8 @@ def _separation_lines(summaries):
              "Both populations of each flavour are separated by `imsep separation`, which reads only the "
              "observables. Within-die variances come from the Wishart fit of the pooled covariances with the "
              "second-order terms of each structure's Hessian, die deltas from a weighted Gauss-Newton solve on "
-             "the die averages, and the legs from the split normal convolved with the solve noise.", "",
+             "a quadratic response surface of the die averages simulated over the range of the die deltas, and the "
+             "legs from the split normal convolved with the solve noise.", "",
              "| Flavour | Command | Commit | Date | d2d_recovery | wid_recovery | zero_wid |", "|---|---|---|---|---|---|---|"]
     for summary in separated:
         run, figures = summary["separation"]["run"], summary["separation"]["figures"]

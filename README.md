@@ -2,7 +2,7 @@
 
 imsep extracts process variation from the ASAP7 kit's model files and writes statistical Liberty that OpenSTA can time. It follows "Extraction of Device Variation Using Circuit Variation Analysis" (Mattausch): corner models are turned into shifts of four BSIM-CMG parameters, die-to-die and within-die variation are separated with matching circuits, and the cells are to get NLDM tables with LVF sigma tables. Every number comes from our own ngspice runs of the kit's models and cell netlists.
 
-The design is described in `doc/` and the current results in `reports/`. Stage 1 (corner extraction), the matching circuits and virtual populations of stage 2, and the NLDM tables of the INVBUF and AO groups are built. The separation itself, LVF, the rings and timed paths are not yet, so the libraries carry no sigma tables, and `signoff/pending` lists what is open.
+The design is described in `doc/` and the current results in `reports/`. Stage 1 (corner extraction), stage 2 (matching circuits, virtual populations and the separation into within-die sigmas and die-to-die legs, committed in `models/sigmas.toml` for R and L), and the NLDM tables of the INVBUF and AO groups are built. LVF, the rings and timed paths are not yet, so the libraries carry no sigma tables, and `signoff/pending` lists what is open.
 
 ## Commands
 
@@ -10,7 +10,7 @@ The design is described in `doc/` and the current results in `reports/`. Stage 1
 |---|---|
 | `make` | installs what is missing (a virtual environment in `build/venv`) and builds the default sample, the AO group in R at tt_25c, into `build/lib/` |
 | `make test` | stage 1 for R afresh into `build/models/`, the stage-2 populations of R into `build/stats/`, the unit tests on every core, the same sample build and `signoff run signoff/imsep.toml`, as CI runs them |
-| `make release` | fits the corner cards into `models/` with `reports/corners.md`, simulates the stage-2 populations of every flavour with `reports/separation.md`, characterises every built group and flavour into `lib/`, and runs the energy-window matrix of each library into `reports/energy_window.csv` |
+| `make release` | fits the corner cards into `models/` with `reports/corners.md`, simulates the stage-2 populations of every flavour and separates them into `models/sigmas.toml` with `reports/separation.md`, characterises every built group and flavour into `lib/`, and runs the energy-window matrix of each library into `reports/energy_window.csv` |
 | `make reports PREVIOUS=REV` | runs signoff on the committed libraries and writes `reports/nldm.md` from it, with each library's internal energy against the one committed at revision REV |
 
 `imsep cells --group AO --flavour R --corner tt_25c --corner tt_125c --out build/lib` runs one group by hand, and `--jobs N` sets the number of ngspice workers (default all cores). `--cell INVx1` limits a run to some cells of the group, and `--library-config` and `--cell-config` name other files in place of `config/liberty.toml` and `config/cells.toml`. Before the first ngspice run, `imsep cells` checks its arguments, both files, the kit netlist and LEF of each cell and the output folder, and an error names the file and key at fault. Each library and its JSON summary are written to a temporary file and renamed into place, so a stopped run leaves the last whole file.
@@ -21,7 +21,9 @@ Results are cached in `build/cache/` under a hash of the deck and of every file 
 
 `imsep corners --flavour R --out build/models` fits the FF and SS deltas of PHIG, U0, XL and EOT for the R cards and writes the corner cards, and `imsep replay --models models` runs all 17 rows of the sign design from written cards and prints their errors against the kit's FF and SS cards. `imsep directions` measures the fast direction of each parameter, which `config/params.toml` keeps. A temperature given with `--temperature` outside -40 to 125 C is simulated and reported as extrapolated.
 
-`imsep population --flavour R` runs stage 2 for one flavour at TT and 25 C. It checks each matching circuit's operating point (on the nominal die, and on a die three sigmas fast in PHIG), measures every observable's sensitivity to every transistor's PHIG, U0, XL and EOT, checks that `copies` in `config/population.toml` is at least the K that the predicted spreads need, and simulates two populations of 100 dies (with and without within-die deltas) into `build/stats/R/`. `--report reports/separation.md` writes the report from every flavour in `build/stats/`. `doc/matching.rst` describes the circuits.
+`imsep population --flavour R` runs stage 2 for one flavour at TT and 25 C. It checks each matching circuit's operating point (on the nominal die, and on a die three sigmas fast in PHIG), measures every observable's sensitivity to every transistor's PHIG, U0, XL and EOT, checks that `copies` in `config/population.toml` is at least the K that the predicted spreads need, and simulates two populations of 100 dies (with and without within-die deltas) into `build/stats/R/`. It also simulates the Hessian of every observable over each structure's transistors and the die-level observables over the range of the die deltas, which the separation needs.
+
+`imsep separation --flavour R` separates both populations of a flavour and prints the three spec figures (`separation.d2d_error_pct`, `separation.wid_error_pct`, `separation.zero_wid_pct`) and `separation.stale_sigmas`, the count of sigmas that differ from `models/sigmas.toml` by more than one unit of their fourth digit (all of them when the file is missing). With `--write` it writes the flavours whose figures meet their bounds into `models/sigmas.toml`, and `--report reports/separation.md` writes the report from every flavour in `build/stats/`. `doc/matching.rst` describes the circuits and `doc/separation.rst` the separation.
 
 The corner cards in `models/` are ngspice model files for the R, L or SL cells. Include `models/asap7_R_ff_fit.pm` where the kit's `7nm_FF.pm` would go to simulate the R cells at the fitted FF corner. Only PHIG, U0, XL and EOT differ from the kit's TT card.
 
@@ -60,7 +62,7 @@ Cells we do not characterise (INVx2, say) still come from the kit's files, which
 
 CI is held to 110 core-minutes, the CPU time of `.ci/run` and of every process it starts, so that it ends within an hour on a machine of 2 cores. `.ci/run` prints each part's wall and CPU time against its row of the budget in `.ci/budget`.
 
-CI simulates both stage-2 populations of R into `build/stats/R/`, which are not committed. The separation that reads them is not built yet.
+CI simulates both stage-2 populations of R into `build/stats/R/`, which are not committed, and signoff's `separation` bench separates them for the rows `d2d_recovery`, `wid_recovery` and `zero_wid`, and for our own row `sigmas_current`, which holds the fresh R sigmas to the committed ones. Its fault, each transistor taking another die's delta, simulates the R populations again and must fail `zero_wid`. L and SL are separated by `make release` only.
 
 CI fits stage 1 for R afresh into `build/models/`, and signoff's `rebuilt` check holds the result to the committed R corner cards in `models/`, which signoff's `corners` bench replays with the L and SL cards for the spec row `corner_replay`. CI also rebuilds the AO group in R at tt_25c into `build/lib/`, and the same check holds it to the committed file. The other committed libraries (the INVBUF group in R, L and SL, the AO group in R at tt_125c and in L and SL) and the L and SL corner cards are written by `make release` and are not rebuilt in CI. Signoff still simulates every cell of every committed library again in its `logic` and `arcs` checks and compares the tt_25c tables with the kit's own.
 
@@ -70,12 +72,12 @@ The energy-window matrix of every committed library runs in `make release` too. 
 
 | Path | Holds |
 |---|---|
-| `imsep/` | the Python package (`kit`, `spice`, `pool`, `config`, `devices`, `corners`, `corner_report`, `matching`, `population`, `separation`, `stage2`, `cells`, `stimulus`, `nldm`, `energy`, `leakage`, `energy_report`, `liberty`, `report`, `cli`) |
+| `imsep/` | the Python package (`kit`, `spice`, `pool`, `config`, `devices`, `corners`, `corner_report`, `matching`, `population`, `separation`, `sigmas`, `stage2`, `cells`, `stimulus`, `nldm`, `energy`, `leakage`, `energy_report`, `liberty`, `report`, `cli`) |
 | `decks/` | SPICE deck templates with `${name}` placeholders |
 | `config/` | the varied parameters with their fast directions, the planted population of stage 2, cells and their functions, and the Liberty header facts of the kit |
-| `models/` | fitted corner cards, generated by `make release` and committed |
+| `models/` | fitted corner cards and the extracted sigmas, generated by `make release` and committed |
 | `lib/` | release Liberty by group, flavour and corner, generated and committed |
 | `reports/` | short generated reports, and the energy-window rows of every committed library |
 | `signoff/` | signoff configuration, the locked limits and the open list `signoff/pending` |
-| `doc/` | the matching circuits of stage 2 and the design review table |
+| `doc/` | the matching circuits and the separation of stage 2, and the design review table |
 | `tests/` | pytest tests, `cases/` for inputs we write, `fixtures/` for files from elsewhere, `faults/` for planted patches |
