@@ -4,9 +4,9 @@ Every figure below comes from `imsep population` runs on this machine's ngspice,
 
 | Flavour | Command | Commit | Date | ngspice seconds: sensitivities, populations |
 |---|---|---|---|---|
-| R | `imsep population --flavour R` | bca8a02 | 2026-12-21 | 12, 291 |
-| L | `imsep population --flavour L` | bca8a02 | 2026-12-21 | 12, 207 |
-| SL | `imsep population --flavour SL` | bca8a02 | 2026-12-21 | 13, 210 |
+| R | `imsep population --flavour R` | 0e6f361 | 2026-12-21 | 13, 299 |
+| L | `imsep population --flavour L` | 0e6f361 | 2026-12-21 | 13, 234 |
+| SL | `imsep population --flavour SL` | 0e6f361 | 2026-12-21 | 13, 235 |
 
 The ngspice seconds are those of each deck's own run, also where a rerun found it in the cache.
 
@@ -58,35 +58,74 @@ K is the smallest count at which three times every predicted spread of a recover
 
 | Flavour | K needed | K used | Worst item | Three sd against its bound |
 |---|---|---|---|---|
-| R | 5 | 6 | pfet XL slow leg | 0.168 against 0.2 |
-| L | 6 | 6 | pfet XL slow leg | 0.184 against 0.2 |
-| SL | 2 | 6 | pfet XL slow leg | 0.0963 against 0.2 |
+| R | 6 | 6 | nfet EOT within | 0.00988 against 0.01 |
+| L | 6 | 6 | pfet XL slow leg | 0.194 against 0.2 |
+| SL | 4 | 6 | nfet XL slow leg | 0.145 against 0.2 |
 
 Predicted spreads for R at K = 6:
 
 | Item | Planted | Predicted sd | Figure | Bound |
 |---|---|---|---|---|
-| nfet PHIG within | 0.015 | 0.000186 | 0.0373 | 0.2 |
-| nfet U0 within | 0.03 | 0.00051 | 0.051 | 0.2 |
-| nfet XL within | 5e-10 | 9.61e-12 | 0.0577 | 0.2 |
-| nfet EOT within | 0 | 7.87e-06 | 0.00486 | 0.01 |
-| pfet PHIG within | 0.015 | 0.000177 | 0.0354 | 0.2 |
-| pfet U0 within | 0.03 | 0.000536 | 0.0536 | 0.2 |
-| pfet XL within | 5e-10 | 1.03e-11 | 0.0618 | 0.2 |
-| pfet EOT within | 0 | 2.24e-06 | 0.00259 | 0.01 |
-| nfet PHIG fast leg | 0.015 | 0.00037 | 0.0739 | 0.2 |
-| nfet PHIG slow leg | 0.015 | 0.00037 | 0.0739 | 0.2 |
-| nfet U0 fast leg | 0.03 | 0.00105 | 0.105 | 0.2 |
-| nfet U0 slow leg | 0.03 | 0.00105 | 0.105 | 0.2 |
-| nfet XL fast leg | 1e-09 | 1.34e-11 | 0.0403 | 0.2 |
-| nfet XL slow leg | 5e-10 | 1.56e-11 | 0.0936 | 0.2 |
-| nfet EOT fast leg | 0.1 | 0.000626 | 0.0188 | 0.2 |
-| nfet EOT slow leg | 0.1 | 0.000626 | 0.0188 | 0.2 |
+| nfet PHIG within | 0.015 | 0.00013 | 0.026 | 0.2 |
+| nfet U0 within | 0.03 | 0.000764 | 0.0764 | 0.2 |
+| nfet XL within | 5e-10 | 1.16e-11 | 0.0695 | 0.2 |
+| nfet EOT within | 0 | 3.25e-05 | 0.00988 | 0.01 |
+| pfet PHIG within | 0.015 | 0.000141 | 0.0282 | 0.2 |
+| pfet U0 within | 0.03 | 0.000562 | 0.0562 | 0.2 |
+| pfet XL within | 5e-10 | 1.2e-11 | 0.072 | 0.2 |
+| pfet EOT within | 0 | 2.98e-06 | 0.00299 | 0.01 |
+| nfet PHIG fast leg | 0.015 | 0.000371 | 0.0743 | 0.2 |
+| nfet PHIG slow leg | 0.015 | 0.000371 | 0.0743 | 0.2 |
+| nfet U0 fast leg | 0.03 | 0.00146 | 0.146 | 0.2 |
+| nfet U0 slow leg | 0.03 | 0.00146 | 0.146 | 0.2 |
+| nfet XL fast leg | 1e-09 | 1.39e-11 | 0.0417 | 0.2 |
+| nfet XL slow leg | 5e-10 | 1.61e-11 | 0.0967 | 0.2 |
+| nfet EOT fast leg | 0.1 | 0.00122 | 0.0366 | 0.2 |
+| nfet EOT slow leg | 0.1 | 0.00122 | 0.0366 | 0.2 |
 | pfet PHIG fast leg | 0.015 | 0.000368 | 0.0737 | 0.2 |
 | pfet PHIG slow leg | 0.015 | 0.000368 | 0.0737 | 0.2 |
-| pfet U0 fast leg | 0.03 | 0.00137 | 0.137 | 0.2 |
-| pfet U0 slow leg | 0.03 | 0.00137 | 0.137 | 0.2 |
-| pfet XL fast leg | 1e-09 | 2.46e-11 | 0.0737 | 0.2 |
-| pfet XL slow leg | 5e-10 | 2.8e-11 | 0.168 | 0.2 |
-| pfet EOT fast leg | 0.1 | 0.000451 | 0.0135 | 0.2 |
-| pfet EOT slow leg | 0.1 | 0.000451 | 0.0135 | 0.2 |
+| pfet U0 fast leg | 0.03 | 0.00151 | 0.151 | 0.2 |
+| pfet U0 slow leg | 0.03 | 0.00151 | 0.151 | 0.2 |
+| pfet XL fast leg | 1e-09 | 2.66e-11 | 0.0798 | 0.2 |
+| pfet XL slow leg | 5e-10 | 3.03e-11 | 0.182 | 0.2 |
+| pfet EOT fast leg | 0.1 | 0.000532 | 0.016 | 0.2 |
+| pfet EOT slow leg | 0.1 | 0.000532 | 0.016 | 0.2 |
+
+## Separation
+
+Both populations of each flavour are separated by `imsep separation`, which reads only the observables. Within-die variances come from the Wishart fit of the pooled covariances with the second-order terms of each structure's Hessian, die deltas from a weighted Gauss-Newton solve on a quadratic response surface of the die averages simulated over the range of the die deltas, and the legs from the split normal convolved with the solve noise.
+
+| Flavour | Command | Commit | Date | d2d_recovery | wid_recovery | zero_wid |
+|---|---|---|---|---|---|---|
+| R | `imsep separation --flavour R --flavour L --flavour SL --write` | c28c419 | 2026-12-21 | 11.21% (population: pfet XL slow leg) | 7.01% (pfet XL within) | 6.42% (population: nfet EOT within) |
+| L | `imsep separation --flavour R --flavour L --flavour SL --write` | c28c419 | 2026-12-21 | 10.90% (population: pfet XL slow leg) | 8.83% (nfet XL within) | 3.98% (population: nfet EOT within) |
+
+SL misses a bound, so its sigmas are left out of models/sigmas.toml and of this report, and it stands in signoff/pending with its figures.
+
+The bounds are 20%, 20% and 10%. zero_wid is the within-die sigma where none was planted (every parameter of the population without within-die deltas, and EOT in the population) over the smaller planted die-to-die leg.
+
+R, planted and recovered:
+
+| Variable | Within, planted | Within | Within, no within-die deltas | Fast leg, planted | Fast leg | Slow leg, planted | Slow leg | Solve noise |
+|---|---|---|---|---|---|---|---|---|
+| nfet PHIG | 15.00 mV | 14.63 mV | 0.00 mV | 15.00 mV | 14.78 mV | 15.00 mV | 15.21 mV | 3.02 mV |
+| nfet U0 | 3.00% | 2.95% | 0.00% | 3.00% | 2.85% | 3.00% | 3.15% | 1.40% |
+| nfet XL | 0.500 nm | 0.503 nm | 0.000 nm | 1.000 nm | 0.971 nm | 0.500 nm | 0.447 nm | 0.140 nm |
+| nfet EOT | 0.00% | 0.64% | 0.00% | 10.00% | 10.23% | 10.00% | 9.80% | 1.23% |
+| pfet PHIG | 15.00 mV | 14.79 mV | 0.00 mV | 15.00 mV | 14.98 mV | 15.00 mV | 15.28 mV | 3.01 mV |
+| pfet U0 | 3.00% | 3.02% | 0.00% | 3.00% | 3.23% | 3.00% | 2.89% | 1.34% |
+| pfet XL | 0.500 nm | 0.465 nm | 0.000 nm | 1.000 nm | 1.001 nm | 0.500 nm | 0.556 nm | 0.248 nm |
+| pfet EOT | 0.00% | 0.00% | 0.00% | 10.00% | 9.85% | 10.00% | 10.00% | 0.55% |
+
+L, planted and recovered:
+
+| Variable | Within, planted | Within | Within, no within-die deltas | Fast leg, planted | Fast leg | Slow leg, planted | Slow leg | Solve noise |
+|---|---|---|---|---|---|---|---|---|
+| nfet PHIG | 15.00 mV | 14.71 mV | 0.00 mV | 15.00 mV | 14.91 mV | 15.00 mV | 15.39 mV | 3.03 mV |
+| nfet U0 | 3.00% | 2.99% | 0.00% | 3.00% | 3.00% | 3.00% | 2.95% | 0.81% |
+| nfet XL | 0.500 nm | 0.544 nm | 0.000 nm | 1.000 nm | 0.972 nm | 0.500 nm | 0.478 nm | 0.176 nm |
+| nfet EOT | 0.00% | 0.40% | 0.00% | 10.00% | 10.24% | 10.00% | 10.09% | 0.77% |
+| pfet PHIG | 15.00 mV | 14.91 mV | 0.00 mV | 15.00 mV | 15.14 mV | 15.00 mV | 14.53 mV | 3.03 mV |
+| pfet U0 | 3.00% | 2.95% | 0.00% | 3.00% | 2.71% | 3.00% | 2.76% | 1.31% |
+| pfet XL | 0.500 nm | 0.505 nm | 0.000 nm | 1.000 nm | 0.956 nm | 0.500 nm | 0.446 nm | 0.274 nm |
+| pfet EOT | 0.00% | 0.00% | 0.00% | 10.00% | 9.92% | 10.00% | 9.92% | 0.42% |
