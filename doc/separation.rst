@@ -80,7 +80,7 @@ Figure               Meaning
 ===================  ===============================================================================
 
 Each worst fails on NaN. ``make release`` writes the flavours whose figures meet their bounds into
-``models/sigmas.toml`` with the command and commit of the run. At 2bc27cf R gave 11.21%, 7.01% and
+``models/sigmas.toml`` with the command and commit of the run. At c28c419 R gave 11.21%, 7.01% and
 6.42% and L 10.90%, 8.83% and 3.98%. SL gave 31.35% (nfet XL slow leg) and 19.81%, so it is left out
 and stands in ``signoff/pending``. ``reports/separation.md`` has every recovered value.
 
