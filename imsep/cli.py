@@ -245,9 +245,9 @@ def cmd_separation(args):
         print(f"wrote {args.report}", file=sys.stderr)
 
     for name, (_, value) in worst.items():
-        print(f"separation.{name} = {100 * value:.3f}")
+        print(f"{name} = {100 * value:.3f}")
     if not args.write:
-        print(f"separation.stale_sigmas = {len(changed)}")
+        print(f"stale_sigmas = {len(changed)}")
 
 
 def _summary(result):

@@ -1,6 +1,5 @@
 import json
 import math
-import time
 
 import numpy as np
 import pytest
@@ -208,12 +207,13 @@ def test_a_card_cut_once_equals_the_card_each_parameter_is_searched_for(settings
 # Hessians
 
 @pytest.fixture(scope="module")
-def measured_hessians(tmp_path_factory, settings):
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setenv("IMSEP_BUILD", str(tmp_path_factory.mktemp("build")))
-        start = time.perf_counter()
-        found, seconds = matching.measure_hessians("R", settings, jobs=4)
-    return found, seconds, time.perf_counter() - start
+def measured_hessians():
+    """The R Hessians that imsep population measured for make test, with their ngspice seconds."""
+    folder = devices.ROOT / "build" / "stats" / "R"
+    if not (folder / "summary.json").exists():
+        pytest.fail(f"{folder} holds no Hessians; make population writes them")
+    seconds = json.loads((folder / "summary.json").read_text())["ngspice_seconds"]["hessians"]
+    return matching.read_hessians(folder / "sensitivities.json"), seconds
 
 
 def _scaled(hessian, structure):
@@ -258,13 +258,13 @@ def _phig_curvature_of_vgs_by_a_parabola(found, settings):
 
 def test_hessians_of_r(build, settings, measured_hessians, record_property):
     # one test, so that xdist measures the Hessians in one worker only
-    found, seconds, wall = measured_hessians
+    found, seconds = measured_hessians
     _square_symmetric_and_finite(found)
     _linear_pair_two_devices_apart(found)
     _phig_curvature_of_vgs_by_a_parabola(found, settings)
 
     lnratio = found[("nfet", "cascode")][matching.OBSERVABLES["cascode"].index("lnratio.1u")][::4, ::4]
-    record_property("printed", f"R Hessians: {seconds:.0f} ngspice seconds, {wall:.0f} s wall; nfet cascode "
+    record_property("printed", f"R Hessians: {seconds:.0f} ngspice seconds; nfet cascode "
                                f"lnratio.1u PHIG-PHIG (1/V^2), N1 to N4:\n{np.array2string(lnratio, precision=2)}")
 
 

@@ -24,7 +24,7 @@ def separated():
     return structures, found, main, zero, nominal
 
 
-def test_within_phig_by_hand_from_the_long_reference_vgs(separated):
+def _within_phig_by_hand_from_the_long_reference_vgs(separated):
     # in subthreshold the long device's Vgs follows PHIG almost one for one, and U0 and XL add little to it
     structures, found, main, _, _ = separated
     for index, polarity in ((0, "nfet"), (4, "pfet")):
@@ -36,7 +36,7 @@ def test_within_phig_by_hand_from_the_long_reference_vgs(separated):
         assert found["population"].within.sigmas[index] == pytest.approx(by_hand, rel=0.05)
 
 
-def test_linear_pair_variance_by_hand_from_the_fitted_sigmas(separated):
+def _linear_pair_variance_by_hand_from_the_fitted_sigmas(separated):
     # ln(I1/I2) of two devices with their own deltas: var = 2 sum_p (g_p sigma_p)^2
     structures, found, main, _, _ = separated
     for start, polarity in ((0, "nfet"), (4, "pfet")):
@@ -47,7 +47,7 @@ def test_linear_pair_variance_by_hand_from_the_fitted_sigmas(separated):
         assert covariances[name][0, 0] == pytest.approx(by_hand, rel=0.05)
 
 
-def test_phig_legs_by_hand_from_the_die_averages_without_within_die_deltas(separated):
+def _phig_legs_by_hand_from_the_die_averages_without_within_die_deltas(separated):
     # the long device's Vgs averaged over a die moves with the die's PHIG; its RMS over dies is the legs' RMS
     structures, found, _, zero, nominal = separated
     for index, polarity in ((0, "nfet"), (4, "pfet")):
@@ -61,12 +61,21 @@ def test_phig_legs_by_hand_from_the_die_averages_without_within_die_deltas(separ
 
 
 
-def test_the_bench_prints_its_figures_and_counts_every_sigma_stale_without_the_file(separated, tmp_path, capsys):
+def _the_bench_prints_its_figures_and_counts_every_sigma_stale_without_the_file(separated, folder, capsys, patch):
     from imsep import cli
 
+    patch.setattr(stage2, "extract", lambda flavour, stats: separated[1])
     assert cli.main(["separation", "--flavour", "R", "--stats", str(STATS), "--sigmas",
-                     str(tmp_path / "missing.toml")]) == 0
+                     str(folder / "missing.toml")]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert set(printed) == {"separation.d2d_error_pct", "separation.wid_error_pct", "separation.zero_wid_pct",
-                            "separation.stale_sigmas"}
-    assert printed["separation.stale_sigmas"] == "24"
+    assert set(printed) == {"d2d_error_pct", "wid_error_pct", "zero_wid_pct", "stale_sigmas"}
+    assert printed["stale_sigmas"] == "24"
+
+
+def test_separation_of_the_r_populations(separated, tmp_path, capsys, monkeypatch):
+    # one test, so that xdist separates the populations in one worker only
+    _within_phig_by_hand_from_the_long_reference_vgs(separated)
+    _linear_pair_variance_by_hand_from_the_fitted_sigmas(separated)
+    _phig_legs_by_hand_from_the_die_averages_without_within_die_deltas(separated)
+    _the_bench_prints_its_figures_and_counts_every_sigma_stale_without_the_file(separated, tmp_path, capsys,
+                                                                                 monkeypatch)

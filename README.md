@@ -23,7 +23,7 @@ Results are cached in `build/cache/` under a hash of the deck and of every file 
 
 `imsep population --flavour R` runs stage 2 for one flavour at TT and 25 C. It checks each matching circuit's operating point (on the nominal die, and on a die three sigmas fast in PHIG), measures every observable's sensitivity to every transistor's PHIG, U0, XL and EOT, checks that `copies` in `config/population.toml` is at least the K that the predicted spreads need, and simulates two populations of 100 dies (with and without within-die deltas) into `build/stats/R/`. It also simulates the Hessian of every observable over each structure's transistors and the die-level observables over the range of the die deltas, which the separation needs.
 
-`imsep separation --flavour R` separates both populations of a flavour and prints the three spec figures (`separation.d2d_error_pct`, `separation.wid_error_pct`, `separation.zero_wid_pct`) and `separation.stale_sigmas`, the count of sigmas that differ from `models/sigmas.toml` by more than one unit of their fourth digit (all of them when the file is missing). With `--write` it writes the flavours whose figures meet their bounds into `models/sigmas.toml`, and `--report reports/separation.md` writes the report from every flavour in `build/stats/`. `doc/matching.rst` describes the circuits and `doc/separation.rst` the separation.
+`imsep separation --flavour R` separates both populations of a flavour and prints the three figures of the spec rows (`d2d_error_pct`, `wid_error_pct`, `zero_wid_pct`, read by signoff as `separation.d2d_error_pct` and so on) and `stale_sigmas`, the count of sigmas that differ from `models/sigmas.toml` by more than one unit of their fourth digit (all of them when the file is missing). With `--write` it writes the flavours whose figures meet their bounds into `models/sigmas.toml`, and `--report reports/separation.md` writes the report from every flavour in `build/stats/`. `doc/matching.rst` describes the circuits and `doc/separation.rst` the separation.
 
 The corner cards in `models/` are ngspice model files for the R, L or SL cells. Include `models/asap7_R_ff_fit.pm` where the kit's `7nm_FF.pm` would go to simulate the R cells at the fitted FF corner. Only PHIG, U0, XL and EOT differ from the kit's TT card.
 
