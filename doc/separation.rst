@@ -85,5 +85,5 @@ Each worst fails on NaN. ``make release`` writes the flavours whose figures meet
 and stands in ``signoff/pending``. ``reports/separation.md`` has every recovered value.
 
 The planted fault ``tests/faults/die_delta_per_transistor.patch`` gives each transistor the die delta
-of another die. In a copy of the sources of 0e6f361 with the patch applied, the population without
-within-die deltas gave ``zero_wid_pct`` 186.5%. Signoff's faults check runs the same in CI.
+of another die. In signoff's faults check of the clean-clone CI run of c0ef2e6, the population without
+within-die deltas then gave ``zero_wid_pct`` 186.5%.

@@ -599,7 +599,8 @@ def solve_dies(averages, nominal, jacobian, noise_covariance, model=None, steps=
             newton = normal - np.einsum("di,ikl->dkl", weighted, curvature)
             definite = np.all(np.linalg.eigvalsh(newton) > 0, axis=1)
             normal[definite] = newton[definite]
-        change = np.linalg.solve(normal, np.einsum("dik,di->dk", whitened, residual)[..., None])[..., 0]
+        full = np.linalg.solve(normal, np.einsum("dik,di->dk", whitened, residual)[..., None])[..., 0]
+        change = full.copy()
         for _ in range(HALVINGS):
             trial = evaluated(deltas + change)
             worse = trial[2] > cost * (1 + 1e-12)
@@ -608,7 +609,10 @@ def solve_dies(averages, nominal, jacobian, noise_covariance, model=None, steps=
             change[worse] /= 2
         deltas = deltas + change
         predicted, residual, cost = evaluated(deltas)
-        if np.max(np.abs(change) / np.sqrt(np.diag(noise))) <= SOLVE_TOLERANCE:
+
+        # settled on the whole step, because a halved one can be short while the die is still far off
+        change = full
+        if np.max(np.abs(full) / np.sqrt(np.diag(noise))) <= SOLVE_TOLERANCE:
             break
     if steps > 1:
         share = np.abs(change) / np.sqrt(np.diag(noise))

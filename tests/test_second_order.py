@@ -143,3 +143,21 @@ def test_separation_of_a_quadratic_population_recovers_its_sigmas_where_the_firs
     _, worst_linear = separation.worst(separation.within_errors(linear.within.variances, planted))
     _, worst_second = separation.worst(separation.within_errors(result.within.variances, planted))
     assert worst_linear > 2 * worst_second
+
+
+def test_a_die_solve_whose_steps_only_shrink_is_not_taken_as_settled():
+    # slopes of the wrong sign: every step raises the misfit, so each is halved to nothing
+    jacobian = separation.die_jacobian(STRUCTURES, DIE_LEVEL)
+
+    class Backwards:
+        def __call__(self, deltas):
+            return deltas @ jacobian.T
+
+        def jacobian(self, deltas):
+            return np.repeat(-jacobian[None], len(deltas), axis=0)
+
+    truth = PLANTED.legs()[:, 0] * np.array([[1.0], [-0.5]])
+    noise = np.eye(len(DIE_LEVEL)) * 1e-8
+    with pytest.raises(SeparationError, match="had not converged"):
+        separation.solve_dies(truth @ jacobian.T, np.zeros(len(DIE_LEVEL)), jacobian, noise, Backwards(), steps=5,
+                              start=np.zeros((2, 8)))
