@@ -533,22 +533,23 @@ def structures(found, hessians=None):
     return built
 
 
-def read_hessians(path):
-    """Hessians from the JSON that imsep population writes, by (type, structure)."""
+def _read_arrays(path, name):
+    """{key split at "/": array} of one table of the JSON that imsep population writes."""
     try:
         data = json.loads(Path(path).read_text())
-        return {tuple(key.split("/")): np.array(value, dtype=float) for key, value in data["hessians"].items()}
+        return {tuple(key.split("/")): np.array(value, dtype=float) for key, value in data[name].items()}
     except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
-        raise spice.SimulationError(f"Hessians in {path} do not read ({error!r})") from None
+        raise spice.SimulationError(f"{name} in {path} do not read ({error!r})") from None
+
+
+def read_hessians(path):
+    """Hessians by (type, structure)."""
+    return _read_arrays(path, "hessians")
 
 
 def read_sensitivities(path):
-    """Sensitivities from the JSON that imsep population writes, as structures() takes them."""
-    try:
-        data = json.loads(Path(path).read_text())
-        return {tuple(key.split("/")): np.array(value, dtype=float) for key, value in data["sensitivities"].items()}
-    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
-        raise spice.SimulationError(f"sensitivities {path} do not read ({error!r})") from None
+    """Sensitivities as structures() takes them."""
+    return _read_arrays(path, "sensitivities")
 
 
 def die_observables():

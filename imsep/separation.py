@@ -566,7 +566,6 @@ def solve_dies(averages, nominal, jacobian, noise_covariance, model=None, steps=
         steps = steps or 1
     steps = steps or SOLVE_STEPS
     slopes = getattr(model, "jacobian", None)
-    curvature = model.curvature() if hasattr(model, "curvature") else None
     deltas = np.zeros((averages.shape[0], VARIABLES))
     if slopes is not None:
         # from the first-order solution, or a given one, so that each die ends in the minimum nearest to it
@@ -590,15 +589,9 @@ def solve_dies(averages, nominal, jacobian, noise_covariance, model=None, steps=
             predicted, residual, cost = evaluated(deltas)
             continue
 
-        # each die's own Newton step, halved where it would raise that die's weighted misfit
+        # each die's own Gauss-Newton step, halved where it would raise that die's weighted misfit
         whitened = np.einsum("ij,djk->dik", inverse_factor, slopes(deltas))
         normal = np.einsum("dik,dil->dkl", whitened, whitened)
-        if curvature is not None:
-            # the misfit's own curvature, where it leaves the matrix positive definite; Gauss-Newton elsewhere
-            weighted = residual @ inverse_factor
-            newton = normal - np.einsum("di,ikl->dkl", weighted, curvature)
-            definite = np.all(np.linalg.eigvalsh(newton) > 0, axis=1)
-            normal[definite] = newton[definite]
         full = np.linalg.solve(normal, np.einsum("dik,di->dk", whitened, residual)[..., None])[..., 0]
         change = full.copy()
         for _ in range(HALVINGS):
@@ -738,20 +731,15 @@ class Separation:
     legs: np.ndarray      # (8, 2) fast and slow legs
 
 
-def die_model(structures, die_observables, nominal, variances, surfaces=None):
-    """The die averages as a function of the die deltas (dies, 8), to second order where Hessians are given.
-
-    Each average is nominal + J d + 1/2 d'H d over the die delta set on every transistor, plus the mean that the
-    within-die deltas add, 1/2 sum_a H_aa s_a.
-    """
+def die_model(structures, die_observables, variances, surfaces):
+    """The die averages as a function of the die deltas (dies, 8): each type's response surface, plus the mean
+    that the within-die deltas add, 1/2 sum_a H_aa s_a."""
     places = _locate(structures, die_observables)
-    if surfaces is not None:
-        for structure, index in places:
-            if structure.polarity not in surfaces or \
-                    (structure.name, structure.observables[index]) not in surfaces[structure.polarity][1]:
-                raise SeparationError(f"no response surface gives {structure.name}/{structure.observables[index]}")
-        return _SurfaceModel(places, surfaces, variances)
-    return _DieModel(places, np.asarray(nominal, dtype=float), die_jacobian(structures, die_observables), variances)
+    for structure, index in places:
+        if structure.polarity not in surfaces or \
+                (structure.name, structure.observables[index]) not in surfaces[structure.polarity][1]:
+            raise SeparationError(f"no response surface gives {structure.name}/{structure.observables[index]}")
+    return _SurfaceModel(places, surfaces, variances)
 
 
 class ResponseSurface:
@@ -830,52 +818,13 @@ class _SurfaceModel:
         return slopes
 
 
-class _DieModel:
-    def __init__(self, places, nominal, jacobian, variances):
-        self.places, self.jacobian_at_zero = places, jacobian
-        self.offset = nominal + np.array([structure.mean_shift(variances)[index] for structure, index in places])
-
-    def __call__(self, deltas):
-        deltas = np.asarray(deltas, dtype=float)
-        values = self.offset + deltas @ self.jacobian_at_zero.T
-        for row, (structure, index) in enumerate(self.places):
-            if structure.hessian is not None:
-                spread = structure.spread_vector(deltas)
-                values[:, row] += 0.5 * np.einsum("da,ab,db->d", spread, structure.hessian[index], spread)
-        return values
-
-    def curvature(self):
-        """(n, 8, 8): second derivative of every die average in the die deltas, constant for this model."""
-        second = np.zeros((len(self.places), VARIABLES, VARIABLES))
-        count = len(PARAMETERS)
-        for row, (structure, index) in enumerate(self.places):
-            if structure.hessian is not None:
-                start = count * structure.type_index
-                hessian = structure.hessian[index]
-                for first in range(count):
-                    for other in range(count):
-                        second[row, start + first, start + other] = hessian[first::count, other::count].sum()
-        return second
-
-    def jacobian(self, deltas):
-        deltas = np.asarray(deltas, dtype=float)
-        slopes = np.repeat(self.jacobian_at_zero[None], len(deltas), axis=0)
-        for row, (structure, index) in enumerate(self.places):
-            if structure.hessian is not None:
-                moved = structure.spread_vector(deltas) @ structure.hessian[index]
-                start = len(PARAMETERS) * structure.type_index
-                for parameter in range(len(PARAMETERS)):
-                    slopes[:, row, start + parameter] += moved[:, parameter::len(PARAMETERS)].sum(axis=1)
-        return slopes
-
-
 def separate(per_copy, structures, die_observables, signs, nominal=None, model=None, surfaces=None):
     """Within-die variances, die deltas and legs from the observables of every die and copy.
 
-    With Hessians, the within-die fit needs the die deltas and the die solve needs the within-die variances,
-    so the two alternate until the die deltas move by less than SOLVE_TOLERANCE of their solve noise.
     surfaces, {type: (ResponseSurface, {(structure, observable): column})}, give the die averages over the whole
-    range of the die deltas in place of the Hessians' local quadratic.
+    range of the die deltas. With them the within-die fit needs the die deltas and the die solve needs the
+    within-die variances, so the two alternate until the die deltas move by less than SOLVE_TOLERANCE of their
+    solve noise. Without them the die averages are taken as linear (model, or J at zero by default).
     """
     covariances, dof = pooled_covariances(per_copy)
     copies = np.asarray(next(iter(per_copy.values()))).shape[1]
@@ -885,15 +834,15 @@ def separate(per_copy, structures, die_observables, signs, nominal=None, model=N
     signs = np.asarray(signs, dtype=float)
     if signs.shape != (len(POLARITIES), len(PARAMETERS)):
         raise SeparationError(f"fast directions must be a 2 by 4 array, not {signs.shape}")
-    second_order = any(structure.hessian is not None for structure in _by_name(structures).values())
+    second_order = surfaces is not None
 
     deltas = None
     for _ in range(PASSES):
         within = fit_within(covariances, structures, dof, deltas)
         noise_covariance = average_covariance(structures, die_observables, within.variances, copies, deltas)
-        if model is None and second_order:
+        if second_order:
             solved, noise = solve_dies(averages, nominal, jacobian, noise_covariance,
-                                       die_model(structures, die_observables, nominal, within.variances, surfaces),
+                                       die_model(structures, die_observables, within.variances, surfaces),
                                        start=deltas)
         else:
             solved, noise = solve_dies(averages, nominal, jacobian, noise_covariance, model)

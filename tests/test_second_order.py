@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from imsep import population, separation
+from imsep import matching, population, separation
 from imsep.separation import SeparationError, Structure, Transistor
 from test_separation import DIE_LEVEL, PLANTED, SIGNS, STRUCTURES
 
@@ -40,6 +40,27 @@ def quadratic_observables(structures, die, within, roles):
         found[structure.name] = deltas @ structure.gradient().T + 0.5 * np.einsum(
             "dka,iab,dkb->dki", deltas, structure.hessian, deltas)
     return found
+
+
+def surfaces_of(structures, die_level):
+    """Each type's die-level observables fitted over the die design, from the structures' own quadratics."""
+    by_name = {structure.name: structure for structure in structures}
+    design = matching.die_design()
+    surfaces = {}
+    for t, polarity in enumerate(population.POLARITIES):
+        deltas = np.zeros((len(design), 8))
+        deltas[:, 4 * t:4 * t + 4] = design
+        mine = [(name, observable) for name, observable in die_level if by_name[name].polarity == polarity]
+        columns = []
+        for name, observable in mine:
+            structure = by_name[name]
+            row = structure.observables.index(observable)
+            spread = structure.spread_vector(deltas)
+            columns.append(spread @ structure.gradient()[row]
+                           + 0.5 * np.einsum("da,ab,db->d", spread, structure.hessian[row], spread))
+        surfaces[polarity] = (separation.ResponseSurface(design, np.column_stack(columns)),
+                              {pair: column for column, pair in enumerate(mine)})
+    return surfaces
 
 
 def one(gradient=2.0, curvature=10.0, resolution=None):
@@ -112,8 +133,7 @@ def test_a_covariance_of_zero_fits_zero_within_the_resolution_and_fails_without_
 
 def test_die_model_slopes_match_differences():
     structures = with_hessians(STRUCTURES)
-    nominal = np.linspace(0.1, 0.3, len(DIE_LEVEL))
-    model = separation.die_model(structures, DIE_LEVEL, nominal, PLANTED.variances())
+    model = separation.die_model(structures, DIE_LEVEL, PLANTED.variances(), surfaces_of(structures, DIE_LEVEL))
     deltas = np.random.default_rng(7).standard_normal((3, 8)) * PLANTED.legs().mean(axis=1)
     steps = 1e-3 * PLANTED.legs().mean(axis=1)
     slopes = model.jacobian(deltas)
@@ -131,7 +151,8 @@ def test_separation_of_a_quadratic_population_recovers_its_sigmas_where_the_firs
     drawn = population.draw(planted, "R", roles, signs=SIGNS, study="second order")
     observables = quadratic_observables(structures, drawn.die, drawn.within, roles)
 
-    result = separation.separate(observables, structures, DIE_LEVEL, SIGNS)
+    result = separation.separate(observables, structures, DIE_LEVEL, SIGNS,
+                                 surfaces=surfaces_of(structures, DIE_LEVEL))
     predicted = separation.predict(structures, DIE_LEVEL, planted, planted.copies, planted.dies)
     for name, error in separation.within_errors(result.within.variances, planted).items():
         assert abs(error) < 3 * predicted[name].sd / predicted[name].planted, name
@@ -161,3 +182,37 @@ def test_a_die_solve_whose_steps_only_shrink_is_not_taken_as_settled():
     with pytest.raises(SeparationError, match="had not converged"):
         separation.solve_dies(truth @ jacobian.T, np.zeros(len(DIE_LEVEL)), jacobian, noise, Backwards(), steps=5,
                               start=np.zeros((2, 8)))
+
+
+def test_response_surface_of_a_quadratic_is_exact_off_its_points():
+    scale = np.array([0.05, 0.1, 3e-9, 0.3])
+    points = np.array(np.meshgrid(*[[-1.0, 0.0, 1.0]] * 4, indexing="ij")).reshape(4, -1).T * scale
+    rng = np.random.default_rng(2)
+    linear, square = rng.standard_normal(4), rng.standard_normal((4, 4))
+
+    def truth(deltas):
+        x = deltas / scale
+        return np.column_stack([1 + x @ linear + np.einsum("da,ab,db->d", x, square, x), x[:, 0] * x[:, 3]])
+
+    surface = separation.ResponseSurface(points, truth(points))
+    off = np.array([[0.37, -0.81, 0.55, 0.93], [-0.66, 0.12, -0.97, -0.28]]) * scale
+    np.testing.assert_allclose(surface(off), truth(off), rtol=1e-10, atol=1e-12)
+    assert np.max(surface.residual) < 1e-12
+
+    step = 1e-6 * scale
+    for index in range(4):
+        moved = np.zeros(4)
+        moved[index] = step[index]
+        difference = (truth(off + moved) - truth(off - moved)) / (2 * step[index])
+        np.testing.assert_allclose(surface.jacobian(off)[:, :, index], difference, rtol=1e-6, atol=1e-6 / scale[index])
+
+
+@pytest.mark.parametrize("points, values, message", [
+    (np.zeros((81, 3)), np.zeros((81, 1)), "must be"),
+    (np.ones((81, 4)), np.zeros((80, 1)), "must be"),
+    (np.full((81, 4), math.nan), np.zeros((81, 1)), "not finite"),
+    (np.vstack([np.eye(4), -np.eye(4)]), np.zeros((8, 1)), "do not determine"),
+])
+def test_response_surface_refuses_garbled_or_too_few_points(points, values, message):
+    with pytest.raises(SeparationError, match=message):
+        separation.ResponseSurface(points, values)
