@@ -214,8 +214,7 @@ def cmd_separation(args):
         stage2.write_separation(Path(args.stats) / flavour, found, figures, planted, stamp)
         result = found["population"]
         tables[flavour] = sigmas.table(result.within.sigmas, result.legs)
-        missed[flavour] = [f"{name} is {100 * value:.2f}% at {item}" for name, (item, value) in figures.items()
-                           if 100 * value > stage2.FIGURES[name][1]]
+        missed[flavour] = stage2.missed(figures)
         for name, (item, value) in figures.items():
             print(f"{flavour}: {name} {100 * value:.2f}% at {item}", file=sys.stderr)
             if name not in worst or value > worst[name][1]:
@@ -231,13 +230,20 @@ def cmd_separation(args):
             sigmas.write(args.sigmas, passed, stamp)
             print(f"wrote {', '.join(passed)} into {args.sigmas}", file=sys.stderr)
     else:
-        # a missing or unreadable file counts every sigma as stale, and the spec figures are still printed
+        # a missing or unreadable file, or a flavour it lacks, counts that flavour's every sigma as stale, and
+        # the spec figures are still printed
         try:
             committed = sigmas.read(args.sigmas)
-            changed = [line for flavour in flavours for line in sigmas.differences(tables[flavour], committed, flavour)]
         except sigmas.SigmasError as error:
             print(f"imsep: {error}", file=sys.stderr)
-            changed = [f"{flavour} {kind}" for flavour in flavours for kind in sigmas.names()]
+            committed = {}
+        changed = []
+        for flavour in flavours:
+            try:
+                changed += sigmas.differences(tables[flavour], committed, flavour)
+            except sigmas.SigmasError as error:
+                print(f"imsep: {error}", file=sys.stderr)
+                changed += [f"{flavour} {name}" for name in sigmas.names()]
         for line in changed:
             print(f"{args.sigmas}: {line}", file=sys.stderr)
     if args.report:

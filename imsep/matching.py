@@ -364,7 +364,24 @@ def _sample(index, falling):
     return ("up", index - falling + 1) if index >= falling - 1 else ("down", falling - 1 - index)
 
 
+def merged_pairs(results):
+    """Values of each die's (static, sweep) pair of decks, merged, from pool.run_decks results."""
+    merged = []
+    for index in range(0, len(results), 2):
+        values = dict(results[index][0])
+        values.update(results[index + 1][0])
+        merged.append(values)
+    return merged
+
+
 def _structure_observables(values, key, structure, where):
+    try:
+        return _read_structure(values, key, structure, where)
+    except KeyError as error:
+        raise spice.SimulationError(f"{where} {structure}: no {error.args[0]}") from None
+
+
+def _read_structure(values, key, structure, where):
     if structure == "reference":
         return np.array([values[f"{key}.reference.{name}"] for name in OBSERVABLES["reference"]])
     if structure == "cascode":
@@ -558,12 +575,7 @@ def die_observables():
 
 def _merged(results, found):
     """Values of each (static, sweep) pair of decks, keyed by parameter and sign."""
-    merged = {}
-    for index, (_, parameter, sign) in enumerate(found):
-        values = dict(results[2 * index][0])
-        values.update(results[2 * index + 1][0])
-        merged[(parameter, sign)] = values
-    return merged
+    return {(parameter, sign): values for (_, parameter, sign), values in zip(found, merged_pairs(results))}
 
 
 def measure_sensitivities(flavour, settings, jobs=None):
@@ -662,15 +674,14 @@ def _deck_observables(values, copies, number):
     """Observables of one deck's copies. A missing value or a lost fold is reported with its copy's move."""
     try:
         return observables(values, len(copies), [held for held, _ in copies])
-    except (KeyError, spice.SimulationError) as error:
+    except spice.SimulationError as error:
         text = str(error.args[0])
-        found = re.search(r"(nfet|pfet)(?:\.| copy )(\d+)", text)
+        found = re.search(r"(nfet|pfet) copy (\d+)", text)
         if not found or int(found.group(2)) >= len(copies):
             raise
         held, move = copies[int(found.group(2))]
         raise spice.SimulationError(f"Hessian deck {number + 1}, {found.group(1)} {'/'.join(held)} at "
-                                    f"{_describe(held[0], move)}: {'no ' if isinstance(error, KeyError) else ''}"
-                                    f"{text}") from None
+                                    f"{_describe(held[0], move)}: {text}") from None
 
 
 def _hessian(seen, centre, polarity, structure):
@@ -730,12 +741,7 @@ def measure_hessians(flavour, settings, jobs=None):
     found, layout = hessian_decks(flavour, settings)
     results = pool.run_decks([pair for deck_pair in found for pair in deck_pair], jobs,
                              label=f"{flavour} Hessians")
-    merged = []
-    for index in range(len(found)):
-        values = dict(results[2 * index][0])
-        values.update(results[2 * index + 1][0])
-        merged.append(values)
-    return hessians(merged, layout), sum(taken for _, taken in results)
+    return hessians(merged_pairs(results), layout), sum(taken for _, taken in results)
 
 
 # die-level response
@@ -767,9 +773,7 @@ def measure_die_response(flavour, settings, jobs=None):
                              label=f"{flavour} die response")
 
     values = {polarity: np.empty((len(design), len(DIE_OBSERVABLES))) for polarity in POLARITIES}
-    for number, group in enumerate(groups):
-        merged = dict(results[2 * number][0])
-        merged.update(results[2 * number + 1][0])
+    for group, merged in zip(groups, merged_pairs(results)):
         by_copy = observables(merged, len(group), [DIE_STRUCTURES] * len(group))
         for offset, index in enumerate(group):
             for polarity in POLARITIES:

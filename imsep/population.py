@@ -306,9 +306,7 @@ def simulate(flavour, population, structures, settings, jobs=None, label="popula
     per_copy = {structure.name: np.zeros((dies, copies, len(structure.observables))) for structure in structures}
     outside = []
     floor = matching.thermal_floor(matching.TEMPERATURE)
-    for die in range(dies):
-        values = dict(results[2 * die][0])
-        values.update(results[2 * die + 1][0])
+    for die, values in enumerate(matching.merged_pairs(results)):
         outside += [f"die {die} {key} = {1e3 * abs(value):.1f} mV" for key, value in values.items()
                     if ".vds." in key and abs(value) < floor]
         for copy, by_type in enumerate(matching.observables(values, copies)):

@@ -299,8 +299,15 @@ def write(path, summaries):
     config.write_whole(path, "\n".join(lines))
 
 
-FIGURES = {"d2d_error_pct": ("d2d_recovery", 20), "wid_error_pct": ("wid_recovery", 20),
-           "zero_wid_pct": ("zero_wid", 10)}
+FIGURES = {"d2d_error_pct": ("d2d_recovery", separation.RELATIVE_BOUND),
+           "wid_error_pct": ("wid_recovery", separation.RELATIVE_BOUND),
+           "zero_wid_pct": ("zero_wid", separation.ZERO_BOUND)}
+
+
+def missed(figures):
+    """Each figure of figures() past its bound, as a sentence."""
+    return [f"{name} is {100 * value:.2f}% at {item}" for name, (item, value) in figures.items()
+            if value > FIGURES[name][1]]
 
 
 def _sigma(value, variable):
@@ -313,8 +320,7 @@ def _sigma(value, variable):
 
 
 def _missed(summary):
-    return [name for name, (_, bound) in FIGURES.items()
-            if 100 * summary["separation"]["figures"][name]["value"] > bound]
+    return missed({name: (found["item"], found["value"]) for name, found in summary["separation"]["figures"].items()})
 
 
 def _separation_lines(summaries):

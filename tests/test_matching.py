@@ -292,7 +292,7 @@ def test_hessians_of_a_quadratic_are_exact_and_garbled_results_fail_by_name():
     assert np.abs(_scaled(found[("pfet", "linear")][0], "linear") - scaled).max() < 1e-12
 
     del results[1]["nfet.5.linear.lnpair"]
-    with pytest.raises(spice.SimulationError, match=r"deck 2, nfet linear at -N1/PHIG, -N2/XL: no nfet.5"):
+    with pytest.raises(spice.SimulationError, match=r"deck 2, nfet linear at -N1/PHIG, -N2/XL: nfet copy 5 linear: no nfet.5.linear.lnpair"):
         matching.hessians(results, layout)
     results, _ = _quadratic_results(scaled)
     results[0]["pfet.4.linear.lnpair"] = math.nan
@@ -300,3 +300,8 @@ def test_hessians_of_a_quadratic_are_exact_and_garbled_results_fail_by_name():
         matching.hessians(results, layout)
     with pytest.raises(ValueError, match="2 Hessian results for 4 decks"):
         matching.hessians(results[:2], layout)
+
+
+def test_observables_name_a_missing_value():
+    with pytest.raises(spice.SimulationError, match="nfet copy 0 reference: no nfet.0.reference.short.vgs"):
+        matching.observables({}, 1, [("reference",)])

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from imsep import devices, separation, stage2
+from imsep import devices, separation, sigmas, stage2
 
 STATS = devices.ROOT / "build" / "stats"
 
@@ -64,11 +64,23 @@ def _phig_legs_by_hand_from_the_die_averages_without_within_die_deltas(separated
 def _the_bench_prints_its_figures_and_counts_every_sigma_stale_without_the_file(separated, folder, capsys, patch):
     from imsep import cli
 
+    # the separation is given, so the bench writes its separation.json into folders of this test only
     patch.setattr(stage2, "extract", lambda flavour, stats: separated[1])
-    assert cli.main(["separation", "--flavour", "R", "--stats", str(STATS), "--sigmas",
+    for flavour in ("R", "L"):
+        (folder / flavour).mkdir()
+    assert cli.main(["separation", "--flavour", "R", "--stats", str(folder), "--sigmas",
                      str(folder / "missing.toml")]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert set(printed) == {"d2d_error_pct", "wid_error_pct", "zero_wid_pct", "stale_sigmas"}
+    assert printed["stale_sigmas"] == "24"
+
+    # a file that holds R alone: R is current, and only the 24 sigmas of the flavour it lacks are stale
+    result = separated[1]["population"]
+    sigmas.write(folder / "r_only.toml", {"R": sigmas.table(result.within.sigmas, result.legs)},
+                 {"command": "test", "commit": "none", "date": "none"})
+    assert cli.main(["separation", "--flavour", "R", "--flavour", "L", "--stats", str(folder), "--sigmas",
+                     str(folder / "r_only.toml")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed["stale_sigmas"] == "24"
 
 
