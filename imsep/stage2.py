@@ -225,12 +225,13 @@ def write(path, summaries):
     lines = ["# Stage 2: matching circuits and the virtual population", ""]
     lines += ["Every figure below comes from `imsep population` runs on this machine's ngspice, one a flavour, "
               "at TT and 25 C:", ""]
-    lines += ["| Flavour | Command | Commit | Date | ngspice seconds: sensitivities, populations |",
-              "|---|---|---|---|---|"]
+    lines += ["| Flavour | Command | Commit | Date | ngspice seconds: sensitivities, Hessians, die response, "
+              "populations |", "|---|---|---|---|---|"]
     for summary in summaries:
         run, spent = summary["run"], summary["ngspice_seconds"]
         lines.append(f"| {summary['flavour']} | `{run['command']}` | {run['commit']} | {run['date']} | "
-                     f"{spent['sensitivities']:.0f}, {spent['population'] + spent['zero_within']:.0f} |")
+                     f"{spent['sensitivities']:.0f}, {spent['hessians']:.0f}, {spent['die_response']:.0f}, "
+                     f"{spent['population'] + spent['zero_within']:.0f} |")
     lines += ["", "The ngspice seconds are those of each deck's own run, also where a rerun found it in the cache."]
 
     lines += ["", "## Structures", "",
