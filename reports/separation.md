@@ -2,11 +2,11 @@
 
 Every figure below comes from `imsep population` runs on this machine's ngspice, one a flavour, at TT and 25 C:
 
-| Flavour | Command | Commit | Date | ngspice seconds: sensitivities, populations |
+| Flavour | Command | Commit | Date | ngspice seconds: sensitivities, Hessians, die response, populations |
 |---|---|---|---|---|
-| R | `imsep population --flavour R` | 0e6f361 | 2026-12-21 | 13, 299 |
-| L | `imsep population --flavour L` | 0e6f361 | 2026-12-21 | 13, 234 |
-| SL | `imsep population --flavour SL` | 0e6f361 | 2026-12-21 | 13, 235 |
+| R | `imsep population --flavour R` | 0e6f361 | 2026-12-21 | 13, 91, 32, 299 |
+| L | `imsep population --flavour L` | 0e6f361 | 2026-12-21 | 13, 91, 33, 234 |
+| SL | `imsep population --flavour SL` | 0e6f361 | 2026-12-21 | 13, 88, 34, 235 |
 
 The ngspice seconds are those of each deck's own run, also where a rerun found it in the cache.
 
@@ -97,8 +97,8 @@ Both populations of each flavour are separated by `imsep separation`, which read
 
 | Flavour | Command | Commit | Date | d2d_recovery | wid_recovery | zero_wid |
 |---|---|---|---|---|---|---|
-| R | `imsep separation --flavour R --flavour L --flavour SL --write` | c28c419 | 2026-12-21 | 11.21% (population: pfet XL slow leg) | 7.01% (pfet XL within) | 6.42% (population: nfet EOT within) |
-| L | `imsep separation --flavour R --flavour L --flavour SL --write` | c28c419 | 2026-12-21 | 10.90% (population: pfet XL slow leg) | 8.83% (nfet XL within) | 3.98% (population: nfet EOT within) |
+| R | `imsep separation --flavour R --flavour L --flavour SL --write` | e050046 | 2026-12-21 | 11.21% (population: pfet XL slow leg) | 7.01% (pfet XL within) | 6.42% (population: nfet EOT within) |
+| L | `imsep separation --flavour R --flavour L --flavour SL --write` | e050046 | 2026-12-21 | 10.90% (population: pfet XL slow leg) | 8.83% (nfet XL within) | 3.98% (population: nfet EOT within) |
 
 SL misses a bound, so its sigmas are left out of models/sigmas.toml and of this report, and it stands in signoff/pending with its figures.
 
