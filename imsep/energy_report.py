@@ -6,7 +6,6 @@ import hashlib
 import inspect
 import io
 import json
-import sys
 import time
 from pathlib import Path
 
@@ -52,13 +51,33 @@ def longer_deck(setting, edge, point, probe, stretch, window, weak):
                          charges=[("far_charge", 0.0, LONGER * window)])
 
 
+def own_source(module):
+    """The functions and classes that a module defines, and its upper-case constants, as text in name order.
+
+    Import lines and the docstring are left out, so moving the module or changing its imports keeps every row
+    current.
+    """
+    parts = []
+    for name, value in sorted(vars(module).items()):
+        if inspect.isfunction(value) or inspect.isclass(value):
+            if value.__module__ == module.__name__:
+                try:
+                    parts.append(inspect.getsource(value))
+                except (OSError, TypeError) as error:
+                    raise EnergyReportError(f"{module.__name__}.{name}: no source to hash ({error})") from None
+        elif name.isupper() and not inspect.ismodule(value):
+            parts.append(f"{name} = {value!r}\n")
+    if not parts:
+        raise EnergyReportError(f"{module.__name__} defines no function or constant to hash")
+    return "".join(parts)
+
+
 @functools.lru_cache(maxsize=1)
 def rule_source():
     """The energy formulas, window rules and leakage reading live in Python, not in the decks, so their
-    source is hashed too."""
-    text = Path(energy.__file__).read_text() + Path(leakage.__file__).read_text()
-    this = sys.modules[__name__]
-    text += "".join(inspect.getsource(function) for function in (this.measure, this.longer_deck, this.added_pct))
+    functions and constants are hashed too."""
+    text = own_source(energy) + own_source(leakage)
+    text += "".join(inspect.getsource(function) for function in (measure, longer_deck, added_pct))
     return hashlib.sha256(text.encode()).hexdigest()
 
 

@@ -1,3 +1,4 @@
+import importlib.util
 import itertools
 import math
 
@@ -410,6 +411,45 @@ def test_a_changed_class_makes_a_row_stale(tmp_path, monkeypatch):
     monkeypatch.setattr(energy, "weak_nodes", lambda setting, edge: ["y"])
     assert all(problem.endswith("(class)") for problem in energy_report.problems(rows, lib))
     assert len(energy_report.problems(rows, lib)) == 2
+
+
+RULE_MODULE = """\"\"\"{doc}\"\"\"
+
+{imports}
+
+SHARE = {share}
+
+
+def settled(value):
+    return value < {bound}
+"""
+
+
+def _module(tmp_path, name, doc="Window rule.", imports="import math", share=0.01, bound="SHARE"):
+    path = tmp_path / f"{name}.py"
+    path.write_text(RULE_MODULE.format(doc=doc, imports=imports, share=share, bound=bound))
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_the_rule_source_leaves_out_imports_and_docstring_but_not_the_rule(tmp_path):
+    first = energy_report.own_source(_module(tmp_path, "rule_first"))
+    moved = _module(tmp_path, "rule_moved", doc="Window rule, moved.", imports="import math\nfrom imsep import kit")
+    assert energy_report.own_source(moved) == first
+    assert energy_report.own_source(_module(tmp_path, "rule_share", share=0.02)) != first
+    assert energy_report.own_source(_module(tmp_path, "rule_body", bound="2 * SHARE")) != first
+
+
+def test_a_module_with_no_rule_to_hash_fails(tmp_path):
+    path = tmp_path / "empty_rule.py"
+    path.write_text("import math\n")
+    spec = importlib.util.spec_from_file_location("empty_rule", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    with pytest.raises(energy_report.EnergyReportError, match="empty_rule"):
+        energy_report.own_source(module)
 
 
 def test_a_garbled_or_missing_row_file_fails(tmp_path):
