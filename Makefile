@@ -58,7 +58,7 @@ release: install
 
 # the kit median and arcs figures come from a fresh signoff run on the committed libraries
 reports: signoff
-	$(PYTHON) -m imsep.report --lib lib --out reports/nldm.md $(if $(PREVIOUS),--previous $(PREVIOUS),)
+	$(PYTHON) -m imsep.cells.report --lib lib --out reports/nldm.md $(if $(PREVIOUS),--previous $(PREVIOUS),)
 
 clean:
 	rm -rf build/runs build/lib build/signoff

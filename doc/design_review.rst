@@ -6,18 +6,17 @@ model cards, separates die-to-die from within-die variation with matching circui
 and writes NLDM and LVF Liberty for seven combinational cells in R, L and SL. Every
 number comes from our own ngspice runs of the kit's model cards and cell netlists.
 
-Only part of this is built so far. We have the simulation layer (the runner, cache
-and pool of ``imsep/spice.py`` and ``imsep/pool.py``), the kit netlist conversion
-(``imsep/kit.py``), cells and arcs (``imsep/cells.py`` and ``config/cells.toml``),
-NLDM characterisation with cell-centre point insertion (``imsep/nldm.py``), internal
-energy and leakage (``imsep/energy.py`` and ``imsep/leakage.py``) and the Liberty writer
-(``imsep/liberty.py``). They cover INVx1, BUFx8 and AOI22xp5 in R, L and SL at tt_25c
-and tt_125c. Stage 1, the corner extraction, is built too (``imsep/devices.py``,
-``imsep/corners.py`` and the corner cards in ``models/``). CI runs signoff, fits stage 1
-for R afresh and rebuilds the AO group in R at tt_25c. Separation, LVF, the rings,
-timed paths and the Yosys mapping are not built yet, so a finding
-that belongs to one of them names the open row of ``signoff/pending`` that stands
-for it until the part lands.
+Only part of this is built so far. We have the shared layer (the runner, cache and pool of
+``imsep/spice.py`` and ``imsep/pool.py``, and the kit netlist conversion of ``imsep/kit.py``),
+stage 1, the corner extraction (``imsep/corners/`` and the corner cards in ``models/``), stage 2,
+the matching circuits and the separation (``imsep/variation/`` and ``models/sigmas.toml``), and
+of stage 3 the cells and arcs, NLDM characterisation with cell-centre point insertion, internal
+energy and leakage, and the Liberty writer (``imsep/cells/``). They cover INVx1, BUFx8 and
+AOI22xp5 in R, L and SL at tt_25c and tt_125c. CI runs signoff, fits stage 1 for R afresh,
+simulates and separates the R populations and rebuilds the AO group in R at tt_25c. LVF, the
+rings, timed paths and the Yosys mapping are not built yet, so a finding that belongs to one of
+them names the open row of ``signoff/pending`` that stands for it until the part lands. The
+sections below name modules by the paths they had when each review was made.
 
 
 First review
@@ -1370,3 +1369,70 @@ within 0.4%), the derivative of the model covariance, the mean shift, the off-di
 formula, the 688 varied copies in 30 decks, the resolution values and the shunt's shift of the ln
 ratio. It did not check the release figures, the ngspice seconds, the rise of K or a faulted
 population in ngspice.
+
+
+Layout by stage (issue 26)
+--------------------------
+
+The package moved from one flat folder of 21 modules into one subpackage a stage, with the shared
+layer at the top:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Package
+     - Modules
+   * - ``imsep``
+     - ``kit``, ``spice``, ``pool``, ``config``, ``stamp`` (the commit and date that generated files
+       name, once in ``cli``), and ``cli``, which parses the arguments and calls one command of a stage
+   * - ``imsep.corners``
+     - ``devices``, ``extraction`` (was ``corners``), ``report`` (was ``corner_report``), ``commands``
+   * - ``imsep.variation``
+     - ``structures`` (the structure types, out of ``separation``), ``matching``, ``population``,
+       ``separation``, ``sigmas``, ``study`` and ``report`` (the two halves of ``stage2``), ``commands``
+   * - ``imsep.cells``
+     - ``logic`` (was ``cells``), ``stimulus``, ``nldm``, ``energy``, ``leakage``, ``liberty``,
+       ``energy_window`` (was ``energy_report``), ``report``, ``commands``
+
+No deck, library, corner card, sigma or report value changed. The R sample's 2634 transients
+were all found in a cache that the layout before the move had filled, and the library they gave
+differs from ``lib/imsep_AO_R_tt_0p70v_25c.lib`` only in the command of its first line, which
+names one corner where the release named two.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E28
+     - ``matching`` took its structure types from ``separation``, ``separation`` took names from
+       ``population``, and ``population`` took decks from ``matching``, so the three imported
+       each other in a circle, two of them from inside functions.
+     - low
+     - ``Structure``, ``Transistor``, the parameter names and the error type live in
+       ``imsep/variation/structures.py``, which imports only stage 1. Every other import is at
+       the top of its module. A stage imports the shared layer and earlier stages only.
+     - ``test_package_keeps_its_layout`` in ``tests/test_layout.py``, which walks every import
+       of the package (inside functions too) and fails on a circle, on an import of a later stage
+       or of ``cli``, on a module that belongs to no layer and on more than nine modules at the
+       top. Its own cases cover circles of two and three modules, both orders of every pair of
+       stages, a tenth top-level module and a file that does not parse.
+   * - E29
+     - Each energy-window row's digest hashed the whole text of ``energy.py`` and
+       ``leakage.py``, so one changed import line made all 168 rows stale, and the fault patches
+       named the old paths, which signoff would count as an error, not a catch.
+     - high
+     - The digest hashes the source of every function and class that the two modules define and
+       the value of every upper-case constant, not the import lines or the docstring. The rows
+       were written again once at 0fc9023 by ``imsep energy-window`` on every group, flavour and
+       corner, and only their digests and commit changed. The patches moved in the same commit as
+       their modules.
+     - ``test_the_rule_source_leaves_out_imports_and_docstring_but_not_the_rule`` and
+       ``test_a_module_with_no_rule_to_hash_fails``, ``test_every_committed_library_has_current_rows``
+       on the moved tree, and both ``[[fault]]`` entries, caught by the same rows with the same
+       figures as before the move.

@@ -9,8 +9,8 @@ lost, so the schematics below are our own reading of that text. Every structure 
 devices of one fin, in an nfet version and a pfet version mirrored below ground, at TT and 25 C.
 
 Each transistor of a copy gets a model card of its own, the kit's TT card with PHIG, U0, XL and EOT
-replaced (``imsep.matching.copy_cards``). A deck therefore carries one card per varied transistor, and
-a transistor with no delta uses the nominal card.
+replaced (``imsep.variation.matching.copy_cards``). A deck therefore carries one card per varied
+transistor, and a transistor with no delta uses the nominal card.
 
 Structures
 ----------

@@ -9,6 +9,8 @@ from pathlib import Path
 
 from imsep import kit
 
+ROOT = Path(__file__).resolve().parent.parent
+
 # the writer's own units, which the header must state
 UNITS = {"time": "1ps", "capacitance": [1, "ff"], "voltage": "1V", "current": "1mA", "leakage_power": "1pW",
          "pulling_resistance": "1kohm"}

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from conftest import written_libraries
-from imsep import nldm
+from imsep.cells import nldm
 from test_liberty import INSERTED, LOADS, SLEWS, fake_result, write_fake
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -2,13 +2,13 @@ import itertools
 
 import pytest
 
-from imsep import cells
+from imsep.cells import logic
 
 PINS = ["A", "B", "C"]
 
 
 def truth(text):
-    predicate = cells.compile_function(text, PINS)
+    predicate = logic.compile_function(text, PINS)
     return [predicate(dict(zip(PINS, levels))) for levels in itertools.product((0, 1), repeat=3)]
 
 
@@ -43,8 +43,8 @@ def test_function_truth_table(text, rule):
 
 @pytest.mark.parametrize("text", ["A &", "(A", "A)", "A B", "A & Z", "A + B", "!", "", "   "])
 def test_garbled_function(text):
-    with pytest.raises(cells.CellError):
-        cells.compile_function(text, PINS)
+    with pytest.raises(logic.CellError):
+        logic.compile_function(text, PINS)
 
 
 # side states and timing groups
@@ -62,7 +62,7 @@ COUNTS = {
 
 @pytest.fixture(scope="module")
 def library():
-    return cells.load()
+    return logic.load()
 
 
 def test_library_holds_the_seven_cells(library):
@@ -89,22 +89,22 @@ def test_xor_groups_carry_conditions(library):
 # configuration errors
 
 def test_missing_configuration(tmp_path):
-    with pytest.raises(cells.CellError, match="missing"):
-        cells.load(tmp_path / "cells.toml")
+    with pytest.raises(logic.CellError, match="missing"):
+        logic.load(tmp_path / "cells.toml")
 
 
 def test_entry_without_group(tmp_path):
     path = tmp_path / "cells.toml"
     path.write_text('[INVx1]\nports = ["VSS", "VDD", "A", "Y"]\nfunctions = { Y = "!A" }\n')
-    with pytest.raises(cells.CellError, match="group"):
-        cells.load(path)
+    with pytest.raises(logic.CellError, match="group"):
+        logic.load(path)
 
 
 def test_entry_without_load_scale(tmp_path):
     path = tmp_path / "cells.toml"
     path.write_text('[INVx1]\ngroup = "INVBUF"\nports = ["VSS", "VDD", "A", "Y"]\nfunctions = { Y = "!A" }\n')
-    with pytest.raises(cells.CellError, match="load_scale"):
-        cells.load(path)
+    with pytest.raises(logic.CellError, match="load_scale"):
+        logic.load(path)
 
 
 @pytest.mark.parametrize("scale", ["0", "-1", '"8"', "true"])
@@ -112,8 +112,8 @@ def test_load_scale_must_be_a_positive_number(tmp_path, scale):
     path = tmp_path / "cells.toml"
     path.write_text(f'[BUFx8]\ngroup = "INVBUF"\nload_scale = {scale}\nports = ["VSS", "VDD", "A", "Y"]\n'
                     'functions = { Y = "A" }\n')
-    with pytest.raises(cells.CellError, match=f"{path}.*load_scale"):
-        cells.load(path)
+    with pytest.raises(logic.CellError, match=f"{path}.*load_scale"):
+        logic.load(path)
 
 
 def test_load_index_scales_the_x1_index(library):

@@ -3,7 +3,8 @@ import re
 
 import pytest
 
-from imsep import devices, kit, spice
+from imsep import kit, spice
+from imsep.corners import devices
 
 # 100 nA x Weff/L of the TT card: 3 x (2 x 32 + 6.5) nm / 20 nm
 THRESHOLD_CURRENT = 100e-9 * 3 * (2 * 32e-9 + 6.5e-9) / 20e-9

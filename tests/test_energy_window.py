@@ -5,8 +5,9 @@ import math
 import pytest
 
 from conftest import CASES, ROOT, listed_misses
-from imsep import cells, energy, energy_report, kit, leakage, nldm, spice
-from imsep.cells import SideState
+from imsep import kit, spice
+from imsep.cells import energy, energy_window, leakage, logic, nldm
+from imsep.cells.logic import SideState
 
 SLEW = 5.0
 VDD = 0.7
@@ -15,7 +16,7 @@ REPORT = ROOT / "reports" / "energy_window.csv"
 
 def setting_of(base, flavour="R", corner_name="tt_25c"):
     config = nldm.settings()
-    return nldm.Setting(cells.load()[base], flavour, nldm.corner(corner_name, config), config["supply"]["vdd"])
+    return nldm.Setting(logic.load()[base], flavour, nldm.corner(corner_name, config), config["supply"]["vdd"])
 
 
 def edges_of(cell):
@@ -341,33 +342,33 @@ def test_charge_after_a_weak_window_within_3_ns_is_small_or_listed(build, record
 
 def test_the_ci_sample_matrix_equals_its_committed_rows(build):
     setting = setting_of("AOI22xp5")
-    rows = energy_report.measure(setting.cell, "R", "tt_25c")
-    committed = energy_report.read(REPORT)
+    rows = energy_window.measure(setting.cell, "R", "tt_25c")
+    committed = energy_window.read(REPORT)
     differ = []
     for row in rows:
-        old = committed.get(energy_report.key_of(row))
+        old = committed.get(energy_window.key_of(row))
         if old is None:
-            differ.append(f"missing {' '.join(energy_report.key_of(row))}")
+            differ.append(f"missing {' '.join(energy_window.key_of(row))}")
             continue
         for name in ("hold", "weak_nodes", "stretch", "window_ps", "energy_fj", "longer_fj", "added_pct",
                      "held_error_mv", "digest"):
             if row[name] != old[name]:
-                differ.append(f"{' '.join(energy_report.key_of(row))} {name}: {row[name]} against {old[name]}")
+                differ.append(f"{' '.join(energy_window.key_of(row))} {name}: {row[name]} against {old[name]}")
     assert not differ, "\n".join(differ)
 
     # every driven state holds four times its window, every weak one has its held nodes settled
-    assert energy_report.failures({energy_report.key_of(row): row for row in rows}, setting.vdd) == []
+    assert energy_window.failures({energy_window.key_of(row): row for row in rows}, setting.vdd) == []
     weak = [row for row in rows if row["hold"] == "weak"]
     assert len(weak) == 18
     assert all(float(row["held_error_mv"]) <= 1e3 * energy.HELD_SHARE * VDD for row in weak)
 
 
 def test_every_committed_library_has_current_rows():
-    assert energy_report.problems(energy_report.read(REPORT), ROOT / "lib") == []
+    assert energy_window.problems(energy_window.read(REPORT), ROOT / "lib") == []
 
 
 def test_committed_rows_that_fail_their_rule_are_the_listed_ones():
-    failed = {"/".join(key) for key in energy_report.failures(energy_report.read(REPORT), VDD)}
+    failed = {"/".join(key) for key in energy_window.failures(energy_window.read(REPORT), VDD)}
     assert failed == listed_misses("energy_window")
 
 
@@ -376,12 +377,12 @@ def one_library(tmp_path, name, cell):
     lib = tmp_path / "lib"
     lib.mkdir()
     (lib / f"{name}.json").write_text(f'{{"cells": [{{"cell": "{cell}", "corner": "tt_25c"}}]}}')
-    return {key: row for key, row in energy_report.read(REPORT).items() if key[:2] == (cell, "tt_25c")}, lib
+    return {key: row for key, row in energy_window.read(REPORT).items() if key[:2] == (cell, "tt_25c")}, lib
 
 
 def _row_file(tmp_path, rows, lines=None):
     path = tmp_path / "energy_window.csv"
-    energy_report.write(path, rows)
+    energy_window.write(path, rows)
     if lines is not None:
         path.write_text("\n".join(lines(path.read_text().splitlines())) + "\n")
     return path
@@ -390,27 +391,27 @@ def _row_file(tmp_path, rows, lines=None):
 def test_a_missing_or_stale_row_is_found(tmp_path):
     rows, lib = one_library(tmp_path, "imsep_AO_R_tt_0p70v_25c", "AOI22xp5_ASAP7_75t_R")
     key = next(iter(rows))
-    assert energy_report.problems(rows, lib) == []
+    assert energy_window.problems(rows, lib) == []
 
     missing = {other: row for other, row in rows.items() if other != key}
-    assert energy_report.problems(missing, lib) == [f"missing: {' '.join(key)}"]
+    assert energy_window.problems(missing, lib) == [f"missing: {' '.join(key)}"]
     stale = {**rows, key: dict(rows[key], probe_delay_ps=repr(float(rows[key]["probe_delay_ps"]) * 1.001))}
-    assert energy_report.problems(stale, lib) == [f"stale: {' '.join(key)}"]
+    assert energy_window.problems(stale, lib) == [f"stale: {' '.join(key)}"]
     stretched = {**rows, key: dict(rows[key], stretch="2")}
-    assert energy_report.problems(stretched, lib) == [f"stale: {' '.join(key)}"]
+    assert energy_window.problems(stretched, lib) == [f"stale: {' '.join(key)}"]
 
 
 def test_a_changed_transient_option_makes_every_row_stale(tmp_path, monkeypatch):
     rows, lib = one_library(tmp_path, "imsep_INVBUF_R_tt_0p70v_25c", "INVx1_ASAP7_75t_R")
     monkeypatch.setattr(spice, "TRANSIENT", spice.TRANSIENT.replace("reltol=1e-4", "reltol=1e-5"))
-    assert len(energy_report.problems(rows, lib)) == len(rows) == 2
+    assert len(energy_window.problems(rows, lib)) == len(rows) == 2
 
 
 def test_a_changed_class_makes_a_row_stale(tmp_path, monkeypatch):
     rows, lib = one_library(tmp_path, "imsep_INVBUF_R_tt_0p70v_25c", "INVx1_ASAP7_75t_R")
     monkeypatch.setattr(energy, "weak_nodes", lambda setting, edge: ["y"])
-    assert all(problem.endswith("(class)") for problem in energy_report.problems(rows, lib))
-    assert len(energy_report.problems(rows, lib)) == 2
+    assert all(problem.endswith("(class)") for problem in energy_window.problems(rows, lib))
+    assert len(energy_window.problems(rows, lib)) == 2
 
 
 RULE_MODULE = """\"\"\"{doc}\"\"\"
@@ -435,11 +436,11 @@ def _module(tmp_path, name, doc="Window rule.", imports="import math", share=0.0
 
 
 def test_the_rule_source_leaves_out_imports_and_docstring_but_not_the_rule(tmp_path):
-    first = energy_report.own_source(_module(tmp_path, "rule_first"))
+    first = energy_window.own_source(_module(tmp_path, "rule_first"))
     moved = _module(tmp_path, "rule_moved", doc="Window rule, moved.", imports="import math\nfrom imsep import kit")
-    assert energy_report.own_source(moved) == first
-    assert energy_report.own_source(_module(tmp_path, "rule_share", share=0.02)) != first
-    assert energy_report.own_source(_module(tmp_path, "rule_body", bound="2 * SHARE")) != first
+    assert energy_window.own_source(moved) == first
+    assert energy_window.own_source(_module(tmp_path, "rule_share", share=0.02)) != first
+    assert energy_window.own_source(_module(tmp_path, "rule_body", bound="2 * SHARE")) != first
 
 
 def test_a_module_with_no_rule_to_hash_fails(tmp_path):
@@ -448,23 +449,23 @@ def test_a_module_with_no_rule_to_hash_fails(tmp_path):
     spec = importlib.util.spec_from_file_location("empty_rule", path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    with pytest.raises(energy_report.EnergyReportError, match="empty_rule"):
-        energy_report.own_source(module)
+    with pytest.raises(energy_window.EnergyReportError, match="empty_rule"):
+        energy_window.own_source(module)
 
 
 def test_a_garbled_or_missing_row_file_fails(tmp_path):
-    rows = energy_report.read(REPORT)
-    with pytest.raises(energy_report.EnergyReportError, match="missing"):
-        energy_report.read(tmp_path / "absent.csv")
+    rows = energy_window.read(REPORT)
+    with pytest.raises(energy_window.EnergyReportError, match="missing"):
+        energy_window.read(tmp_path / "absent.csv")
     cut = _row_file(tmp_path, rows, lambda lines: lines[:-1] + [lines[-1].rsplit(",", 3)[0]])
-    with pytest.raises(energy_report.EnergyReportError, match="fields"):
-        energy_report.read(cut)
+    with pytest.raises(energy_window.EnergyReportError, match="fields"):
+        energy_window.read(cut)
     repeated = _row_file(tmp_path, rows, lambda lines: lines + [lines[-1]])
-    with pytest.raises(energy_report.EnergyReportError, match="repeats"):
-        energy_report.read(repeated)
+    with pytest.raises(energy_window.EnergyReportError, match="repeats"):
+        energy_window.read(repeated)
     renamed = _row_file(tmp_path, rows, lambda lines: [lines[0], lines[1].replace("digest", "hash")] + lines[2:])
-    with pytest.raises(energy_report.EnergyReportError, match="columns"):
-        energy_report.read(renamed)
+    with pytest.raises(energy_window.EnergyReportError, match="columns"):
+        energy_window.read(renamed)
 
 
 @pytest.mark.parametrize("hold, added, held_mv, fails", [
@@ -473,7 +474,7 @@ def test_a_garbled_or_missing_row_file_fails(tmp_path):
 ])
 def test_failures_just_past_each_limit(hold, added, held_mv, fails):
     rows = {("c",): {"hold": hold, "added_pct": added, "held_error_mv": held_mv}}
-    assert (energy_report.failures(rows, VDD) == [("c",)]) == fails
+    assert (energy_window.failures(rows, VDD) == [("c",)]) == fails
 
 
 # energy of the first-stage charge and of unequal leakage

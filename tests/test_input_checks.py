@@ -3,7 +3,8 @@ import re
 import pytest
 
 from conftest import CASES, ROOT
-from imsep import cells, cli, config, nldm, pool
+from imsep import cli, config, pool
+from imsep.cells import logic, nldm
 
 CELLS = ROOT / "config" / "cells.toml"
 LIBERTY = ROOT / "config" / "liberty.toml"
@@ -126,8 +127,8 @@ CELL_EDITS = {
 def test_garbled_cell_configuration(no_runs, capsys, tmp_path, name):
     old, new, word = CELL_EDITS[name]
     path = edited(tmp_path, CELLS, old, new)
-    with pytest.raises(cells.CellError, match=re.escape(word)):
-        cells.load(path)
+    with pytest.raises(logic.CellError, match=re.escape(word)):
+        logic.load(path)
     refused(capsys, INVERTER + ["--cell-config", str(path), "--out", str(tmp_path)], path, "INVx1", word)
 
 

@@ -6,7 +6,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from conftest import written_libraries
-from imsep import cells, liberty, nldm
+from imsep.cells import liberty, logic, nldm
 
 
 SLEWS = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
@@ -18,7 +18,7 @@ INSERTED = ([5.0, 10.0, 20.0, 40.0, 80.0, 120.0, 160.0, 320.0],
 def fake_result(base, slews=(5.0, 20.0, 320.0), loads=(0.72, 2.88, 11.52, 46.08), inserted=None):
     """A result with made-up tables; inserted maps (group index, edge) to a table's own (slews, loads)."""
     config = nldm.settings()
-    cell = cells.load()[base]
+    cell = logic.load()[base]
     setting = nldm.Setting(cell, "R", nldm.corner("tt_25c", config), config["supply"]["vdd"])
     groups = []
     energy = {}

@@ -8,7 +8,8 @@ import pytest
 from liberty.parser import parse_liberty
 
 from conftest import written_libraries
-from imsep import cells, kit, nldm
+from imsep import kit
+from imsep.cells import logic, nldm
 
 
 
@@ -35,9 +36,9 @@ def kit_load_index(base, flavour, group):
 
 
 @pytest.mark.parametrize("flavour", list(kit.FLAVOURS))
-@pytest.mark.parametrize("base", list(cells.load()))
+@pytest.mark.parametrize("base", list(logic.load()))
 def test_configured_index_is_the_kit_s(base, flavour):
-    cell = cells.load()[base]
+    cell = logic.load()[base]
     index, largest = kit_load_index(base, flavour, cell.group)
     assert cell.load_index(nldm.settings()["index"]["load_ff"]) == index
     assert index[-1] == largest
@@ -54,7 +55,7 @@ def test_written_index_of_every_cell_is_the_kit_s():
         for group in library.get_groups("cell"):
             name = str(group.args[0]).strip('"')
             base, flavour = name.split("_ASAP7_75t_")
-            index, largest = kit_load_index(base, flavour, cells.load()[base].group)
+            index, largest = kit_load_index(base, flavour, logic.load()[base].group)
             for pin in group.get_groups("pin"):
                 if pin["direction"] != "output":
                     continue

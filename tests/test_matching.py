@@ -5,8 +5,10 @@ import numpy as np
 import pytest
 
 from conftest import listed_misses
-from imsep import devices, kit, matching, population, spice, stage2
-from imsep.population import PopulationError
+from imsep import kit, spice
+from imsep.corners import devices
+from imsep.variation import matching, population, report, study
+from imsep.variation.population import PopulationError
 
 
 @pytest.fixture(scope="module")
@@ -164,17 +166,17 @@ def test_vgs_at_iin_moves_one_for_one_with_phig(build, settings):
 
 def test_report_needs_a_summary_and_a_readable_one(tmp_path):
     with pytest.raises(PopulationError, match="no stage-2 summary"):
-        stage2.write(tmp_path / "separation.md", [])
+        report.write(tmp_path / "separation.md", [])
     (tmp_path / "R").mkdir()
     (tmp_path / "R" / "summary.json").write_text("{not json")
     with pytest.raises(PopulationError, match="does not read"):
-        stage2.summaries(tmp_path)
+        report.summaries(tmp_path)
     (tmp_path / "R" / "summary.json").write_text(json.dumps({"flavour": "R"}))
-    assert stage2.summaries(tmp_path) == [{"flavour": "R"}]
+    assert report.summaries(tmp_path) == [{"flavour": "R"}]
 
 
 def test_operating_points_on_a_die_three_sigma_fast_are_the_listed_misses(build, settings, record_property):
-    spread = stage2.three_sigma_phig(population.settings())
+    spread = study.three_sigma_phig(population.settings())
     assert spread == pytest.approx(3 * math.hypot(0.015, 0.015))
     failed, lines = set(), []
     for flavour in ("R", "L", "SL"):

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from imsep import cells, energy, leakage, nldm, spice
+from imsep import spice
+from imsep.cells import energy, leakage, logic, nldm
 
 SLEWS = [5.0, 20.0, 80.0, 320.0]
 LOADS = [0.72, 2.88, 11.52]
@@ -174,7 +175,7 @@ def test_unknown_corner_is_an_error():
 def test_chosen_step_is_within_one_percent_of_a_tenth_of_it(tmp_path, monkeypatch):
     monkeypatch.setenv("IMSEP_BUILD", str(tmp_path))
     config = nldm.settings()
-    cell = cells.load()["AOI22xp5"]
+    cell = logic.load()["AOI22xp5"]
     setting = nldm.Setting(cell, "R", nldm.corner("tt_125c", config), config["supply"]["vdd"])
     state = cell.side_states()[0]
     points = [(5.0, 0.72), (20.0, 2.88), (320.0, 46.08)]
@@ -195,7 +196,7 @@ def test_chosen_step_is_within_one_percent_of_a_tenth_of_it(tmp_path, monkeypatc
 
 def _inverter_setting():
     config = nldm.settings()
-    cell = cells.load()["INVx1"]
+    cell = logic.load()["INVx1"]
     return nldm.Setting(cell, "R", nldm.corner("tt_25c", config), config["supply"]["vdd"])
 
 
@@ -376,7 +377,7 @@ def test_flat_tables_that_differ_by_output_edge_insert_no_point(monkeypatch):
     # miss by 20 ps and get a point
     monkeypatch.setattr(nldm.pool, "run_decks", _flat_by_output_edge)
     monkeypatch.setattr(nldm.leakage, "measure", lambda setting, jobs: [({"A": 0}, 1.0), ({"A": 1}, 1.0)])
-    result = nldm.characterise(cells.load()["INVx1"], "R", "tt_25c", jobs=1)
+    result = nldm.characterise(logic.load()["INVx1"], "R", "tt_25c", jobs=1)
     assert result.inserted == [] and result.centre_misses == []
     tables = result.groups[0][1]
     assert tables["rise"].delay.min() == tables["rise"].delay.max() == pytest.approx(10.0)

@@ -2,14 +2,15 @@ import pytest
 from joblib import Parallel, delayed
 
 from conftest import listed_misses
-from imsep import cells, kit, leakage, nldm, pool, spice, stimulus
+from imsep import kit, pool, spice
+from imsep.cells import leakage, logic, nldm, stimulus
 
 
 @pytest.mark.parametrize("corner_name", ["tt_25c", "tt_125c"])
 @pytest.mark.parametrize("flavour", ["R", "L", "SL"])
 def test_every_input_state_of_every_cell_settles(build, flavour, corner_name):
     config = nldm.settings()
-    for cell in cells.load().values():
+    for cell in logic.load().values():
         setting = nldm.Setting(cell, flavour, nldm.corner(corner_name, config), config["supply"]["vdd"])
         powers = leakage.measure(setting, jobs=None)
         assert len(powers) == 2 ** len(cell.inputs)
@@ -18,7 +19,7 @@ def test_every_input_state_of_every_cell_settles(build, flavour, corner_name):
 
 def test_fa_stalled_state_of_the_first_review_converges(build):
     config = nldm.settings()
-    cell = cells.load()["FAx1"]
+    cell = logic.load()["FAx1"]
     setting = nldm.Setting(cell, "R", nldm.corner("tt_25c", config), config["supply"]["vdd"])
     deck, expected = leakage.deck(setting, {"A": 0, "B": 1, "CI": 0})
     assert ".ic v(xdut." in deck
@@ -45,7 +46,7 @@ def _starts(setting, edge, build):
 @pytest.mark.parametrize("corner_name", ["tt_25c", "tt_125c"])
 def test_full_adder_arc_decks_start_except_the_listed_states(build, corner_name):
     config = nldm.settings()
-    cell = cells.load()["FAx1"]
+    cell = logic.load()["FAx1"]
     setting = nldm.Setting(cell, "R", nldm.corner(corner_name, config), config["supply"]["vdd"])
     edges = [nldm.Edge(state, input_edge) for state in cell.side_states() for input_edge in ("rise", "fall")]
     started = Parallel(n_jobs=pool.cores(), backend="loky")(delayed(_starts)(setting, edge, build) for edge in edges)

@@ -5,8 +5,9 @@ import tomllib
 import numpy as np
 import pytest
 
-from imsep import config, population
-from imsep.separation import Structure, Transistor
+from imsep import config
+from imsep.variation import population
+from imsep.variation.structures import Structure, Transistor
 
 
 @pytest.fixture(scope="module")

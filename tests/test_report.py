@@ -2,7 +2,8 @@ import json
 
 import pytest
 
-from imsep import cli, report
+from imsep import cli
+from imsep.cells import report
 
 
 def signoff_report(path, figures=None, arcs=True):

@@ -4,8 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from imsep import matching, population, separation
-from imsep.separation import SeparationError, Structure, Transistor
+from imsep.variation import matching, population, separation
+from imsep.variation.structures import SeparationError, Structure, Transistor
 from test_separation import DIE_LEVEL, PLANTED, SIGNS, STRUCTURES
 
 CURVATURE = 0.2     # second-order variance about 2% of the first-order one on every observable

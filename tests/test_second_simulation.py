@@ -2,7 +2,8 @@ import re
 
 import pytest
 
-from imsep import cells, kit, leakage, nldm, spice
+from imsep import kit, spice
+from imsep.cells import leakage, logic, nldm
 
 VDD = 0.7
 
@@ -10,7 +11,7 @@ VDD = 0.7
 @pytest.fixture
 def inverter():
     config = nldm.settings()
-    return nldm.Setting(cells.load()["INVx1"], "R", nldm.corner("tt_25c", config), VDD)
+    return nldm.Setting(logic.load()["INVx1"], "R", nldm.corner("tt_25c", config), VDD)
 
 
 def point(setting, input_edge, slew, load):
@@ -49,7 +50,7 @@ def test_rising_supply_charge_is_the_load_charge_and_a_little_more(build, invert
 
 def test_ground_side_leakage_ignores_the_kit_s_milliohm_parasitics(build):
     config = nldm.settings()
-    setting = nldm.Setting(cells.load()["OAI211xp5"], "R", nldm.corner("tt_25c", config), VDD)
+    setting = nldm.Setting(logic.load()["OAI211xp5"], "R", nldm.corner("tt_25c", config), VDD)
     state = {"A2": 1, "A1": 1, "B": 0, "C": 0}
     deck, expected = leakage.deck(setting, state)
     raised, count = re.subn(r"^(r\S+ \S+ \S+) 1e-05\b", r"\1 1e-03", deck, flags=re.M | re.I)
@@ -67,7 +68,7 @@ def test_ground_side_leakage_ignores_the_kit_s_milliohm_parasitics(build):
 def test_internal_energy_agrees_with_ammeters_on_supply_and_load(build, deck, base, flavour, corner_name, slew, load,
                                                                  step):
     config = nldm.settings()
-    cell = cells.load()[base]
+    cell = logic.load()[base]
     setting = nldm.Setting(cell, flavour, nldm.corner(corner_name, config), VDD)
     runner = nldm.Runner(setting, 2, leakage.by_state(cell, leakage.measure(setting, 2)))
     edges = [nldm.Edge(cell.side_states()[0], input_edge) for input_edge in ("rise", "fall")]

@@ -7,8 +7,8 @@ import pytest
 from scipy import integrate
 
 from conftest import CASES
-from imsep import matching, population, separation
-from imsep.separation import SeparationError, Structure, Transistor
+from imsep.variation import matching, population, separation
+from imsep.variation.structures import SeparationError, Structure, Transistor
 
 # Synthetic nfet sensitivities per SI unit of PHIG (V), U0 and EOT (fractions) and XL (m). 15 mV of PHIG moves
 # a diode's Vgs 1:1 and ln(Idlin) by -1.9%, 3% of U0 moves ln(Idlin) by 3% and Vgs at 10 nA by 0.75 mV, and

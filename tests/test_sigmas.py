@@ -3,9 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from imsep import population, sigmas, stage2
-from imsep.separation import SeparationError
-from imsep.sigmas import SigmasError
+from imsep.variation import population, sigmas, study
+from imsep.variation.structures import SeparationError
+from imsep.variation.sigmas import SigmasError
 
 STAMP = {"command": "imsep separation --flavour R --flavour L --flavour SL --write", "commit": "abc1234",
          "date": "2026-12-21"}
@@ -117,7 +117,7 @@ def test_figures_by_hand():
     legs[2, 1] *= 1.15
     zero = np.zeros(8)
     zero[5] = 0.05 * PLANTED.legs()[5].min()
-    figures = stage2.figures(found(1.05, legs, zero), PLANTED)
+    figures = study.figures(found(1.05, legs, zero), PLANTED)
     assert figures["d2d_error_pct"] == ("population: nfet XL slow leg", pytest.approx(0.15))
     assert figures["wid_error_pct"][1] == pytest.approx(0.05)
     assert figures["zero_wid_pct"] == ("zero_within: pfet U0 within", pytest.approx(0.05))
@@ -128,7 +128,7 @@ def test_zero_wid_takes_the_worse_share_in_either_order(first, second):
     zero = np.zeros(8)
     zero[0] = first * PLANTED.legs()[0].min()
     zero[4] = second * PLANTED.legs()[4].min()
-    name, value = stage2.figures(found(zero_within=zero), PLANTED)["zero_wid_pct"]
+    name, value = study.figures(found(zero_within=zero), PLANTED)["zero_wid_pct"]
     assert value == pytest.approx(0.08)
     assert name == ("zero_within: pfet PHIG within" if second > first else "zero_within: nfet PHIG within")
 
@@ -136,18 +136,18 @@ def test_zero_wid_takes_the_worse_share_in_either_order(first, second):
 def test_eot_within_of_the_population_counts_towards_zero_wid():
     result = found()
     result["population"].within.sigmas[3] = 0.12 * PLANTED.legs()[3].min()
-    assert stage2.figures(result, PLANTED)["zero_wid_pct"] == ("population: nfet EOT within", pytest.approx(0.12))
+    assert study.figures(result, PLANTED)["zero_wid_pct"] == ("population: nfet EOT within", pytest.approx(0.12))
 
 
 def test_a_leg_at_zero_is_a_full_error_and_a_nan_fails():
     legs = PLANTED.legs().copy()
     legs[6, 1] = 0.0
-    assert stage2.figures(found(legs=legs), PLANTED)["d2d_error_pct"] == \
+    assert study.figures(found(legs=legs), PLANTED)["d2d_error_pct"] == \
         ("population: pfet XL slow leg (fitted at zero)", 1.0)
     legs[6, 1] = math.nan
     with pytest.raises(SeparationError, match="pfet XL slow leg is nan"):
-        stage2.figures(found(legs=legs), PLANTED)
+        study.figures(found(legs=legs), PLANTED)
     zero = np.zeros(8)
     zero[1] = math.nan
     with pytest.raises(SeparationError, match="nan"):
-        stage2.figures(found(zero_within=zero), PLANTED)
+        study.figures(found(zero_within=zero), PLANTED)

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from imsep import cells, nldm
+from imsep.cells import logic, nldm
 
 DEFAULT = nldm.settings()["thresholds"]
 MOVED = {"input": 50, "output": 60, "slew_lower": 30, "slew_upper": 70, "slew_derate": 1}
@@ -12,7 +12,7 @@ PROBE = {"load_ff": 46.08, "delay_ps": 100.0, "transition_ps": 150.0}
 
 def inverter(thresholds):
     config = nldm.settings()
-    cell = cells.load()["INVx1"]
+    cell = logic.load()["INVx1"]
     return nldm.Setting(cell, "R", nldm.corner("tt_25c", config), config["supply"]["vdd"], thresholds)
 
 

@@ -8,7 +8,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from imsep import config, corners, devices, kit  # noqa: E402
+from imsep import config, kit  # noqa: E402
+from imsep.corners import devices, extraction  # noqa: E402
 
 UNITS = {"ion": ("Ion (uA)", 1e6), "vth": ("Vth (mV)", 1e3), "gm": ("gm (uS)", 1e6), "gds": ("gds (uS)", 1e6),
          "idlin": ("Idlin (uA)", 1e6), "swing": ("Swing (mV/dec)", 1.0), "cgg": ("Cgg (aF)", 1e18),
@@ -21,8 +22,8 @@ def _listed(items):
 
 
 def _delta_cell(fit, settings, row, name):
-    signed = corners.row_deltas(row, fit.best.deltas, settings, settings.fast[fit.device.polarity])[name]
-    variable = corners.row_variables(row, settings)[settings.names().index(name)]
+    signed = extraction.row_deltas(row, fit.best.deltas, settings, settings.fast[fit.device.polarity])[name]
+    variable = extraction.row_variables(row, settings)[settings.names().index(name)]
     low, high = fit.spread.get(variable, (None, None))
     text = f"{signed:+.3g}" if signed else "0"
     if low is not None and high - low > 0:
@@ -31,8 +32,8 @@ def _delta_cell(fit, settings, row, name):
 
 
 def render(fits, replays, settings, temperatures, run, plot_name):
-    bound = corners.bound_pct()
-    figures = corners.replay_figures(replays)
+    bound = extraction.bound_pct()
+    figures = extraction.replay_figures(replays)
     reference = 25 if 25 in temperatures else temperatures[0]
     outside = devices.extrapolated(temperatures)
     lines = [
@@ -65,7 +66,7 @@ def render(fits, replays, settings, temperatures, run, plot_name):
         "|---|" + "---|" * (len(replays) + 1),
     ]
     for figure in devices.FIGURES:
-        each = [100 * corners.worst(r.errors[c][t][figure] for c in r.errors for t in r.errors[c]) for r in replays]
+        each = [100 * extraction.worst(r.errors[c][t][figure] for c in r.errors for t in r.errors[c]) for r in replays]
         lines.append(f"| {UNITS[figure][0].split(' (')[0]} | " + " | ".join(f"{value:.2f}" for value in each)
                      + f" | {figures[f'{figure}_error_pct']:.2f} |")
     lines += [
@@ -84,10 +85,10 @@ def render(fits, replays, settings, temperatures, run, plot_name):
         "|---|---|" + "---|" * (len(settings.parameters) + 6),
     ]
     for fit in fits.values():
-        for row, corner in corners.CORNER_ROWS.items():
+        for row, corner in extraction.CORNER_ROWS.items():
             errors = fit.best.residuals[corner]
-            worst4 = 100 * corners.worst(errors[t][f] for t in errors for f in devices.CORNER_FIGURES)
-            worst8 = 100 * corners.worst(errors[t][f] for t in errors for f in devices.FIGURES)
+            worst4 = 100 * extraction.worst(errors[t][f] for t in errors for f in devices.CORNER_FIGURES)
+            worst8 = 100 * extraction.worst(errors[t][f] for t in errors for f in devices.FIGURES)
             condition, smallest = fit.condition[corner]
             deltas = " | ".join(_delta_cell(fit, settings, row, name) for name in settings.names())
             lines.append(f"| {fit.device.model} | {corner.upper()} | {deltas} | {worst4:.2f} | {worst8:.2f} | "
@@ -99,10 +100,10 @@ def render(fits, replays, settings, temperatures, run, plot_name):
     for replay in replays:
         header = "| Row | Signs | " + " | ".join(UNITS[f][0] for f in devices.FIGURES) + " |"
         lines += [f"### {replay.device.model}", "", header, "|---|---|" + "---|" * len(devices.FIGURES)]
-        names = [f"r{row}" for row in range(len(corners.SIGN_DESIGN))] + [f"kit_{c}" for c in corners.KIT_CORNERS]
+        names = [f"r{row}" for row in range(len(extraction.SIGN_DESIGN))] + [f"kit_{c}" for c in extraction.KIT_CORNERS]
         for name in names:
             values = replay.figures[name][reference]
-            label, signs = (name[1:], corners.SIGN_DESIGN[int(name[1:])]) if name.startswith("r") else \
+            label, signs = (name[1:], extraction.SIGN_DESIGN[int(name[1:])]) if name.startswith("r") else \
                 (f"kit {name[4:].upper()}", "")
             cells = " | ".join(f"{values[f] * UNITS[f][1]:.4g}" for f in devices.FIGURES)
             lines.append(f"| {label} | {signs} | {cells} |")
@@ -122,13 +123,13 @@ def plot(path, replays, temperatures):
     figure, axes = plt.subplots(2, len(flavours), figsize=(4 * len(flavours), 7), squeeze=False)
     for replay in replays:
         axis = axes[devices.POLARITIES.index(replay.device.polarity)][flavours.index(replay.device.flavour)]
-        rows = [replay.figures[f"r{row}"][reference] for row in range(len(corners.SIGN_DESIGN))]
+        rows = [replay.figures[f"r{row}"][reference] for row in range(len(extraction.SIGN_DESIGN))]
         axis.scatter([r["vth"] * 1e3 for r in rows], [r["ion"] * 1e6 for r in rows], s=14, color="tab:blue",
                      label="rows 0 to 16")
         for row, values in enumerate(rows):
             axis.annotate(str(row), (values["vth"] * 1e3, values["ion"] * 1e6), fontsize=6,
                           xytext=(2, 2), textcoords="offset points")
-        for corner, marker in zip(corners.KIT_CORNERS, ("s", "^", "v")):
+        for corner, marker in zip(extraction.KIT_CORNERS, ("s", "^", "v")):
             values = replay.figures[f"kit_{corner}"][reference]
             axis.scatter([values["vth"] * 1e3], [values["ion"] * 1e6], marker=marker, s=50, facecolors="none",
                          edgecolors="tab:red", label=f"kit {corner.upper()}")

@@ -10,7 +10,8 @@ import numpy as np
 from joblib import Parallel, delayed
 from scipy.stats import qmc
 
-from imsep import config, devices, kit, pool, spice
+from imsep import config, kit, pool, spice
+from imsep.corners import devices
 
 ROOT = devices.ROOT
 LIMITS = ROOT / "signoff" / "imsep.limits.toml"

@@ -4,7 +4,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from imsep import config, kit
-from imsep.cells import ROOT
 
 START_PS = 10.0
 
@@ -15,7 +14,7 @@ class CharacterisationError(Exception):
 
 def settings(path=None):
     """config/liberty.toml, checked; the Liberty header and every arc deck are written from it."""
-    path = Path(path or ROOT / "config" / "liberty.toml")
+    path = Path(path or config.ROOT / "config" / "liberty.toml")
     return config.check_liberty(config.read_toml(path, "Liberty configuration"), path)
 
 
@@ -34,7 +33,7 @@ def thresholds_of(thresholds):
 
 @dataclass(frozen=True)
 class Edge:
-    state: object          # cells.SideState
+    state: object          # logic.SideState
     input_edge: str        # rise or fall
 
     @property

@@ -3,7 +3,7 @@
 import itertools
 
 from imsep import kit, pool, spice
-from imsep.stimulus import CharacterisationError, nodesets, state_key
+from imsep.cells.stimulus import CharacterisationError, nodesets, state_key
 
 # A free operating point of FAx1 converges falsely (A0 B0 CI1 R gave -1.7 nA to 0.3 nA as the solver's
 # options changed), so leakage comes from a transient that starts with the logic state's nodes held by

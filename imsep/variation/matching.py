@@ -10,10 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-from imsep import devices, kit, pool, spice
+from imsep import kit, pool, spice
+from imsep.corners import devices
+from imsep.variation.structures import PARAMETERS, POLARITIES, Structure, Transistor
 
-PARAMETERS = ("PHIG", "U0", "XL", "EOT")
-POLARITIES = devices.POLARITIES
 TEMPERATURE = 25
 VDD = devices.VDD
 DRAIN_LINEAR = devices.DRAIN_LINEAR
@@ -536,17 +536,14 @@ RESOLUTION = {
 
 
 def structures(found, hessians=None):
-    """separation.Structure of every structure and type, named "nfet cascode" and so on."""
-    from imsep import separation
-
+    """Structure of every structure and type, named "nfet cascode" and so on."""
     built = []
     for polarity in POLARITIES:
         for structure, names in ROLES.items():
-            transistors = tuple(separation.Transistor(role, polarity, found[(polarity, structure, role)])
-                                for role in names)
+            transistors = tuple(Transistor(role, polarity, found[(polarity, structure, role)]) for role in names)
             hessian = None if hessians is None else hessians[(polarity, structure)]
-            built.append(separation.Structure(f"{polarity} {structure}", polarity, OBSERVABLES[structure],
-                                              transistors, hessian, RESOLUTION[structure]))
+            built.append(Structure(f"{polarity} {structure}", polarity, OBSERVABLES[structure], transistors, hessian,
+                                   RESOLUTION[structure]))
     return built
 
 

@@ -6,7 +6,7 @@ import tomllib
 from pathlib import Path
 
 from imsep import config
-from imsep.population import PARAMETERS, POLARITIES
+from imsep.variation.structures import PARAMETERS, POLARITIES
 
 KINDS = ("within", "fast", "slow")
 DIGITS = 4

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from imsep import config
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = config.ROOT
 SUPPLIES = ("VSS", "VDD")
 
 

@@ -5,11 +5,12 @@ from pathlib import Path
 
 import numpy as np
 
-from imsep import config, devices, kit, pool
+from imsep import config, kit, pool
+from imsep.corners import devices
+from imsep.variation import matching
+from imsep.variation.structures import PARAMETERS, POLARITIES, label
 
-PARAMETERS = ("PHIG", "U0", "XL", "EOT")
-POLARITIES = devices.POLARITIES
-CONFIG = devices.ROOT / "config" / "population.toml"
+CONFIG = config.ROOT / "config" / "population.toml"
 
 # legs this close to 2 to 1 count as the required pair
 RATIO_TOLERANCE = 1e-9
@@ -17,11 +18,6 @@ RATIO_TOLERANCE = 1e-9
 
 class PopulationError(Exception):
     pass
-
-
-def label(index):
-    """The name of entry `index` of an eight-long vector, such as "pfet XL"."""
-    return f"{POLARITIES[index // len(PARAMETERS)]} {PARAMETERS[index % len(PARAMETERS)]}"
 
 
 @dataclass(frozen=True, eq=False)
@@ -262,8 +258,6 @@ def linear_observables(structures, die, within, roles_drawn):
 
 def role_map(roles_drawn):
     """matching.Role of each drawn (structure, role, type)."""
-    from imsep import matching
-
     found = []
     for structure, role, polarity in roles_drawn:
         owner, _, name = structure.partition(" ")
@@ -293,8 +287,6 @@ def simulate(flavour, population, structures, settings, jobs=None, label="popula
     Also returns every diode and cascode device of a copy whose abs(Vds) fell below 4 kT/q, and the
     ngspice seconds of the decks (as stored in the cache for a cached deck).
     """
-    from imsep import matching
-
     dies, copies = population.within.shape[:2]
     tasks = []
     for die in range(dies):

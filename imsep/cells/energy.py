@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from imsep import kit, spice
-from imsep.stimulus import CharacterisationError, edge_states, input_crossing
+from imsep.cells.stimulus import CharacterisationError, edge_states, input_crossing
 
 PS = 1e-12
 FF = 1e-15

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from imsep import config, kit, spice
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = config.ROOT
 
 FIGURES = ("ion", "vth", "gm", "gds", "idlin", "swing", "cgg", "ion40")
 CORNER_FIGURES = ("ion", "vth", "gm", "gds")

@@ -4,7 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from imsep import devices, separation, sigmas, stage2
+from imsep.corners import devices
+from imsep.variation import separation, sigmas, study
 
 STATS = devices.ROOT / "build" / "stats"
 
@@ -14,8 +15,8 @@ def separated():
     folder = STATS / "R"
     if not (folder / "summary.json").exists():
         pytest.fail(f"{folder} holds no populations; make population writes them")
-    structures = {structure.name: structure for structure in stage2.load_structures(folder)}
-    found = stage2.extract("R", STATS)
+    structures = {structure.name: structure for structure in study.load_structures(folder)}
+    found = study.extract("R", STATS)
     with np.load(folder / "population.npz") as data:
         main = {name: np.array(data[name]) for name in structures}
     with np.load(folder / "zero_within.npz") as data:
@@ -65,7 +66,7 @@ def _the_bench_prints_its_figures_and_counts_every_sigma_stale_without_the_file(
     from imsep import cli
 
     # the separation is given, so the bench writes its separation.json into folders of this test only
-    patch.setattr(stage2, "extract", lambda flavour, stats: separated[1])
+    patch.setattr(study, "extract", lambda flavour, stats: separated[1])
     for flavour in ("R", "L"):
         (folder / flavour).mkdir()
     assert cli.main(["separation", "--flavour", "R", "--stats", str(folder), "--sigmas",

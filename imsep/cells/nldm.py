@@ -6,9 +6,11 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from imsep import energy, kit, leakage, pool, spice
-from imsep.stimulus import (START_PS, CharacterisationError, Edge, Setting, corner, edge_states, input_crossing,
-                            nodesets, ramp_share, settings, start_levels, state_key, thresholds_of)
+from imsep import kit, pool, spice
+from imsep.cells import energy, leakage
+from imsep.cells.stimulus import (START_PS, CharacterisationError, Edge, Setting, corner, edge_states,
+                                  input_crossing, nodesets, ramp_share, settings, start_levels, state_key,
+                                  thresholds_of)
 
 PS = 1e-12
 FF = 1e-15

@@ -1,0 +1,1 @@
+"""Stage 3: cells, their NLDM tables and the Liberty writer."""

@@ -1,0 +1,1 @@
+"""Stage 1: FF and SS corners as shifts of PHIG, U0, XL and EOT."""

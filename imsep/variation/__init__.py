@@ -1,0 +1,1 @@
+"""Stage 2: die-to-die and within-die variation from matching circuits."""

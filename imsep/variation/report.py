@@ -1,0 +1,168 @@
+"""reports/separation.md from the summaries of every flavour that imsep population has run."""
+
+import json
+from pathlib import Path
+
+from imsep import config
+from imsep.variation import population
+from imsep.variation.study import FIGURES, missed
+
+STRUCTURES = [
+    ("Reference device", "one device at L = 20 nm and one at 40 nm, each diode-connected at Iin and 10 Iin, "
+     "and at the linear bias", "Vgs at Iin, swing (Vgs at 10 Iin less Vgs at Iin), ln Idlin"),
+    ("Cascode current source", "N1 over N3 diode-connected at Iin, 1 uA and 10 uA, N2 over N4 with the "
+     "output at the supply", "Vin/2, ln(Iout/Iin) at each current"),
+    ("Differential stage with hysteresis", "input pair N1 N2 on a 150 kOhm tail, cross-coupled N3 N4 on "
+     "600 kOhm, 200 kOhm loads, inputs about 0.45 V", "trip points of the DC transfer, W = up - down, "
+     "S = (up + down)/2"),
+    ("Linear-region pair", "two devices at abs(Vgs) = 0.7 V, abs(Vds) = 0.05 V", "ln(I1/I2)"),
+]
+
+
+def _percent(value):
+    return f"{100 * value:.1f}%"
+
+
+def write(path, summaries):
+    """reports/separation.md from the summaries of every flavour run so far."""
+    if not summaries:
+        raise population.PopulationError("no stage-2 summary to report")
+    lines = ["# Stage 2: matching circuits and the virtual population", ""]
+    lines += ["Every figure below comes from `imsep population` runs on this machine's ngspice, one a flavour, "
+              "at TT and 25 C:", ""]
+    lines += ["| Flavour | Command | Commit | Date | ngspice seconds: sensitivities, Hessians, die response, "
+              "populations |", "|---|---|---|---|---|"]
+    for summary in summaries:
+        run, spent = summary["run"], summary["ngspice_seconds"]
+        lines.append(f"| {summary['flavour']} | `{run['command']}` | {run['commit']} | {run['date']} | "
+                     f"{spent['sensitivities']:.0f}, {spent['hessians']:.0f}, {spent['die_response']:.0f}, "
+                     f"{spent['population'] + spent['zero_within']:.0f} |")
+    lines += ["", "The ngspice seconds are those of each deck's own run, also where a rerun found it in the cache."]
+
+    lines += ["", "## Structures", "",
+              "Every device has one fin. Each structure is built in an nfet and a pfet version, the pfet one "
+              "mirrored below ground, and every transistor of a copy has a model card of its own.", "",
+              "| Structure | Devices and bias | Observables |", "|---|---|---|"]
+    lines += [f"| {name} | {bias} | {observed} |" for name, bias, observed in STRUCTURES]
+    currents = ", ".join(f"{s['flavour']} {s['mirror_current'] * 1e9:g} nA" for s in summaries)
+    lines += ["", f"Iin is {currents}. The die-level observables are the reference device's six figures, Vin/2 at "
+              "each current and W.", ""]
+
+    lines += ["## Operating points", "",
+              "Leakage at Vgs = 0 must be at most Iin/10 and every saturated device's abs(Vds) at least 4 kT/q "
+              "(102.7 mV at 25 C). The linear-region devices sit at 50 mV by definition.", "",
+              "The same checks run on a die whose every transistor is three sigmas fast in PHIG (die-to-die "
+              "and within-die together), the worst copy that the planted population is expected to hold.", "",
+              "| Flavour | Die | Checks | Failed | Least margin | Where |", "|---|---|---|---|---|---|"]
+    outside_lines = []
+    for summary in summaries:
+        for die, checks in (("nominal", summary["checks"]),
+                            (f"PHIG {1e3 * summary['fast_phig']:.0f} mV fast", summary["fast_checks"])):
+            margins = [((check["value"] - check["limit"]) / check["limit"] if check["kind"] == "at least"
+                        else (check["limit"] - check["value"]) / check["limit"], check["name"]) for check in checks]
+            least = min(margins)
+            failed = [check["name"] for check in checks if not check["passed"]]
+            lines.append(f"| {summary['flavour']} | {die} | {len(checks)} | {len(failed)} | {_percent(least[0])} | "
+                         f"{least[1]} |")
+        named = {"population": "the population", "zero_within": "the population without within-die deltas"}
+        counts = ", ".join(f"{len(found)} in {named[name]}" for name, found in summary["outside"].items())
+        outside_lines.append(f"In {summary['flavour']}, diode and cascode devices of the simulated copies below "
+                             f"4 kT/q: {counts}.")
+    lines += [""] + outside_lines
+
+    lines += ["", "## Sensitivities", "",
+              "Each transistor's parameter is moved both ways by a quarter of its planted within-die sigma "
+              "(EOT by 0.5%), and the bias of that central difference is estimated from a run at half the "
+              "step, together with the rounding of the printed results (1 uV on a diode's Vgs). The hand check "
+              "is the reference device's Vgs at Iin, which in subthreshold moves about one for one with PHIG.", "",
+              "| Flavour | dVgs/dPHIG, nfet L = 20 nm | Largest bias and rounding, share of the observable's "
+              "largest entry |",
+              "|---|---|---|"]
+    for summary in summaries:
+        lines.append(f"| {summary['flavour']} | {summary['hand_check']['vgs_per_phig']:.3f} | "
+                     f"{_percent(max(summary['worst_bias'].values()))} |")
+
+    lines += ["", "## Copies per die", "",
+              "K is the smallest count at which three times every predicted spread of a recovered sigma, die-to-die "
+              "legs included, stays below 20% of its planted value, and EOT's within-die sigma (planted at zero) "
+              "stays below 10% of its smaller die-to-die leg at three predicted sigma. The prediction uses the "
+              "Fisher information of the within-die and die-to-die likelihoods. The die legs are whitened, so "
+              "their predicted spread is the part that the solve noise leaves.", "",
+              "| Flavour | K needed | K used | Worst item | Three sd against its bound |", "|---|---|---|---|---|"]
+    for summary in summaries:
+        name, item = max(summary["predicted"].items(), key=lambda pair: pair[1]["figure"] / pair[1]["bound"])
+        lines.append(f"| {summary['flavour']} | {summary['chosen_copies']} | {summary['copies']} | {name} | "
+                     f"{item['figure']:.3g} against {item['bound']:.3g} |")
+
+    first = summaries[0]
+    lines += ["", f"Predicted spreads for {first['flavour']} at K = {first['copies']}:", "",
+              "| Item | Planted | Predicted sd | Figure | Bound |", "|---|---|---|---|---|"]
+    for name, item in first["predicted"].items():
+        lines.append(f"| {name} | {item['planted']:.4g} | {item['sd']:.3g} | {item['figure']:.3g} | "
+                     f"{item['bound']:.3g} |")
+    lines += _separation_lines(summaries)
+    lines.append("")
+    config.write_whole(path, "\n".join(lines))
+
+
+def _sigma(value, variable):
+    parameter = variable.split()[1]
+    if parameter == "PHIG":
+        return f"{1e3 * value:.2f} mV"
+    if parameter == "XL":
+        return f"{1e9 * value:.3f} nm"
+    return f"{100 * value:.2f}%"
+
+
+def _missed(summary):
+    return missed({name: (found["item"], found["value"]) for name, found in summary["separation"]["figures"].items()})
+
+
+def _separation_lines(summaries):
+    separated = [summary for summary in summaries if "separation" in summary and not _missed(summary)]
+    left_out = [summary["flavour"] for summary in summaries if "separation" in summary and _missed(summary)]
+    if not separated:
+        return ["", "## Separation", "", "No flavour has been separated yet (imsep separation)."]
+    lines = ["", "## Separation", "",
+             "Both populations of each flavour are separated by `imsep separation`, which reads only the "
+             "observables. Within-die variances come from the Wishart fit of the pooled covariances with the "
+             "second-order terms of each structure's Hessian, die deltas from a weighted Gauss-Newton solve on "
+             "a quadratic response surface of the die averages simulated over the range of the die deltas, and the "
+             "legs from the split normal convolved with the solve noise.", "",
+             "| Flavour | Command | Commit | Date | d2d_recovery | wid_recovery | zero_wid |", "|---|---|---|---|---|---|---|"]
+    for summary in separated:
+        run, figures = summary["separation"]["run"], summary["separation"]["figures"]
+        cells = [f"{100 * figures[name]['value']:.2f}% ({figures[name]['item']})" for name in FIGURES]
+        lines.append(f"| {summary['flavour']} | `{run['command']}` | {run['commit']} | {run['date']} | "
+                     + " | ".join(cells) + " |")
+    if left_out:
+        lines += ["", f"{', '.join(left_out)} misses a bound, so its sigmas are left out of models/sigmas.toml and of "
+                  f"this report, and it stands in signoff/pending with its figures."]
+    lines += ["", "The bounds are 20%, 20% and 10%. zero_wid is the within-die sigma where none was planted (every "
+              "parameter of the population without within-die deltas, and EOT in the population) over the smaller "
+              "planted die-to-die leg."]
+    for summary in separated:
+        lines += ["", f"{summary['flavour']}, planted and recovered:", "",
+                  "| Variable | Within, planted | Within | Within, no within-die deltas | Fast leg, planted | "
+                  "Fast leg | Slow leg, planted | Slow leg | Solve noise |", "|---|---|---|---|---|---|---|---|---|"]
+        for row in summary["separation"]["rows"]:
+            name, main, zero = row["variable"], row["population"], row["zero_within"]
+            lines.append(f"| {name} | {_sigma(row['planted_within'], name)} | {_sigma(main['within'], name)} | "
+                         f"{_sigma(zero['within'], name)} | {_sigma(row['planted_fast'], name)} | "
+                         f"{_sigma(main['fast'], name)} | {_sigma(row['planted_slow'], name)} | "
+                         f"{_sigma(main['slow'], name)} | {_sigma(main['solve_noise'], name)} |")
+    return lines
+
+
+def summaries(stats):
+    found = []
+    for path in sorted(Path(stats).glob("*/summary.json")):
+        try:
+            found.append(json.loads(path.read_text()))
+            separated = path.with_name("separation.json")
+            if separated.exists():
+                found[-1]["separation"] = json.loads(separated.read_text())
+        except (OSError, ValueError) as error:
+            raise population.PopulationError(f"{path} does not read ({error})") from None
+    order = {flavour: index for index, flavour in enumerate(("R", "L", "SL"))}
+    return sorted(found, key=lambda summary: order.get(summary["flavour"], len(order)))

@@ -1,0 +1,213 @@
+"""Stage 2 as one run: testbenches, sensitivities, the choice of K, both populations and their separation."""
+
+import json
+import time
+from pathlib import Path
+
+import numpy as np
+
+from imsep import config
+from imsep.corners import devices
+from imsep.variation import matching, population, separation
+
+POPULATIONS = {"population": True, "zero_within": False}
+
+
+def run(flavour, stats, stamp, jobs=None, planted=None):
+    """Build and simulate both populations of one flavour into stats/<flavour>; returns the summary."""
+    settings = devices.settings()
+    planted = planted or population.settings()
+    folder = Path(stats) / flavour
+    config.writable_folder(folder, "stats folder")
+    started = time.perf_counter()
+
+    # testbenches at their own operating point
+    _, nominal, checks = matching.nominal(flavour, settings)
+    spread = three_sigma_phig(planted)
+    fast = matching.fast_die(flavour, settings, spread)
+
+    # sensitivities and K
+    found, bias, seconds = matching.measure_sensitivities(flavour, settings, jobs)
+    hessians, hessian_seconds = matching.measure_hessians(flavour, settings, jobs)
+    design, response, response_seconds = matching.measure_die_response(flavour, settings, jobs)
+    spent = {"sensitivities": round(seconds, 1), "hessians": round(hessian_seconds, 1),
+             "die_response": round(response_seconds, 1)}
+    structures = matching.structures(found, hessians)
+    die_observables = matching.die_observables()
+    chosen = separation.choose_copies(structures, die_observables, planted, planted.dies)
+    if planted.copies < chosen:
+        raise population.PopulationError(f"{planted.path}: copies = {planted.copies}, but {flavour} needs "
+                                         f"K = {chosen} to hold every predicted spread")
+    predicted = separation.predict(structures, die_observables, planted, planted.copies, planted.dies)
+
+    # both populations, with the same die deltas
+    roles_drawn = population.roles(structures)
+    simulated, outside = {}, {}
+    for name, with_within in POPULATIONS.items():
+        drawn = population.draw(planted, flavour, roles_drawn, with_within=with_within)
+        per_copy, outside[name], seconds = population.simulate(flavour, drawn, structures, settings, jobs,
+                                                               name.replace("_", " "))
+        spent[name] = round(seconds, 1)
+        np.savez(folder / f"{name}.npz", die=drawn.die, within=drawn.within,
+                 **{structure: values for structure, values in per_copy.items()})
+        simulated[name] = per_copy
+
+    (folder / "sensitivities.json").write_text(json.dumps({
+        "generated_by": f"{stamp['command']}, commit {stamp['commit']}, {stamp['date']}",
+        "units": "change of each observable per V of PHIG, per unit fraction of U0 and EOT, per m of XL",
+        "observables": {name: list(names) for name, names in matching.OBSERVABLES.items()},
+        "sensitivities": {"/".join(key): value.tolist() for key, value in found.items()},
+        "hessian_units": "second derivative of each observable in the SI units of two parameters, over every "
+                         "transistor's four parameters, transistor-major",
+        "hessians": {"/".join(key): value.tolist() for key, value in hessians.items()},
+        "die_response": {"design": design.tolist(), "observables": ["/".join(pair) for pair in matching.DIE_OBSERVABLES],
+                         "values": {polarity: values.tolist() for polarity, values in response.items()}},
+    }, indent=1) + "\n")
+    summary = {
+        "run": stamp,
+        "flavour": flavour,
+        "temperature": matching.TEMPERATURE,
+        "mirror_current": matching.mirror_current(flavour),
+        "dies": planted.dies,
+        "copies": planted.copies,
+        "chosen_copies": chosen,
+        "checks": [{"name": check.name, "value": check.value, "limit": check.limit, "kind": check.kind,
+                    "passed": check.passed} for check in checks],
+        "fast_phig": spread,
+        "fast_checks": [{"name": check.name, "value": check.value, "limit": check.limit, "kind": check.kind,
+                         "passed": check.passed} for check in fast],
+        "outside": outside,
+        "nominal": {f"{polarity} {structure}": dict(zip(matching.OBSERVABLES[structure], map(float, observed)))
+                    for polarity, by_structure in nominal.items() for structure, observed in by_structure.items()},
+        "steps": matching.STEPS,
+        "worst_bias": {f"{key[0]} {key[1]}": float(np.max(np.abs(value)))
+                       for key, value in _by_structure(bias).items()},
+        "hand_check": {"vgs_per_phig": float(found[("nfet", "reference", "short")][0, 0])},
+        "predicted": {name: {"planted": item.planted, "sd": item.sd, "figure": item.figure, "bound": item.bound}
+                      for name, item in predicted.items()},
+        "seconds": round(time.perf_counter() - started, 1),
+        "ngspice_seconds": spent,
+    }
+    (folder / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
+    return summary
+
+
+# separation
+
+def load_surfaces(folder):
+    """{type: (ResponseSurface, {(structure, observable): column})} of one flavour's stats folder."""
+    design, response = matching.read_die_response(Path(folder) / "sensitivities.json")
+    return {polarity: (separation.ResponseSurface(design, response[polarity]),
+                       {(f"{polarity} {structure}", name): column
+                        for column, (structure, name) in enumerate(matching.DIE_OBSERVABLES)})
+            for polarity in matching.POLARITIES}
+
+
+def load_structures(folder):
+    """The structures of one flavour's stats folder, with their Hessians."""
+    path = Path(folder) / "sensitivities.json"
+    return matching.structures(matching.read_sensitivities(path), matching.read_hessians(path))
+
+
+def _summary_of(folder):
+    path = Path(folder) / "summary.json"
+    try:
+        return json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise population.PopulationError(f"{path} does not read ({error}); run imsep population first") from None
+
+
+def _observed(path, structures, dies, copies):
+    """Each structure's observables from a population file; the drawn deltas it also holds are never read."""
+    try:
+        with np.load(path) as data:
+            per_copy = {structure.name: np.array(data[structure.name]) for structure in structures}
+    except (OSError, ValueError, KeyError) as error:
+        raise population.PopulationError(f"{path} does not read ({error!r})") from None
+    for name, values in per_copy.items():
+        if values.shape[:2] != (dies, copies):
+            raise population.PopulationError(f"{path}: {name} holds {values.shape[:2]} dies and copies, the "
+                                             f"summary {dies} and {copies}")
+    return per_copy
+
+
+def extract(flavour, stats):
+    """separation.Separation of both populations of one flavour, from the files imsep population wrote."""
+    folder = Path(stats) / flavour
+    summary = _summary_of(folder)
+    if summary.get("flavour") != flavour:
+        raise population.PopulationError(f"{folder}/summary.json is of flavour {summary.get('flavour')!r}")
+    structures = load_structures(folder)
+    die_level = matching.die_observables()
+    try:
+        nominal = np.array([summary["nominal"][name][observable] for name, observable in die_level], dtype=float)
+    except (KeyError, TypeError) as error:
+        raise population.PopulationError(f"{folder}/summary.json has no nominal {error}") from None
+    surfaces = load_surfaces(folder)
+    found = {}
+    for name in POPULATIONS:
+        per_copy = _observed(folder / f"{name}.npz", structures, summary["dies"], summary["copies"])
+        found[name] = separation.separate(per_copy, structures, die_level, population.directions(), nominal,
+                                          surfaces=surfaces)
+    return found
+
+
+def figures(found, planted):
+    """The three spec figures in percent, each with the item that sets it."""
+    legs = {}
+    for name, result in found.items():
+        legs.update({f"{name}: {item}": error for item, error in separation.leg_errors(result.legs, planted).items()})
+    within = separation.within_errors(found["population"].within.variances, planted)
+
+    # within-die sigmas where none was planted, as a share of the smaller planted die-to-die leg
+    shares = {}
+    smaller = planted.legs().min(axis=1)
+    for name, result in found.items():
+        for index in range(separation.VARIABLES):
+            if name == "zero_within" or planted.within.reshape(-1)[index] == 0:
+                shares[f"{name}: {population.label(index)} within"] = float(result.within.sigmas[index]) / smaller[index]
+    return {"d2d_error_pct": separation.worst(legs), "wid_error_pct": separation.worst(within),
+            "zero_wid_pct": separation.worst(shares)}
+
+
+def write_separation(folder, found, figures, planted, stamp):
+    """separation.json beside the populations, for the report."""
+    rows = []
+    legs = planted.legs()
+    for index in range(separation.VARIABLES):
+        row = {"variable": population.label(index), "planted_within": float(planted.within.reshape(-1)[index]),
+               "planted_fast": float(legs[index, 0]), "planted_slow": float(legs[index, 1])}
+        for name, result in found.items():
+            row[name] = {"within": float(result.within.sigmas[index]), "fast": float(result.legs[index, 0]),
+                         "slow": float(result.legs[index, 1]),
+                         "solve_noise": float(np.sqrt(result.noise[index, index]))}
+        rows.append(row)
+    (Path(folder) / "separation.json").write_text(json.dumps({
+        "run": stamp,
+        "figures": {name: {"item": item, "value": value} for name, (item, value) in figures.items()},
+        "rows": rows,
+    }, indent=1) + "\n")
+
+
+def three_sigma_phig(planted):
+    """Three sigmas of a transistor's PHIG, die-to-die fast leg and within-die together, worst type."""
+    index = population.PARAMETERS.index("PHIG")
+    return float(3 * np.max(np.hypot(planted.within[:, index], planted.fast[:, index])))
+
+
+def _by_structure(bias):
+    grouped = {}
+    for (polarity, structure, _), value in bias.items():
+        grouped.setdefault((polarity, structure), []).append(value)
+    return {key: np.stack(values) for key, values in grouped.items()}
+
+
+FIGURES = {"d2d_error_pct": ("d2d_recovery", separation.RELATIVE_BOUND),
+           "wid_error_pct": ("wid_recovery", separation.RELATIVE_BOUND),
+           "zero_wid_pct": ("zero_wid", separation.ZERO_BOUND)}
+
+
+def missed(figures):
+    """Each figure of figures() past its bound, as a sentence."""
+    return [f"{name} is {100 * value:.2f}% at {item}" for name, (item, value) in figures.items()
+            if value > FIGURES[name][1]]
