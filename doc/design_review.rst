@@ -1427,12 +1427,14 @@ names one corner where the release named two.
        ``leakage.py``, so one changed import line made all 168 rows stale, and the fault patches
        named the old paths, which signoff would count as an error, not a catch.
      - high
-     - The digest hashes the source of every function and class that the two modules define and
-       the value of every upper-case constant, not the import lines or the docstring. The rows
+     - The digest hashes the source of every function and class that the two modules define (a
+       cached function by the function it wraps) and the value of every upper-case constant, not
+       the import lines or the docstring. The rows
        were written again once at 0fc9023 by ``imsep energy-window`` on every group, flavour and
        corner, and only their digests and commit changed. The patches moved in the same commit as
        their modules.
-     - ``test_the_rule_source_leaves_out_imports_and_docstring_but_not_the_rule`` and
+     - ``test_the_rule_source_leaves_out_imports_and_docstring_but_not_the_rule``,
+       ``test_a_cached_function_of_the_rule_is_hashed`` and
        ``test_a_module_with_no_rule_to_hash_fails``, ``test_every_committed_library_has_current_rows``
        on the moved tree, and both ``[[fault]]`` entries, caught by the same rows with the same
        figures as before the move.

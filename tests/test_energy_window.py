@@ -426,13 +426,17 @@ def settled(value):
 """
 
 
-def _module(tmp_path, name, doc="Window rule.", imports="import math", share=0.01, bound="SHARE"):
+def _loaded(tmp_path, name, text):
     path = tmp_path / f"{name}.py"
-    path.write_text(RULE_MODULE.format(doc=doc, imports=imports, share=share, bound=bound))
+    path.write_text(text)
     spec = importlib.util.spec_from_file_location(name, path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def _module(tmp_path, name, doc="Window rule.", imports="import math", share=0.01, bound="SHARE"):
+    return _loaded(tmp_path, name, RULE_MODULE.format(doc=doc, imports=imports, share=share, bound=bound))
 
 
 def test_the_rule_source_leaves_out_imports_and_docstring_but_not_the_rule(tmp_path):
@@ -443,12 +447,15 @@ def test_the_rule_source_leaves_out_imports_and_docstring_but_not_the_rule(tmp_p
     assert energy_window.own_source(_module(tmp_path, "rule_body", bound="2 * SHARE")) != first
 
 
+def test_a_cached_function_of_the_rule_is_hashed(tmp_path):
+    text = "import functools\n\n\n@functools.lru_cache(maxsize=None)\ndef share():\n    return {}\n"
+    sources = [energy_window.own_source(_loaded(tmp_path, name, text.format(value)))
+               for name, value in (("cached_first", "0.01"), ("cached_second", "0.02"))]
+    assert "return 0.01" in sources[0] and sources[0] != sources[1]
+
+
 def test_a_module_with_no_rule_to_hash_fails(tmp_path):
-    path = tmp_path / "empty_rule.py"
-    path.write_text("import math\n")
-    spec = importlib.util.spec_from_file_location("empty_rule", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    module = _loaded(tmp_path, "empty_rule", "import math\n")
     with pytest.raises(energy_window.EnergyReportError, match="empty_rule"):
         energy_window.own_source(module)
 

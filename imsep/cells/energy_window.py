@@ -60,6 +60,8 @@ def own_source(module):
     """
     parts = []
     for name, value in sorted(vars(module).items()):
+        # a cached function is hashed by the function it wraps
+        value = inspect.unwrap(value) if callable(value) else value
         if inspect.isfunction(value) or inspect.isclass(value):
             if value.__module__ == module.__name__:
                 try:
