@@ -1,4 +1,4 @@
-* imsep matching circuits ${flavour} ${label}: ${copies} copies of each structure, nfet and pfet, at ${temp} C
+* imsep matching circuits ${flavour} ${label}: ${copies} copies of each structure, ${types}, at ${temp} C
 .options ${options}
 .temp ${temp}
 
@@ -12,6 +12,8 @@ vlinp linp 0 -${drain_linear}
 ${structures}
 
 .control
+* results go out through print, which follows numdgt; echo prints six digits whatever it says
+set numdgt=12
 op
 ${operating}
 .endc

@@ -1,3 +1,3 @@
-let ${prefix}x = ${sign} * (v(${prefix}i1) - v(${common}))
-echo SERIES ${key}.${edge} $$&${prefix}x
+let ${key}.${edge} = ${sign} * (v(${prefix}i1) - v(${common}))
+print line ${key}.${edge}
 ${vds_lines}

@@ -1,2 +1,2 @@
-let ${prefix}leak = abs(i(va${prefix}))
-echo "RESULT ${key}.leakage $$&${prefix}leak"
+let ${key}.leakage = abs(i(va${prefix}))
+print ${key}.leakage

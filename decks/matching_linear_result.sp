@@ -1,2 +1,2 @@
-let ${prefix}pair = ln(i(va${prefix}1) / i(va${prefix}2))
-echo "RESULT ${key}.lnpair $$&${prefix}pair"
+let ${key}.lnpair = ln(i(va${prefix}1) / i(va${prefix}2))
+print ${key}.lnpair

@@ -1,2 +1,2 @@
-let ${prefix}idlin = ln(${sign} * i(va${prefix}i))
-echo "RESULT ${key}.lnidlin $$&${prefix}idlin"
+let ${key}.lnidlin = ln(${sign} * i(va${prefix}i))
+print ${key}.lnidlin

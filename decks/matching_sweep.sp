@@ -1,4 +1,4 @@
-* imsep swept benches ${flavour} ${label}: ${copies} copies of the hysteresis stage and reference diodes, nfet and pfet, at ${temp} C
+* imsep swept benches ${flavour} ${label}: ${copies} copies of the hysteresis stage and reference diodes, ${types}, at ${temp} C
 .options ${options}
 .temp ${temp}
 
@@ -15,6 +15,8 @@ ediode diodep 0 dioden 0 -1
 ${structures}
 
 .control
+* results go out through print, which follows numdgt; echo prints six digits whatever it says
+set numdgt=12
 dc vdiode 0 ${diode_span} ${diode_step}
 ${diodes}
 dc vsweep 0 ${sweep_span} ${sweep_step}

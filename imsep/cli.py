@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from imsep import config, kit, spice
+from imsep import config, kit, pool, spice
 from imsep.cells import commands as cell_commands
 from imsep.cells import energy_window, logic, nldm
 from imsep.config import ROOT
@@ -23,6 +23,16 @@ def workers(text):
     if count < 1:
         raise argparse.ArgumentTypeError(f"{count} workers: at least 1 is needed")
     return count
+
+
+def seed_number(text):
+    try:
+        seed = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if seed < 0:
+        raise argparse.ArgumentTypeError(f"{seed}: a base seed is at or above zero")
+    return seed
 
 
 def main(argv=None):
@@ -87,6 +97,9 @@ def main(argv=None):
                                          help="stage 2: matching benches, sensitivities and both populations")
     run_population.add_argument("--flavour", required=True, choices=sorted(kit.FLAVOURS))
     run_population.add_argument("--stats", default="build/stats", help="folder for the simulated observables")
+    run_population.add_argument("--seed", type=seed_number, default=pool.BASE_SEED,
+                                help=f"base seed of the draws (default {pool.BASE_SEED}); another seed writes "
+                                     f"into a folder of its own and reaches no report or sigmas file")
     run_population.add_argument("--report", help="write reports/separation.md from every flavour in --stats")
     run_population.add_argument("--jobs", type=workers, default=None, help="ngspice workers (default: all cores)")
     run_population.add_argument("--keep", action="store_true", help="keep each run folder under build/runs")
@@ -98,6 +111,8 @@ def main(argv=None):
     run_separation.add_argument("--stats", default="build/stats", help="folder that imsep population wrote")
     run_separation.add_argument("--sigmas", default="models/sigmas.toml",
                                 help="the committed sigmas, compared with the fresh ones")
+    run_separation.add_argument("--seed", type=seed_number, default=pool.BASE_SEED,
+                                help=f"separate the populations of this base seed (default {pool.BASE_SEED})")
     run_separation.add_argument("--write", action="store_true",
                                 help="write these flavours into --sigmas instead of comparing with it")
     run_separation.add_argument("--report", help="write reports/separation.md from every flavour in --stats")

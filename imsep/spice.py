@@ -101,6 +101,9 @@ def cache_key(deck, osdi):
 # output parsing
 
 _RESULT = re.compile(r"^RESULT\s+(\S+)\s+(\S+)\s*$")
+# ngspice's print at numdgt: "name = value", or "name = ( v0 v1 ... )" for a vector, which may wrap
+_PRINTED = re.compile(r"^(\S+) = (\S+)$")
+_PRINTED_SERIES = re.compile(r"^(\S+) = \((.*)$")
 _SERIES = re.compile(r"^SERIES\s+(\S+)((?:\s+\S+)+)\s*$")
 _STEPPING = re.compile(r"^Warning: .*stepping failed", re.I)
 _FAILED = re.compile(r"\berror\b|\bfailed\b|aborted|no such vector|timestep too small|singular matrix|iteration limit", re.I)
@@ -118,11 +121,44 @@ def _store(values, key, text, deck_path):
     values[key] = value
 
 
+def _printed_names(expected):
+    """Expected keys, and the names of expected series, by the lower-case name that print gives them."""
+    scalars, series = {}, {}
+    for key in expected or ():
+        head, _, tail = key.rpartition(".")
+        found = series if head and tail.isdigit() else scalars
+        name = head if found is series else key
+        if found.setdefault(name.lower(), name) != name:
+            raise SimulationError(f"expected results {name!r} and {found[name.lower()]!r} differ only in case")
+    return scalars, series
+
+
 def parse(output, deck_path, expected=None):
+    """Results of a run: RESULT and SERIES lines that echo prints, and the expected names that print prints."""
     values = {}
-    for line in output.splitlines():
+    scalars, series = _printed_names(expected)
+    lines = iter(output.splitlines())
+    for line in lines:
         if _FAILED.search(line) and not _STEPPING.match(line):
             raise SimulationError(f"ngspice reported: {line.strip()}", deck_path)
+        printed = _PRINTED_SERIES.match(line)
+        if printed and printed.group(1) in series:
+            text = printed.group(2)
+            while ")" not in text:
+                following = next(lines, None)
+                if following is None:
+                    raise SimulationError(f"printed vector {printed.group(1)} has no closing parenthesis", deck_path)
+                text += " " + following
+            body, _, rest = text.partition(")")
+            if rest.strip() or not body.split():
+                raise SimulationError(f"printed vector {printed.group(1)} does not parse", deck_path)
+            for index, item in enumerate(body.split()):
+                _store(values, f"{series[printed.group(1)]}.{index}", item, deck_path)
+            continue
+        printed = _PRINTED.match(line)
+        if printed and printed.group(1) in scalars:
+            _store(values, scalars[printed.group(1)], printed.group(2), deck_path)
+            continue
         if line.startswith("SERIES"):
             # a whole vector on one line, stored as key.0, key.1 and so on
             match = _SERIES.match(line)

@@ -20,5 +20,15 @@ def source_commit():
     return commit
 
 
-def run_stamp(command):
-    return {"command": command, "commit": source_commit(), "date": time.strftime("%Y-%m-%d")}
+def run_stamp(command, seed=None):
+    """The stamp of a run; a run that draws random numbers also names its base seed."""
+    stamp = {"command": command, "commit": source_commit(), "date": time.strftime("%Y-%m-%d")}
+    if seed is not None:
+        stamp["seed"] = seed
+    return stamp
+
+
+def stamp_line(stamp):
+    """A stamp as one line: command, commit, seed where there is one, and date."""
+    seed = f", seed {stamp['seed']}" if "seed" in stamp else ""
+    return f"{stamp['command']}, commit {stamp['commit']}{seed}, {stamp['date']}"

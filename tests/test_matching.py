@@ -138,6 +138,78 @@ def test_series_lines_are_stored_by_index_and_garbled_ones_fail():
         spice.parse("SERIES a 1 2\nRESULT a.1 3\n", "deck.sp")
 
 
+def test_a_deck_of_one_type_and_structure_holds_nothing_else(settings):
+    copies = [{matching.Role(polarity, "cascode", "N1"): {"PHIG": 0.01} for polarity in matching.POLARITIES}] * 2
+    cuts = matching.split_decks("R", copies, settings, "die 7", "static")
+    assert [(copy, polarity, structure) for copy, polarity, structure, _, _ in cuts][:4] == [
+        (0, "nfet", "reference"), (0, "nfet", "cascode"), (0, "nfet", "linear"), (0, "pfet", "reference")]
+    assert len(cuts) == 2 * 2 * 3
+    _, _, _, deck, expected = cuts[1 + 3]
+    assert "p_cas_n1_0" in deck and "n_cas_n1_0" not in deck and "p0r" not in deck and "p0l" not in deck
+    assert set(expected) == {"pfet.leakage"} | {f"pfet.0.cascode.{current}.{name}" for current in matching.CASCODE_CURRENTS
+                                                for name in ("vin_half", "lnratio", "vds.N1", "vds.N2", "vds.N3",
+                                                             "vds.N4")}
+    sweep = matching.split_decks("R", copies, settings, "die 7", "sweep")
+    assert {structure for _, _, structure, _, _ in sweep} == {"reference", "hysteresis"}
+
+
+def test_results_of_a_cut_deck_move_to_their_copy():
+    values = {"nfet.0.cascode.sub.lnratio": 1.0, "pfet.0.hysteresis.up.3": 2.0, "nfet.leakage": 3.0}
+    assert matching.renumbered(values, 4) == {"nfet.4.cascode.sub.lnratio": 1.0, "pfet.4.hysteresis.up.3": 2.0,
+                                              "nfet.leakage": 3.0}
+
+
+# printed digits
+
+def _significant(value):
+    """The fewest significant digits that give the value back."""
+    return next(digits for digits in range(1, 18) if float(f"{value:.{digits}g}") == value)
+
+
+def test_matching_results_carry_ten_significant_digits(build, settings):
+    # echo printed six whatever numdgt said, so each of these came back from six digits or fewer
+    values = matching.run_die("R", [{}], settings, "digits")
+    for key in ("nfet.0.reference.short.lnidlin", "pfet.0.reference.long.vgs", "nfet.0.reference.short.swing",
+                "nfet.0.cascode.1u.lnratio", "pfet.0.cascode.10u.vin_half", "nfet.0.hysteresis.up.40", "pfet.leakage"):
+        assert _significant(values[key]) >= 10, f"{key} = {values[key]!r}"
+
+
+def _crossing_deck(deck, level, measured=True):
+    crossing = spice.render("matching_crossing.sp", prefix="x", result="found", level=f"{math.log(level):.12g}")
+    measure = f"meas dc measured find xgate when xcurrent={math.log(level):.12g}\nprint measured" if measured else ""
+    return deck("diode_crossing.sp", crossing=crossing, measure=measure)
+
+
+# the diode's voltage at a current by hand, with ngspice's own Boltzmann constant and charge
+THERMAL_VOLTAGE = 1.38064852e-23 * 300.15 / 1.6021766208e-19
+
+
+@pytest.mark.parametrize("voltage", [0.4764, 0.499])
+def test_crossing_gives_the_diode_voltage_by_hand(build, deck, voltage):
+    # 0.499 V lies in the sweep's last interval
+    current = 1e-14 * (math.exp(voltage / THERMAL_VOLTAGE) - 1)
+    values = spice.run(_crossing_deck(deck, current), ["found", "measured"])
+    assert values["found"] == pytest.approx(voltage, abs=1e-9)
+    assert values["measured"] == pytest.approx(voltage, abs=1e-6)
+
+
+def test_crossing_in_the_first_interval_interpolates_between_its_samples(build, deck):
+    # meas finds no crossing in the first interval, so the reference is the interpolation by hand between
+    # the log currents that the deck printed at 0 and 2 mV
+    text = _crossing_deck(deck, 1e-17, measured=False).replace(
+        "print found", "print found\nlet first = xcurrent[0]\nlet second = xcurrent[1]\nprint first\nprint second")
+    values = spice.run(text, ["found", "first", "second"])
+    share = (math.log(1e-17) - values["first"]) / (values["second"] - values["first"])
+    assert 0 < share < 1
+    assert values["found"] == pytest.approx(0.002 * share, abs=1e-13)
+
+
+@pytest.mark.parametrize("current", [1e-4, 1e-19])
+def test_a_level_the_sweep_does_not_cross_stops_the_run(build, deck, current):
+    with pytest.raises(spice.SimulationError, match="divide|Can't evaluate"):
+        spice.run(_crossing_deck(deck, current, measured=False), ["found"])
+
+
 # ngspice
 
 @pytest.mark.parametrize("flavour", ["R", "L", "SL"])
@@ -236,8 +308,8 @@ def _square_symmetric_and_finite(found):
 
 
 def _linear_pair_two_devices_apart(found):
-    # lnpair is printed to six digits and stays below 0.1 here, so each of the eight values of a cross
-    # term is within 0.5e-7 and the term within 2e-7 at one step. The run gives 5e-8 against 1.5e-3.
+    # The two devices have separate nodes, so a cross term holds only the printed digits (twelve, on
+    # values below 0.1) and the decks' convergence. The bound is that of six digits.
     for polarity in matching.POLARITIES:
         scaled = _scaled(found[(polarity, "linear")][0], "linear")
         assert np.abs(scaled[:4, 4:]).max() < 2e-7
@@ -246,9 +318,8 @@ def _linear_pair_two_devices_apart(found):
 
 
 def _phig_curvature_of_vgs_by_a_parabola(found, settings):
-    # Vgs prints in 1 uV steps, so rounding moves the second difference by up to 2 uV / h^2 = 0.009 1/V
-    # and the parabola at 2h by a quarter of that. Runs at 3h and 4h put the fourth-order term at 0.002
-    # more. A factor of 2 or a swapped sign would be off by 0.029 or more.
+    # Runs at 3h and 4h put the fourth-order term at 0.002 1/V. A factor of 2 or a swapped sign would be
+    # off by 0.029 or more.
     role = matching.Role("nfet", "reference", "short")
     step = 2 * matching.HESSIAN_STEPS["PHIG"]
     values = matching.run_die("R", [{role: {"PHIG": -step}}, {}, {role: {"PHIG": step}}], settings, "parabola")
@@ -258,12 +329,26 @@ def _phig_curvature_of_vgs_by_a_parabola(found, settings):
     assert parabola > 0.03
 
 
+def _lnidlin_entry_at_twice_the_step(found, settings):
+    # ln Idlin of the short nfet against its own PHIG: -6.569 1/V^2 at the 15 mV step and -6.591 at 30 mV,
+    # a fourth-order term of 0.33%; from six printed digits the two came out at -7.11 and -6.67
+    role = matching.Role("nfet", "reference", "short")
+    step = 2 * matching.HESSIAN_STEPS["PHIG"]
+    values = matching.run_die("R", [{role: {"PHIG": -step}}, {}, {role: {"PHIG": step}}], settings, "lnidlin step")
+    low, centre, high = (values[f"nfet.{copy}.reference.short.lnidlin"] for copy in range(3))
+    at_twice = (low - 2 * centre + high) / step ** 2
+    entry = found[("nfet", "reference")][matching.OBSERVABLES["reference"].index("short.lnidlin"), 0, 0]
+    assert entry == pytest.approx(at_twice, rel=0.01)
+    assert at_twice < -1
+
+
 def test_hessians_of_r(build, settings, measured_hessians, record_property):
     # one test, so that xdist measures the Hessians in one worker only
     found, seconds = measured_hessians
     _square_symmetric_and_finite(found)
     _linear_pair_two_devices_apart(found)
     _phig_curvature_of_vgs_by_a_parabola(found, settings)
+    _lnidlin_entry_at_twice_the_step(found, settings)
 
     lnratio = found[("nfet", "cascode")][matching.OBSERVABLES["cascode"].index("lnratio.1u")][::4, ::4]
     record_property("printed", f"R Hessians: {seconds:.0f} ngspice seconds; nfet cascode "

@@ -5,8 +5,9 @@ import tomllib
 import numpy as np
 import pytest
 
-from imsep import config
-from imsep.variation import population
+from imsep import config, pool, spice
+from imsep.corners import devices
+from imsep.variation import matching, population
 from imsep.variation.structures import Structure, Transistor
 
 
@@ -174,6 +175,19 @@ def test_named_seeds_reproduce_and_flavours_differ(planted, signs):
     assert not np.allclose(first.die, other.die) and not np.allclose(first.within, other.within)
 
 
+def test_another_base_seed_draws_another_population(planted, signs):
+    fixed = population.draw(planted, "R", ROLES, signs=signs)
+    assert np.array_equal(population.draw(planted, "R", ROLES, signs=signs, seed=pool.BASE_SEED).die, fixed.die)
+    other = population.draw(planted, "R", ROLES, signs=signs, seed=777)
+    assert not np.allclose(other.die, fixed.die) and not np.allclose(other.within, fixed.within)
+
+
+@pytest.mark.parametrize("seed", [-1, 1.5, True, "777"])
+def test_a_garbled_base_seed_fails(planted, signs, seed):
+    with pytest.raises(ValueError, match="base seed"):
+        population.draw(planted, "R", ROLES, signs=signs, seed=seed)
+
+
 def test_second_population_has_the_same_die_deltas_and_no_within_die_ones(planted, signs):
     first = population.draw(planted, "R", ROLES, signs=signs)
     second = population.draw(planted, "R", ROLES, with_within=False, signs=signs)
@@ -211,3 +225,87 @@ def test_linear_observables_need_matching_shapes():
         population.linear_observables([structure], np.zeros((3, 8)), np.zeros((3, 2, 2, 4)), roles)
     with pytest.raises(population.PopulationError, match="one/N1: no within-die deltas"):
         population.linear_observables([structure], np.zeros((3, 8)), np.zeros((3, 2, 1, 4)), [("one", "N9", "nfet")])
+
+
+# a die deck that fails its operating point
+
+# At this base seed the static deck of R die 24 fails gmin stepping, source stepping and the transient
+# operating point, and so does its nfet cascode of copy 4 alone (N2 67 mV slow in PHIG, at 10 nA), which
+# continuation in the copy's own deltas solves.
+FAILING = ("R", 20261221, 24)
+
+
+@pytest.fixture(scope="module")
+def failing_die():
+    flavour, seed, die = FAILING
+    # every transistor of the matching structures, in the order that study.run draws them
+    roles = [(f"{polarity} {structure}", role, polarity) for polarity in matching.POLARITIES
+             for structure, names in matching.ROLES.items() for role in names]
+    drawn = population.draw(population.settings(), flavour, roles, seed=seed)
+    settings = devices.settings()
+    tasks = list(matching.decks(flavour, population.die_copies(drawn, die, drawn.roles), settings, f"population die {die}"))
+    return drawn, settings, tasks
+
+
+def test_a_failed_die_deck_is_run_again_one_copy_and_structure_a_deck(build, failing_die):
+    flavour, _, die = FAILING
+    drawn, settings, tasks = failing_die
+    results = pool.run_decks(tasks, jobs=2, failures=True)
+    assert isinstance(results[0], pool.Failed) and "exited with status 1" in results[0].message
+    sweep = dict(results[1][0])
+
+    reruns = population.rerun_failed(flavour, drawn, settings, tasks, results, 2, "population", [die])
+    assert reruns == [{"die": die, "deck": "static", "decks": 36, "continued": [f"die {die} copy 4 nfet cascode"],
+                       "failure": reruns[0]["failure"]}]
+    values = dict(results[0][0])
+    assert set(tasks[0][1]) <= set(values)
+    values.update(sweep)
+    observed = matching.observables(values, drawn.within.shape[1])
+    assert all(np.all(np.isfinite(by_structure)) for copy in observed for by_type in copy.values()
+               for by_structure in by_type.values())
+
+    # the sweep deck of the same die, which solves whole, gives its results again when cut
+    cuts = matching.split_decks(flavour, population.die_copies(drawn, die, drawn.roles), settings, "cut", "sweep")
+    again = {}
+    for (copy, *_), (found, _) in zip(cuts, pool.run_decks([(deck, keys) for *_, deck, keys in cuts], jobs=2)):
+        again.update(matching.renumbered(found, copy))
+    assert set(again) == set(sweep)
+    count = drawn.within.shape[1]
+    only = [("reference", "hysteresis")] * count
+    static = dict(results[0][0])
+    whole, cut = (matching.observables({**static, **found}, count, only) for found in (sweep, again))
+    for copy in range(count):
+        for polarity in matching.POLARITIES:
+            for structure in ("reference", "hysteresis"):
+                difference = np.abs(cut[copy][polarity][structure] - whole[copy][polarity][structure])
+                assert np.all(difference <= matching.RESOLUTION[structure]), (copy, polarity, structure, difference)
+
+
+@pytest.mark.parametrize("structure, failing", [
+    ("linear", r"these still fail: die 24 copy 5 pfet linear \(singular matrix\)$"),
+    ("cascode", r"these still fail: die 24 copy 5 pfet cascode at 0.25 of its deltas \(singular matrix\)$"),
+])
+def test_a_cut_that_still_fails_stops_the_population_by_die_copy_and_structure(failing_die, monkeypatch, structure,
+                                                                             failing):
+    flavour, _, die = FAILING
+    drawn, settings, tasks = failing_die
+
+    def run_decks(cut_tasks, jobs=None, label="", failures=False):
+        # every deck fails whose title names this structure of copy 5
+        return [pool.Failed("singular matrix") if f"copy 5 pfet {structure}" in deck.splitlines()[0] else ({}, 0.0)
+                for deck, _ in cut_tasks]
+
+    monkeypatch.setattr(pool, "run_decks", run_decks)
+    results = [pool.Failed("ngspice exited with status 1"), ({}, 0.0)]
+    with pytest.raises(population.PopulationError, match=failing):
+        population.rerun_failed(flavour, drawn, settings, tasks, results, 1, "population", [die])
+
+
+def test_cut_decks_that_leave_a_result_out_fail(failing_die, monkeypatch):
+    flavour, _, die = FAILING
+    drawn, settings, tasks = failing_die
+    monkeypatch.setattr(pool, "run_decks", lambda cut_tasks, *args, **options: [({}, 0.0)] * len(cut_tasks))
+    with pytest.raises(population.PopulationError, match=f"die {die}: the cut decks left .* unprinted"):
+        population.rerun_failed(flavour, drawn, settings, tasks, [pool.Failed("x"), ({}, 0.0)], 1, "population", [die])
+    with pytest.raises(population.PopulationError, match="2 decks and 1 results for 1 dies"):
+        population.rerun_failed(flavour, drawn, settings, tasks, [pool.Failed("x")], 1, "population", [die])

@@ -66,7 +66,7 @@ def _the_bench_prints_its_figures_and_counts_every_sigma_stale_without_the_file(
     from imsep import cli
 
     # the separation is given, so the bench writes its separation.json into folders of this test only
-    patch.setattr(study, "extract", lambda flavour, stats: separated[1])
+    patch.setattr(study, "extract", lambda flavour, stats, seed: separated[1])
     for flavour in ("R", "L"):
         (folder / flavour).mkdir()
     assert cli.main(["separation", "--flavour", "R", "--stats", str(folder), "--sigmas",
@@ -83,6 +83,11 @@ def _the_bench_prints_its_figures_and_counts_every_sigma_stale_without_the_file(
                      str(folder / "r_only.toml")]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed["stale_sigmas"] == "24"
+
+
+def test_the_r_populations_leave_deck_noise_within_its_floors():
+    summary = json.loads((STATS / "R" / "summary.json").read_text())
+    assert study.above_floor(summary["zero_within_spread"]) == []
 
 
 def test_separation_of_the_r_populations(separated, tmp_path, capsys, monkeypatch):

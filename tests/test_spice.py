@@ -118,6 +118,47 @@ def test_parse_rejects(output, message):
     assert "deck.sp" in str(error.value)
 
 
+# results that print writes, with ngspice's lower-case names and a vector wrapped over lines
+PRINTED = ("nfet.0.cascode.sub.vds.n4 = 2.031694826201e-01\n"
+           "nfet.0.reference.short.lnidlin = -1.17183905731e+01\n"
+           "nfet.0.hysteresis.up = (  0.000000000000e+00\t1.459170562160e-04\t2.8e-04\n"
+           "\t4.1e-04\t)\n"
+           "lo                  =  1.111111e-01\n")
+PRINTED_KEYS = ["nfet.0.cascode.sub.vds.N4", "nfet.0.reference.short.lnidlin",
+                *(f"nfet.0.hysteresis.up.{index}" for index in range(4))]
+
+
+def test_parse_reads_printed_results_by_their_expected_names():
+    values = spice.parse(PRINTED, "deck.sp", PRINTED_KEYS)
+    assert values == {"nfet.0.cascode.sub.vds.N4": 0.2031694826201, "nfet.0.reference.short.lnidlin": -11.7183905731,
+                      "nfet.0.hysteresis.up.0": 0.0, "nfet.0.hysteresis.up.1": 1.45917056216e-4,
+                      "nfet.0.hysteresis.up.2": 2.8e-4, "nfet.0.hysteresis.up.3": 4.1e-4}
+
+
+@pytest.mark.parametrize("output, message", [
+    (PRINTED.replace("\t4.1e-04\t)\n", "\t4.1e-04\n"), "no closing parenthesis"),
+    (PRINTED.replace("-1.17183905731e+01", "-1.17183.905731e+01"), "not a number"),
+    (PRINTED.replace("\t4.1e-04\t)", "\t4.1e-04\t) 5"), "does not parse"),
+    (PRINTED + "nfet.0.reference.short.lnidlin = 1\n", "twice"),
+    (PRINTED.replace("nfet.0.cascode.sub.vds.n4 = 2.031694826201e-01\n", ""), "missing: nfet.0.cascode.sub.vds.N4"),
+    (PRINTED.replace("2.8e-04\n", "2.8e-04\t)\n").replace("\t4.1e-04\t)\n", ""), "missing: nfet.0.hysteresis.up.3"),
+])
+def test_parse_rejects_a_garbled_or_missing_printed_result(output, message):
+    with pytest.raises(spice.SimulationError, match=message):
+        spice.parse(output, "deck.sp", PRINTED_KEYS)
+
+
+def test_parse_takes_no_printed_line_that_no_expected_key_names():
+    # meas writes name = value too, padded, and a printed name that nothing expects is left alone
+    values = spice.parse(PRINTED + "other = 3.0\n", "deck.sp", PRINTED_KEYS)
+    assert "other" not in values and "lo" not in values
+
+
+def test_expected_keys_that_differ_only_in_case_fail():
+    with pytest.raises(spice.SimulationError, match="differ only in case"):
+        spice.parse(PRINTED, "deck.sp", PRINTED_KEYS + ["NFET.0.reference.short.lnidlin"])
+
+
 def test_parse_lets_a_stepping_fallback_through_but_not_an_aborted_run():
     fallback = "Warning: spice3 gmin stepping failed\nNote: Starting source stepping\nRESULT a 1.0\n"
     assert spice.parse(fallback, "deck.sp", ["a"]) == {"a": 1.0}

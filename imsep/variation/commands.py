@@ -1,18 +1,30 @@
 """The stage-2 commands: imsep population and separation."""
 
 import sys
-from pathlib import Path
 
-from imsep import kit, spice
+from imsep import kit, pool, spice
 from imsep.stamp import run_stamp
 from imsep.variation import population, report, sigmas, study
 
 
+def _fixed_seed_only(args, what):
+    """The report's main section and the committed sigmas come from the fixed seed alone."""
+    if args.seed != pool.BASE_SEED:
+        raise population.PopulationError(f"{what} takes only the populations of the fixed base seed "
+                                         f"{pool.BASE_SEED}, not {args.seed}")
+
+
+def _seed_option(seed):
+    return "" if seed == pool.BASE_SEED else f" --seed {seed}"
+
+
 def cmd_population(args):
-    command = f"imsep population --flavour {args.flavour}"
+    if args.report:
+        _fixed_seed_only(args, "--report")
+    command = f"imsep population --flavour {args.flavour}{_seed_option(args.seed)}"
     spice.ngspice()
     kit.osdi_path()
-    summary = study.run(args.flavour, args.stats, run_stamp(command), jobs=args.jobs)
+    summary = study.run(args.flavour, args.stats, run_stamp(command, args.seed), jobs=args.jobs, seed=args.seed)
     for check in summary["fast_checks"]:
         if not check["passed"]:
             print(f"{args.flavour}: on the die {1e3 * summary['fast_phig']:.0f} mV fast in PHIG, {check['name']} is "
@@ -20,8 +32,14 @@ def cmd_population(args):
     for name, found in summary["outside"].items():
         for where in found:
             print(f"{args.flavour} {name}: {where} below 4 kT/q", file=sys.stderr)
-    print(f"{args.flavour}: K = {summary['copies']} (needed {summary['chosen_copies']}), "
-          f"{summary['seconds']:.0f} s; wrote {Path(args.stats) / args.flavour}", file=sys.stderr)
+    for line in study.above_floor(summary["zero_within_spread"]):
+        print(f"{args.flavour}: {line}", file=sys.stderr)
+    for name, found in summary["reruns"].items():
+        for rerun in found:
+            print(f"{args.flavour} {name}: die {rerun['die']} {rerun['deck']} deck failed ({rerun['failure']}); "
+                  f"its {rerun['decks']} cuts of one copy and structure each ran", file=sys.stderr)
+    print(f"{args.flavour}: K = {summary['copies']} (needed {summary['chosen_copies']}), base seed {args.seed}, "
+          f"{summary['seconds']:.0f} s; wrote {study.folder_of(args.stats, args.flavour, args.seed)}", file=sys.stderr)
     if args.report:
         report.write(args.report, report.summaries(args.stats))
         print(f"wrote {args.report}", file=sys.stderr)
@@ -29,14 +47,18 @@ def cmd_population(args):
 
 def cmd_separation(args):
     flavours = list(dict.fromkeys(args.flavour))
+    if args.write:
+        _fixed_seed_only(args, "--write")
+    if args.report:
+        _fixed_seed_only(args, "--report")
     planted = population.settings()
-    command = f"imsep separation {' '.join(f'--flavour {flavour}' for flavour in flavours)}"
-    stamp = run_stamp(command + (" --write" if args.write else ""))
+    command = f"imsep separation {' '.join(f'--flavour {flavour}' for flavour in flavours)}{_seed_option(args.seed)}"
+    stamp = run_stamp(command + (" --write" if args.write else ""), args.seed)
     worst, tables, missed = {}, {}, {}
     for flavour in flavours:
-        found = study.extract(flavour, args.stats)
+        found = study.extract(flavour, args.stats, args.seed)
         figures = study.figures(found, planted)
-        study.write_separation(Path(args.stats) / flavour, found, figures, planted, stamp)
+        study.write_separation(study.folder_of(args.stats, flavour, args.seed), found, figures, planted, stamp)
         result = found["population"]
         tables[flavour] = sigmas.table(result.within.sigmas, result.legs)
         missed[flavour] = study.missed(figures)

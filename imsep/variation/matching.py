@@ -176,10 +176,15 @@ def _guesses(flavour):
     return {"sub": low, "1u": low + 0.15, "10u": low + 0.3, "out": 0.553, "tail": 0.151, "latch": 0.277}
 
 
-def structure_lines(flavour, copy, polarity, names, every_point):
-    """Netlist and result fragments of one copy and type, by structure and deck part."""
+def structure_lines(flavour, copy, polarity, names, every_point, start=None):
+    """Netlist and result fragments of one copy and type, by structure and deck part.
+
+    start gives the cascodes' node levels {current label: (in, gate, x)} in volts from the rail, where
+    they are known from a solved neighbour, in place of the flavour's guesses.
+    """
     sign = 1 if polarity == "nfet" else -1
     guess = _guesses(flavour)
+    start = start or {}
     rails = {"rail": f"vdd{polarity[0]}", "common": f"cm{polarity[0]}", "lin": f"lin{polarity[0]}"}
     base = f"{polarity[0]}{copy}"
     key = f"{polarity}.{copy}"
@@ -198,18 +203,22 @@ def structure_lines(flavour, copy, polarity, names, every_point):
                                                key=f"{key}.reference.{role}"))
         parts["reference"]["sweep"].append(spice.render("matching_diode.sp", prefix=prefix, device=role, card=card,
                                            diode=f"diode{polarity[0]}", **shape))
+        crossings = {edge: spice.render("matching_crossing.sp", prefix=prefix, result=name, level=f"{math.log(level):.12g}")
+                     for edge, name, level in (("low", f"{key}.reference.{role}.vgs", current),
+                                               ("high", f"{prefix}high", 10 * current))}
         parts["reference"]["diodes"].append(spice.render("matching_diode_result.sp", prefix=prefix, sign=sign,
-                                            diode=f"diode{polarity[0]}", low_log=f"{math.log(current):.9g}",
-                                            high_log=f"{math.log(10 * current):.9g}",
-                                            key=f"{key}.reference.{role}"))
+                                            diode=f"diode{polarity[0]}", key=f"{key}.reference.{role}",
+                                            **crossings))
 
     for label, fixed in CASCODE_CURRENTS.items():
         magnitude = fixed or current
         prefix = f"{base}c{label}"
         cards = {f"card{index}": names[Role(polarity, "cascode", f"N{index}")] for index in range(1, 5)}
+        levels = start.get(label, (2 * guess[label], guess[label], guess[label]))
         parts["cascode"]["static"].append(spice.render(
             "matching_cascode.sp", prefix=prefix, current=f"{sign * magnitude:.6g}", magnitude=f"{magnitude:.6g}",
-            guess=_volts(sign * guess[label]), guess2=_volts(2 * sign * guess[label]), **cards, **rails, **size))
+            **{name: _volts(sign * level) for name, level in zip(("guess_in", "guess_gate", "guess_x"), levels)},
+            **cards, **rails, **size))
         parts["cascode"]["operating"].append(spice.render("matching_cascode_result.sp", prefix=prefix, sign=sign,
                                                magnitude=f"{magnitude:.6g}", key=f"{key}.cascode.{label}", **rails))
 
@@ -234,20 +243,22 @@ def structure_lines(flavour, copy, polarity, names, every_point):
     return parts
 
 
-def decks(flavour, copies, settings, label="nominal", temperature=TEMPERATURE, every_point=False, only=None):
+def decks(flavour, copies, settings, label="nominal", temperature=TEMPERATURE, every_point=False, only=None,
+          polarities=POLARITIES, starts=None):
     """The two decks of one die, (static, sweep), each with every copy of both types.
 
     The hysteresis stages have a deck of their own because every point of their sweeps would otherwise
     evaluate the twenty static devices of each copy again (2.4 s against 0.3 s for four copies).
     copies is a list of {Role: SI deltas}. The hysteresis stage's Vds is printed at every point of its
     sweeps only with every_point, for the operating-point checks of the nominal deck. only gives, for each
-    copy, the structures it holds (default all).
+    copy, the structures it holds (default all), and polarities the device types built. starts gives, for
+    each copy, {polarity: start} as structure_lines takes it.
     """
     only = only or [tuple(ROLES)] * len(copies)
     if not copies:
         raise ValueError("a matching deck needs at least one copy")
     nominal_cards = {}
-    for polarity in POLARITIES:
+    for polarity in polarities:
         device = devices.Device(polarity, flavour)
         nominal_cards[f"nominal_{polarity}"] = kit.with_values(devices.kit_card(device), {},
                                                                 name=f"nominal_{polarity}")
@@ -257,25 +268,27 @@ def decks(flavour, copies, settings, label="nominal", temperature=TEMPERATURE, e
     for index, copy_deltas in enumerate(copies):
         texts, names = copy_cards(flavour, copy_deltas, settings, index)
         for role, name in names.items():
-            if name.startswith("nominal"):
+            if name.startswith("nominal") or role.polarity not in polarities or role.structure not in only[index]:
                 continue
             for deck_part in (("sweep", "static") if role.structure == "reference" else
                               ("sweep",) if role.structure == "hysteresis" else ("static",)):
                 cards[deck_part][name] = texts[name]
-        for polarity in POLARITIES:
-            for structure, by_part in structure_lines(flavour, index, polarity, names, every_point).items():
+        for polarity in polarities:
+            start = (starts[index] if starts else {}).get(polarity)
+            for structure, by_part in structure_lines(flavour, index, polarity, names, every_point, start).items():
                 if structure in only[index]:
                     for part, lines in by_part.items():
                         parts[part] += lines
 
-    for polarity in POLARITIES:
+    for polarity in polarities:
         prefix = f"{polarity[0]}leak"
         parts["static"].append(spice.render("matching_leakage.sp", prefix=prefix, device=polarity,
                                             card=f"nominal_{polarity}", length=f"{LENGTH * 1e9:g}n", nfin=NFIN,
                                             rail=f"vdd{polarity[0]}"))
         parts["operating"].append(spice.render("matching_leakage_result.sp", prefix=prefix, key=polarity))
 
-    common = dict(flavour=flavour, label=label, copies=len(copies), temp=f"{temperature:g}", vdd=_volts(VDD))
+    common = dict(flavour=flavour, label=label, copies=len(copies), types=" and ".join(polarities),
+                  temp=f"{temperature:g}", vdd=_volts(VDD))
     static = spice.render("matching.sp", options=OPTIONS, cards="\n".join(cards["static"].values()),
                           drain_linear=_volts(DRAIN_LINEAR), structures="\n".join(parts["static"]),
                           operating="\n".join(parts["operating"]), **common)
@@ -284,15 +297,15 @@ def decks(flavour, copies, settings, label="nominal", temperature=TEMPERATURE, e
                          sweep_span=_volts(SWEEP_SPAN), sweep_step=_volts(SWEEP_STEP),
                          diode_span=_volts(DIODE_SPAN), diode_step=_volts(DIODE_STEP), diodes="\n".join(parts["diodes"]),
                          rising="\n".join(parts["rising"]), falling="\n".join(parts["falling"]), **common)
-    return ((static, expected_keys(len(copies), "static", only=only)),
-            (sweep, expected_keys(len(copies), "sweep", every_point, only)))
+    return ((static, expected_keys(len(copies), "static", only=only, polarities=polarities)),
+            (sweep, expected_keys(len(copies), "sweep", every_point, only, polarities)))
 
 
-def expected_keys(count, part, every_point=False, only=None):
+def expected_keys(count, part, every_point=False, only=None, polarities=POLARITIES):
     only = only or [tuple(ROLES)] * count
-    keys = [f"{polarity}.leakage" for polarity in POLARITIES] if part == "static" else []
+    keys = [f"{polarity}.leakage" for polarity in polarities] if part == "static" else []
     for copy in range(count):
-        for polarity in POLARITIES:
+        for polarity in polarities:
             key = f"{polarity}.{copy}"
             if part == "sweep":
                 if "reference" in only[copy]:
@@ -313,6 +326,47 @@ def expected_keys(count, part, every_point=False, only=None):
             if "linear" in only[copy]:
                 keys.append(f"{key}.linear.lnpair")
     return keys
+
+
+# the structures of each deck of a die
+PART_STRUCTURES = {"static": ("reference", "cascode", "linear"), "sweep": ("reference", "hysteresis")}
+
+
+def split_decks(flavour, copies, settings, label, part):
+    """One part of a die's decks cut into a deck for each copy, type and structure.
+
+    Each deck holds its copy as copy 0, and renumbered() moves its results back. Returns (copy, polarity,
+    structure, deck, expected) for every cut.
+    """
+    which = tuple(PART_STRUCTURES).index(part)
+    found = []
+    for copy, copy_deltas in enumerate(copies):
+        for polarity in POLARITIES:
+            for structure in PART_STRUCTURES[part]:
+                deck, expected = decks(flavour, [copy_deltas], settings, f"{label} copy {copy} {polarity} {structure}",
+                                       only=[(structure,)], polarities=(polarity,))[which]
+                found.append((copy, polarity, structure, deck, expected))
+    return found
+
+
+def cascode_start(values, copy=0):
+    """The cascodes' node levels of a solved copy, {polarity: {label: (in, gate, x)}}, as starts for decks()."""
+    found = {}
+    for polarity in POLARITIES:
+        key = f"{polarity}.{copy}.cascode"
+        if f"{key}.sub.vin_half" in values:
+            found[polarity] = {label: (2 * values[f"{key}.{label}.vin_half"], values[f"{key}.{label}.vds.N3"],
+                                       values[f"{key}.{label}.vds.N4"]) for label in CASCODE_CURRENTS}
+    return found
+
+
+def renumbered(values, copy):
+    """Results of a deck of one copy with their keys moved from copy 0 to copy."""
+    moved = {}
+    for key, value in values.items():
+        polarity, number, rest = (key.split(".", 2) + ["", ""])[:3]
+        moved[f"{polarity}.{copy}.{rest}" if number == "0" and rest else key] = value
+    return moved
 
 
 def run_die(flavour, copies, settings, label, temperature=TEMPERATURE, build=None, every_point=False):
@@ -524,13 +578,16 @@ def sensitivities(results, structure_roles, scale=1.0):
     return found
 
 
-# Noise that the decks leave on each observable, as an sd. Results are printed to six significant digits,
-# so lnidlin (about -11.7) carries 1e-4 steps; the cascode's ln ratio converges to the static deck's reltol.
-# In the populations without within-die deltas of bca8a02, copies of one die spread by at most 0.67 of these.
+# Noise that the decks leave on each observable, as an sd. For the cascodes and the hysteresis stage it is
+# 1.5 times the largest sd of a die's copies in the populations without within-die deltas of R, L and SL,
+# rounded up (the summaries' zero_within_spread), because they converge to their decks' reltol. The
+# reference devices and the linear pair have every node held by a source, so their copies agree to the last
+# bit. Their floors keep the values that six printed digits gave, because with floors of 1e-6 V, 1e-7 V or
+# 1e-8 of each value the die solves of R stop on their step count (miss:review:reference_floor).
 RESOLUTION = {
     "reference": (3e-7, 4e-7, 3e-5) * 2,
-    "cascode": (3e-7, 1e-5) * len(CASCODE_CURRENTS),
-    "hysteresis": (1e-6, 1e-6),
+    "cascode": (4e-7, 3e-5, 9e-9, 5e-7, 3e-9, 5e-8),
+    "hysteresis": (3e-8, 2e-8),
     "linear": (1e-5,),
 }
 

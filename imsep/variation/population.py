@@ -211,7 +211,8 @@ class Population:
     roles: tuple
 
 
-def draw(planted, flavour, roles_drawn, with_within=True, signs=None, whiten=True, study="population"):
+def draw(planted, flavour, roles_drawn, with_within=True, signs=None, whiten=True, study="population",
+         seed=pool.BASE_SEED):
     """One flavour's population; without within-die deltas it keeps the same die deltas."""
     if flavour not in kit.FLAVOURS:
         raise kit.KitError(f"unknown flavour {flavour!r}; the kit has {', '.join(kit.FLAVOURS)}")
@@ -219,9 +220,9 @@ def draw(planted, flavour, roles_drawn, with_within=True, signs=None, whiten=Tru
     roles_drawn = tuple(roles_drawn)
 
     # independent named seeds, so the two populations share their die deltas
-    die = die_deltas(planted, signs, planted.dies, np.random.default_rng(pool.study_seed(f"{study}/{flavour}/die")))
+    die = die_deltas(planted, signs, planted.dies, pool.study_rng(f"{study}/{flavour}/die", seed))
     if with_within:
-        rng = np.random.default_rng(pool.study_seed(f"{study}/{flavour}/within"))
+        rng = pool.study_rng(f"{study}/{flavour}/within", seed)
         within = within_deltas(planted, planted.dies, planted.copies, roles_drawn, rng, whiten)
     else:
         within = np.zeros((planted.dies, planted.copies, len(roles_drawn), len(PARAMETERS)))
@@ -284,8 +285,8 @@ def die_copies(population, die, roles_drawn):
 def simulate(flavour, population, structures, settings, jobs=None, label="population"):
     """Observables of every die and copy, {structure name: (dies, copies, n)}, from ngspice through the pool.
 
-    Also returns every diode and cascode device of a copy whose abs(Vds) fell below 4 kT/q, and the
-    ngspice seconds of the decks (as stored in the cache for a cached deck).
+    Also returns every diode and cascode device of a copy whose abs(Vds) fell below 4 kT/q, the ngspice
+    seconds of the decks (as stored in the cache for a cached deck), and the reruns of failed decks.
     """
     dies, copies = population.within.shape[:2]
     tasks = []
@@ -293,7 +294,8 @@ def simulate(flavour, population, structures, settings, jobs=None, label="popula
         for pair in matching.decks(flavour, die_copies(population, die, population.roles), settings,
                                    f"{label} die {die}"):
             tasks.append(pair)
-    results = pool.run_decks(tasks, jobs, label=f"{flavour} {label}")
+    results = pool.run_decks(tasks, jobs, label=f"{flavour} {label}", failures=True)
+    reruns = rerun_failed(flavour, population, settings, tasks, results, jobs, label, range(dies))
 
     per_copy = {structure.name: np.zeros((dies, copies, len(structure.observables))) for structure in structures}
     outside = []
@@ -305,4 +307,92 @@ def simulate(flavour, population, structures, settings, jobs=None, label="popula
             for polarity, found in by_type.items():
                 for name, observed in found.items():
                     per_copy[f"{polarity} {name}"][die, copy] = observed
-    return per_copy, outside, sum(seconds for _, seconds in results)
+    return per_copy, outside, sum(seconds for _, seconds in results), reruns
+
+
+# Fractions of a copy's own deltas at which a cut that fails is solved again, each step starting from the
+# step before, the first from the nominal guesses. Die 24 of R at base seed 20261221 has an nfet cascode
+# copy (N2 67 mV slow in PHIG) that fails alone from the nominal guesses and settles in these four steps.
+CONTINUATION = (0.25, 0.5, 0.75, 1.0)
+
+
+def rerun_failed(flavour, population, settings, tasks, results, jobs, label, dies):
+    """Run each failed die deck again as one deck a copy, type and structure, in place in results.
+
+    tasks and results hold the (static, sweep) decks of the given dies in order. A cascode cut that fails
+    too is solved by continuation in its copy's own deltas (CONTINUATION). A die is never dropped or drawn
+    again, because the whitened draws would lose their covariance, so a cut that still fails stops the
+    population by die, copy and structure. Returns a record of each rerun.
+    """
+    parts = tuple(matching.PART_STRUCTURES)
+    dies = list(dies)
+    if len(tasks) != len(parts) * len(dies) or len(results) != len(tasks):
+        raise PopulationError(f"{len(tasks)} decks and {len(results)} results for {len(dies)} dies")
+    failed = [index for index, result in enumerate(results) if isinstance(result, pool.Failed)]
+    cuts, copies = [], {}
+    for index in failed:
+        die, part = dies[index // len(parts)], parts[index % len(parts)]
+        copies[index] = die_copies(population, die, population.roles)
+        for cut in matching.split_decks(flavour, copies[index], settings, f"{label} die {die}", part):
+            cuts.append((index, *cut))
+    again = pool.run_decks([(deck, expected) for *_, deck, expected in cuts], jobs,
+                           label=f"{flavour} {label}, failed decks cut by copy", failures=True)
+
+    def name(index, copy, polarity, structure):
+        return f"die {dies[index // len(parts)]} copy {copy} {polarity} {structure}"
+
+    stuck = [number for number, result in enumerate(again) if isinstance(result, pool.Failed)]
+    still = [f"{name(*cuts[number][:4])} ({again[number].message})" for number in stuck
+             if cuts[number][3] != "cascode"]
+    if still:
+        raise PopulationError(f"{flavour} {label}: a failed die deck was run again one copy and structure a deck, "
+                              f"and these still fail: {'; '.join(still)}")
+    continued = _continue(flavour, settings, [(cuts[number], copies[cuts[number][0]]) for number in stuck], jobs,
+                          f"{flavour} {label}", name)
+    for number, found in zip(stuck, continued):
+        again[number] = found
+
+    reruns = []
+    for index in failed:
+        values, seconds, count = {}, 0.0, 0
+        for (owner, copy, _, _, _, _), (found, taken) in zip(cuts, again):
+            if owner == index:
+                values.update(matching.renumbered(found, copy))
+                seconds += taken
+                count += 1
+        missing = sorted(set(tasks[index][1]) - set(values))
+        if missing:
+            raise PopulationError(f"{flavour} {label} die {dies[index // len(parts)]}: the cut decks left "
+                                  f"{', '.join(missing[:5])} unprinted")
+        reruns.append({"die": dies[index // len(parts)], "deck": parts[index % len(parts)], "decks": count,
+                       "continued": [name(*cuts[number][:4]) for number in stuck if cuts[number][0] == index],
+                       "failure": results[index].message})
+        results[index] = (values, seconds)
+    return reruns
+
+
+def _continue(flavour, settings, stuck, jobs, label, name):
+    """(values, seconds) of each stuck cascode cut, solved at each fraction of CONTINUATION in turn."""
+    if not stuck:
+        return []
+    starts = [None] * len(stuck)
+    seconds = [0.0] * len(stuck)
+    for fraction in CONTINUATION:
+        tasks = []
+        for ((index, copy, polarity, structure, _, _), copy_deltas), start in zip(stuck, starts):
+            scaled = {role: {key: fraction * value for key, value in deltas.items()}
+                      for role, deltas in copy_deltas[copy].items()}
+            tasks.append(matching.decks(flavour, [scaled], settings,
+                                        f"{label} {name(index, copy, polarity, structure)} at {fraction:g} of its deltas",
+                                        only=[(structure,)], polarities=(polarity,),
+                                        starts=[start] if start else None)[0])
+        found = pool.run_decks(tasks, jobs, label=f"{label}, cascode cuts at {fraction:g} of their deltas",
+                               failures=True)
+        failed = [f"{name(*cut[:4])} at {fraction:g} of its deltas ({result.message})"
+                  for (cut, _), result in zip(stuck, found) if isinstance(result, pool.Failed)]
+        if failed:
+            raise PopulationError(f"{label}: a failed die deck was run again one copy and structure a deck, and "
+                                  f"by continuation in each copy's deltas, and these still fail: {'; '.join(failed)}")
+        starts = [matching.cascode_start(values) for values, _ in found]
+        seconds = [total + taken for total, (_, taken) in zip(seconds, found)]
+    return [(values, total) for (values, _), total in zip(found, seconds)]

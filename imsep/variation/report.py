@@ -3,9 +3,10 @@
 import json
 from pathlib import Path
 
-from imsep import config
+from imsep import config, pool
 from imsep.variation import population
-from imsep.variation.study import FIGURES, missed
+from imsep.variation.matching import OBSERVABLES, POLARITIES, RESOLUTION
+from imsep.variation.study import FIGURES, missed, require_seed
 
 STRUCTURES = [
     ("Reference device", "one device at L = 20 nm and one at 40 nm, each diode-connected at Iin and 10 Iin, "
@@ -18,6 +19,8 @@ STRUCTURES = [
     ("Linear-region pair", "two devices at abs(Vgs) = 0.7 V, abs(Vds) = 0.05 V", "ln(I1/I2)"),
 ]
 
+NAMED = {"population": "the population", "zero_within": "the population without within-die deltas"}
+
 
 def _percent(value):
     return f"{100 * value:.1f}%"
@@ -27,9 +30,11 @@ def write(path, summaries):
     """reports/separation.md from the summaries of every flavour run so far."""
     if not summaries:
         raise population.PopulationError("no stage-2 summary to report")
+    for summary in summaries:
+        require_seed(summary, pool.BASE_SEED, f"the {summary.get('flavour')} summary")
     lines = ["# Stage 2: matching circuits and the virtual population", ""]
-    lines += ["Every figure below comes from `imsep population` runs on this machine's ngspice, one a flavour, "
-              "at TT and 25 C:", ""]
+    lines += [f"Every figure below comes from `imsep population` runs on this machine's ngspice, one a flavour, "
+              f"at TT and 25 C, from the fixed base seed {pool.BASE_SEED}:", ""]
     lines += ["| Flavour | Command | Commit | Date | ngspice seconds: sensitivities, Hessians, die response, "
               "populations |", "|---|---|---|---|---|"]
     for summary in summaries:
@@ -64,16 +69,23 @@ def write(path, summaries):
             failed = [check["name"] for check in checks if not check["passed"]]
             lines.append(f"| {summary['flavour']} | {die} | {len(checks)} | {len(failed)} | {_percent(least[0])} | "
                          f"{least[1]} |")
-        named = {"population": "the population", "zero_within": "the population without within-die deltas"}
-        counts = ", ".join(f"{len(found)} in {named[name]}" for name, found in summary["outside"].items())
+        counts = ", ".join(f"{len(found)} in {NAMED[name]}" for name, found in summary["outside"].items())
         outside_lines.append(f"In {summary['flavour']}, diode and cascode devices of the simulated copies below "
                              f"4 kT/q: {counts}.")
     lines += [""] + outside_lines
+    lines += ["", "A die deck that fails its operating point is run again with each copy's structures of one "
+              "type in decks of their own, and the die is kept.", "",
+              "| Flavour | Population | Dies rerun | Decks rerun |", "|---|---|---|---|"]
+    for summary in summaries:
+        for name, found in summary["reruns"].items():
+            dies = ", ".join(f"{rerun['die']} ({rerun['deck']})" for rerun in found) or "none"
+            lines.append(f"| {summary['flavour']} | {NAMED[name]} | {dies} | "
+                         f"{sum(rerun['decks'] for rerun in found)} |")
 
     lines += ["", "## Sensitivities", "",
               "Each transistor's parameter is moved both ways by a quarter of its planted within-die sigma "
               "(EOT by 0.5%), and the bias of that central difference is estimated from a run at half the "
-              "step, together with the rounding of the printed results (1 uV on a diode's Vgs). The hand check "
+              "step. Results are printed to twelve digits. The hand check "
               "is the reference device's Vgs at Iin, which in subthreshold moves about one for one with PHIG.", "",
               "| Flavour | dVgs/dPHIG, nfet L = 20 nm | Largest bias and rounding, share of the observable's "
               "largest entry |",
@@ -81,6 +93,22 @@ def write(path, summaries):
     for summary in summaries:
         lines.append(f"| {summary['flavour']} | {summary['hand_check']['vgs_per_phig']:.3f} | "
                      f"{_percent(max(summary['worst_bias'].values()))} |")
+
+    lines += ["", "## Deck noise", "",
+              "Results are printed to twelve digits. The floor of each cascode and hysteresis observable in the "
+              "within-die fit (`matching.RESOLUTION`) is 1.5 times the largest sd over one die's copies in the "
+              "populations without within-die deltas, whose copies differ only by the decks' convergence. The "
+              "reference devices and the linear pair have every node held by a source, so their copies agree to "
+              "the last bit. Their floors keep the values that six printed digits gave, because the die solves "
+              "of R stop on their step count with lower ones. The largest of these sds against the floor, over "
+              "both types:",
+              "", "| Structure | Observable | Floor | " + " | ".join(s["flavour"] for s in summaries) + " |",
+              "|---|---|---|" + "---|" * len(summaries)]
+    for structure, names in OBSERVABLES.items():
+        for index, name in enumerate(names):
+            cells = [f"{max(s['zero_within_spread'][f'{polarity} {structure}'][index] for polarity in POLARITIES):.2g}"
+                     for s in summaries]
+            lines.append(f"| {structure} | {name} | {RESOLUTION[structure][index]:.2g} | " + " | ".join(cells) + " |")
 
     lines += ["", "## Copies per die", "",
               "K is the smallest count at which three times every predicted spread of a recovered sigma, die-to-die "

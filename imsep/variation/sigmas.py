@@ -6,6 +6,7 @@ import tomllib
 from pathlib import Path
 
 from imsep import config
+from imsep.stamp import stamp_line
 from imsep.variation.structures import PARAMETERS, POLARITIES
 
 KINDS = ("within", "fast", "slow")
@@ -37,7 +38,7 @@ def table(within, legs):
 
 def write(path, by_flavour, stamp):
     """Write the flavours given with the run that made them, keeping the other flavours of an existing file."""
-    run = f"{stamp['command']}, commit {stamp['commit']}, {stamp['date']}"
+    run = stamp_line(stamp)
     merged = read(path) if Path(path).exists() else {}
     merged.update({flavour: dict(found, run=run) for flavour, found in by_flavour.items()})
     order = {flavour: index for index, flavour in enumerate(("R", "L", "SL"))}

@@ -6,18 +6,24 @@ from pathlib import Path
 
 import numpy as np
 
-from imsep import config
+from imsep import config, pool
 from imsep.corners import devices
+from imsep.stamp import stamp_line
 from imsep.variation import matching, population, separation
 
 POPULATIONS = {"population": True, "zero_within": False}
 
 
-def run(flavour, stats, stamp, jobs=None, planted=None):
-    """Build and simulate both populations of one flavour into stats/<flavour>; returns the summary."""
+def folder_of(stats, flavour, seed=pool.BASE_SEED):
+    """stats/<flavour> for the fixed seed, stats/seed-<seed>/<flavour> for any other."""
+    return Path(stats) / flavour if seed == pool.BASE_SEED else Path(stats) / f"seed-{seed}" / flavour
+
+
+def run(flavour, stats, stamp, jobs=None, planted=None, seed=pool.BASE_SEED):
+    """Build and simulate both populations of one flavour into its folder of stats; returns the summary."""
     settings = devices.settings()
     planted = planted or population.settings()
-    folder = Path(stats) / flavour
+    folder = folder_of(stats, flavour, seed)
     config.writable_folder(folder, "stats folder")
     started = time.perf_counter()
 
@@ -42,18 +48,20 @@ def run(flavour, stats, stamp, jobs=None, planted=None):
 
     # both populations, with the same die deltas
     roles_drawn = population.roles(structures)
-    simulated, outside = {}, {}
+    simulated, outside, reruns = {}, {}, {}
     for name, with_within in POPULATIONS.items():
-        drawn = population.draw(planted, flavour, roles_drawn, with_within=with_within)
-        per_copy, outside[name], seconds = population.simulate(flavour, drawn, structures, settings, jobs,
-                                                               name.replace("_", " "))
+        drawn = population.draw(planted, flavour, roles_drawn, with_within=with_within, seed=seed)
+        per_copy, outside[name], seconds, reruns[name] = population.simulate(flavour, drawn, structures, settings,
+                                                                             jobs, name.replace("_", " "))
         spent[name] = round(seconds, 1)
+        if not with_within:
+            spread = largest_spread(per_copy)
         np.savez(folder / f"{name}.npz", die=drawn.die, within=drawn.within,
                  **{structure: values for structure, values in per_copy.items()})
         simulated[name] = per_copy
 
     (folder / "sensitivities.json").write_text(json.dumps({
-        "generated_by": f"{stamp['command']}, commit {stamp['commit']}, {stamp['date']}",
+        "generated_by": stamp_line(stamp),
         "units": "change of each observable per V of PHIG, per unit fraction of U0 and EOT, per m of XL",
         "observables": {name: list(names) for name, names in matching.OBSERVABLES.items()},
         "sensitivities": {"/".join(key): value.tolist() for key, value in found.items()},
@@ -66,6 +74,7 @@ def run(flavour, stats, stamp, jobs=None, planted=None):
     summary = {
         "run": stamp,
         "flavour": flavour,
+        "seed": seed,
         "temperature": matching.TEMPERATURE,
         "mirror_current": matching.mirror_current(flavour),
         "dies": planted.dies,
@@ -77,6 +86,8 @@ def run(flavour, stats, stamp, jobs=None, planted=None):
         "fast_checks": [{"name": check.name, "value": check.value, "limit": check.limit, "kind": check.kind,
                          "passed": check.passed} for check in fast],
         "outside": outside,
+        "reruns": reruns,
+        "zero_within_spread": spread,
         "nominal": {f"{polarity} {structure}": dict(zip(matching.OBSERVABLES[structure], map(float, observed)))
                     for polarity, by_structure in nominal.items() for structure, observed in by_structure.items()},
         "steps": matching.STEPS,
@@ -109,12 +120,25 @@ def load_structures(folder):
     return matching.structures(matching.read_sensitivities(path), matching.read_hessians(path))
 
 
-def _summary_of(folder):
+def _summary_of(folder, seed):
     path = Path(folder) / "summary.json"
     try:
-        return json.loads(path.read_text())
+        summary = json.loads(path.read_text())
     except (OSError, ValueError) as error:
         raise population.PopulationError(f"{path} does not read ({error}); run imsep population first") from None
+    if not isinstance(summary, dict):
+        raise population.PopulationError(f"{path} is not a summary of imsep population")
+    require_seed(summary, seed, path)
+    return summary
+
+
+def require_seed(summary, seed, where):
+    """A summary must name the base seed it was drawn from, and that seed must be seed."""
+    found = summary.get("seed")
+    if isinstance(found, bool) or not isinstance(found, int):
+        raise population.PopulationError(f"{where} names no base seed; run imsep population again")
+    if found != seed:
+        raise population.PopulationError(f"{where} was drawn from base seed {found}, not {seed}")
 
 
 def _observed(path, structures, dies, copies):
@@ -131,10 +155,10 @@ def _observed(path, structures, dies, copies):
     return per_copy
 
 
-def extract(flavour, stats):
+def extract(flavour, stats, seed=pool.BASE_SEED):
     """separation.Separation of both populations of one flavour, from the files imsep population wrote."""
-    folder = Path(stats) / flavour
-    summary = _summary_of(folder)
+    folder = folder_of(stats, flavour, seed)
+    summary = _summary_of(folder, seed)
     if summary.get("flavour") != flavour:
         raise population.PopulationError(f"{folder}/summary.json is of flavour {summary.get('flavour')!r}")
     structures = load_structures(folder)
@@ -187,6 +211,25 @@ def write_separation(folder, found, figures, planted, stamp):
         "figures": {name: {"item": item, "value": value} for name, (item, value) in figures.items()},
         "rows": rows,
     }, indent=1) + "\n")
+
+
+def largest_spread(per_copy):
+    """The largest sd (n - 1) over one die's copies of each observable, {structure: [sd, ...]}."""
+    return {name: np.max(np.std(values, axis=1, ddof=1), axis=0).tolist() for name, values in per_copy.items()}
+
+
+def above_floor(spread):
+    """Each observable whose largest sd over a die's copies is above its floor in matching.RESOLUTION."""
+    found = []
+    for name, values in spread.items():
+        structure = name.split(" ", 1)[1]
+        floors = matching.RESOLUTION[structure]
+        if len(values) != len(floors):
+            raise population.PopulationError(f"{name}: {len(values)} spreads for {len(floors)} observables")
+        for observable, value, floor in zip(matching.OBSERVABLES[structure], values, floors):
+            if not (isinstance(value, float) and value <= floor):
+                found.append(f"{name} {observable} spreads {value} over a die's copies, above its floor {floor:.3g}")
+    return found
 
 
 def three_sigma_phig(planted):

@@ -1,0 +1,17 @@
+* diode sweep for the crossing fragment of the matching decks: ideal diode, 1e-14 A, at 27 C
+.options gmin=1e-20
+.temp 27
+vdiode a 0 0
+d1 a 0 dcross
+.model dcross d is=1e-14 n=1
+
+.control
+set numdgt=12
+dc vdiode 0 0.5 0.002
+let xcurrent = ln(-i(vdiode) + 1e-18)
+let xgate = v(a)
+CROSSING
+print found
+MEASURE
+.endc
+.end

@@ -1,0 +1,115 @@
+import json
+import math
+import shutil
+
+import pytest
+
+from conftest import CASES
+from imsep import cli, pool
+from imsep.variation import matching, population, report, study
+
+STATS = CASES / "separation_stats"
+
+
+@pytest.fixture
+def stats(tmp_path):
+    folder = tmp_path / "stats"
+    shutil.copytree(STATS, folder)
+    return folder
+
+
+def _edit(path, change):
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+
+
+# the report from a small summary
+
+def test_report_gives_the_figures_of_a_committed_summary(stats, tmp_path):
+    path = tmp_path / "separation.md"
+    report.write(path, report.summaries(stats))
+    text = path.read_text()
+    assert "from the fixed base seed 20240607" in text
+    assert "| R | `imsep separation --flavour R` | abc1234 | 2026-12-21 | 11.03% (population: pfet XL slow leg) | " \
+           "4.80% (nfet XL within) | 0.00% (population: nfet EOT within) |" in text
+    assert "| R | the population | 24 (static) | 36 |" in text
+    assert "| cascode | lnratio.sub | 3e-05 | 1.5e-05 |" in text
+    assert "| nfet XL | 0.500 nm | 0.510 nm | 0.000 nm | 0.500 nm | 0.485 nm |" in text
+
+
+@pytest.mark.parametrize("seed, message", [
+    (777, "drawn from base seed 777, not 20240607"),
+    (None, "names no base seed"),
+    (True, "names no base seed"),
+])
+def test_report_refuses_a_summary_of_another_seed_or_none(stats, tmp_path, seed, message):
+    _edit(stats / "R" / "summary.json", lambda data: data.update(seed=seed) if seed is not None else data.pop("seed"))
+    with pytest.raises(population.PopulationError, match=message):
+        report.write(tmp_path / "separation.md", report.summaries(stats))
+
+
+def test_report_without_a_section_of_its_summary_fails(stats, tmp_path):
+    _edit(stats / "R" / "summary.json", lambda data: data.pop("zero_within_spread"))
+    with pytest.raises(KeyError, match="zero_within_spread"):
+        report.write(tmp_path / "separation.md", report.summaries(stats))
+
+
+# seeds
+
+def test_another_seed_has_a_folder_of_its_own(tmp_path):
+    assert study.folder_of(tmp_path, "R") == tmp_path / "R"
+    assert study.folder_of(tmp_path, "R", pool.BASE_SEED) == tmp_path / "R"
+    assert study.folder_of(tmp_path, "L", 777) == tmp_path / "seed-777" / "L"
+
+
+@pytest.mark.parametrize("arguments", [
+    ["separation", "--flavour", "R", "--seed", "777", "--write"],
+    ["separation", "--flavour", "R", "--seed", "777", "--report", "x.md"],
+    ["population", "--flavour", "R", "--seed", "777", "--report", "x.md"],
+])
+def test_write_and_report_take_only_the_fixed_seed(stats, tmp_path, capsys, arguments):
+    sigmas = tmp_path / "sigmas.toml"
+    assert cli.main(arguments + ["--stats", str(stats)] + (["--sigmas", str(sigmas)] if "separation" in arguments
+                                                           else [])) == 1
+    assert f"takes only the populations of the fixed base seed {pool.BASE_SEED}, not 777" in capsys.readouterr().err
+    assert not sigmas.exists() and not (tmp_path / "x.md").exists()
+
+
+def test_write_refuses_a_population_of_another_seed_in_the_fixed_folder(stats, tmp_path, capsys):
+    _edit(stats / "R" / "summary.json", lambda data: data.update(seed=20261221))
+    sigmas = tmp_path / "sigmas.toml"
+    assert cli.main(["separation", "--flavour", "R", "--stats", str(stats), "--sigmas", str(sigmas), "--write"]) == 1
+    assert "was drawn from base seed 20261221, not 20240607" in capsys.readouterr().err
+    assert not sigmas.exists()
+
+
+@pytest.mark.parametrize("seed", ["-1", "x", "1.5"])
+def test_a_garbled_seed_is_refused(capsys, seed):
+    with pytest.raises(SystemExit):
+        cli.main(["population", "--flavour", "R", "--seed", seed])
+    assert "--seed" in capsys.readouterr().err
+
+
+# deck noise against its floor
+
+def _spread(structure, index, value):
+    spread = {f"{polarity} {name}": list(floors) for polarity in matching.POLARITIES
+              for name, floors in matching.RESOLUTION.items()}
+    spread[structure][index] = value
+    return spread
+
+
+def test_a_spread_at_its_floor_holds_and_one_just_above_is_named():
+    floor = matching.RESOLUTION["cascode"][1]
+    assert study.above_floor(_spread("nfet cascode", 1, floor)) == []
+    found = study.above_floor(_spread("pfet cascode", 1, floor * 1.001))
+    assert len(found) == 1 and found[0].startswith("pfet cascode lnratio.sub spreads")
+
+
+@pytest.mark.parametrize("value", [math.nan, "1e-9", None])
+def test_a_garbled_or_missing_spread_is_named(value):
+    found = study.above_floor(_spread("nfet hysteresis", 0, value))
+    assert len(found) == 1 and found[0].startswith("nfet hysteresis width spreads")
+    with pytest.raises(population.PopulationError, match="3 spreads for 2 observables"):
+        study.above_floor({"nfet hysteresis": [1e-9, 1e-9, 1e-9]})
