@@ -55,7 +55,7 @@ def run(flavour, stats, stamp, jobs=None, planted=None, seed=pool.BASE_SEED):
                                                                              jobs, name.replace("_", " "))
         spent[name] = round(seconds, 1)
         if not with_within:
-            spread = largest_spread(per_copy)
+            deck_noise = largest_spread(per_copy)
         np.savez(folder / f"{name}.npz", die=drawn.die, within=drawn.within,
                  **{structure: values for structure, values in per_copy.items()})
         simulated[name] = per_copy
@@ -87,7 +87,7 @@ def run(flavour, stats, stamp, jobs=None, planted=None, seed=pool.BASE_SEED):
                          "passed": check.passed} for check in fast],
         "outside": outside,
         "reruns": reruns,
-        "zero_within_spread": spread,
+        "zero_within_spread": deck_noise,
         "nominal": {f"{polarity} {structure}": dict(zip(matching.OBSERVABLES[structure], map(float, observed)))
                     for polarity, by_structure in nominal.items() for structure, observed in by_structure.items()},
         "steps": matching.STEPS,
