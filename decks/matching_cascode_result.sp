@@ -4,9 +4,4 @@ let ${key}.vds.N1 = ${sign} * (v(${prefix}in) - v(${prefix}g))
 let ${key}.vds.N2 = ${sign} * (v(${rail}) - v(${prefix}x))
 let ${key}.vds.N3 = ${sign} * v(${prefix}g)
 let ${key}.vds.N4 = ${sign} * v(${prefix}x)
-print ${key}.vin_half
-print ${key}.lnratio
-print ${key}.vds.N1
-print ${key}.vds.N2
-print ${key}.vds.N3
-print ${key}.vds.N4
+print ${key}.vin_half ${key}.lnratio ${key}.vds.N1 ${key}.vds.N2 ${key}.vds.N3 ${key}.vds.N4

@@ -4,6 +4,4 @@ ${low}
 ${high}
 let ${key}.swing = ${prefix}high - ${key}.vgs
 let ${key}.vds.diode = ${key}.vgs
-print ${key}.vgs
-print ${key}.swing
-print ${key}.vds.diode
+print ${key}.vgs ${key}.swing ${key}.vds.diode
