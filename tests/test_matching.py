@@ -174,40 +174,59 @@ def test_matching_results_carry_ten_significant_digits(build, settings):
         assert _significant(values[key]) >= 10, f"{key} = {values[key]!r}"
 
 
-def _crossing_deck(deck, level, measured=True):
+def _crossing_deck(deck, level, measured=True, start=0):
     crossing = spice.render("matching_crossing.sp", prefix="x", result="found", level=f"{math.log(level):.12g}")
     measure = f"meas dc measured find xgate when xcurrent={math.log(level):.12g}\nprint measured" if measured else ""
-    return deck("diode_crossing.sp", crossing=crossing, measure=measure)
+    return deck("diode_crossing.sp", crossing=crossing, measure=measure, start=start)
 
 
 # the diode's voltage at a current by hand, with ngspice's own Boltzmann constant and charge
 THERMAL_VOLTAGE = 1.38064852e-23 * 300.15 / 1.6021766208e-19
 
 
+def _diode_current(voltage):
+    return 1e-14 * (math.exp(voltage / THERMAL_VOLTAGE) - 1)
+
+
 @pytest.mark.parametrize("voltage", [0.4764, 0.499])
 def test_crossing_gives_the_diode_voltage_by_hand(build, deck, voltage):
     # 0.499 V lies in the sweep's last interval
-    current = 1e-14 * (math.exp(voltage / THERMAL_VOLTAGE) - 1)
-    values = spice.run(_crossing_deck(deck, current), ["found", "measured"])
+    values = spice.run(_crossing_deck(deck, _diode_current(voltage)), ["found", "measured"])
     assert values["found"] == pytest.approx(voltage, abs=1e-9)
     assert values["measured"] == pytest.approx(voltage, abs=1e-6)
 
 
-def test_crossing_in_the_first_interval_interpolates_between_its_samples(build, deck):
-    # meas finds no crossing in the first interval, so the reference is the interpolation by hand between
-    # the log currents that the deck printed at 0 and 2 mV
-    text = _crossing_deck(deck, 1e-17, measured=False).replace(
-        "print found", "print found\nlet first = xcurrent[0]\nlet second = xcurrent[1]\nprint first\nprint second")
-    values = spice.run(text, ["found", "first", "second"])
-    share = (math.log(1e-17) - values["first"]) / (values["second"] - values["first"])
-    assert 0 < share < 1
-    assert values["found"] == pytest.approx(0.002 * share, abs=1e-13)
+def test_crossing_in_the_first_interval_gives_the_diode_voltage_by_hand(build, deck):
+    # meas finds no crossing in the first interval, so only the hand value stands
+    values = spice.run(_crossing_deck(deck, _diode_current(0.3013), measured=False, start=0.3), ["found"])
+    assert values["found"] == pytest.approx(0.3013, abs=1e-9)
 
 
-@pytest.mark.parametrize("current", [1e-4, 1e-19])
-def test_a_level_the_sweep_does_not_cross_stops_the_run(build, deck, current):
+@pytest.mark.parametrize("current", [1e-4, 1e-19, 1e-17])
+def test_a_level_not_crossed_or_a_cubic_outside_its_samples_stops_the_run(build, deck, current):
+    # from 0 V the log current rises from the deck's 1e-18 A floor, so the cubic at 1e-17 A leaves its interval
     with pytest.raises(spice.SimulationError, match="divide|Can't evaluate"):
         spice.run(_crossing_deck(deck, current, measured=False), ["found"])
+
+
+def test_swing_curvature_in_phig_agrees_with_a_fine_sweep(build, settings, monkeypatch):
+    # A straight line between 2 mV samples put the nfet swing's second derivative in PHIG at -0.0246 1/V
+    # against -0.0302 from a 20 uV sweep (19%). The cubic gives -0.0315. The fine sweeps themselves differ
+    # by 4.6% (50 uV gave -0.0316), the decks' convergence at that step.
+    role = matching.Role("nfet", "reference", "short")
+    step = matching.HESSIAN_STEPS["PHIG"]
+    copies = [{role: {"PHIG": -step}}, {}, {role: {"PHIG": step}}]
+
+    def curvature():
+        _, (sweep, expected) = matching.decks("R", copies, settings, "swing curvature", only=[("reference",)] * 3)
+        values = spice.run(sweep, expected)
+        low, centre, high = (values[f"nfet.{copy}.reference.short.swing"] for copy in range(3))
+        return (low - 2 * centre + high) / step ** 2
+
+    coarse = curvature()
+    monkeypatch.setattr(matching, "DIODE_STEP", 2e-5)
+    assert coarse == pytest.approx(curvature(), rel=0.08)
+    assert coarse < -0.01
 
 
 # ngspice

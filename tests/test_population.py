@@ -278,7 +278,8 @@ def test_a_failed_die_deck_is_run_again_one_copy_and_structure_a_deck(build, fai
         for polarity in matching.POLARITIES:
             for structure in ("reference", "hysteresis"):
                 difference = np.abs(cut[copy][polarity][structure] - whole[copy][polarity][structure])
-                assert np.all(difference <= matching.RESOLUTION[structure]), (copy, polarity, structure, difference)
+                # a floor is the sd of one solve, so a difference of two has 1.4 of it, and this is 2.8 sd
+                assert np.all(difference <= 4 * np.array(matching.RESOLUTION[structure])), (copy, polarity, structure)
 
 
 @pytest.mark.parametrize("structure, failing", [

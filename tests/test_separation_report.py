@@ -2,6 +2,7 @@ import json
 import math
 import shutil
 
+import numpy as np
 import pytest
 
 from conftest import CASES
@@ -34,7 +35,7 @@ def test_report_gives_the_figures_of_a_committed_summary(stats, tmp_path):
     assert "| R | `imsep separation --flavour R` | abc1234 | 2026-12-21 | 11.03% (population: pfet XL slow leg) | " \
            "4.80% (nfet XL within) | 0.00% (population: nfet EOT within) |" in text
     assert "| R | the population | 24 (static) | 36 |" in text
-    assert "| cascode | lnratio.sub | 3e-05 | 1.5e-05 |" in text
+    assert "| cascode | lnratio.sub | 4e-05 | 2e-05 |" in text
     assert "| nfet XL | 0.500 nm | 0.510 nm | 0.000 nm | 0.500 nm | 0.485 nm |" in text
 
 
@@ -50,8 +51,8 @@ def test_report_refuses_a_summary_of_another_seed_or_none(stats, tmp_path, seed,
 
 
 def test_report_without_a_section_of_its_summary_fails(stats, tmp_path):
-    _edit(stats / "R" / "summary.json", lambda data: data.pop("zero_within_spread"))
-    with pytest.raises(KeyError, match="zero_within_spread"):
+    _edit(stats / "R" / "summary.json", lambda data: data.pop("deck_noise"))
+    with pytest.raises(KeyError, match="deck_noise"):
         report.write(tmp_path / "separation.md", report.summaries(stats))
 
 
@@ -104,12 +105,62 @@ def test_a_spread_at_its_floor_holds_and_one_just_above_is_named():
     floor = matching.RESOLUTION["cascode"][1]
     assert study.above_floor(_spread("nfet cascode", 1, floor)) == []
     found = study.above_floor(_spread("pfet cascode", 1, floor * 1.001))
-    assert len(found) == 1 and found[0].startswith("pfet cascode lnratio.sub spreads")
+    assert len(found) == 1 and found[0].startswith("pfet cascode lnratio.sub has a deck noise of")
 
 
 @pytest.mark.parametrize("value", [math.nan, "1e-9", None])
 def test_a_garbled_or_missing_spread_is_named(value):
     found = study.above_floor(_spread("nfet hysteresis", 0, value))
-    assert len(found) == 1 and found[0].startswith("nfet hysteresis width spreads")
+    assert len(found) == 1 and found[0].startswith("nfet hysteresis width has a deck noise of")
     with pytest.raises(population.PopulationError, match="3 spreads for 2 observables"):
         study.above_floor({"nfet hysteresis": [1e-9, 1e-9, 1e-9]})
+
+
+# the summary that study.run writes, read by the report
+
+def test_the_summary_that_a_run_writes_makes_a_report(tmp_path, monkeypatch):
+    # every simulation is replaced by arrays of the right shapes, so only the run's own bookkeeping is tested
+    from imsep.variation import separation
+
+    def check(name, value):
+        return matching.Check(name, value, 0.1028, "at least")
+
+    nominal = {polarity: {structure: np.zeros(len(names)) for structure, names in matching.OBSERVABLES.items()}
+               for polarity in matching.POLARITIES}
+    found = {(polarity, structure, role): np.full((len(matching.OBSERVABLES[structure]), 4), 0.5)
+             for polarity in matching.POLARITIES for structure, roles in matching.ROLES.items() for role in roles}
+    hessians = {(polarity, structure): np.zeros((len(names), 4 * len(matching.ROLES[structure]),
+                                                  4 * len(matching.ROLES[structure])))
+                for polarity in matching.POLARITIES for structure, names in matching.OBSERVABLES.items()}
+    design = matching.die_design()
+    response = {polarity: np.zeros((len(design), len(matching.DIE_OBSERVABLES))) for polarity in matching.POLARITIES}
+    predicted = {"nfet XL slow leg": separation.Predicted("nfet XL slow leg", 5e-10, 2e-11, 0.12, 0.2)}
+
+    def simulate(flavour, drawn, structures, settings, jobs, label):
+        dies, copies = drawn.within.shape[:2]
+        per_copy = {structure.name: np.zeros((dies, copies, len(structure.observables))) for structure in structures}
+        return per_copy, [], 12.5, []
+
+    def noise(flavour, drawn, structures, settings, per_copy, reruns, jobs):
+        return {structure.name: list(matching.RESOLUTION[structure.name.split()[1]]) for structure in structures}, [0, 1]
+
+    monkeypatch.setattr(matching, "nominal", lambda flavour, settings: ({}, nominal, [check("a Vds", 0.2)]))
+    monkeypatch.setattr(matching, "fast_die", lambda flavour, settings, phig: [check("a Vds", 0.09)])
+    monkeypatch.setattr(matching, "measure_sensitivities", lambda flavour, settings, jobs: (found, found, 1.0))
+    monkeypatch.setattr(matching, "measure_hessians", lambda flavour, settings, jobs: (hessians, 2.0))
+    monkeypatch.setattr(matching, "measure_die_response", lambda flavour, settings, jobs: (design, response, 3.0))
+    monkeypatch.setattr(separation, "choose_copies", lambda *args: 6)
+    monkeypatch.setattr(separation, "predict", lambda *args: predicted)
+    monkeypatch.setattr(population, "simulate", simulate)
+    monkeypatch.setattr(population, "deck_noise", noise)
+
+    stamp = {"command": "imsep population --flavour R", "commit": "abc1234", "date": "2026-12-21", "seed": 20240607}
+    summary = study.run("R", tmp_path / "stats", stamp)
+    assert summary["fast_phig"] == pytest.approx(3 * math.hypot(0.015, 0.015))
+    assert summary["seed"] == pool.BASE_SEED and summary["run"]["seed"] == pool.BASE_SEED
+    assert summary["reruns"] == {"population": [], "zero_within": []}
+
+    report.write(tmp_path / "separation.md", report.summaries(tmp_path / "stats"))
+    text = (tmp_path / "separation.md").read_text()
+    assert "| R | PHIG 64 mV fast | 1 | 1 | -12.5% | a Vds |" in text
+    assert "| R | 6 | 6 | nfet XL slow leg | 0.12 against 0.2 |" in text

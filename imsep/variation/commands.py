@@ -32,7 +32,7 @@ def cmd_population(args):
     for name, found in summary["outside"].items():
         for where in found:
             print(f"{args.flavour} {name}: {where} below 4 kT/q", file=sys.stderr)
-    for line in study.above_floor(summary["zero_within_spread"]):
+    for line in study.above_floor(summary["deck_noise"]):
         print(f"{args.flavour}: {line}", file=sys.stderr)
     for name, found in summary["reruns"].items():
         for rerun in found:

@@ -87,7 +87,7 @@ def write(path, summaries):
               "(EOT by 0.5%), and the bias of that central difference is estimated from a run at half the "
               "step. Results are printed to twelve digits. The hand check "
               "is the reference device's Vgs at Iin, which in subthreshold moves about one for one with PHIG.", "",
-              "| Flavour | dVgs/dPHIG, nfet L = 20 nm | Largest bias and rounding, share of the observable's "
+              "| Flavour | dVgs/dPHIG, nfet L = 20 nm | Largest bias, share of the observable's "
               "largest entry |",
               "|---|---|---|"]
     for summary in summaries:
@@ -95,18 +95,20 @@ def write(path, summaries):
                      f"{_percent(max(summary['worst_bias'].values()))} |")
 
     lines += ["", "## Deck noise", "",
-              "Results are printed to twelve digits. The floor of each cascode and hysteresis observable in the "
-              "within-die fit (`matching.RESOLUTION`) is 1.5 times the largest sd over one die's copies in the "
-              "populations without within-die deltas, whose copies differ only by the decks' convergence. The "
-              "reference devices and the linear pair have every node held by a source, so their copies agree to "
-              "the last bit. Their floors keep the values that six printed digits gave, because the die solves "
-              "of R stop on their step count with lower ones. The largest of these sds against the floor, over "
-              "both types:",
+              "Results are printed to twelve digits. A copy's own convergence error is measured by solving the "
+              "copies of the first four dies that solved whole once more, cut into one deck a copy, type and "
+              "structure: the noise is the rms of the difference over the square root of 2. Copies that are "
+              "alike in one deck share their Newton path, so the spread of the population without within-die "
+              "deltas can not show it. The floor of each cascode and hysteresis observable in the within-die fit "
+              "(`matching.RESOLUTION`) is 1.5 times the largest noise of R, L and SL. The reference devices and "
+              "the linear pair have every node held by a source and leave 4e-10 at most. Their floors keep the "
+              "values that six printed digits gave, because the die solves of R stop on their step count with "
+              "lower ones. The noise against the floor, the larger of the two types:",
               "", "| Structure | Observable | Floor | " + " | ".join(s["flavour"] for s in summaries) + " |",
               "|---|---|---|" + "---|" * len(summaries)]
     for structure, names in OBSERVABLES.items():
         for index, name in enumerate(names):
-            cells = [f"{max(s['zero_within_spread'][f'{polarity} {structure}'][index] for polarity in POLARITIES):.2g}"
+            cells = [f"{max(s['deck_noise'][f'{polarity} {structure}'][index] for polarity in POLARITIES):.2g}"
                      for s in summaries]
             lines.append(f"| {structure} | {name} | {RESOLUTION[structure][index]:.2g} | " + " | ".join(cells) + " |")
 

@@ -54,8 +54,8 @@ def run(flavour, stats, stamp, jobs=None, planted=None, seed=pool.BASE_SEED):
         per_copy, outside[name], seconds, reruns[name] = population.simulate(flavour, drawn, structures, settings,
                                                                              jobs, name.replace("_", " "))
         spent[name] = round(seconds, 1)
-        if not with_within:
-            deck_noise = largest_spread(per_copy)
+        if with_within:
+            noise, noise_dies = population.deck_noise(flavour, drawn, structures, settings, per_copy, reruns[name], jobs)
         np.savez(folder / f"{name}.npz", die=drawn.die, within=drawn.within,
                  **{structure: values for structure, values in per_copy.items()})
         simulated[name] = per_copy
@@ -87,7 +87,8 @@ def run(flavour, stats, stamp, jobs=None, planted=None, seed=pool.BASE_SEED):
                          "passed": check.passed} for check in fast],
         "outside": outside,
         "reruns": reruns,
-        "zero_within_spread": deck_noise,
+        "deck_noise": noise,
+        "deck_noise_dies": noise_dies,
         "nominal": {f"{polarity} {structure}": dict(zip(matching.OBSERVABLES[structure], map(float, observed)))
                     for polarity, by_structure in nominal.items() for structure, observed in by_structure.items()},
         "steps": matching.STEPS,
@@ -213,22 +214,17 @@ def write_separation(folder, found, figures, planted, stamp):
     }, indent=1) + "\n")
 
 
-def largest_spread(per_copy):
-    """The largest sd (n - 1) over one die's copies of each observable, {structure: [sd, ...]}."""
-    return {name: np.max(np.std(values, axis=1, ddof=1), axis=0).tolist() for name, values in per_copy.items()}
-
-
-def above_floor(spread):
-    """Each observable whose largest sd over a die's copies is above its floor in matching.RESOLUTION."""
+def above_floor(noise):
+    """Each observable whose deck noise (population.deck_noise) is above its floor in matching.RESOLUTION."""
     found = []
-    for name, values in spread.items():
+    for name, values in noise.items():
         structure = name.split(" ", 1)[1]
         floors = matching.RESOLUTION[structure]
         if len(values) != len(floors):
             raise population.PopulationError(f"{name}: {len(values)} spreads for {len(floors)} observables")
         for observable, value, floor in zip(matching.OBSERVABLES[structure], values, floors):
             if not (isinstance(value, float) and value <= floor):
-                found.append(f"{name} {observable} spreads {value} over a die's copies, above its floor {floor:.3g}")
+                found.append(f"{name} {observable} has a deck noise of {value}, above its floor {floor:.3g}")
     return found
 
 

@@ -7,7 +7,7 @@ d1 a 0 dcross
 
 .control
 set numdgt=12
-dc vdiode 0 0.5 0.002
+dc vdiode START 0.5 0.002
 let xcurrent = ln(-i(vdiode) + 1e-18)
 let xgate = v(a)
 CROSSING
