@@ -39,6 +39,15 @@ def test_writing_one_flavour_keeps_the_others_with_their_runs(tmp_path):
     assert read["R"]["within"]["nfet"]["PHIG"] == pytest.approx(0.0135)
 
 
+def test_a_flavour_that_now_misses_is_taken_out_and_an_empty_file_is_refused(tmp_path):
+    path = tmp_path / "sigmas.toml"
+    sigmas.write(path, {"R": table(), "SL": table(1.1)}, STAMP)
+    sigmas.write(path, {"R": table(0.9)}, STAMP, removed=["SL"])
+    assert set(sigmas.read(path)) == {"R"}
+    with pytest.raises(sigmas.SigmasError, match="no flavour is left"):
+        sigmas.write(tmp_path / "empty.toml", {}, STAMP, removed=["R"])
+
+
 def test_a_change_past_one_unit_of_the_fourth_digit_is_stale_either_way(tmp_path):
     path = tmp_path / "sigmas.toml"
     sigmas.write(path, {"R": table()}, STAMP)

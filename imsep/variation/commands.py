@@ -68,13 +68,14 @@ def cmd_separation(args):
                 worst[name] = (f"{flavour} {item}", value)
 
     if args.write:
-        # a flavour whose figures miss their bounds is left out, and stays on the open list
+        # a flavour whose figures miss their bounds is left out, or taken out, and stays on the open list
         passed = {flavour: table for flavour, table in tables.items() if not missed[flavour]}
-        for flavour, misses in missed.items():
-            if misses:
-                print(f"{flavour}: not written to {args.sigmas}, because {'; '.join(misses)}", file=sys.stderr)
+        failed = [flavour for flavour, misses in missed.items() if misses]
+        for flavour in failed:
+            print(f"{flavour}: not written to {args.sigmas}, and taken out of it where it was, because "
+                  f"{'; '.join(missed[flavour])}", file=sys.stderr)
         if passed:
-            sigmas.write(args.sigmas, passed, stamp)
+            sigmas.write(args.sigmas, passed, stamp, removed=failed)
             print(f"wrote {', '.join(passed)} into {args.sigmas}", file=sys.stderr)
     else:
         # a missing or unreadable file, or a flavour it lacks, counts that flavour's every sigma as stale, and
