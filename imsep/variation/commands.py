@@ -1,6 +1,7 @@
 """The stage-2 commands: imsep population and separation."""
 
 import sys
+from pathlib import Path
 
 from imsep import kit, pool, spice
 from imsep.stamp import run_stamp
@@ -74,9 +75,9 @@ def cmd_separation(args):
         for flavour in failed:
             print(f"{flavour}: not written to {args.sigmas}, and taken out of it where it was, because "
                   f"{'; '.join(missed[flavour])}", file=sys.stderr)
-        if passed:
+        if passed or (failed and Path(args.sigmas).exists()):
             sigmas.write(args.sigmas, passed, stamp, removed=failed)
-            print(f"wrote {', '.join(passed)} into {args.sigmas}", file=sys.stderr)
+            print(f"wrote {', '.join(passed) or 'no flavour'} into {args.sigmas}", file=sys.stderr)
     else:
         # a missing or unreadable file, or a flavour it lacks, counts that flavour's every sigma as stale, and
         # the spec figures are still printed
