@@ -87,7 +87,7 @@ def _the_bench_prints_its_figures_and_counts_every_sigma_stale_without_the_file(
 
 def test_the_r_populations_leave_deck_noise_within_its_floors():
     summary = json.loads((STATS / "R" / "summary.json").read_text())
-    assert study.above_floor(summary["zero_within_spread"]) == []
+    assert study.above_floor(summary["deck_noise"]) == []
 
 
 def test_separation_of_the_r_populations(separated, tmp_path, capsys, monkeypatch):
