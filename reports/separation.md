@@ -1,12 +1,12 @@
 # Stage 2: matching circuits and the virtual population
 
-Every figure below comes from `imsep population` runs on this machine's ngspice, one a flavour, at TT and 25 C:
+Every figure below comes from `imsep population` runs on this machine's ngspice, one a flavour, at TT and 25 C, from the fixed base seed 20240607:
 
 | Flavour | Command | Commit | Date | ngspice seconds: sensitivities, Hessians, die response, populations |
 |---|---|---|---|---|
-| R | `imsep population --flavour R` | 0e6f361 | 2026-12-21 | 13, 91, 32, 299 |
-| L | `imsep population --flavour L` | 0e6f361 | 2026-12-21 | 13, 91, 33, 234 |
-| SL | `imsep population --flavour SL` | 0e6f361 | 2026-12-21 | 13, 88, 34, 235 |
+| R | `imsep population --flavour R` | cad0e54 | 2026-12-21 | 25, 250, 108, 709 |
+| L | `imsep population --flavour L` | cad0e54 | 2026-12-21 | 21, 144, 168, 742 |
+| SL | `imsep population --flavour SL` | cad0e54 | 2026-12-21 | 32, 159, 114, 790 |
 
 The ngspice seconds are those of each deck's own run, also where a rerun found it in the cache.
 
@@ -31,26 +31,59 @@ The same checks run on a die whose every transistor is three sigmas fast in PHIG
 
 | Flavour | Die | Checks | Failed | Least margin | Where |
 |---|---|---|---|---|---|
-| R | nominal | 46 | 0 | 77.7% | R pfet cascode.sub N1 Vds |
-| R | PHIG 64 mV fast | 46 | 0 | 17.9% | R pfet cascode.sub N1 Vds |
-| L | nominal | 46 | 0 | 62.8% | L pfet cascode.sub N1 Vds |
-| L | PHIG 64 mV fast | 46 | 0 | 3.1% | L pfet cascode.sub N1 Vds |
+| R | nominal | 46 | 0 | 77.7% | R pfet cascode.sub N3 Vds |
+| R | PHIG 64 mV fast | 46 | 0 | 17.9% | R pfet cascode.sub N3 Vds |
+| L | nominal | 46 | 0 | 62.8% | L pfet cascode.sub N3 Vds |
+| L | PHIG 64 mV fast | 46 | 0 | 3.1% | L pfet cascode.sub N3 Vds |
 | SL | nominal | 46 | 0 | 21.7% | SL nfet hysteresis N3 at the downward trip Vds |
-| SL | PHIG 64 mV fast | 46 | 10 | -29.6% | SL nfet hysteresis N3 at the downward trip Vds |
+| SL | PHIG 64 mV fast | 46 | 10 | -29.6% | SL nfet hysteresis N4 at the upward trip Vds |
 
 In R, diode and cascode devices of the simulated copies below 4 kT/q: 1 in the population, 0 in the population without within-die deltas.
 In L, diode and cascode devices of the simulated copies below 4 kT/q: 5 in the population, 0 in the population without within-die deltas.
 In SL, diode and cascode devices of the simulated copies below 4 kT/q: 21 in the population, 0 in the population without within-die deltas.
 
+A die deck that fails its operating point is run again with each copy's structures of one type in decks of their own, and the die is kept.
+
+| Flavour | Population | Dies rerun | Decks rerun |
+|---|---|---|---|
+| R | the population | none | 0 |
+| R | the population without within-die deltas | none | 0 |
+| L | the population | none | 0 |
+| L | the population without within-die deltas | none | 0 |
+| SL | the population | none | 0 |
+| SL | the population without within-die deltas | none | 0 |
+
 ## Sensitivities
 
-Each transistor's parameter is moved both ways by a quarter of its planted within-die sigma (EOT by 0.5%), and the bias of that central difference is estimated from a run at half the step, together with the rounding of the printed results (1 uV on a diode's Vgs). The hand check is the reference device's Vgs at Iin, which in subthreshold moves about one for one with PHIG.
+Each transistor's parameter is moved both ways by a quarter of its planted within-die sigma (EOT by 0.5%), and the bias of that central difference is estimated from a run at half the step. Results are printed to twelve digits. The hand check is the reference device's Vgs at Iin, which in subthreshold moves about one for one with PHIG.
 
-| Flavour | dVgs/dPHIG, nfet L = 20 nm | Largest bias and rounding, share of the observable's largest entry |
+| Flavour | dVgs/dPHIG, nfet L = 20 nm | Largest bias, share of the observable's largest entry |
 |---|---|---|
-| R | 0.978 | 7.2% |
-| L | 0.976 | 22.8% |
-| SL | 0.973 | 5.3% |
+| R | 0.978 | 6.3% |
+| L | 0.976 | 0.5% |
+| SL | 0.973 | 0.2% |
+
+## Deck noise
+
+Results are printed to twelve digits. A copy's own convergence error is measured by solving the copies of the first four dies that solved whole once more, cut into one deck a copy, type and structure: the noise is the rms of the difference over the square root of 2. Copies that are alike in one deck share their Newton path, so the spread of the population without within-die deltas can not show it. The floor of each cascode and hysteresis observable in the within-die fit (`matching.RESOLUTION`) is 1.5 times the largest noise of R, L and SL. The reference devices and the linear pair have every node held by a source and leave 4e-10 at most. Their floors keep the values that six printed digits gave, because the die solves of R stop on their step count with lower ones. The noise against the floor, the larger of the two types:
+
+| Structure | Observable | Floor | R | L | SL |
+|---|---|---|---|---|---|
+| reference | short.vgs | 3e-07 | 0 | 0 | 0 |
+| reference | short.swing | 4e-07 | 0 | 0 | 0 |
+| reference | short.lnidlin | 3e-05 | 0 | 2.1e-10 | 1.9e-10 |
+| reference | long.vgs | 3e-07 | 0 | 0 | 0 |
+| reference | long.swing | 4e-07 | 0 | 0 | 0 |
+| reference | long.lnidlin | 3e-05 | 2.2e-10 | 2.8e-10 | 2.6e-10 |
+| cascode | vin_half.sub | 4e-07 | 2e-07 | 1.1e-07 | 8.6e-08 |
+| cascode | lnratio.sub | 4e-05 | 2.6e-05 | 3.5e-06 | 3.5e-07 |
+| cascode | vin_half.1u | 8e-07 | 1.6e-07 | 7.7e-08 | 4.8e-07 |
+| cascode | lnratio.1u | 4e-06 | 3.6e-07 | 2e-07 | 2.1e-06 |
+| cascode | vin_half.10u | 2e-09 | 1.2e-09 | 9.4e-10 | 8e-10 |
+| cascode | lnratio.10u | 3e-08 | 1.6e-08 | 1.8e-08 | 1.6e-08 |
+| hysteresis | width | 2e-08 | 7.8e-09 | 5.7e-09 | 4.4e-09 |
+| hysteresis | shift | 6e-09 | 3.7e-09 | 2.9e-09 | 2.3e-09 |
+| linear | lnpair | 1e-05 | 2.8e-10 | 3.6e-10 | 1.9e-10 |
 
 ## Copies per die
 
@@ -58,35 +91,35 @@ K is the smallest count at which three times every predicted spread of a recover
 
 | Flavour | K needed | K used | Worst item | Three sd against its bound |
 |---|---|---|---|---|
-| R | 6 | 6 | nfet EOT within | 0.00988 against 0.01 |
-| L | 6 | 6 | pfet XL slow leg | 0.194 against 0.2 |
-| SL | 4 | 6 | nfet XL slow leg | 0.145 against 0.2 |
+| R | 6 | 6 | nfet EOT within | 0.00981 against 0.01 |
+| L | 5 | 6 | pfet XL slow leg | 0.168 against 0.2 |
+| SL | 3 | 6 | nfet XL slow leg | 0.122 against 0.2 |
 
 Predicted spreads for R at K = 6:
 
 | Item | Planted | Predicted sd | Figure | Bound |
 |---|---|---|---|---|
-| nfet PHIG within | 0.015 | 0.00013 | 0.026 | 0.2 |
-| nfet U0 within | 0.03 | 0.000764 | 0.0764 | 0.2 |
-| nfet XL within | 5e-10 | 1.16e-11 | 0.0695 | 0.2 |
-| nfet EOT within | 0 | 3.25e-05 | 0.00988 | 0.01 |
-| pfet PHIG within | 0.015 | 0.000141 | 0.0282 | 0.2 |
-| pfet U0 within | 0.03 | 0.000562 | 0.0562 | 0.2 |
-| pfet XL within | 5e-10 | 1.2e-11 | 0.072 | 0.2 |
+| nfet PHIG within | 0.015 | 0.00013 | 0.0261 | 0.2 |
+| nfet U0 within | 0.03 | 0.000756 | 0.0756 | 0.2 |
+| nfet XL within | 5e-10 | 1.16e-11 | 0.0694 | 0.2 |
+| nfet EOT within | 0 | 3.21e-05 | 0.00981 | 0.01 |
+| pfet PHIG within | 0.015 | 0.00014 | 0.0281 | 0.2 |
+| pfet U0 within | 0.03 | 0.000555 | 0.0555 | 0.2 |
+| pfet XL within | 5e-10 | 1.18e-11 | 0.071 | 0.2 |
 | pfet EOT within | 0 | 2.98e-06 | 0.00299 | 0.01 |
 | nfet PHIG fast leg | 0.015 | 0.000371 | 0.0743 | 0.2 |
 | nfet PHIG slow leg | 0.015 | 0.000371 | 0.0743 | 0.2 |
-| nfet U0 fast leg | 0.03 | 0.00146 | 0.146 | 0.2 |
-| nfet U0 slow leg | 0.03 | 0.00146 | 0.146 | 0.2 |
-| nfet XL fast leg | 1e-09 | 1.39e-11 | 0.0417 | 0.2 |
-| nfet XL slow leg | 5e-10 | 1.61e-11 | 0.0967 | 0.2 |
-| nfet EOT fast leg | 0.1 | 0.00122 | 0.0366 | 0.2 |
-| nfet EOT slow leg | 0.1 | 0.00122 | 0.0366 | 0.2 |
+| nfet U0 fast leg | 0.03 | 0.00145 | 0.145 | 0.2 |
+| nfet U0 slow leg | 0.03 | 0.00145 | 0.145 | 0.2 |
+| nfet XL fast leg | 1e-09 | 1.35e-11 | 0.0405 | 0.2 |
+| nfet XL slow leg | 5e-10 | 1.57e-11 | 0.094 | 0.2 |
+| nfet EOT fast leg | 0.1 | 0.00121 | 0.0364 | 0.2 |
+| nfet EOT slow leg | 0.1 | 0.00121 | 0.0364 | 0.2 |
 | pfet PHIG fast leg | 0.015 | 0.000368 | 0.0737 | 0.2 |
 | pfet PHIG slow leg | 0.015 | 0.000368 | 0.0737 | 0.2 |
-| pfet U0 fast leg | 0.03 | 0.00151 | 0.151 | 0.2 |
-| pfet U0 slow leg | 0.03 | 0.00151 | 0.151 | 0.2 |
-| pfet XL fast leg | 1e-09 | 2.66e-11 | 0.0798 | 0.2 |
+| pfet U0 fast leg | 0.03 | 0.00149 | 0.149 | 0.2 |
+| pfet U0 slow leg | 0.03 | 0.00149 | 0.149 | 0.2 |
+| pfet XL fast leg | 1e-09 | 2.67e-11 | 0.08 | 0.2 |
 | pfet XL slow leg | 5e-10 | 3.03e-11 | 0.182 | 0.2 |
 | pfet EOT fast leg | 0.1 | 0.000532 | 0.016 | 0.2 |
 | pfet EOT slow leg | 0.1 | 0.000532 | 0.016 | 0.2 |
@@ -97,8 +130,8 @@ Both populations of each flavour are separated by `imsep separation`, which read
 
 | Flavour | Command | Commit | Date | d2d_recovery | wid_recovery | zero_wid |
 |---|---|---|---|---|---|---|
-| R | `imsep separation --flavour R --flavour L --flavour SL --write` | e050046 | 2026-12-21 | 11.21% (population: pfet XL slow leg) | 7.01% (pfet XL within) | 6.42% (population: nfet EOT within) |
-| L | `imsep separation --flavour R --flavour L --flavour SL --write` | e050046 | 2026-12-21 | 10.90% (population: pfet XL slow leg) | 8.83% (nfet XL within) | 3.98% (population: nfet EOT within) |
+| R | `imsep separation --flavour R --flavour L --flavour SL --write` | cad0e54 | 2026-12-21 | 7.82% (population: nfet XL slow leg) | 5.38% (nfet XL within) | 4.50% (population: nfet EOT within) |
+| L | `imsep separation --flavour R --flavour L --flavour SL --write` | cad0e54 | 2026-12-21 | 7.71% (population: nfet XL slow leg) | 5.57% (nfet XL within) | 5.31% (population: nfet EOT within) |
 
 SL misses a bound, so its sigmas are left out of models/sigmas.toml and of this report, and it stands in signoff/pending with its figures.
 
@@ -108,24 +141,24 @@ R, planted and recovered:
 
 | Variable | Within, planted | Within | Within, no within-die deltas | Fast leg, planted | Fast leg | Slow leg, planted | Slow leg | Solve noise |
 |---|---|---|---|---|---|---|---|---|
-| nfet PHIG | 15.00 mV | 14.63 mV | 0.00 mV | 15.00 mV | 14.78 mV | 15.00 mV | 15.21 mV | 3.02 mV |
-| nfet U0 | 3.00% | 2.95% | 0.00% | 3.00% | 2.85% | 3.00% | 3.15% | 1.40% |
-| nfet XL | 0.500 nm | 0.503 nm | 0.000 nm | 1.000 nm | 0.971 nm | 0.500 nm | 0.447 nm | 0.140 nm |
-| nfet EOT | 0.00% | 0.64% | 0.00% | 10.00% | 10.23% | 10.00% | 9.80% | 1.23% |
-| pfet PHIG | 15.00 mV | 14.79 mV | 0.00 mV | 15.00 mV | 14.98 mV | 15.00 mV | 15.28 mV | 3.01 mV |
-| pfet U0 | 3.00% | 3.02% | 0.00% | 3.00% | 3.23% | 3.00% | 2.89% | 1.34% |
-| pfet XL | 0.500 nm | 0.465 nm | 0.000 nm | 1.000 nm | 1.001 nm | 0.500 nm | 0.556 nm | 0.248 nm |
-| pfet EOT | 0.00% | 0.00% | 0.00% | 10.00% | 9.85% | 10.00% | 10.00% | 0.55% |
+| nfet PHIG | 15.00 mV | 14.79 mV | 0.00 mV | 15.00 mV | 14.86 mV | 15.00 mV | 15.36 mV | 3.05 mV |
+| nfet U0 | 3.00% | 3.01% | 0.00% | 3.00% | 3.02% | 3.00% | 3.04% | 1.38% |
+| nfet XL | 0.500 nm | 0.527 nm | 0.000 nm | 1.000 nm | 0.959 nm | 0.500 nm | 0.461 nm | 0.134 nm |
+| nfet EOT | 0.00% | 0.45% | 0.00% | 10.00% | 10.14% | 10.00% | 9.90% | 1.24% |
+| pfet PHIG | 15.00 mV | 14.80 mV | 0.00 mV | 15.00 mV | 15.06 mV | 15.00 mV | 15.36 mV | 3.01 mV |
+| pfet U0 | 3.00% | 2.98% | 0.00% | 3.00% | 3.15% | 3.00% | 2.96% | 1.35% |
+| pfet XL | 0.500 nm | 0.510 nm | 0.000 nm | 1.000 nm | 1.009 nm | 0.500 nm | 0.538 nm | 0.255 nm |
+| pfet EOT | 0.00% | 0.00% | 0.00% | 10.00% | 9.90% | 10.00% | 9.94% | 0.52% |
 
 L, planted and recovered:
 
 | Variable | Within, planted | Within | Within, no within-die deltas | Fast leg, planted | Fast leg | Slow leg, planted | Slow leg | Solve noise |
 |---|---|---|---|---|---|---|---|---|
-| nfet PHIG | 15.00 mV | 14.71 mV | 0.00 mV | 15.00 mV | 14.91 mV | 15.00 mV | 15.39 mV | 3.03 mV |
-| nfet U0 | 3.00% | 2.99% | 0.00% | 3.00% | 3.00% | 3.00% | 2.95% | 0.81% |
-| nfet XL | 0.500 nm | 0.544 nm | 0.000 nm | 1.000 nm | 0.972 nm | 0.500 nm | 0.478 nm | 0.176 nm |
-| nfet EOT | 0.00% | 0.40% | 0.00% | 10.00% | 10.24% | 10.00% | 10.09% | 0.77% |
-| pfet PHIG | 15.00 mV | 14.91 mV | 0.00 mV | 15.00 mV | 15.14 mV | 15.00 mV | 14.53 mV | 3.03 mV |
-| pfet U0 | 3.00% | 2.95% | 0.00% | 3.00% | 2.71% | 3.00% | 2.76% | 1.31% |
-| pfet XL | 0.500 nm | 0.505 nm | 0.000 nm | 1.000 nm | 0.956 nm | 0.500 nm | 0.446 nm | 0.274 nm |
-| pfet EOT | 0.00% | 0.00% | 0.00% | 10.00% | 9.92% | 10.00% | 9.92% | 0.42% |
+| nfet PHIG | 15.00 mV | 14.65 mV | 0.00 mV | 15.00 mV | 14.99 mV | 15.00 mV | 15.51 mV | 3.01 mV |
+| nfet U0 | 3.00% | 3.02% | 0.00% | 3.00% | 3.00% | 3.00% | 2.93% | 0.83% |
+| nfet XL | 0.500 nm | 0.528 nm | 0.000 nm | 1.000 nm | 0.987 nm | 0.500 nm | 0.461 nm | 0.157 nm |
+| nfet EOT | 0.00% | 0.53% | 0.00% | 10.00% | 10.18% | 10.00% | 10.16% | 0.75% |
+| pfet PHIG | 15.00 mV | 15.09 mV | 0.00 mV | 15.00 mV | 15.23 mV | 15.00 mV | 14.74 mV | 3.07 mV |
+| pfet U0 | 3.00% | 3.03% | 0.00% | 3.00% | 2.79% | 3.00% | 2.81% | 1.12% |
+| pfet XL | 0.500 nm | 0.506 nm | 0.000 nm | 1.000 nm | 0.954 nm | 0.500 nm | 0.472 nm | 0.248 nm |
+| pfet EOT | 0.00% | 0.31% | 0.00% | 10.00% | 9.95% | 10.00% | 9.90% | 0.26% |
