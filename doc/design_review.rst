@@ -1327,8 +1327,8 @@ design was still moving. Its findings and what became of them:
      - Results print six significant digits, so ln Idlin's Hessian entries are whole numbers of
        1e-4 steps, 87.5% of them within two steps of zero.
      - high
-     - Not fixed. The die solve no longer uses them, the within-die fit still does
-       (``miss:review:hessian_rounding``).
+     - Fixed in issue 27: results print twelve digits and the diode crossings are a cubic in the
+       deck (E31 and C3 below).
    * - S3
      - The leg fit takes the solve noise at zero delta, while each die's own Jacobian gives 0.32
        to 2.05 times that sd, which biased a stand-in's legs by up to -3.3%.
@@ -1438,3 +1438,132 @@ names one corner where the release named two.
        ``test_a_module_with_no_rule_to_hash_fails``, ``test_every_committed_library_has_current_rows``
        on the moved tree, and both ``[[fault]]`` entries, caught by the same rows with the same
        figures as before the move.
+
+
+Stage 2 seeds, failed dies and digits (issue 27)
+------------------------------------------------
+
+Stage 2 now runs on any base seed, keeps every die whose deck fails, and prints its results to
+twelve digits. The four findings of the fourth turn that this answers:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E24
+     - At base seed 20261221 the static deck of R die 24 failed gmin stepping, source stepping and
+       the transient operating point, and no figure was printed.
+     - high
+     - A failed die deck is run again cut into one deck a copy, type and structure. The cut
+       holding the nfet cascode of die 24's copy 4 failed too, with its nodes at NaN from the
+       nominal guesses: its 10 nA instance (N2 67 mV slow in PHIG) is the cause, not the 10 uA
+       one that the failure's message named and the plan took as solving alone. A cascode cut that
+       fails is therefore solved by continuation in its copy's own deltas, at 0.25, 0.5, 0.75 and 1
+       of them, each step's ``.nodeset`` taken from the step before. A cut of another structure that
+       still fails stops the population by die, copy and structure. The summary and the report
+       count the reruns.
+     - ``test_a_failed_die_deck_is_run_again_one_copy_and_structure_a_deck`` draws die 24 from its
+       seed, requires the whole deck to fail and the rerun to give every result, and holds the
+       sweep deck's cut results to the whole ones. ``imsep population --flavour R --seed 20261221``
+       runs to its end with dies 24 and 38 rerun.
+   * - E27
+     - The population run and the report writer were reached by no unit test.
+     - medium
+     - A small summary written for the test is committed, and a second test runs ``study.run``
+       with every simulation replaced by arrays of the right shapes and writes the report from
+       the summary it wrote.
+     - ``test_report_gives_the_figures_of_a_committed_summary`` and
+       ``test_the_summary_that_a_run_writes_makes_a_report``
+   * - E31
+     - ``echo`` printed six digits whatever ``numdgt`` said.
+     - high
+     - The matching templates print with ``print`` at ``numdgt`` = 12, one ``print`` a structure,
+       and the results are parsed by their expected names. ``meas`` rounds to seven digits, so the
+       diode crossings are found in the deck, as a cubic through the four samples around the level.
+       The floors are derived again (see C2 below).
+     - ``test_matching_results_carry_ten_significant_digits``, the ln Idlin entry held to a run at
+       twice the step in ``test_hessians_of_r``, the parser's tests in ``tests/test_spice.py``
+   * - E33
+     - A scored seed could reach the committed sigmas unmarked.
+     - medium
+     - ``imsep population --seed N`` writes into ``build/stats/seed-N``, the base seed is in every
+       summary and stamp and in the run line of ``models/sigmas.toml``, and ``--write`` and
+       ``--report`` refuse any seed but the fixed one, also for a summary of another seed found in
+       the fixed seed's folder.
+     - ``test_write_and_report_take_only_the_fixed_seed``,
+       ``test_write_refuses_a_population_of_another_seed_in_the_fixed_folder``,
+       ``test_report_refuses_a_summary_of_another_seed_or_none``
+
+The change was given to a fresh reviewer with the architecture, who ran ngspice and the separation
+on copies of the populations with at most two workers. Its six findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - Finding
+     - Fault shown
+     - Severity
+     - Fix, or where it stands
+     - Covered by
+   * - C1
+     - In the population without within-die deltas the within-die fit is near zero, so the floors
+       are the whole weight and noise of the die solve, and their ratios set the legs. With the
+       reference floors scaled by 1.25 SL's ``d2d_recovery`` went from 14.7% to 21.7%, and with the
+       hysteresis floors halved to 37.0%.
+     - high
+     - Not fixed. With the floors of C2 and the cubic of C3, scaling any one structure's floors by
+       0.5 or 2 moves R and L by 0.05 points at most, and SL's ``d2d_recovery`` between 47.5% and
+       66.7% (``miss:review:floor_weights``). The plan's fix is the response surface's misfit
+       counted as noise with each die's own weight (E25, E32).
+     - the open row, with its figures
+   * - C2
+     - The cascode floors, taken from the spread of alike copies in one deck, were up to 130 times
+       below the difference of the same copy solved whole and cut (vin_half at 1 uA).
+     - medium
+     - The deck noise is measured on the same copies solved whole and cut, on the first four dies
+       of each population, and the cascode and hysteresis floors are 1.5 times its largest over R,
+       L and SL.
+     - ``test_the_r_populations_leave_deck_noise_within_its_floors`` and the deck-noise table of
+       ``reports/separation.md``
+   * - C3
+     - The straight line between 2 mV samples put the nfet swing's second derivative in PHIG 19%
+       off a 20 uV sweep.
+     - medium
+     - A cubic through the four samples around the level, -0.0315 against -0.0302 (20 uV) and
+       -0.0316 (50 uV).
+     - ``test_swing_curvature_in_phig_agrees_with_a_fine_sweep`` and the crossing tests by hand in
+       the first, a middle and the last interval
+   * - C4
+     - Where the die solve stops on its step count, it cycles with a last step of 0.11% to 0.32% of
+       its noise against a tolerance of 0.1%, and whether a set of reference floors passes changes
+       from seed to seed.
+     - medium
+     - Not fixed. The reference and linear floors keep their six-digit values
+       (``miss:review:reference_floor``) until the solve moves to ``least_squares``
+       (``miss:review:solve_step_count``).
+     - the open row, with its figures
+   * - C5
+     - At 964b64b the summary's ``fast_phig`` held the deck-noise table, and ``report.write`` raised
+       a TypeError on it.
+     - high
+     - Fixed at 8a36c4a.
+     - ``test_the_summary_that_a_run_writes_makes_a_report``
+   * - C6
+     - The plan says the failing cascode copy solved alone at the first try. The cut fails alone,
+       and 0.982 V and 1.55 are its 10 uA instance's values after continuation. The seed study that
+       the plan names is not built.
+     - low
+     - ``doc/matching.rst`` and E24 above give the case as it was run. The seed study is part of
+       the next stage-2 repair.
+     - nothing yet for the seed study
+
+The reviewer found the continuation's solution equal to a direct solve where both settle, the
+parser right on ngspice's own output, and the seed refusal holding in four attempts. It did not
+check a failed sweep deck or a failure in the population without within-die deltas, which only the
+monkeypatched tests reach, nor any seed but the fixed one and 20261221.

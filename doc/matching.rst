@@ -93,6 +93,30 @@ and stand on the open list (``miss:operating:SL``). The simulated copies report 
 cascode device that falls below 4 kT/q. At 125 C the SLVT benches fail by name (pfet leakage of
 46.9 nA against 30 nA, and diodes near 100 mV against 137 mV), as finding R4 expects.
 
+Results and failed decks
+------------------------
+
+Every result is printed with ``print`` at ``numdgt`` = 12, because ``echo`` prints six digits whatever
+``numdgt`` says (0.0411523 against 4.115226300410e-02), and ln Idlin, at about -11.7, then moves in
+steps of 1e-4. The diode's Vgs at Iin and 10 Iin is found in the deck as a cubic in the log current
+through the four samples around the level (``decks/matching_crossing.sp``), because ``meas`` rounds
+its result to seven digits, and a straight line between the 2 mV samples left an error that follows
+the crossing as a parameter moves. With the straight line the nfet swing's second derivative in PHIG
+came out at -0.0246 1/V against -0.0302 from a 20 uV sweep, and with the cubic at -0.0315 (a 50 uV
+sweep gave -0.0316). A level that the sweep does not cross, or a cubic that leaves the two samples
+around the level, stops the run.
+
+A die deck that fails its operating point is never dropped and never drawn again, because the
+whitened draws would lose their covariance. It is run again cut into one deck for each copy, device
+type and structure. On base seed 20261221 the static decks of R dies 24 and 38 failed gmin
+stepping, source stepping and the transient operating point, and so did the nfet cascode of die 24's
+copy 4 alone (its N2 67 mV slow in PHIG, at 10 nA), whose nodes went to NaN from the nominal
+guesses. A cascode cut that still fails is therefore solved by continuation in its copy's own
+deltas, at 0.25, 0.5, 0.75 and 1 of them, each step's ``.nodeset`` taken from the nodes that the step
+before solved (``population.CONTINUATION``). That copy settled at Vin = 0.429 V with its N4 at
+119 mV, against the nominal guess of 190 mV. A cut of another structure that still fails stops the
+population by die, copy and structure. The summary and ``reports/separation.md`` count the reruns.
+
 Sensitivities
 -------------
 
