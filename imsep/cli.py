@@ -15,24 +15,21 @@ from imsep.variation import commands as variation_commands
 from imsep.variation import matching, population, separation, sigmas
 
 
-def workers(text):
-    try:
-        count = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
-    if count < 1:
-        raise argparse.ArgumentTypeError(f"{count} workers: at least 1 is needed")
-    return count
+def whole_number(least, what):
+    """An argparse type: a whole number of at least `least`, named `what` in its error."""
+    def parse(text):
+        try:
+            value = int(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+        if value < least:
+            raise argparse.ArgumentTypeError(f"{value}: {what} must be at least {least}")
+        return value
+    return parse
 
 
-def seed_number(text):
-    try:
-        seed = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
-    if seed < 0:
-        raise argparse.ArgumentTypeError(f"{seed}: a base seed is at or above zero")
-    return seed
+workers = whole_number(1, "workers")
+seed_number = whole_number(0, "a base seed")
 
 
 def main(argv=None):

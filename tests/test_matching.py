@@ -336,26 +336,30 @@ def _linear_pair_two_devices_apart(found):
         assert np.abs(scaled[:4, :4]).max() > 1e-3
 
 
-def _phig_curvature_of_vgs_by_a_parabola(found, settings):
-    # Runs at 3h and 4h put the fourth-order term at 0.002 1/V. A factor of 2 or a swapped sign would be
-    # off by 0.029 or more.
+def _short_nfet_at_twice_the_step(settings):
+    """One die of three copies: the short nfet reference at -2h, 0 and +2h of the PHIG Hessian step."""
     role = matching.Role("nfet", "reference", "short")
     step = 2 * matching.HESSIAN_STEPS["PHIG"]
-    values = matching.run_die("R", [{role: {"PHIG": -step}}, {}, {role: {"PHIG": step}}], settings, "parabola")
-    low, centre, high = (values[f"nfet.{copy}.reference.short.vgs"] for copy in range(3))
-    parabola = (low - 2 * centre + high) / step ** 2
+    return matching.run_die("R", [{role: {"PHIG": -step}}, {}, {role: {"PHIG": step}}], settings, "twice the step"), step
+
+
+def _second_difference(values, step, observable):
+    low, centre, high = (values[f"nfet.{copy}.reference.short.{observable}"] for copy in range(3))
+    return (low - 2 * centre + high) / step ** 2
+
+
+def _phig_curvature_of_vgs_by_a_parabola(found, values, step):
+    # Runs at 3h and 4h put the fourth-order term at 0.002 1/V. A factor of 2 or a swapped sign would be
+    # off by 0.029 or more.
+    parabola = _second_difference(values, step, "vgs")
     assert found[("nfet", "reference")][0, 0, 0] == pytest.approx(parabola, abs=0.015)
     assert parabola > 0.03
 
 
-def _lnidlin_entry_at_twice_the_step(found, settings):
+def _lnidlin_entry_at_twice_the_step(found, values, step):
     # ln Idlin of the short nfet against its own PHIG: -6.569 1/V^2 at the 15 mV step and -6.591 at 30 mV,
     # a fourth-order term of 0.33%; from six printed digits the two came out at -7.11 and -6.67
-    role = matching.Role("nfet", "reference", "short")
-    step = 2 * matching.HESSIAN_STEPS["PHIG"]
-    values = matching.run_die("R", [{role: {"PHIG": -step}}, {}, {role: {"PHIG": step}}], settings, "lnidlin step")
-    low, centre, high = (values[f"nfet.{copy}.reference.short.lnidlin"] for copy in range(3))
-    at_twice = (low - 2 * centre + high) / step ** 2
+    at_twice = _second_difference(values, step, "lnidlin")
     entry = found[("nfet", "reference")][matching.OBSERVABLES["reference"].index("short.lnidlin"), 0, 0]
     assert entry == pytest.approx(at_twice, rel=0.01)
     assert at_twice < -1
@@ -366,8 +370,9 @@ def test_hessians_of_r(build, settings, measured_hessians, record_property):
     found, seconds = measured_hessians
     _square_symmetric_and_finite(found)
     _linear_pair_two_devices_apart(found)
-    _phig_curvature_of_vgs_by_a_parabola(found, settings)
-    _lnidlin_entry_at_twice_the_step(found, settings)
+    values, step = _short_nfet_at_twice_the_step(settings)
+    _phig_curvature_of_vgs_by_a_parabola(found, values, step)
+    _lnidlin_entry_at_twice_the_step(found, values, step)
 
     lnratio = found[("nfet", "cascode")][matching.OBSERVABLES["cascode"].index("lnratio.1u")][::4, ::4]
     record_property("printed", f"R Hessians: {seconds:.0f} ngspice seconds; nfet cascode "
