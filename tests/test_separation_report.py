@@ -85,11 +85,15 @@ def test_write_refuses_a_population_of_another_seed_in_the_fixed_folder(stats, t
     assert not sigmas.exists()
 
 
-@pytest.mark.parametrize("seed", ["-1", "x", "1.5"])
-def test_a_garbled_seed_is_refused(capsys, seed):
+@pytest.mark.parametrize("option, value, message", [
+    ("--seed", "-1", "a base seed must be at least 0"), ("--seed", "x", "is not a whole number"),
+    ("--seed", "1.5", "is not a whole number"), ("--jobs", "0", "workers must be at least 1"),
+])
+def test_a_garbled_seed_or_worker_count_is_refused(capsys, option, value, message):
     with pytest.raises(SystemExit):
-        cli.main(["population", "--flavour", "R", "--seed", seed])
-    assert "--seed" in capsys.readouterr().err
+        cli.main(["population", "--flavour", "R", option, value])
+    error = capsys.readouterr().err
+    assert option in error and message in error
 
 
 # deck noise against its floor
