@@ -1,7 +1,7 @@
-let ${prefix}current = ln(${sign} * i(va${prefix}d) + 1e-18)
-let ${prefix}gate = ${sign} * v(${diode})
+let cross_current = ln(${sign} * dc1.i(va${prefix}d) + 1e-18)
+let cross_gate = ${sign} * dc1.v(${diode})
 ${low}
 ${high}
-let ${key}.swing = ${prefix}high - ${key}.vgs
+let ${key}.swing = cross_high - ${key}.vgs
 let ${key}.vds.diode = ${key}.vgs
 print ${key}.vgs ${key}.swing ${key}.vds.diode

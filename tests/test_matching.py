@@ -115,10 +115,10 @@ def test_trip_points_fail_without_hysteresis_or_with_the_folds_swapped():
 
 def test_decks_carry_one_card_per_varied_transistor(settings):
     role = matching.Role("nfet", "cascode", "N3")
-    (static, expected), (sweep, _) = matching.decks("R", [{role: {"PHIG": 0.01}}, {}], settings)
+    (static, expected), (diodes, _), (hysteresis, _) = matching.decks("R", [{role: {"PHIG": 0.01}}, {}], settings)
     assert static.splitlines()[0].startswith("* imsep matching circuits R nominal: 2 copies")
     assert static.count(".model n_cas_n3_0 ") == 1 and "n_cas_n3_1" not in static
-    assert "n_cas_n3" not in sweep
+    assert "n_cas_n3" not in diodes and "n_cas_n3" not in hysteresis
     assert "nfet.1.cascode.sub.lnratio" in expected
 
 
@@ -149,8 +149,9 @@ def test_a_deck_of_one_type_and_structure_holds_nothing_else(settings):
     assert set(expected) == {"pfet.leakage"} | {f"pfet.0.cascode.{current}.{name}" for current in matching.CASCODE_CURRENTS
                                                 for name in ("vin_half", "lnratio", "vds.N1", "vds.N2", "vds.N3",
                                                              "vds.N4")}
-    sweep = matching.split_decks("R", copies, settings, "die 7", "sweep")
-    assert {structure for _, _, structure, _, _ in sweep} == {"reference", "hysteresis"}
+    for part, structure in (("diodes", "reference"), ("hysteresis", "hysteresis")):
+        cuts = matching.split_decks("R", copies, settings, "die 7", part)
+        assert {held for _, _, held, _, _ in cuts} == {structure} and len(cuts) == 2 * 2
 
 
 def test_results_of_a_cut_deck_move_to_their_copy():
@@ -175,8 +176,8 @@ def test_matching_results_carry_ten_significant_digits(build, settings):
 
 
 def _crossing_deck(deck, level, measured=True, start=0):
-    crossing = spice.render("matching_crossing.sp", prefix="x", result="found", level=f"{math.log(level):.12g}")
-    measure = f"meas dc measured find xgate when xcurrent={math.log(level):.12g}\nprint measured" if measured else ""
+    crossing = spice.render("matching_crossing.sp", result="found", level=f"{math.log(level):.12g}")
+    measure = f"meas dc measured find cross_gate when cross_current={math.log(level):.12g}\nprint measured" if measured else ""
     return deck("diode_crossing.sp", crossing=crossing, measure=measure, start=start)
 
 
@@ -205,7 +206,7 @@ def test_crossing_in_the_first_interval_gives_the_diode_voltage_by_hand(build, d
 @pytest.mark.parametrize("current", [1e-4, 1e-19, 1e-17])
 def test_a_level_not_crossed_or_a_cubic_outside_its_samples_stops_the_run(build, deck, current):
     # from 0 V the log current rises from the deck's 1e-18 A floor, so the cubic at 1e-17 A leaves its interval
-    with pytest.raises(spice.SimulationError, match="divide|Can't evaluate"):
+    with pytest.raises(spice.SimulationError, match="divide|Can't evaluate|indexing a scalar"):
         spice.run(_crossing_deck(deck, current, measured=False), ["found"])
 
 
@@ -218,7 +219,7 @@ def test_swing_curvature_in_phig_agrees_with_a_fine_sweep(build, settings, monke
     copies = [{role: {"PHIG": -step}}, {}, {role: {"PHIG": step}}]
 
     def curvature():
-        _, (sweep, expected) = matching.decks("R", copies, settings, "swing curvature", only=[("reference",)] * 3)
+        _, (sweep, expected), _ = matching.decks("R", copies, settings, "swing curvature", only=[("reference",)] * 3)
         values = spice.run(sweep, expected)
         low, centre, high = (values[f"nfet.{copy}.reference.short.swing"] for copy in range(3))
         return (low - 2 * centre + high) / step ** 2

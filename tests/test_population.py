@@ -252,7 +252,7 @@ def test_a_failed_die_deck_is_run_again_one_copy_and_structure_a_deck(build, fai
     drawn, settings, tasks = failing_die
     results = pool.run_decks(tasks, jobs=2, failures=True)
     assert isinstance(results[0], pool.Failed) and "exited with status 1" in results[0].message
-    sweep = dict(results[1][0])
+    sweep = {**results[1][0], **results[2][0]}
 
     reruns = population.rerun_failed(flavour, drawn, settings, tasks, results, 2, "population", [die])
     assert reruns == [{"die": die, "deck": "static", "decks": 36, "continued": [f"die {die} copy 4 nfet cascode"],
@@ -264,8 +264,9 @@ def test_a_failed_die_deck_is_run_again_one_copy_and_structure_a_deck(build, fai
     assert all(np.all(np.isfinite(by_structure)) for copy in observed for by_type in copy.values()
                for by_structure in by_type.values())
 
-    # the sweep deck of the same die, which solves whole, gives its results again when cut
-    cuts = matching.split_decks(flavour, population.die_copies(drawn, die, drawn.roles), settings, "cut", "sweep")
+    # the swept decks of the same die, which solve whole, give their results again when cut
+    copies = population.die_copies(drawn, die, drawn.roles)
+    cuts = [cut for part in ("diodes", "hysteresis") for cut in matching.split_decks(flavour, copies, settings, "cut", part)]
     again = {}
     for (copy, *_), (found, _) in zip(cuts, pool.run_decks([(deck, keys) for *_, deck, keys in cuts], jobs=2)):
         again.update(matching.renumbered(found, copy))
@@ -297,7 +298,7 @@ def test_a_cut_that_still_fails_stops_the_population_by_die_copy_and_structure(f
                 for deck, _ in cut_tasks]
 
     monkeypatch.setattr(pool, "run_decks", run_decks)
-    results = [pool.Failed("ngspice exited with status 1"), ({}, 0.0)]
+    results = [pool.Failed("ngspice exited with status 1"), ({}, 0.0), ({}, 0.0)]
     with pytest.raises(population.PopulationError, match=failing):
         population.rerun_failed(flavour, drawn, settings, tasks, results, 1, "population", [die])
 
@@ -307,6 +308,7 @@ def test_cut_decks_that_leave_a_result_out_fail(failing_die, monkeypatch):
     drawn, settings, tasks = failing_die
     monkeypatch.setattr(pool, "run_decks", lambda cut_tasks, *args, **options: [({}, 0.0)] * len(cut_tasks))
     with pytest.raises(population.PopulationError, match=f"die {die}: the cut decks left .* unprinted"):
-        population.rerun_failed(flavour, drawn, settings, tasks, [pool.Failed("x"), ({}, 0.0)], 1, "population", [die])
-    with pytest.raises(population.PopulationError, match="2 decks and 1 results for 1 dies"):
+        population.rerun_failed(flavour, drawn, settings, tasks, [pool.Failed("x"), ({}, 0.0), ({}, 0.0)], 1,
+                                "population", [die])
+    with pytest.raises(population.PopulationError, match="3 decks and 1 results for 1 dies"):
         population.rerun_failed(flavour, drawn, settings, tasks, [pool.Failed("x")], 1, "population", [die])

@@ -190,8 +190,7 @@ def structure_lines(flavour, copy, polarity, names, every_point, start=None):
     key = f"{polarity}.{copy}"
     size = {"nfin": NFIN, "length": f"{LENGTH * 1e9:g}n"}
     current = mirror_current(flavour)
-    parts = {structure: {"static": [], "operating": [], "sweep": [], "diodes": [], "rising": [], "falling": []}
-             for structure in ROLES}
+    parts = {structure: {name: [] for name in NETLIST_PARTS} for structure in ROLES}
 
     for role, length in (("short", LENGTH), ("long", LONG_LENGTH)):
         prefix = f"{base}r{role[0]}"
@@ -201,11 +200,11 @@ def structure_lines(flavour, copy, polarity, names, every_point, start=None):
                                             **rails, **shape))
         parts["reference"]["operating"].append(spice.render("matching_reference_result.sp", prefix=prefix, sign=sign,
                                                key=f"{key}.reference.{role}"))
-        parts["reference"]["sweep"].append(spice.render("matching_diode.sp", prefix=prefix, device=role, card=card,
+        parts["reference"]["diode_netlist"].append(spice.render("matching_diode.sp", prefix=prefix, device=role, card=card,
                                            diode=f"diode{polarity[0]}", **shape))
-        crossings = {edge: spice.render("matching_crossing.sp", prefix=prefix, result=name, level=f"{math.log(level):.12g}")
+        crossings = {edge: spice.render("matching_crossing.sp", result=name, level=f"{math.log(level):.12g}")
                      for edge, name, level in (("low", f"{key}.reference.{role}.vgs", current),
-                                               ("high", f"{prefix}high", 10 * current))}
+                                               ("high", "cross_high", 10 * current))}
         parts["reference"]["diodes"].append(spice.render("matching_diode_result.sp", prefix=prefix, sign=sign,
                                             diode=f"diode{polarity[0]}", key=f"{key}.reference.{role}",
                                             **crossings))
@@ -229,7 +228,7 @@ def structure_lines(flavour, copy, polarity, names, every_point, start=None):
 
     prefix = f"{base}h"
     cards = {f"card{index}": names[Role(polarity, "hysteresis", f"N{index}")] for index in range(1, 5)}
-    parts["hysteresis"]["sweep"].append(spice.render(
+    parts["hysteresis"]["hysteresis_netlist"].append(spice.render(
         "matching_hysteresis.sp", prefix=prefix, sign=sign, servo=f"{HYSTERESIS['servo']:g}",
         load=f"{HYSTERESIS['load']:g}", tail=f"{HYSTERESIS['tail']:g}", latch=f"{HYSTERESIS['latch']:g}",
         guess_out=_volts(sign * guess["out"]), guess_tail=_volts(sign * guess["tail"]),
@@ -243,12 +242,17 @@ def structure_lines(flavour, copy, polarity, names, every_point, start=None):
     return parts
 
 
+# what structure_lines gives for each structure, netlists and result lines by deck
+NETLIST_PARTS = ("static", "operating", "diode_netlist", "diodes", "hysteresis_netlist", "rising", "falling")
+
+
 def decks(flavour, copies, settings, label="nominal", temperature=TEMPERATURE, every_point=False, only=None,
           polarities=POLARITIES, starts=None):
-    """The two decks of one die, (static, sweep), each with every copy of both types.
+    """The three decks of one die in the order of PART_STRUCTURES, each with every copy of both types.
 
-    The hysteresis stages have a deck of their own because every point of their sweeps would otherwise
-    evaluate the twenty static devices of each copy again (2.4 s against 0.3 s for four copies).
+    Every point of a sweep solves every structure of its deck, so the static structures, the reference
+    diodes and the hysteresis stages each have a deck of their own: the diode and hysteresis sweeps of
+    six copies took 1.26 s in one deck and 0.30 s and 0.29 s apart.
     copies is a list of {Role: SI deltas}. The hysteresis stage's Vds is printed at every point of its
     sweeps only with every_point, for the operating-point checks of the nominal deck. only gives, for each
     copy, the structures it holds (default all), and polarities the device types built. starts gives, for
@@ -263,16 +267,16 @@ def decks(flavour, copies, settings, label="nominal", temperature=TEMPERATURE, e
         nominal_cards[f"nominal_{polarity}"] = kit.with_values(devices.kit_card(device), {},
                                                                 name=f"nominal_{polarity}")
 
-    cards = {"static": dict(nominal_cards), "sweep": dict(nominal_cards)}
-    parts = {"static": [], "operating": [], "sweep": [], "diodes": [], "rising": [], "falling": []}
+    cards = {part: dict(nominal_cards) for part in PART_STRUCTURES}
+    parts = {name: [] for name in NETLIST_PARTS}
     for index, copy_deltas in enumerate(copies):
         texts, names = copy_cards(flavour, copy_deltas, settings, index)
         for role, name in names.items():
             if name.startswith("nominal") or role.polarity not in polarities or role.structure not in only[index]:
                 continue
-            for deck_part in (("sweep", "static") if role.structure == "reference" else
-                              ("sweep",) if role.structure == "hysteresis" else ("static",)):
-                cards[deck_part][name] = texts[name]
+            for deck_part, held in PART_STRUCTURES.items():
+                if role.structure in held:
+                    cards[deck_part][name] = texts[name]
         for polarity in polarities:
             start = (starts[index] if starts else {}).get(polarity)
             for structure, by_part in structure_lines(flavour, index, polarity, names, every_point, start).items():
@@ -292,13 +296,16 @@ def decks(flavour, copies, settings, label="nominal", temperature=TEMPERATURE, e
     static = spice.render("matching.sp", options=OPTIONS, cards="\n".join(cards["static"].values()),
                           drain_linear=_volts(DRAIN_LINEAR), structures="\n".join(parts["static"]),
                           operating="\n".join(parts["operating"]), **common)
-    sweep = spice.render("matching_sweep.sp", options=SWEEP_OPTIONS, cards="\n".join(cards["sweep"].values()),
-                         common=_volts(HYSTERESIS["common"]), structures="\n".join(parts["sweep"]),
-                         sweep_span=_volts(SWEEP_SPAN), sweep_step=_volts(SWEEP_STEP),
-                         diode_span=_volts(DIODE_SPAN), diode_step=_volts(DIODE_STEP), diodes="\n".join(parts["diodes"]),
-                         rising="\n".join(parts["rising"]), falling="\n".join(parts["falling"]), **common)
-    return ((static, expected_keys(len(copies), "static", only=only, polarities=polarities)),
-            (sweep, expected_keys(len(copies), "sweep", every_point, only, polarities)))
+    diodes = spice.render("matching_diodes.sp", options=SWEEP_OPTIONS, cards="\n".join(cards["diodes"].values()),
+                          structures="\n".join(parts["diode_netlist"]), diode_span=_volts(DIODE_SPAN),
+                          diode_step=_volts(DIODE_STEP), diodes="\n".join(parts["diodes"]), **common)
+    hysteresis = spice.render("matching_hysteresis_sweep.sp", options=SWEEP_OPTIONS,
+                              cards="\n".join(cards["hysteresis"].values()), common=_volts(HYSTERESIS["common"]),
+                              structures="\n".join(parts["hysteresis_netlist"]), sweep_span=_volts(SWEEP_SPAN),
+                              sweep_step=_volts(SWEEP_STEP), rising="\n".join(parts["rising"]),
+                              falling="\n".join(parts["falling"]), **common)
+    return tuple((text, expected_keys(len(copies), part, every_point, only, polarities))
+                 for text, part in zip((static, diodes, hysteresis), PART_STRUCTURES))
 
 
 def expected_keys(count, part, every_point=False, only=None, polarities=POLARITIES):
@@ -307,10 +314,12 @@ def expected_keys(count, part, every_point=False, only=None, polarities=POLARITI
     for copy in range(count):
         for polarity in polarities:
             key = f"{polarity}.{copy}"
-            if part == "sweep":
+            if part == "diodes":
                 if "reference" in only[copy]:
                     for role in ROLES["reference"]:
                         keys += [f"{key}.reference.{role}.{name}" for name in ("vgs", "swing", "vds.diode")]
+                continue
+            if part == "hysteresis":
                 points = sweep_points() if "hysteresis" in only[copy] else 0
                 for edge in ("up", "down") if points else ():
                     keys += [f"{key}.hysteresis.{edge}.{index}" for index in range(points)]
@@ -329,7 +338,8 @@ def expected_keys(count, part, every_point=False, only=None, polarities=POLARITI
 
 
 # the structures of each deck of a die
-PART_STRUCTURES = {"static": ("reference", "cascode", "linear"), "sweep": ("reference", "hysteresis")}
+PART_STRUCTURES = {"static": ("reference", "cascode", "linear"), "diodes": ("reference",),
+                   "hysteresis": ("hysteresis",)}
 
 
 def split_decks(flavour, copies, settings, label, part):
@@ -418,12 +428,16 @@ def _sample(index, falling):
     return ("up", index - falling + 1) if index >= falling - 1 else ("down", falling - 1 - index)
 
 
-def merged_pairs(results):
-    """Values of each die's (static, sweep) pair of decks, merged, from pool.run_decks results."""
+def merged_decks(results):
+    """Values of each die's decks (one a part of PART_STRUCTURES), merged, from pool.run_decks results."""
+    count = len(PART_STRUCTURES)
+    if len(results) % count:
+        raise ValueError(f"{len(results)} results are not whole dies of {count} decks")
     merged = []
-    for index in range(0, len(results), 2):
-        values = dict(results[index][0])
-        values.update(results[index + 1][0])
+    for index in range(0, len(results), count):
+        values = {}
+        for found, _ in results[index:index + count]:
+            values.update(found)
         merged.append(values)
     return merged
 
@@ -544,7 +558,7 @@ STEPS = {"PHIG": 3.75e-3, "U0": 0.0075, "XL": 0.125e-9, "EOT": 0.005}
 
 
 def sensitivity_decks(flavour, settings, scale=1.0):
-    """((static, sweep), parameter, sign) for every parameter and sign.
+    """(decks, parameter, sign) for every parameter and sign, decks being one die's as decks() gives them.
 
     Copy i moves role i of both types and holds only the structure of that role.
     """
@@ -628,8 +642,8 @@ def die_observables():
 
 
 def _merged(results, found):
-    """Values of each (static, sweep) pair of decks, keyed by parameter and sign."""
-    return {(parameter, sign): values for (_, parameter, sign), values in zip(found, merged_pairs(results))}
+    """Values of each die's decks, merged, keyed by parameter and sign."""
+    return {(parameter, sign): values for (_, parameter, sign), values in zip(found, merged_decks(results))}
 
 
 def measure_sensitivities(flavour, settings, jobs=None):
@@ -643,7 +657,7 @@ def measure_sensitivities(flavour, settings, jobs=None):
     by_scale, seconds = {}, 0.0
     for scale in (1.0, 0.5):
         found, structure_roles = sensitivity_decks(flavour, settings, scale)
-        results = pool.run_decks([pair for deck_pair, _, _ in found for pair in deck_pair], jobs,
+        results = pool.run_decks([pair for die_decks, _, _ in found for pair in die_decks], jobs,
                                  label=f"{flavour} sensitivities at {scale:g} of the step")
         by_scale[scale] = sensitivities(_merged(results, found), structure_roles, scale)
         seconds += sum(taken for _, taken in results)
@@ -694,7 +708,7 @@ def _describe(structure, move):
 def hessian_layout(held=tuple(ROLES)):
     """The copies of each Hessian deck as (structures, move), a move being ((variable, sign), ...).
 
-    The first copy of every deck is nominal and holds every structure of held, so no sweep deck is left empty.
+    The first copy of every deck is nominal and holds every structure of held, so no deck is left empty.
     """
     varied = [((structure,), move) for structure in held
               for move in _moves(len(ROLES[structure]) * len(PARAMETERS))]
@@ -714,7 +728,7 @@ def _hessian_copy(structure, move):
 
 
 def hessian_decks(flavour, settings):
-    """(static, sweep) pairs of every Hessian deck, and the layout of their copies."""
+    """The decks of every Hessian die, as decks() gives them, and the layout of their copies."""
     layout = hessian_layout()
     found = []
     for number, copies in enumerate(layout):
@@ -793,9 +807,9 @@ def hessians(results, layout):
 def measure_hessians(flavour, settings, jobs=None):
     """Hessians of every structure and type as hessians gives them, and ngspice seconds."""
     found, layout = hessian_decks(flavour, settings)
-    results = pool.run_decks([pair for deck_pair in found for pair in deck_pair], jobs,
+    results = pool.run_decks([pair for die_decks in found for pair in die_decks], jobs,
                              label=f"{flavour} Hessians")
-    return hessians(merged_pairs(results), layout), sum(taken for _, taken in results)
+    return hessians(merged_decks(results), layout), sum(taken for _, taken in results)
 
 
 # die-level response
@@ -823,11 +837,11 @@ def measure_die_response(flavour, settings, jobs=None):
     found = [decks(flavour, [copies[index] for index in group], settings,
                    f"die response {number + 1} of {len(groups)}", only=[DIE_STRUCTURES] * len(group))
              for number, group in enumerate(groups)]
-    results = pool.run_decks([pair for deck_pair in found for pair in deck_pair], jobs,
+    results = pool.run_decks([pair for die_decks in found for pair in die_decks], jobs,
                              label=f"{flavour} die response")
 
     values = {polarity: np.empty((len(design), len(DIE_OBSERVABLES))) for polarity in POLARITIES}
-    for group, merged in zip(groups, merged_pairs(results)):
+    for group, merged in zip(groups, merged_decks(results)):
         by_copy = observables(merged, len(group), [DIE_STRUCTURES] * len(group))
         for offset, index in enumerate(group):
             for polarity in POLARITIES:

@@ -300,7 +300,7 @@ def simulate(flavour, population, structures, settings, jobs=None, label="popula
     per_copy = {structure.name: np.zeros((dies, copies, len(structure.observables))) for structure in structures}
     outside = []
     floor = matching.thermal_floor(matching.TEMPERATURE)
-    for die, values in enumerate(matching.merged_pairs(results)):
+    for die, values in enumerate(matching.merged_decks(results)):
         outside += [f"die {die} {key} = {1e3 * abs(value):.1f} mV" for key, value in values.items()
                     if ".vds." in key and abs(value) < floor]
         for copy, by_type in enumerate(matching.observables(values, copies)):
@@ -319,7 +319,7 @@ CONTINUATION = (0.25, 0.5, 0.75, 1.0)
 def rerun_failed(flavour, population, settings, tasks, results, jobs, label, dies):
     """Run each failed die deck again as one deck a copy, type and structure, in place in results.
 
-    tasks and results hold the (static, sweep) decks of the given dies in order. A cascode cut that fails
+    tasks and results hold the decks of the given dies in order, as matching.decks() gives them. A cascode cut that fails
     too is solved by continuation in its copy's own deltas (CONTINUATION). A die is never dropped or drawn
     again, because the whitened draws would lose their covariance, so a cut that still fails stops the
     population by die, copy and structure. Returns a record of each rerun.
@@ -372,7 +372,7 @@ def rerun_failed(flavour, population, settings, tasks, results, jobs, label, die
 
 
 # dies of the population whose copies are also solved cut, to measure each copy's own deck noise
-NOISE_DIES = 4
+NOISE_DIES = 2
 
 
 def deck_noise(flavour, population, structures, settings, per_copy, reruns, jobs=None, label="population"):
@@ -390,7 +390,7 @@ def deck_noise(flavour, population, structures, settings, per_copy, reruns, jobs
     rerun_failed(flavour, population, settings, tasks, results, jobs, f"{label} deck noise", dies)
     copies = population.within.shape[1]
     differences = {structure.name: [] for structure in structures}
-    for die, values in zip(dies, matching.merged_pairs(results)):
+    for die, values in zip(dies, matching.merged_decks(results)):
         for copy, by_type in enumerate(matching.observables(values, copies)):
             for polarity, found in by_type.items():
                 for name, observed in found.items():

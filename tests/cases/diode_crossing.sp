@@ -8,8 +8,8 @@ d1 a 0 dcross
 .control
 set numdgt=12
 dc vdiode START 0.5 0.002
-let xcurrent = ln(-i(vdiode) + 1e-18)
-let xgate = v(a)
+let cross_current = ln(-i(vdiode) + 1e-18)
+let cross_gate = v(a)
 CROSSING
 print found
 MEASURE
