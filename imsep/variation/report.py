@@ -96,7 +96,7 @@ def write(path, summaries):
 
     lines += ["", "## Deck noise", "",
               "Results are printed to twelve digits. A copy's own convergence error is measured by solving the "
-              "copies of the first four dies that solved whole once more, cut into one deck a copy, type and "
+              "copies of the first two dies that solved whole once more, cut into one deck a copy, type and "
               "structure: the noise is the rms of the difference over the square root of 2. Copies that are "
               "alike in one deck share their Newton path, so the spread of the population without within-die "
               "deltas can not show it. The floor of each cascode and hysteresis observable in the within-die fit "
