@@ -595,7 +595,7 @@ def sensitivities(results, structure_roles, scale=1.0):
 # Noise that the decks leave on each observable, as an sd. For the cascodes and the hysteresis stage it is
 # 1.5 times the largest deck noise of R, L and SL (population.deck_noise, the same copies solved whole and
 # cut), rounded up. The reference devices and the linear pair have every node held by a source, so their
-# decks leave 4e-10 at most. Their floors keep the values that six printed digits gave, because with floors
+# decks leave 1.4e-9 at most. Their floors keep the values that six printed digits gave, because with floors
 # of 1e-6 V, 1e-7 V or 1e-8 of each value the die solves of R stop on their step count
 # (miss:review:reference_floor).
 RESOLUTION = {

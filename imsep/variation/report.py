@@ -101,7 +101,7 @@ def write(path, summaries):
               "alike in one deck share their Newton path, so the spread of the population without within-die "
               "deltas can not show it. The floor of each cascode and hysteresis observable in the within-die fit "
               "(`matching.RESOLUTION`) is 1.5 times the largest noise of R, L and SL. The reference devices and "
-              "the linear pair have every node held by a source and leave 4e-10 at most. Their floors keep the "
+              "the linear pair have every node held by a source and leave 1.4e-9 at most. Their floors keep the "
               "values that six printed digits gave, because the die solves of R stop on their step count with "
               "lower ones. The noise against the floor, the larger of the two types:",
               "", "| Structure | Observable | Floor | " + " | ".join(s["flavour"] for s in summaries) + " |",
