@@ -4,9 +4,9 @@ Every figure below comes from `imsep population` runs on this machine's ngspice,
 
 | Flavour | Command | Commit | Date | ngspice seconds: sensitivities, Hessians, die response, populations |
 |---|---|---|---|---|
-| R | `imsep population --flavour R` | cad0e54 | 2026-12-21 | 25, 250, 108, 709 |
-| L | `imsep population --flavour L` | cad0e54 | 2026-12-21 | 21, 144, 168, 742 |
-| SL | `imsep population --flavour SL` | cad0e54 | 2026-12-21 | 32, 159, 114, 790 |
+| R | `imsep population --flavour R` | 184ddd1 | 2026-12-21 | 15, 106, 43, 466 |
+| L | `imsep population --flavour L` | 184ddd1 | 2026-12-21 | 17, 106, 45, 472 |
+| SL | `imsep population --flavour SL` | 184ddd1 | 2026-12-21 | 17, 111, 41, 466 |
 
 The ngspice seconds are those of each deck's own run, also where a rerun found it in the cache.
 
@@ -35,7 +35,7 @@ The same checks run on a die whose every transistor is three sigmas fast in PHIG
 | R | PHIG 64 mV fast | 46 | 0 | 17.9% | R pfet cascode.sub N3 Vds |
 | L | nominal | 46 | 0 | 62.8% | L pfet cascode.sub N3 Vds |
 | L | PHIG 64 mV fast | 46 | 0 | 3.1% | L pfet cascode.sub N3 Vds |
-| SL | nominal | 46 | 0 | 21.7% | SL nfet hysteresis N3 at the downward trip Vds |
+| SL | nominal | 46 | 0 | 21.7% | SL nfet hysteresis N4 at the upward trip Vds |
 | SL | PHIG 64 mV fast | 46 | 10 | -29.6% | SL nfet hysteresis N4 at the upward trip Vds |
 
 In R, diode and cascode devices of the simulated copies below 4 kT/q: 1 in the population, 0 in the population without within-die deltas.
@@ -65,25 +65,25 @@ Each transistor's parameter is moved both ways by a quarter of its planted withi
 
 ## Deck noise
 
-Results are printed to twelve digits. A copy's own convergence error is measured by solving the copies of the first four dies that solved whole once more, cut into one deck a copy, type and structure: the noise is the rms of the difference over the square root of 2. Copies that are alike in one deck share their Newton path, so the spread of the population without within-die deltas can not show it. The floor of each cascode and hysteresis observable in the within-die fit (`matching.RESOLUTION`) is 1.5 times the largest noise of R, L and SL. The reference devices and the linear pair have every node held by a source and leave 4e-10 at most. Their floors keep the values that six printed digits gave, because the die solves of R stop on their step count with lower ones. The noise against the floor, the larger of the two types:
+Results are printed to twelve digits. A copy's own convergence error is measured by solving the copies of the first two dies that solved whole once more, cut into one deck a copy, type and structure: the noise is the rms of the difference over the square root of 2. Copies that are alike in one deck share their Newton path, so the spread of the population without within-die deltas can not show it. The floor of each cascode and hysteresis observable in the within-die fit (`matching.RESOLUTION`) is 1.5 times the largest noise of R, L and SL. The reference devices and the linear pair have every node held by a source and leave 1.4e-9 at most. Their floors keep the values that six printed digits gave, because the die solves of R stop on their step count with lower ones. The noise against the floor, the larger of the two types:
 
 | Structure | Observable | Floor | R | L | SL |
 |---|---|---|---|---|---|
-| reference | short.vgs | 3e-07 | 0 | 0 | 0 |
-| reference | short.swing | 4e-07 | 0 | 0 | 0 |
-| reference | short.lnidlin | 3e-05 | 0 | 2.1e-10 | 1.9e-10 |
-| reference | long.vgs | 3e-07 | 0 | 0 | 0 |
-| reference | long.swing | 4e-07 | 0 | 0 | 0 |
-| reference | long.lnidlin | 3e-05 | 2.2e-10 | 2.8e-10 | 2.6e-10 |
-| cascode | vin_half.sub | 4e-07 | 2e-07 | 1.1e-07 | 8.6e-08 |
-| cascode | lnratio.sub | 4e-05 | 2.6e-05 | 3.5e-06 | 3.5e-07 |
-| cascode | vin_half.1u | 8e-07 | 1.6e-07 | 7.7e-08 | 4.8e-07 |
-| cascode | lnratio.1u | 4e-06 | 3.6e-07 | 2e-07 | 2.1e-06 |
-| cascode | vin_half.10u | 2e-09 | 1.2e-09 | 9.4e-10 | 8e-10 |
-| cascode | lnratio.10u | 3e-08 | 1.6e-08 | 1.8e-08 | 1.6e-08 |
-| hysteresis | width | 2e-08 | 7.8e-09 | 5.7e-09 | 4.4e-09 |
-| hysteresis | shift | 6e-09 | 3.7e-09 | 2.9e-09 | 2.3e-09 |
-| linear | lnpair | 1e-05 | 2.8e-10 | 3.6e-10 | 1.9e-10 |
+| reference | short.vgs | 3e-07 | 0 | 2e-10 | 1.1e-09 |
+| reference | short.swing | 4e-07 | 9.5e-11 | 1.3e-09 | 1.4e-09 |
+| reference | short.lnidlin | 3e-05 | 0 | 2.2e-10 | 2.5e-10 |
+| reference | long.vgs | 3e-07 | 0 | 0 | 7.7e-10 |
+| reference | long.swing | 4e-07 | 4.7e-10 | 1.5e-10 | 1.1e-09 |
+| reference | long.lnidlin | 3e-05 | 2.2e-10 | 2.9e-10 | 1.8e-10 |
+| cascode | vin_half.sub | 4e-07 | 2.5e-07 | 1.1e-07 | 1.2e-07 |
+| cascode | lnratio.sub | 4e-05 | 2.4e-05 | 2.7e-06 | 4.6e-07 |
+| cascode | vin_half.1u | 8e-07 | 2e-07 | 2.7e-08 | 6.3e-07 |
+| cascode | lnratio.1u | 4e-06 | 2e-07 | 1.6e-07 | 3e-06 |
+| cascode | vin_half.10u | 2e-09 | 9.8e-10 | 9.8e-10 | 8.8e-10 |
+| cascode | lnratio.10u | 3e-08 | 1.7e-08 | 1.6e-08 | 2e-08 |
+| hysteresis | width | 2e-08 | 1.1e-08 | 7.5e-09 | 3.9e-09 |
+| hysteresis | shift | 6e-09 | 2.4e-09 | 2.5e-09 | 3e-09 |
+| linear | lnpair | 1e-05 | 3.1e-10 | 4.1e-10 | 1.5e-10 |
 
 ## Copies per die
 
@@ -130,8 +130,8 @@ Both populations of each flavour are separated by `imsep separation`, which read
 
 | Flavour | Command | Commit | Date | d2d_recovery | wid_recovery | zero_wid |
 |---|---|---|---|---|---|---|
-| R | `imsep separation --flavour R --flavour L --flavour SL --write` | cad0e54 | 2026-12-21 | 7.82% (population: nfet XL slow leg) | 5.38% (nfet XL within) | 4.50% (population: nfet EOT within) |
-| L | `imsep separation --flavour R --flavour L --flavour SL --write` | cad0e54 | 2026-12-21 | 7.71% (population: nfet XL slow leg) | 5.57% (nfet XL within) | 5.31% (population: nfet EOT within) |
+| R | `imsep separation --flavour R --flavour L --flavour SL --write` | 2ee4c55 | 2026-12-21 | 7.82% (population: nfet XL slow leg) | 5.38% (nfet XL within) | 4.50% (population: nfet EOT within) |
+| L | `imsep separation --flavour R --flavour L --flavour SL --write` | 2ee4c55 | 2026-12-21 | 7.71% (population: nfet XL slow leg) | 5.57% (nfet XL within) | 5.31% (population: nfet EOT within) |
 
 SL misses a bound, so its sigmas are left out of models/sigmas.toml and of this report, and it stands in signoff/pending with its figures.
 
@@ -159,6 +159,6 @@ L, planted and recovered:
 | nfet XL | 0.500 nm | 0.528 nm | 0.000 nm | 1.000 nm | 0.987 nm | 0.500 nm | 0.461 nm | 0.157 nm |
 | nfet EOT | 0.00% | 0.53% | 0.00% | 10.00% | 10.18% | 10.00% | 10.16% | 0.75% |
 | pfet PHIG | 15.00 mV | 15.09 mV | 0.00 mV | 15.00 mV | 15.23 mV | 15.00 mV | 14.74 mV | 3.07 mV |
-| pfet U0 | 3.00% | 3.03% | 0.00% | 3.00% | 2.79% | 3.00% | 2.81% | 1.12% |
+| pfet U0 | 3.00% | 3.03% | 0.00% | 3.00% | 2.79% | 3.00% | 2.81% | 1.13% |
 | pfet XL | 0.500 nm | 0.506 nm | 0.000 nm | 1.000 nm | 0.954 nm | 0.500 nm | 0.472 nm | 0.248 nm |
 | pfet EOT | 0.00% | 0.31% | 0.00% | 10.00% | 9.95% | 10.00% | 9.90% | 0.26% |
