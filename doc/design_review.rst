@@ -1526,7 +1526,7 @@ on copies of the populations with at most two workers. Its six findings and what
      - The cascode floors, taken from the spread of alike copies in one deck, were up to 130 times
        below the difference of the same copy solved whole and cut (vin_half at 1 uA).
      - medium
-     - The deck noise is measured on the same copies solved whole and cut, on the first four dies
+     - The deck noise is measured on the same copies solved whole and cut, on the first two dies
        of each population, and the cascode and hysteresis floors are 1.5 times its largest over R,
        L and SL.
      - ``test_the_r_populations_leave_deck_noise_within_its_floors`` and the deck-noise table of

@@ -75,10 +75,11 @@ Where we depart from the document
    * - Linear-region pair
      - Not in the document. At 10 nA a one-sigma U0 or XL shift moves a mirror by under 1 mV
        against 15 mV for PHIG, so without it the within-die U0 and XL sigmas are not identifiable.
-   * - Two decks a die
-     - The static structures (one operating point) and the swept ones (reference diodes and
-       hysteresis stages) are separate decks, because in one deck every sweep point evaluates the
-       static devices again. With five copies the swept deck takes 0.8 s and the static one 0.2 s.
+   * - Three decks a die
+     - The static structures (one operating point), the reference diodes (one sweep) and the
+       hysteresis stages (two sweeps) are separate decks, because every point of a sweep solves every
+       structure of its deck. The diode and hysteresis sweeps of six copies took 1.26 s in one deck,
+       and 0.30 s and 0.29 s apart.
 
 Operating points
 ----------------
