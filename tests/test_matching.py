@@ -177,7 +177,7 @@ def test_matching_results_carry_ten_significant_digits(build, settings):
 
 def _crossing_deck(deck, level, measured=True, start=0):
     crossing = spice.render("matching_crossing.sp", result="found", level=f"{math.log(level):.12g}")
-    measure = f"meas dc measured find cross_gate when cross_current={math.log(level):.12g}\nprint measured" if measured else ""
+    measure = f"meas dc measured find v(a) when logcurrent={math.log(level):.12g}\nprint measured" if measured else ""
     return deck("diode_crossing.sp", crossing=crossing, measure=measure, start=start)
 
 

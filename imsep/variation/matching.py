@@ -256,7 +256,8 @@ def decks(flavour, copies, settings, label="nominal", temperature=TEMPERATURE, e
     copies is a list of {Role: SI deltas}. The hysteresis stage's Vds is printed at every point of its
     sweeps only with every_point, for the operating-point checks of the nominal deck. only gives, for each
     copy, the structures it holds (default all), and polarities the device types built. starts gives, for
-    each copy, {polarity: start} as structure_lines takes it.
+    each copy, {polarity: start} as structure_lines takes it. A part that holds no structure is still
+    built, and fails as a run that printed no result.
     """
     only = only or [tuple(ROLES)] * len(copies)
     if not copies:
@@ -380,7 +381,7 @@ def renumbered(values, copy):
 
 
 def run_die(flavour, copies, settings, label, temperature=TEMPERATURE, build=None, every_point=False):
-    """Both decks of one die, run here; their values merged."""
+    """The decks of one die, run here; their values merged."""
     values = {}
     for text, expected in decks(flavour, copies, settings, label, temperature, every_point):
         values.update(spice.run(text, expected, build=build))
@@ -708,7 +709,8 @@ def _describe(structure, move):
 def hessian_layout(held=tuple(ROLES)):
     """The copies of each Hessian deck as (structures, move), a move being ((variable, sign), ...).
 
-    The first copy of every deck is nominal and holds every structure of held, so no deck is left empty.
+    The first copy of every deck is nominal and holds every structure of held, so a deck of every part is
+    built whenever held has a structure of each part (the default does).
     """
     varied = [((structure,), move) for structure in held
               for move in _moves(len(ROLES[structure]) * len(PARAMETERS))]

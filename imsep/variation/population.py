@@ -371,30 +371,33 @@ def rerun_failed(flavour, population, settings, tasks, results, jobs, label, die
     return reruns
 
 
-# dies of the population whose copies are also solved cut, to measure each copy's own deck noise
-NOISE_DIES = 2
+# Dies of the population whose copies are also solved one copy a die, to measure each copy's own deck
+# noise. Two dies gave estimates that moved by 2 to 50 times from one pair of dies to the next.
+NOISE_DIES = 20
 
 
 def deck_noise(flavour, population, structures, settings, per_copy, reruns, jobs=None, label="population"):
-    """Each observable's noise as the rms of whole-deck less cut-deck results over sqrt 2, {structure: [sd]}.
+    """Each observable's noise as the rms of whole-deck less lone-copy results over sqrt 2, {structure: [sd]}.
 
     Copies in one deck that are alike share their Newton path, so their spread can not show a copy's own
-    convergence error, while the same copy solved in two different decks does. The first NOISE_DIES dies
-    that solved whole are cut as a failed die would be. Returns the noise and the dies used.
+    convergence error, while the same copy solved in a die of its own does. The first NOISE_DIES dies that
+    solved whole are used. Returns the noise and the dies used.
     """
     rerun = {record["die"] for record in reruns}
     dies = [die for die in range(population.die.shape[0]) if die not in rerun][:NOISE_DIES]
-    tasks = [pair for die in dies for pair in matching.decks(flavour, die_copies(population, die, population.roles),
-                                                            settings, f"{label} die {die}")]
-    results = [pool.Failed("solved whole, cut for the deck noise")] * len(tasks)
-    rerun_failed(flavour, population, settings, tasks, results, jobs, f"{label} deck noise", dies)
     copies = population.within.shape[1]
+    tasks, owners = [], []
+    for die in dies:
+        for copy, copy_deltas in enumerate(die_copies(population, die, population.roles)):
+            tasks += matching.decks(flavour, [copy_deltas], settings, f"{label} die {die} copy {copy} alone")
+            owners.append((die, copy))
+    results = pool.run_decks(tasks, jobs, label=f"{flavour} {label} deck noise, one copy a die")
+
     differences = {structure.name: [] for structure in structures}
-    for die, values in zip(dies, matching.merged_decks(results)):
-        for copy, by_type in enumerate(matching.observables(values, copies)):
-            for polarity, found in by_type.items():
-                for name, observed in found.items():
-                    differences[f"{polarity} {name}"].append(observed - per_copy[f"{polarity} {name}"][die, copy])
+    for (die, copy), values in zip(owners, matching.merged_decks(results)):
+        for polarity, found in matching.observables(values, 1)[0].items():
+            for name, observed in found.items():
+                differences[f"{polarity} {name}"].append(observed - per_copy[f"{polarity} {name}"][die, copy])
     noise = {name: (np.sqrt(np.mean(np.square(found), axis=0) / 2)).tolist() for name, found in differences.items()}
     return noise, dies
 

@@ -8,10 +8,13 @@ d1 a 0 dcross
 .control
 set numdgt=12
 dc vdiode START 0.5 0.002
-let cross_current = ln(-i(vdiode) + 1e-18)
-let cross_gate = v(a)
+let logcurrent = ln(-i(vdiode) + 1e-18)
+MEASURE
+* as in the matching decks, the crossing reads the sweep from dc1 in a plot of its own
+setplot new
+let cross_current = dc1.logcurrent
+let cross_gate = dc1.v(a)
 CROSSING
 print found
-MEASURE
 .endc
 .end
