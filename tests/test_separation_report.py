@@ -35,7 +35,7 @@ def test_report_gives_the_figures_of_a_committed_summary(stats, tmp_path):
     assert "| R | `imsep separation --flavour R` | abc1234 | 2026-12-21 | 11.03% (population: pfet XL slow leg) | " \
            "4.80% (nfet XL within) | 0.00% (population: nfet EOT within) |" in text
     assert "| R | the population | 24 (static) | 36 |" in text
-    assert "| cascode | lnratio.sub | 4e-05 | 2e-05 |" in text
+    assert "| cascode | lnratio.sub | 3e-05 | 1.5e-05 |" in text
     assert "| nfet XL | 0.500 nm | 0.510 nm | 0.000 nm | 0.500 nm | 0.485 nm |" in text
 
 

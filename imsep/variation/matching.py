@@ -594,15 +594,15 @@ def sensitivities(results, structure_roles, scale=1.0):
 
 
 # Noise that the decks leave on each observable, as an sd. For the cascodes and the hysteresis stage it is
-# 1.5 times the largest deck noise of R, L and SL (population.deck_noise, the same copies solved whole and
-# cut), rounded up. The reference devices and the linear pair have every node held by a source, so their
-# decks leave 1.4e-9 at most. Their floors keep the values that six printed digits gave, because with floors
-# of 1e-6 V, 1e-7 V or 1e-8 of each value the die solves of R stop on their step count
+# 1.5 times the largest deck noise of R, L and SL (population.deck_noise, every copy of twenty dies solved
+# again in a die of its own), rounded up. The reference devices and the linear pair have every node held by
+# a source, and their noise is 1.5e-9 at most. Their floors keep the values that six printed digits gave,
+# because with floors of 1e-6 V, 1e-7 V or 1e-8 of each value the die solves of R stop on their step count
 # (miss:review:reference_floor).
 RESOLUTION = {
     "reference": (3e-7, 4e-7, 3e-5) * 2,
-    "cascode": (4e-7, 4e-5, 8e-7, 4e-6, 2e-9, 3e-8),
-    "hysteresis": (2e-8, 6e-9),
+    "cascode": (3e-7, 3e-5, 2e-7, 2e-6, 2e-9, 3e-8),
+    "hysteresis": (1e-8, 6e-9),
     "linear": (1e-5,),
 }
 

@@ -95,15 +95,15 @@ def write(path, summaries):
                      f"{_percent(max(summary['worst_bias'].values()))} |")
 
     lines += ["", "## Deck noise", "",
-              "Results are printed to twelve digits. A copy's own convergence error is measured by solving the "
-              "copies of the first two dies that solved whole once more, cut into one deck a copy, type and "
-              "structure: the noise is the rms of the difference over the square root of 2. Copies that are "
-              "alike in one deck share their Newton path, so the spread of the population without within-die "
-              "deltas can not show it. The floor of each cascode and hysteresis observable in the within-die fit "
-              "(`matching.RESOLUTION`) is 1.5 times the largest noise of R, L and SL. The reference devices and "
-              "the linear pair have every node held by a source and leave 1.4e-9 at most. Their floors keep the "
-              "values that six printed digits gave, because the die solves of R stop on their step count with "
-              "lower ones. The noise against the floor, the larger of the two types:",
+              "Results are printed to twelve digits. A copy's own convergence error is measured by solving "
+              "every copy of the first twenty dies that solved whole once more, in a die of its own: the noise "
+              "is the rms of the difference over the square root of 2. Copies that are alike in one deck share "
+              "their Newton path, so the spread of the population without within-die deltas can not show it. "
+              "The floor of each cascode and hysteresis observable in the within-die fit (`matching.RESOLUTION`) "
+              "is 1.5 times the largest noise of R, L and SL. The reference devices and the linear pair have "
+              "every node held by a source. Their floors keep the values that six printed digits gave, because "
+              "the die solves of R stop on their step count with lower ones. The noise against the floor, the "
+              "larger of the two types:",
               "", "| Structure | Observable | Floor | " + " | ".join(s["flavour"] for s in summaries) + " |",
               "|---|---|---|" + "---|" * len(summaries)]
     for structure, names in OBSERVABLES.items():
