@@ -4,9 +4,9 @@ Every figure below comes from `imsep population` runs on this machine's ngspice,
 
 | Flavour | Command | Commit | Date | ngspice seconds: sensitivities, Hessians, die response, populations |
 |---|---|---|---|---|
-| R | `imsep population --flavour R` | 184ddd1 | 2026-12-21 | 15, 106, 43, 466 |
-| L | `imsep population --flavour L` | 184ddd1 | 2026-12-21 | 17, 106, 45, 472 |
-| SL | `imsep population --flavour SL` | 184ddd1 | 2026-12-21 | 17, 111, 41, 466 |
+| R | `imsep population --flavour R` | 2c3117d | 2026-12-21 | 15, 106, 43, 466 |
+| L | `imsep population --flavour L` | 2c3117d | 2026-12-21 | 17, 106, 45, 472 |
+| SL | `imsep population --flavour SL` | 2c3117d | 2026-12-21 | 17, 111, 41, 466 |
 
 The ngspice seconds are those of each deck's own run, also where a rerun found it in the cache.
 
@@ -65,25 +65,25 @@ Each transistor's parameter is moved both ways by a quarter of its planted withi
 
 ## Deck noise
 
-Results are printed to twelve digits. A copy's own convergence error is measured by solving the copies of the first two dies that solved whole once more, cut into one deck a copy, type and structure: the noise is the rms of the difference over the square root of 2. Copies that are alike in one deck share their Newton path, so the spread of the population without within-die deltas can not show it. The floor of each cascode and hysteresis observable in the within-die fit (`matching.RESOLUTION`) is 1.5 times the largest noise of R, L and SL. The reference devices and the linear pair have every node held by a source and leave 1.4e-9 at most. Their floors keep the values that six printed digits gave, because the die solves of R stop on their step count with lower ones. The noise against the floor, the larger of the two types:
+Results are printed to twelve digits. A copy's own convergence error is measured by solving every copy of the first twenty dies that solved whole once more, in a die of its own: the noise is the rms of the difference over the square root of 2. Copies that are alike in one deck share their Newton path, so the spread of the population without within-die deltas can not show it. The floor of each cascode and hysteresis observable in the within-die fit (`matching.RESOLUTION`) is 1.5 times the largest noise of R, L and SL. The reference devices and the linear pair have every node held by a source. Their floors keep the values that six printed digits gave, because the die solves of R stop on their step count with lower ones. The noise against the floor, the larger of the two types:
 
 | Structure | Observable | Floor | R | L | SL |
 |---|---|---|---|---|---|
-| reference | short.vgs | 3e-07 | 0 | 2e-10 | 1.1e-09 |
-| reference | short.swing | 4e-07 | 9.5e-11 | 1.3e-09 | 1.4e-09 |
-| reference | short.lnidlin | 3e-05 | 0 | 2.2e-10 | 2.5e-10 |
-| reference | long.vgs | 3e-07 | 0 | 0 | 7.7e-10 |
-| reference | long.swing | 4e-07 | 4.7e-10 | 1.5e-10 | 1.1e-09 |
-| reference | long.lnidlin | 3e-05 | 2.2e-10 | 2.9e-10 | 1.8e-10 |
-| cascode | vin_half.sub | 4e-07 | 2.5e-07 | 1.1e-07 | 1.2e-07 |
-| cascode | lnratio.sub | 4e-05 | 2.4e-05 | 2.7e-06 | 4.6e-07 |
-| cascode | vin_half.1u | 8e-07 | 2e-07 | 2.7e-08 | 6.3e-07 |
-| cascode | lnratio.1u | 4e-06 | 2e-07 | 1.6e-07 | 3e-06 |
-| cascode | vin_half.10u | 2e-09 | 9.8e-10 | 9.8e-10 | 8.8e-10 |
-| cascode | lnratio.10u | 3e-08 | 1.7e-08 | 1.6e-08 | 2e-08 |
-| hysteresis | width | 2e-08 | 1.1e-08 | 7.5e-09 | 3.9e-09 |
-| hysteresis | shift | 6e-09 | 2.4e-09 | 2.5e-09 | 3e-09 |
-| linear | lnpair | 1e-05 | 3.1e-10 | 4.1e-10 | 1.5e-10 |
+| reference | short.vgs | 3e-07 | 0 | 7.8e-10 | 1.1e-09 |
+| reference | short.swing | 4e-07 | 1.1e-09 | 1.2e-09 | 1.1e-09 |
+| reference | short.lnidlin | 3e-05 | 1.5e-10 | 0 | 4.5e-11 |
+| reference | long.vgs | 3e-07 | 0 | 7.3e-10 | 9.7e-10 |
+| reference | long.swing | 4e-07 | 1.5e-09 | 1.3e-09 | 1.2e-09 |
+| reference | long.lnidlin | 3e-05 | 2.1e-10 | 9.7e-11 | 5.8e-11 |
+| cascode | vin_half.sub | 3e-07 | 1.5e-07 | 1.1e-07 | 3.1e-09 |
+| cascode | lnratio.sub | 3e-05 | 1.7e-05 | 3e-06 | 3.6e-07 |
+| cascode | vin_half.1u | 2e-07 | 3.4e-08 | 6.8e-08 | 1.3e-07 |
+| cascode | lnratio.1u | 2e-06 | 1.9e-07 | 3.2e-07 | 7.8e-07 |
+| cascode | vin_half.10u | 2e-09 | 1.1e-09 | 8.8e-10 | 7.8e-10 |
+| cascode | lnratio.10u | 3e-08 | 1.7e-08 | 1.5e-08 | 1.1e-08 |
+| hysteresis | width | 1e-08 | 6.5e-09 | 5.5e-09 | 4.2e-09 |
+| hysteresis | shift | 6e-09 | 3.6e-09 | 2.9e-09 | 2.1e-09 |
+| linear | lnpair | 1e-05 | 7.9e-11 | 8.7e-11 | 5.9e-11 |
 
 ## Copies per die
 
@@ -130,8 +130,8 @@ Both populations of each flavour are separated by `imsep separation`, which read
 
 | Flavour | Command | Commit | Date | d2d_recovery | wid_recovery | zero_wid |
 |---|---|---|---|---|---|---|
-| R | `imsep separation --flavour R --flavour L --flavour SL --write` | 2ee4c55 | 2026-12-21 | 7.82% (population: nfet XL slow leg) | 5.38% (nfet XL within) | 4.50% (population: nfet EOT within) |
-| L | `imsep separation --flavour R --flavour L --flavour SL --write` | 2ee4c55 | 2026-12-21 | 7.71% (population: nfet XL slow leg) | 5.57% (nfet XL within) | 5.31% (population: nfet EOT within) |
+| R | `imsep separation --flavour R --flavour L --flavour SL --write` | 6c31d43 | 2026-12-21 | 7.82% (population: nfet XL slow leg) | 5.38% (nfet XL within) | 4.49% (population: nfet EOT within) |
+| L | `imsep separation --flavour R --flavour L --flavour SL --write` | 6c31d43 | 2026-12-21 | 7.71% (population: nfet XL slow leg) | 5.59% (nfet XL within) | 5.30% (population: nfet EOT within) |
 
 SL misses a bound, so its sigmas are left out of models/sigmas.toml and of this report, and it stands in signoff/pending with its figures.
 
@@ -147,7 +147,7 @@ R, planted and recovered:
 | nfet EOT | 0.00% | 0.45% | 0.00% | 10.00% | 10.14% | 10.00% | 9.90% | 1.24% |
 | pfet PHIG | 15.00 mV | 14.80 mV | 0.00 mV | 15.00 mV | 15.06 mV | 15.00 mV | 15.36 mV | 3.01 mV |
 | pfet U0 | 3.00% | 2.98% | 0.00% | 3.00% | 3.15% | 3.00% | 2.96% | 1.35% |
-| pfet XL | 0.500 nm | 0.510 nm | 0.000 nm | 1.000 nm | 1.009 nm | 0.500 nm | 0.538 nm | 0.255 nm |
+| pfet XL | 0.500 nm | 0.510 nm | 0.000 nm | 1.000 nm | 1.008 nm | 0.500 nm | 0.538 nm | 0.255 nm |
 | pfet EOT | 0.00% | 0.00% | 0.00% | 10.00% | 9.90% | 10.00% | 9.94% | 0.52% |
 
 L, planted and recovered:
