@@ -1517,18 +1517,18 @@ on copies of the populations with at most two workers. Its six findings and what
        reference floors scaled by 1.25 SL's ``d2d_recovery`` went from 14.7% to 21.7%, and with the
        hysteresis floors halved to 37.0%.
      - high
-     - Not fixed. With the floors of C2 and the cubic of C3, scaling any one structure's floors by
-       0.5 or 2 moves R and L by 0.05 points at most, and SL's ``d2d_recovery`` between 47.5% and
-       66.7% (``miss:review:floor_weights``). The plan's fix is the response surface's misfit
+     - Not fixed. With the floors of C2 and F1 and the cubic of C3, scaling any one structure's
+       floors by 0.5 or 2 moves R and L by 0.04 points at most, and SL's ``d2d_recovery`` between
+       41.1% and 59.2% (``miss:review:floor_weights``). The plan's fix is the response surface's misfit
        counted as noise with each die's own weight (E25, E32).
      - the open row, with its figures
    * - C2
      - The cascode floors, taken from the spread of alike copies in one deck, were up to 130 times
        below the difference of the same copy solved whole and cut (vin_half at 1 uA).
      - medium
-     - The deck noise is measured on the same copies solved whole and cut, on the first two dies
-       of each population, and the cascode and hysteresis floors are 1.5 times its largest over R,
-       L and SL.
+     - The deck noise is measured on the same copies solved in their die's decks and each in a die
+       of its own, on the first twenty dies of each population (see F1 and F2 below), and the
+       cascode and hysteresis floors are 1.5 times its largest over R, L and SL.
      - ``test_the_r_populations_leave_deck_noise_within_its_floors`` and the deck-noise table of
        ``reports/separation.md``
    * - C3
@@ -1567,3 +1567,71 @@ The reviewer found the continuation's solution equal to a direct solve where bot
 parser right on ngspice's own output, and the seed refusal holding in four attempts. It did not
 check a failed sweep deck or a failure in the population without within-die deltas, which only the
 monkeypatched tests reach, nor any seed but the fixed one and 20261221.
+
+The first review's C2 and C3 and the stage's cost led to one more change to the plan, which says
+that a die is one static and one swept deck. Every point of a DC sweep solves every structure of its
+deck, so the diode and hysteresis sweeps of six copies took 1.26 s in one deck and 0.30 s and 0.29 s
+apart. A die is now three decks (static, diodes, hysteresis). The crossings run after ``setplot
+new`` and read the sweep from ``dc1``, because in the sweep's own plot each let cost about a
+millisecond and each new vector slowed every later one: a Hessian deck of 24 copies took 28 s with
+the cubic written there and 1.5 s as built. Stage 2 R took 16.6 core-minutes in the clean-clone CI
+run of 627cb0f and 6.7 in that of 9d9a9f6. This change went to a second fresh reviewer with the
+plan, who ran ngspice on its own worktrees with two workers. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - Finding
+     - Fault shown
+     - Severity
+     - Fix, or where it stands
+     - Covered by
+   * - F1
+     - Two floors were below 1.5 times the largest deck noise of the 184ddd1 summaries (SL pfet
+       vin_half at 1 uA 6.3e-7 against a floor of 8e-7, SL nfet ln ratio at 1 uA 3.0e-6 against
+       4e-6), because they were set from four dies and not set again for two.
+     - medium
+     - The floors are set again from the twenty-die figures of every flavour.
+     - ``test_the_r_populations_leave_deck_noise_within_its_floors`` for R, the deck-noise table of
+       ``reports/separation.md`` for all three, and the warning that ``imsep population`` prints
+       for an observable above its floor
+   * - F2
+     - Two dies are not enough: over twenty pairs of dies the estimate moved by 2 to 50 times, and
+       R dies 12 and 13 gave pfet ln ratio at 10 nA 4.44e-5 against a floor of 4e-5.
+     - medium
+     - Twenty dies, each copy solved in a die of its own (three decks a copy rather than one a copy,
+       type and structure). Stage 2 R took 439 CPU-seconds so on a fresh cache.
+     - as F1
+   * - F3
+     - The split moved the diode swing by up to 1.6e-8 V on R dies 0 to 9, and whole against cut
+       gave 1.5e-9 rms, against the comment's claim that the source-held structures leave 1.4e-9 at
+       most.
+     - low
+     - The comment gives the twenty-die figure (1.5e-9 at most) and the report each run's, far below
+       the kept floors.
+     - the deck-noise table
+   * - F4
+     - ``decks()`` builds a deck for every part, and one with no structure fails when run as a run
+       that printed no result. No caller builds one.
+     - low
+     - Stated in the docstrings of ``decks`` and ``hessian_layout``.
+     - nothing more
+   * - F5
+     - The crossing tests ran the fragment in the sweep's own plot, not after ``setplot new``.
+     - low
+     - The case deck reads the sweep from ``dc1`` in a plot of its own, as the matching decks do.
+     - the crossing tests
+   * - F6
+     - ``run_die`` still spoke of two decks, and the plan still says one static and one swept deck.
+     - low
+     - The docstring is mended. The plan is the shared one and is not edited here, so this section
+       and ``doc/matching.rst`` record the change.
+     - nothing more
+
+The reviewer found the Newton-form cubic equal to the Lagrange one to the printed digits, every
+crossing at least 81 mV from the sweep's start and 0.12 V from its end, a failing crossing raising
+rather than reusing the last value, and seed 20261221 within its floors. It did not check a failed
+diode or hysteresis deck in a real run, or the Hessian, sensitivity and die-response values after
+the split.
+

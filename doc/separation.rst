@@ -33,14 +33,15 @@ Each structure's within-die covariance is modelled as
 * a fixed floor, the square of each observable's resolution (``matching.RESOLUTION``). Results print
   twelve digits, so a floor is the convergence error of one copy's solve. Copies that are alike in one
   deck share their Newton path and agree far closer than that, so the error is measured on the same
-  copies solved twice, whole and cut into one deck a copy, type and structure, on the first two dies
-  of each population (``population.deck_noise``). The floor of a cascode or hysteresis observable is
-  1.5 times the rms of the difference over the square root of 2, the largest of R, L and SL. The
-  reference devices and the linear pair have every node held by a source, and their decks leave
-  1.4e-9 at most. Their floors keep the values that six printed digits gave (3e-7 V on Vgs, 3e-5 on
-  ln Idlin), because with floors of 1e-6 V, 1e-7 V or 1e-8 of each value the die solves of R stop on
-  their step count. So for these two structures the floor is a regularisation of the die solve's
-  weight, not deck noise, and it stands in ``signoff/pending`` as ``miss:review:reference_floor``.
+  copies solved twice, in their die's decks and each in a die of its own, on the first twenty dies of
+  each population (``population.deck_noise``). Two dies gave figures that moved by 2 to 50 times from
+  one pair of dies to the next. The floor of a cascode or hysteresis observable is 1.5 times the rms
+  of the difference over the square root of 2, the largest of R, L and SL. The reference devices and
+  the linear pair have every node held by a source, and their noise is far smaller. Their floors keep
+  the values that six printed digits gave (3e-7 V on Vgs, 3e-5 on ln Idlin), because with floors of
+  1e-6 V, 1e-7 V or 1e-8 of each value the die solves of R stop on their step count. So for these two
+  structures the floor is a regularisation of the die solve's weight, not deck noise, and it stands in
+  ``signoff/pending`` as ``miss:review:reference_floor``.
 
 The eight variances are fitted by Fisher scoring on the Wishart likelihood, from a non-negative
 least-squares start of the first-order part, and kept at or above zero.
@@ -88,14 +89,14 @@ Figure               Meaning
 
 Each worst fails on NaN. ``make release`` writes the flavours whose figures meet their bounds into
 ``models/sigmas.toml`` with the command, commit and base seed of the run, and takes a flavour that
-misses out of the file. At 2ee4c55, on the populations of 184ddd1, R gave 7.82%, 5.38% and 4.50%
-and L 7.71%, 5.57% and 5.31%, both set by the nfet XL slow leg and nfet XL and EOT within. SL gave
-61.89% (the pfet U0 slow leg of the population without within-die deltas), 3.26% and 6.18%, so it
+misses out of the file. At 6c31d43, on the populations of 2c3117d, R gave 7.82%, 5.38% and 4.49%
+and L 7.71%, 5.59% and 5.30%, both set by the nfet XL slow leg and nfet XL and EOT within. SL gave
+46.77% (the pfet U0 slow leg of the population without within-die deltas), 3.26% and 6.19%, so it
 is left out and stands in ``signoff/pending``. ``reports/separation.md`` has every recovered value.
 
 A population can be drawn from another base seed to score the method on draws it was never run on.
 On base seed 20261221, ``imsep population --flavour R --seed 20261221`` at 184ddd1 reran dies 24 and
-38, and the separation gave 9.27%, 2.42% and 1.81%.
+38, and the separation at 6c31d43 gave 9.27%, 2.42% and 1.80%.
 
 The planted fault ``tests/faults/die_delta_per_transistor.patch`` gives each transistor the die delta
 of another die. In signoff's faults check of the clean-clone CI run of c0ef2e6, the population without
