@@ -385,7 +385,6 @@ def deck_noise(flavour, population, structures, settings, per_copy, reruns, jobs
     """
     rerun = {record["die"] for record in reruns}
     dies = [die for die in range(population.die.shape[0]) if die not in rerun][:NOISE_DIES]
-    copies = population.within.shape[1]
     tasks, owners = [], []
     for die in dies:
         for copy, copy_deltas in enumerate(die_copies(population, die, population.roles)):
