@@ -167,7 +167,7 @@ def test_separation_of_a_quadratic_population_recovers_its_sigmas_where_the_firs
 
 
 def test_a_die_solve_whose_steps_only_shrink_is_not_taken_as_settled():
-    # slopes of the wrong sign: every step raises the misfit, so each is halved to nothing
+    # slopes of the wrong sign: every step raises the misfit, so the solver's step shrinks to nothing
     jacobian = separation.die_jacobian(STRUCTURES, DIE_LEVEL)
 
     class Backwards:
@@ -179,25 +179,26 @@ def test_a_die_solve_whose_steps_only_shrink_is_not_taken_as_settled():
 
     truth = PLANTED.legs()[:, 0] * np.array([[1.0], [-0.5]])
     noise = np.eye(len(DIE_LEVEL)) * 1e-8
-    with pytest.raises(SeparationError, match="had not converged"):
-        separation.solve_dies(truth @ jacobian.T, np.zeros(len(DIE_LEVEL)), jacobian, noise, Backwards(), steps=5,
+    with pytest.raises(SeparationError, match="die 0, .*: the solve had not settled"):
+        separation.solve_dies(truth @ jacobian.T, np.zeros(len(DIE_LEVEL)), jacobian, noise, Backwards(),
                               start=np.zeros((2, 8)))
 
 
-def test_response_surface_of_a_quadratic_is_exact_off_its_points():
-    scale = np.array([0.05, 0.1, 3e-9, 0.3])
-    points = np.array(np.meshgrid(*[[-1.0, 0.0, 1.0]] * 4, indexing="ij")).reshape(4, -1).T * scale
+def test_response_surface_of_a_cubic_is_exact_off_its_points_and_counts_the_rest_as_misfit():
+    scale = np.array([matching.DIE_RANGE[name] for name in population.PARAMETERS])
+    points = matching.die_design()
     rng = np.random.default_rng(2)
-    linear, square = rng.standard_normal(4), rng.standard_normal((4, 4))
+    linear, square, cube = rng.standard_normal(4), rng.standard_normal((4, 4)), rng.standard_normal(4)
 
     def truth(deltas):
         x = deltas / scale
-        return np.column_stack([1 + x @ linear + np.einsum("da,ab,db->d", x, square, x), x[:, 0] * x[:, 3]])
+        return np.column_stack([1 + x @ linear + np.einsum("da,ab,db->d", x, square, x) + x ** 3 @ cube
+                                + x[:, 1] ** 2 * x[:, 2], x[:, 0] * x[:, 3]])
 
     surface = separation.ResponseSurface(points, truth(points))
     off = np.array([[0.37, -0.81, 0.55, 0.93], [-0.66, 0.12, -0.97, -0.28]]) * scale
     np.testing.assert_allclose(surface(off), truth(off), rtol=1e-10, atol=1e-12)
-    assert np.max(surface.residual) < 1e-12
+    assert np.max(surface.misfit) < 1e-12
 
     step = 1e-6 * scale
     for index in range(4):
@@ -206,12 +207,21 @@ def test_response_surface_of_a_quadratic_is_exact_off_its_points():
         difference = (truth(off + moved) - truth(off - moved)) / (2 * step[index])
         np.testing.assert_allclose(surface.jacobian(off)[:, :, index], difference, rtol=1e-6, atol=1e-6 / scale[index])
 
+    # a quartic is left over, with 89 points less 35 terms as its degrees of freedom
+    values = truth(points)
+    values[:, 1] += (points[:, 2] / scale[2]) ** 4
+    surface = separation.ResponseSurface(points, values)
+    left = values[:, 1] - surface(points)[:, 1]
+    assert surface.misfit[1] == pytest.approx(np.sqrt(np.sum(left ** 2) / (89 - 35)), rel=1e-9)
+    assert 0.01 < surface.misfit[1] < 0.1 and surface.misfit[0] < 1e-12
+
 
 @pytest.mark.parametrize("points, values, message", [
     (np.zeros((81, 3)), np.zeros((81, 1)), "must be"),
     (np.ones((81, 4)), np.zeros((80, 1)), "must be"),
     (np.full((81, 4), math.nan), np.zeros((81, 1)), "not finite"),
     (np.vstack([np.eye(4), -np.eye(4)]), np.zeros((8, 1)), "do not determine"),
+    (matching.die_design()[:81], np.zeros((81, 1)), "do not determine a cubic"),
 ])
 def test_response_surface_refuses_garbled_or_too_few_points(points, values, message):
     with pytest.raises(SeparationError, match=message):

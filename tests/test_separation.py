@@ -236,25 +236,56 @@ def test_linear_die_solve_is_exact_in_one_step():
     deltas, noise = separation.solve_dies(nominal + truth @ jacobian.T, nominal, jacobian, np.eye(9) * 4)
     assert deltas == pytest.approx(truth, abs=1e-12)
     # PHIG alone from the first row has noise 4; EOT is seen twice, by the fourth and last rows
-    assert noise[0, 0] == pytest.approx(4.0) and noise[3, 3] == pytest.approx(2 * 4 / 3)
-    assert noise[7, 7] == pytest.approx(1.0)
+    assert noise.shape == (2, 8, 8)
+    assert noise[1, 0, 0] == pytest.approx(4.0) and noise[1, 3, 3] == pytest.approx(2 * 4 / 3)
+    assert noise[1, 7, 7] == pytest.approx(1.0)
 
 
-def test_nonlinear_die_solve_converges_in_its_steps_or_fails_by_name():
-    jacobian = np.vstack([np.eye(8), np.eye(8)])
-    truth = np.full((3, 8), 0.05)
+def test_each_die_is_weighted_by_its_own_covariance():
+    # two readings of one delta: the die that trusts its first reading follows it, the other its second
+    jacobian = np.zeros((2, 8))
+    jacobian[:, 0] = 1
+    jacobian = np.vstack([jacobian, np.hstack([np.zeros((7, 1)), np.eye(7)])])
+    averages = np.zeros((2, 9))
+    averages[:, 0], averages[:, 1] = 1.0, 2.0
+    covariances = np.repeat(np.eye(9)[None], 2, axis=0)
+    covariances[0, 1, 1] = covariances[1, 0, 0] = 99.0
+    deltas, noise = separation.solve_dies(averages, np.zeros(9), jacobian, covariances)
+    assert deltas[:, 0] == pytest.approx([1 + 1 / 100, 2 - 1 / 100])
+    assert noise[:, 0, 0] == pytest.approx([0.99, 0.99])
+    assert noise[0, 1, 1] == pytest.approx(1.0)
 
-    def model(deltas):
-        linear = deltas @ jacobian.T
+
+class Squared:
+    """y = J d + (J d)^2 / 2, with its slopes."""
+
+    def __init__(self, jacobian):
+        self.matrix = jacobian
+
+    def __call__(self, deltas):
+        linear = deltas @ self.matrix.T
         return linear + 0.5 * linear ** 2
 
+    def jacobian(self, deltas):
+        linear = deltas @ self.matrix.T
+        return (1 + linear)[:, :, None] * self.matrix[None]
+
+
+def test_nonlinear_die_solve_settles_on_its_own_tolerances_or_fails_by_name(monkeypatch):
+    jacobian = np.vstack([np.eye(8), np.eye(8)])
+    truth = np.array([np.full(8, 0.05), np.linspace(-0.3, 0.4, 8), np.zeros(8)])
+    model = Squared(jacobian)
     averages = model(truth)
-    deltas, _ = separation.solve_dies(averages, np.zeros(16), jacobian, np.eye(16) * 1e-4, model=model, steps=12)
+    deltas, noise = separation.solve_dies(averages, np.zeros(16), jacobian, np.eye(16) * 1e-4, model=model)
     assert deltas == pytest.approx(truth, abs=1e-9)
-    with pytest.raises(SeparationError, match="die 0, nfet PHIG: the solve had not converged after 2 steps"):
-        separation.solve_dies(averages, np.zeros(16), jacobian, np.eye(16) * 1e-4, model=model, steps=2)
-    with pytest.raises(SeparationError, match="steps must be a positive integer"):
-        separation.solve_dies(averages, np.zeros(16), jacobian, np.eye(16) * 1e-4, model=model, steps=0)
+    # the noise follows each die's own slopes, 1 + d at each reading
+    assert noise[1, 7, 7] == pytest.approx(1e-4 / (2 * 1.4 ** 2))
+    # from the truth the other dies settle at once, so only die 1 meets the count
+    start = truth.copy()
+    start[1] = 0
+    monkeypatch.setattr(separation, "SOLVE_EVALUATIONS", 2)
+    with pytest.raises(SeparationError, match="die 1: the solve did not settle"):
+        separation.solve_dies(averages, np.zeros(16), jacobian, np.eye(16) * 1e-4, model=model, start=start)
 
 
 def test_die_solve_refuses_bad_input():
@@ -265,10 +296,50 @@ def test_die_solve_refuses_bad_input():
         separation.solve_dies(np.zeros((4, 8)), np.zeros(8), jacobian, np.full((8, 8), math.nan))
     with pytest.raises(SeparationError, match="not positive definite"):
         separation.solve_dies(np.zeros((4, 8)), np.zeros(8), jacobian, np.zeros((8, 8)))
+    with pytest.raises(SeparationError, match=r"noise covariance must be \(8, 8\) or \(4, 8, 8\)"):
+        separation.solve_dies(np.zeros((4, 8)), np.zeros(8), jacobian, np.ones((3, 8, 8)))
+    with pytest.raises(SeparationError, match="gives no slopes"):
+        separation.solve_dies(np.zeros((4, 8)), np.zeros(8), jacobian, np.eye(8), model=lambda deltas: deltas)
     blind = jacobian.copy()
     blind[6, 6] = 0
     with pytest.raises(SeparationError, match="pfet XL: the weighted die Jacobian is singular"):
         separation.solve_dies(np.zeros((4, 8)), np.zeros(8), blind, np.eye(8))
+
+
+def test_each_die_covariance_of_a_first_order_model_is_the_shared_one_plus_the_misfit():
+    variances = PLANTED.variances()
+    deltas = np.array([[0.01, 0.0, 1e-9, 0.1, 0.0, 0.02, 0.0, 0.0], np.zeros(8)])
+    shared = separation.average_covariance(STRUCTURES, DIE_LEVEL, variances, 6)
+    own = separation.die_covariances(STRUCTURES, DIE_LEVEL, variances, 6, deltas)
+    np.testing.assert_allclose(own, np.stack([shared, shared]), rtol=1e-12)
+    misfit = np.linspace(1e-4, 2e-4, len(DIE_LEVEL))
+    with_misfit = separation.die_covariances(STRUCTURES, DIE_LEVEL, variances, 6, deltas, misfit)
+    # the copies do not average the misfit down
+    np.testing.assert_allclose(with_misfit[1] - own[1], np.diag(misfit ** 2), rtol=1e-9, atol=1e-24)
+
+
+@pytest.mark.parametrize("misfit, message", [
+    (np.full(3, 1e-4), "misfit must be 16"),
+    (np.full(16, math.nan), "misfit must be 16"),
+    (np.full(16, -1e-4), "misfit must be 16"),
+])
+def test_die_covariances_refuse_a_garbled_misfit(misfit, message):
+    with pytest.raises(SeparationError, match=message):
+        separation.die_covariances(STRUCTURES, DIE_LEVEL, PLANTED.variances(), 6, np.zeros((2, 8)), misfit)
+
+
+def test_misfit_raises_the_predicted_leg_spread_by_hand():
+    variances, copies = PLANTED.variances(), 6
+    misfit = np.full(len(DIE_LEVEL), 2e-4)
+    jacobian = separation.die_jacobian(STRUCTURES, DIE_LEVEL)
+    covariance = separation.average_covariance(STRUCTURES, DIE_LEVEL, variances, copies) + np.diag(misfit ** 2)
+    by_hand = np.linalg.inv(jacobian.T @ np.linalg.solve(covariance, jacobian))
+    found = separation.solve_noise(STRUCTURES, DIE_LEVEL, variances, copies, misfit)
+    np.testing.assert_allclose(found, by_hand, rtol=1e-6)
+    plain = separation.predict(STRUCTURES, DIE_LEVEL, PLANTED, copies, PLANTED.dies)
+    blurred = separation.predict(STRUCTURES, DIE_LEVEL, PLANTED, copies, PLANTED.dies, misfit)
+    assert all(blurred[name].sd > plain[name].sd for name in plain if "leg" in name)
+    assert all(blurred[name].sd == plain[name].sd for name in plain if "within" in name)
 
 
 def test_die_level_jacobian_sums_a_structures_transistors():
@@ -308,6 +379,24 @@ def test_legs_two_to_one_with_noise_as_large_as_the_small_leg(request):
         "printed", f"legs 1.0 and 0.5 nm with 0.5 nm of noise: fitted {fast * 1e9:.3f} and {slow * 1e9:.3f} nm, "
                    f"predicted sd {fast_sd * 1e9:.3f} and {slow_sd * 1e9:.3f} nm"))
     assert abs(fast - 1.0e-9) < 3 * fast_sd and abs(slow - 0.5e-9) < 3 * slow_sd
+
+
+def test_legs_with_each_die_its_own_noise():
+    planted = population.Planted(100, 4, np.zeros((2, 4)), np.full((2, 4), 1.0e-9), np.full((2, 4), 0.5e-9))
+    deltas = population.die_deltas(planted, SIGNS, 100, np.random.default_rng(7))[:, 2]
+    noise = np.where(np.arange(100) % 2, 0.1e-9, 0.8e-9)
+    observed = deltas + noise * np.random.default_rng(8).standard_normal(100)
+    assert separation.fit_legs(observed, np.full(100, 0.5e-9), -1) == pytest.approx(
+        separation.fit_legs(observed, 0.5e-9, -1), rel=1e-9)
+
+    # one noise for every die, however set, leaves the slow leg further off than each die's own
+    own = separation.fit_legs(observed, noise, -1)
+    for shared in (0.1e-9, np.sqrt(np.mean(noise ** 2))):
+        assert abs(own[1] - 0.5e-9) < abs(separation.fit_legs(observed, shared, -1)[1] - 0.5e-9)
+    with pytest.raises(SeparationError, match="99 noise sds for 100 die deltas"):
+        separation.fit_legs(observed, noise[:99], -1)
+    with pytest.raises(SeparationError, match="noise sd"):
+        separation.fit_legs(observed, np.where(np.arange(100) == 5, math.nan, noise), -1)
 
 
 def test_a_leg_fitted_at_zero_comes_back_as_zero_and_fails_by_name():

@@ -153,8 +153,8 @@ def test_the_summary_that_a_run_writes_makes_a_report(tmp_path, monkeypatch):
     monkeypatch.setattr(matching, "measure_sensitivities", lambda flavour, settings, jobs: (found, found, 1.0))
     monkeypatch.setattr(matching, "measure_hessians", lambda flavour, settings, jobs: (hessians, 2.0))
     monkeypatch.setattr(matching, "measure_die_response", lambda flavour, settings, jobs: (design, response, 3.0))
-    monkeypatch.setattr(separation, "choose_copies", lambda *args: 6)
-    monkeypatch.setattr(separation, "predict", lambda *args: predicted)
+    monkeypatch.setattr(separation, "choose_copies", lambda *args, **keywords: 6)
+    monkeypatch.setattr(separation, "predict", lambda *args, **keywords: predicted)
     monkeypatch.setattr(population, "simulate", simulate)
     monkeypatch.setattr(population, "deck_noise", noise)
 

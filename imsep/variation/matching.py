@@ -593,17 +593,13 @@ def sensitivities(results, structure_roles, scale=1.0):
     return found
 
 
-# Noise that the decks leave on each observable, as an sd. For the cascodes and the hysteresis stage it is
-# 1.5 times the largest deck noise of R, L and SL (population.deck_noise, every copy of twenty dies solved
-# again in a die of its own), rounded up. The reference devices and the linear pair have every node held by
-# a source, and their noise is 1.5e-9 at most. Their floors keep the values that six printed digits gave,
-# because with floors of 1e-6 V, 1e-7 V or 1e-8 of each value the die solves of R stop on their step count
-# (miss:review:reference_floor).
+# Noise that the decks leave on each observable, as an sd: 1.5 times the largest deck noise of R, L and SL
+# (population.deck_noise, every copy of twenty dies solved again in a die of its own), rounded up.
 RESOLUTION = {
-    "reference": (3e-7, 4e-7, 3e-5) * 2,
+    "reference": (2e-9, 2e-9, 3e-10, 2e-9, 3e-9, 4e-10),
     "cascode": (3e-7, 3e-5, 2e-7, 2e-6, 2e-9, 3e-8),
     "hysteresis": (1e-8, 6e-9),
-    "linear": (1e-5,),
+    "linear": (2e-10,),
 }
 
 
@@ -817,16 +813,21 @@ def measure_hessians(flavour, settings, jobs=None):
 # die-level response
 
 # Every transistor of a copy takes the same delta, on a three-level design over the range a die delta is
-# expected in (3.5 times the largest planted leg). A quadratic fitted over that range stands for the die
-# averages, because local Hessians at one within-die sigma extrapolate badly to an EOT delta of 35%.
+# expected in (3.5 times the largest planted leg), with each parameter also moved alone to half its range.
+# A cubic fitted over that range stands for the die averages, because local Hessians at one within-die sigma
+# extrapolate badly to an EOT delta of 35%. The half-range points set the pure cubes, which three levels
+# can not tell from the slopes.
 DIE_RANGE = {"PHIG": 0.0525, "U0": 0.105, "XL": 3.5e-9, "EOT": 0.35}
 DIE_STRUCTURES = ("reference", "cascode", "hysteresis")
 
 
 def die_design():
-    """(81, 4) SI deltas of PHIG, U0, XL and EOT: every corner, edge and face of the range and its centre."""
-    levels = np.array(list(itertools.product((-1.0, 0.0, 1.0), repeat=len(PARAMETERS))))
-    return levels * np.array([DIE_RANGE[parameter] for parameter in PARAMETERS])
+    """(89, 4) SI deltas of PHIG, U0, XL and EOT: every corner, edge and face of the range and its centre,
+    then each parameter alone at half its range either way."""
+    levels = list(itertools.product((-1.0, 0.0, 1.0), repeat=len(PARAMETERS)))
+    levels += [tuple(sign * 0.5 * (index == moved) for index in range(len(PARAMETERS)))
+               for moved in range(len(PARAMETERS)) for sign in (1.0, -1.0)]
+    return np.array(levels) * np.array([DIE_RANGE[parameter] for parameter in PARAMETERS])
 
 
 def measure_die_response(flavour, settings, jobs=None):

@@ -1,5 +1,6 @@
 """Stage 2 on arrays: within-die variances, die deltas and legs, and the spread we expect of each."""
 
+import itertools
 import math
 from dataclasses import dataclass
 
@@ -15,9 +16,10 @@ DECREMENT = 1e-9          # Newton decrement, in log-likelihood units, at which 
 SINGULAR = 1e-12          # smallest eigenvalue of a unit-diagonal information matrix that still counts
 
 # die solve and legs
-SOLVE_STEPS = 100         # most Gauss-Newton steps for a nonlinear model; a linear one needs one
-SOLVE_TOLERANCE = 1e-3    # last step at most this share of the solve noise
-PASSES = 8                # within-die fit and die solve in turn, with Hessians
+SOLVE_EVALUATIONS = 400   # a die solve that has not met its tolerances by then fails
+SOLVE_TOLERANCE = 1e-3    # die deltas settled to this share of their own solve noise
+SETTLED_STEP = 1e-2       # difference step of the settled check, a share of the solve noise
+PASSES = 30               # within-die fit and die solve in turn, with Hessians
 LEG_EVALUATIONS = 500
 LEG_GRADIENT = 1e-6       # projected gradient a die, in legs scaled to the values' RMS
 
@@ -361,6 +363,39 @@ def average_covariance(structures, die_observables, variances, copies, deltas=No
     return covariance
 
 
+def die_covariances(structures, die_observables, variances, copies, deltas, misfit=None):
+    """(dies, n, n): each die's own covariance of its averages, its gradients moved by its own die delta.
+
+    misfit, (n,) sd of the response surface at each die-level observable, is added on the diagonal. It is the
+    same for every copy of a die, so the copies do not average it down.
+    """
+    places = _locate(structures, die_observables)
+    variances = np.asarray(variances, dtype=float)
+    if variances.shape != (VARIABLES,) or not np.all(np.isfinite(variances)) or np.any(variances < 0):
+        raise SeparationError(f"within-die variances must be eight finite numbers at or above zero, not "
+                              f"{variances!r}")
+    deltas = np.asarray(deltas, dtype=float)
+    if deltas.ndim != 2 or deltas.shape[1] != VARIABLES or not np.all(np.isfinite(deltas)):
+        raise SeparationError(f"die deltas must be (dies, 8) finite values, not {deltas.shape}")
+    covariance = np.zeros((len(deltas), len(places), len(places)))
+    by_structure = {}
+    for row, (structure, index) in enumerate(places):
+        if structure.name not in by_structure:
+            model = _model(structure)
+            shared = model.value(variances) - np.tensordot(variances, model.basis, axes=1)
+            by_structure[structure.name] = np.tensordot(structure.die_bases(deltas), variances, axes=([1], [0])) \
+                + shared[None]
+        for column, (other, other_index) in enumerate(places):
+            if other is structure:
+                covariance[:, row, column] = by_structure[structure.name][:, index, other_index] / copies
+    if misfit is not None:
+        misfit = np.asarray(misfit, dtype=float)
+        if misfit.shape != (len(places),) or not np.all(np.isfinite(misfit)) or np.any(misfit < 0):
+            raise SeparationError(f"misfit must be {len(places)} finite sds at or above zero, not {misfit!r}")
+        covariance = covariance + np.diag(misfit ** 2)[None]
+    return covariance
+
+
 def die_averages(per_copy, die_observables, structures):
     """(dies, n): each die-level observable averaged over the die's copies."""
     places = _locate(structures, die_observables)
@@ -390,17 +425,7 @@ def _weighted(jacobian, noise_covariance):
     return inverse_factor, _inverse(whitened.T @ whitened, "the weighted die Jacobian")
 
 
-def solve_dies(averages, nominal, jacobian, noise_covariance, model=None, steps=None, start=None):
-    """Each die's eight deltas by weighted Gauss-Newton steps; (deltas (dies, 8), solve noise N (8, 8)).
-
-    model maps deltas (dies, 8) to observables (dies, n) and defaults to nominal + J delta, for which one step
-    is exact. A model with a jacobian method, (dies, 8) to (dies, n, 8), gets a Gauss-Newton step of each die's
-    own, and otherwise every step uses J. The weight is the inverse of the within-die covariance of the averages.
-    """
-    averages = np.asarray(averages, dtype=float)
-    nominal = np.asarray(nominal, dtype=float)
-    jacobian = np.asarray(jacobian, dtype=float)
-    noise_covariance = np.asarray(noise_covariance, dtype=float)
+def _check_solve_input(averages, nominal, jacobian, covariances):
     size = jacobian.shape[0] if jacobian.ndim == 2 else -1
     if jacobian.shape != (size, VARIABLES):
         raise SeparationError(f"die Jacobian must be (observables, 8), not {jacobian.shape}")
@@ -408,71 +433,105 @@ def solve_dies(averages, nominal, jacobian, noise_covariance, model=None, steps=
         raise SeparationError(f"die averages must be (dies, {size}), not {averages.shape}")
     if nominal.shape != (size,):
         raise SeparationError(f"nominal observables must be ({size},), not {nominal.shape}")
-    if noise_covariance.shape != (size, size):
-        raise SeparationError(f"noise covariance must be ({size}, {size}), not {noise_covariance.shape}")
+    if covariances.shape not in ((size, size), (averages.shape[0], size, size)):
+        raise SeparationError(f"noise covariance must be ({size}, {size}) or ({averages.shape[0]}, {size}, "
+                              f"{size}), not {covariances.shape}")
     for what, values in (("die averages", averages), ("nominal observables", nominal),
-                         ("die Jacobian", jacobian), ("noise covariance", noise_covariance)):
+                         ("die Jacobian", jacobian), ("noise covariance", covariances)):
         if not np.all(np.isfinite(values)):
             raise SeparationError(f"{what}: a value is not finite")
-    if steps is not None and not (isinstance(steps, (int, np.integer)) and steps >= 1):
-        raise SeparationError(f"steps must be a positive integer, not {steps!r}")
-    inverse_factor, noise = _weighted(jacobian, noise_covariance)
-    gain = noise @ (inverse_factor @ jacobian).T @ inverse_factor
 
+
+def solve_dies(averages, nominal, jacobian, covariances, model=None, start=None):
+    """Each die's eight deltas, weighted by its own covariance of the averages; (deltas (dies, 8), noise (dies, 8, 8)).
+
+    covariances is one (n, n) for every die or (dies, n, n), a die's own. Without a model the die averages
+    are nominal + J delta and the solve is exact. A model maps deltas (dies, 8) to observables (dies, n), and
+    its jacobian method to (dies, n, 8); each die is then solved by scipy's least_squares from the
+    first-order solution, or from start, and must meet its tolerances and the settled check. A die's noise
+    is (J^T W J)^-1 with J the slopes at its solution.
+    """
+    averages = np.asarray(averages, dtype=float)
+    nominal = np.asarray(nominal, dtype=float)
+    jacobian = np.asarray(jacobian, dtype=float)
+    covariances = np.asarray(covariances, dtype=float)
+    _check_solve_input(averages, nominal, jacobian, covariances)
+    dies = averages.shape[0]
+    if covariances.ndim == 2:
+        covariances = np.repeat(covariances[None], dies, axis=0)
+    if model is not None and not callable(getattr(model, "jacobian", None)):
+        raise SeparationError("the die model gives no slopes (a jacobian method)")
+
+    # first-order solution of each die with its own weight
+    factors, deltas = [], np.empty((dies, VARIABLES))
+    for die in range(dies):
+        inverse_factor, noise = _weighted(jacobian, covariances[die])
+        factors.append(inverse_factor)
+        whitened = inverse_factor @ jacobian
+        deltas[die] = noise @ whitened.T @ inverse_factor @ (averages[die] - nominal)
     if model is None:
-        def model(deltas):
-            return nominal + deltas @ jacobian.T
-        steps = steps or 1
-    steps = steps or SOLVE_STEPS
-    slopes = getattr(model, "jacobian", None)
-    deltas = np.zeros((averages.shape[0], VARIABLES))
-    if slopes is not None:
-        # from the first-order solution, or a given one, so that each die ends in the minimum nearest to it
-        deltas = (averages - nominal) @ gain.T if start is None else np.array(start, dtype=float)
-        if deltas.shape != (averages.shape[0], VARIABLES) or not np.all(np.isfinite(deltas)):
-            raise SeparationError(f"start of the die solve must be ({averages.shape[0]}, 8) finite deltas")
+        noise = np.stack([_weighted(jacobian, covariance)[1] for covariance in covariances])
+        return deltas, noise
+    if start is not None:
+        deltas = np.array(start, dtype=float)
+        if deltas.shape != (dies, VARIABLES) or not np.all(np.isfinite(deltas)):
+            raise SeparationError(f"start of the die solve must be ({dies}, 8) finite deltas")
 
-    def evaluated(deltas):
-        predicted = np.asarray(model(deltas), dtype=float)
-        if predicted.shape != averages.shape or not np.all(np.isfinite(predicted)):
-            raise SeparationError(f"the die model gave {predicted.shape} values, some not finite, for "
-                                  f"{averages.shape} averages")
-        residual = (averages - predicted) @ inverse_factor.T
-        return predicted, residual, np.sum(residual ** 2, axis=1)
+    def predicted(values):
+        found = np.asarray(model(values), dtype=float)
+        if found.shape != (len(values), averages.shape[1]) or not np.all(np.isfinite(found)):
+            raise SeparationError(f"the die model gave {found.shape} values, some not finite, for "
+                                  f"{len(values)} dies")
+        return found
 
-    predicted, residual, cost = evaluated(deltas)
-    for _ in range(steps):
-        if slopes is None:
-            change = (averages - predicted) @ gain.T
-            deltas = deltas + change
-            predicted, residual, cost = evaluated(deltas)
-            continue
+    # each die alone, in deltas scaled to its solve noise at the start
+    scales = np.sqrt(np.stack([np.diag(_weighted(slopes, covariance)[1]) for slopes, covariance
+                               in zip(model.jacobian(deltas), covariances)]))
+    solved = np.empty_like(deltas)
+    for die in range(dies):
+        target, inverse_factor, scale = averages[die], factors[die], scales[die]
 
-        # each die's own Gauss-Newton step, halved where it would raise that die's weighted misfit
-        whitened = np.einsum("ij,djk->dik", inverse_factor, slopes(deltas))
-        normal = np.einsum("dik,dil->dkl", whitened, whitened)
-        full = np.linalg.solve(normal, np.einsum("dik,di->dk", whitened, residual)[..., None])[..., 0]
-        change = full.copy()
-        for _ in range(HALVINGS):
-            trial = evaluated(deltas + change)
-            worse = trial[2] > cost * (1 + 1e-12)
-            if not np.any(worse):
-                break
-            change[worse] /= 2
-        deltas = deltas + change
-        predicted, residual, cost = evaluated(deltas)
+        def residual(scaled):
+            return inverse_factor @ (target - predicted((scaled * scale)[None])[0])
 
-        # settled on the whole step, because a halved one can be short while the die is still far off
-        change = full
-        if np.max(np.abs(full) / np.sqrt(np.diag(noise))) <= SOLVE_TOLERANCE:
-            break
-    if steps > 1:
-        share = np.abs(change) / np.sqrt(np.diag(noise))
-        die, index = np.unravel_index(int(np.argmax(share)), share.shape)
-        if share[die, index] > SOLVE_TOLERANCE:
-            raise SeparationError(f"die {die}, {label(index)}: the solve had not converged after {steps} steps "
-                                  f"(last step {share[die, index]:.3g} of the solve noise)")
-    return deltas, noise
+        def slopes(scaled):
+            return -inverse_factor @ model.jacobian((scaled * scale)[None])[0] * scale[None]
+
+        result = optimize.least_squares(residual, deltas[die] / scale, jac=slopes, method="trf",
+                                        max_nfev=SOLVE_EVALUATIONS)
+        if not result.success:
+            raise SeparationError(f"die {die}: the solve did not settle ({result.message})")
+        solved[die] = result.x * scale
+
+    _require_settled(solved, scales, averages, factors, predicted)
+    noise = np.stack([_weighted(slopes, covariance)[1] for slopes, covariance
+                      in zip(model.jacobian(solved), covariances)])
+    return solved, noise
+
+
+def _require_settled(deltas, scales, averages, factors, predicted):
+    """Fail by die and variable where the weighted misfit still falls along a variable.
+
+    The gradient is taken by central differences of the model itself, so a solver that stopped on a step
+    shrunk to nothing, with slopes that do not belong to the model, is not taken as settled. In deltas scaled
+    to the solve noise the cost is about half the squared distance from the minimum, so the gradient is that
+    distance in solve-noise sds.
+    """
+    factors = np.stack(factors)
+
+    def cost(values):
+        residual = np.einsum("dij,dj->di", factors, averages - predicted(values))
+        return 0.5 * np.sum(residual ** 2, axis=1)
+
+    gradient = np.empty_like(deltas)
+    for index in range(VARIABLES):
+        step = np.zeros_like(deltas)
+        step[:, index] = SETTLED_STEP * scales[:, index]
+        gradient[:, index] = (cost(deltas + step) - cost(deltas - step)) / (2 * SETTLED_STEP)
+    die, index = np.unravel_index(int(np.argmax(np.abs(gradient))), gradient.shape)
+    if not abs(gradient[die, index]) <= SOLVE_TOLERANCE:
+        raise SeparationError(f"die {die}, {label(index)}: the solve had not settled (weighted misfit still "
+                              f"falls at {abs(gradient[die, index]):.3g} a solve-noise sd)")
 
 
 # legs
@@ -482,15 +541,22 @@ def _side(x, leg, noise):
 
     The derivative is given without the factor exp(log phi / r), which the caller divides by the density.
     """
-    root = math.sqrt(leg ** 2 + noise ** 2)
-    log_normal = -0.5 * (x / root) ** 2 - LOG_ROOT_TWO_PI - math.log(root)
+    root = np.sqrt(leg ** 2 + noise ** 2)
+    log_normal = -0.5 * (x / root) ** 2 - LOG_ROOT_TWO_PI - np.log(root)
     argument = leg * x / (noise * root)
     log_cdf = special.log_ndtr(argument)
     with np.errstate(divide="ignore"):
-        log_term = math.log(leg) + log_normal + log_cdf if leg > 0 else np.full_like(x, -np.inf)
+        log_term = math.log(leg) + log_normal + log_cdf if leg > 0 else np.full(np.shape(log_normal), -np.inf)
     tail = leg * x * noise * np.exp(-0.5 * argument ** 2 - LOG_ROOT_TWO_PI) / root ** 3
     derivative = np.exp(log_cdf) * (1 - leg ** 2 / root ** 2 + (x * leg) ** 2 / root ** 4) + tail
     return log_term, log_normal, derivative
+
+
+def _check_noise(noise_sd):
+    noise = np.asarray(noise_sd, dtype=float)
+    if noise.size == 0 or not (np.all(np.isfinite(noise)) and np.all(noise > 0)):
+        raise SeparationError(f"noise sd = {noise_sd!r} must be finite and above zero")
+    return noise
 
 
 def _check_legs(fast, slow, noise_sd):
@@ -499,8 +565,7 @@ def _check_legs(fast, slow, noise_sd):
             raise SeparationError(f"{what} = {value!r} must be finite and at or above zero")
     if not fast + slow > 0:
         raise SeparationError("both legs are zero")
-    if not (math.isfinite(noise_sd) and noise_sd > 0):
-        raise SeparationError(f"noise sd = {noise_sd!r} must be finite and above zero")
+    _check_noise(noise_sd)
 
 
 def _log_density_and_score(x, fast, slow, noise_sd, with_score=True):
@@ -523,7 +588,10 @@ def log_density(x, fast, slow, noise_sd):
 
 
 def fit_legs(values, noise_sd, fast_sign):
-    """(fast, slow) legs in SI by maximum likelihood; a leg the fit puts at zero comes back as 0.0."""
+    """(fast, slow) legs in SI by maximum likelihood; a leg the fit puts at zero comes back as 0.0.
+
+    noise_sd is one solve-noise sd for every die or one a die.
+    """
     values = np.asarray(values, dtype=float)
     if values.ndim != 1 or values.size < 2:
         raise SeparationError(f"legs need a list of die deltas, not an array of shape {values.shape}")
@@ -531,8 +599,9 @@ def fit_legs(values, noise_sd, fast_sign):
         raise SeparationError("a die delta is not finite")
     if fast_sign not in (-1, 1):
         raise SeparationError(f"fast direction is {fast_sign!r}, not -1 or 1")
-    if not (math.isfinite(noise_sd) and noise_sd > 0):
-        raise SeparationError(f"noise sd = {noise_sd!r} must be finite and above zero")
+    noise_sd = _check_noise(noise_sd)
+    if noise_sd.shape not in ((), values.shape):
+        raise SeparationError(f"{noise_sd.size} noise sds for {values.size} die deltas")
     scale = math.sqrt(np.mean(values ** 2))
     if scale == 0:
         raise SeparationError("every die delta is zero")
@@ -586,7 +655,7 @@ def leg_errors(legs, planted):
 class Separation:
     within: WithinFit
     deltas: np.ndarray    # (dies, 8) solved die deltas
-    noise: np.ndarray     # (8, 8) solve noise
+    noise: np.ndarray     # (dies, 8, 8) each die's solve noise
     legs: np.ndarray      # (8, 2) fast and slow legs
 
 
@@ -602,7 +671,14 @@ def die_model(structures, die_observables, variances, surfaces):
 
 
 class ResponseSurface:
-    """A quadratic in the four die deltas of one device type, fitted by least squares to simulated points."""
+    """A cubic in the four die deltas of one device type, fitted by least squares to simulated points.
+
+    A quadratic left the solved nfet XL deltas of the R population without within-die deltas 445 solve-noise
+    sds off, shrunk towards zero, and the nfet XL slow leg low on every seed (doc/separation.rst).
+    """
+
+    POWERS = np.array([powers for degree in range(4) for powers in itertools.product(range(degree + 1), repeat=4)
+                       if sum(powers) == degree], dtype=int)
 
     def __init__(self, points, values):
         points, values = np.asarray(points, dtype=float), np.asarray(values, dtype=float)
@@ -616,18 +692,18 @@ class ResponseSurface:
         if not np.all(self.scale > 0):
             raise SeparationError("the response points do not move every parameter")
         design = self._terms(points)
-        if np.linalg.matrix_rank(design) < design.shape[1]:
-            raise SeparationError(f"{points.shape[0]} response points do not determine a quadratic in four deltas")
+        if points.shape[0] <= design.shape[1] or np.linalg.matrix_rank(design) < design.shape[1]:
+            raise SeparationError(f"{points.shape[0]} response points do not determine a cubic in four deltas "
+                                  f"with a misfit left over")
         self.coefficients, *_ = np.linalg.lstsq(design, values, rcond=None)
+        left = values - design @ self.coefficients
+        self.misfit = np.sqrt(np.sum(left ** 2, axis=0) / (points.shape[0] - design.shape[1]))
         spread = np.sqrt(np.mean((values - values.mean(axis=0)) ** 2, axis=0))
-        misfit = np.sqrt(np.mean((values - design @ self.coefficients) ** 2, axis=0))
-        self.residual = misfit / np.where(spread > 0, spread, np.inf)
-
-    PAIRS = [(first, second) for first in range(len(PARAMETERS)) for second in range(first, len(PARAMETERS))]
+        self.residual = self.misfit / np.where(spread > 0, spread, np.inf)
 
     def _terms(self, deltas):
         x = np.asarray(deltas, dtype=float) / self.scale
-        return np.column_stack([np.ones(len(x)), x] + [x[:, first] * x[:, second] for first, second in self.PAIRS])
+        return np.prod(x[:, None, :] ** self.POWERS[None], axis=2)
 
     def __call__(self, deltas):
         return self._terms(deltas) @ self.coefficients
@@ -635,12 +711,13 @@ class ResponseSurface:
     def jacobian(self, deltas):
         """(D, k, 4): change of every value per SI unit of each delta."""
         x = np.asarray(deltas, dtype=float) / self.scale
-        slopes = np.repeat(self.coefficients[1:1 + len(PARAMETERS)].T[None], len(x), axis=0)
-        for term, (first, second) in enumerate(self.PAIRS):
-            weight = self.coefficients[1 + len(PARAMETERS) + term]
-            slopes[:, :, first] += weight[None] * x[:, second, None]
-            slopes[:, :, second] += weight[None] * x[:, first, None]
-        return slopes / self.scale
+        slopes = np.empty((len(x), self.coefficients.shape[1], len(PARAMETERS)))
+        for index in range(len(PARAMETERS)):
+            lowered = self.POWERS.copy()
+            lowered[:, index] = np.maximum(lowered[:, index] - 1, 0)
+            terms = np.prod(x[:, None, :] ** lowered[None], axis=2) * self.POWERS[None, :, index]
+            slopes[:, :, index] = terms @ self.coefficients / self.scale[index]
+        return slopes
 
 
 class _SurfaceModel:
@@ -649,6 +726,9 @@ class _SurfaceModel:
     def __init__(self, places, surfaces, variances):
         self.places, self.surfaces = places, surfaces
         self.shift = np.array([structure.mean_shift(variances)[index] for structure, index in places])
+        self.misfit = np.array([surfaces[structure.polarity][0].misfit[
+            surfaces[structure.polarity][1][(structure.name, structure.observables[index])]]
+            for structure, index in places])
 
     def _each(self, deltas, method):
         deltas = np.asarray(deltas, dtype=float)
@@ -677,13 +757,13 @@ class _SurfaceModel:
         return slopes
 
 
-def separate(per_copy, structures, die_observables, signs, nominal=None, model=None, surfaces=None):
+def separate(per_copy, structures, die_observables, signs, nominal=None, surfaces=None):
     """Within-die variances, die deltas and legs from the observables of every die and copy.
 
     surfaces, {type: (ResponseSurface, {(structure, observable): column})}, give the die averages over the whole
-    range of the die deltas. With them the within-die fit needs the die deltas and the die solve needs the
-    within-die variances, so the two alternate until the die deltas move by less than SOLVE_TOLERANCE of their
-    solve noise. Without them the die averages are taken as linear (model, or J at zero by default).
+    range of the die deltas. With them the within-die fit needs the die deltas, and each die's solve needs its
+    own covariance of the averages, which its delta moves, so the two alternate until no die delta moves by
+    SOLVE_TOLERANCE of its own solve noise. Without them the die averages are taken as linear in J at zero.
     """
     covariances, dof = pooled_covariances(per_copy)
     copies = np.asarray(next(iter(per_copy.values()))).shape[1]
@@ -693,32 +773,31 @@ def separate(per_copy, structures, die_observables, signs, nominal=None, model=N
     signs = np.asarray(signs, dtype=float)
     if signs.shape != (len(POLARITIES), len(PARAMETERS)):
         raise SeparationError(f"fast directions must be a 2 by 4 array, not {signs.shape}")
-    second_order = surfaces is not None
 
-    deltas = None
-    for _ in range(PASSES):
-        within = fit_within(covariances, structures, dof, deltas)
-        noise_covariance = average_covariance(structures, die_observables, within.variances, copies, deltas)
-        if second_order:
-            solved, noise = solve_dies(averages, nominal, jacobian, noise_covariance,
-                                       die_model(structures, die_observables, within.variances, surfaces),
-                                       start=deltas)
-        else:
-            solved, noise = solve_dies(averages, nominal, jacobian, noise_covariance, model)
-        if not second_order:
-            deltas = solved
-            break
-        moved = np.inf if deltas is None else np.max(np.abs(solved - deltas) / np.sqrt(np.diag(noise)))
-        deltas = solved
-        if moved < SOLVE_TOLERANCE:
-            break
+    if surfaces is None:
+        within = fit_within(covariances, structures, dof)
+        shared = average_covariance(structures, die_observables, within.variances, copies)
+        deltas, noise = solve_dies(averages, nominal, jacobian, shared)
     else:
-        raise SeparationError(f"the within-die fit and die solve had not settled after {PASSES} passes "
-                              f"(die deltas still moved {moved:.3g} of their solve noise)")
+        deltas = None
+        for _ in range(PASSES):
+            within = fit_within(covariances, structures, dof, deltas)
+            model = die_model(structures, die_observables, within.variances, surfaces)
+            where = np.zeros((len(averages), VARIABLES)) if deltas is None else deltas
+            own = die_covariances(structures, die_observables, within.variances, copies, where, model.misfit)
+            solved, noise = solve_dies(averages, nominal, jacobian, own, model, start=deltas)
+            sds = np.sqrt(np.diagonal(noise, axis1=1, axis2=2))
+            moved = np.inf if deltas is None else np.max(np.abs(solved - deltas) / sds)
+            deltas = solved
+            if moved < SOLVE_TOLERANCE:
+                break
+        else:
+            raise SeparationError(f"the within-die fit and die solve had not settled after {PASSES} passes "
+                                  f"(die deltas still moved {moved:.3g} of their solve noise)")
 
+    sds = np.sqrt(np.diagonal(noise, axis1=1, axis2=2))
     signs = signs.reshape(-1)
-    legs = np.array([fit_legs(deltas[:, index], math.sqrt(noise[index, index]), int(signs[index]))
-                     for index in range(VARIABLES)])
+    legs = np.array([fit_legs(deltas[:, index], sds[:, index], int(signs[index])) for index in range(VARIABLES)])
     return Separation(within, deltas, noise, legs)
 
 
@@ -770,10 +849,11 @@ def leg_spread(fast, slow, noise_sd, dies):
     return tuple(float(value) for value in np.sqrt(np.diag(variance)) * scale)
 
 
-def solve_noise(structures, die_observables, variances, copies):
-    """(8, 8): covariance of the solved die deltas that the within-die spread of the averages leaves."""
-    covariance = average_covariance(structures, die_observables, variances, copies)
-    return _weighted(die_jacobian(structures, die_observables), covariance)[1]
+def solve_noise(structures, die_observables, variances, copies, misfit=None):
+    """(8, 8): covariance of the solved die deltas at zero that the within-die spread of the averages and the
+    response surface's misfit (n,) leave."""
+    covariance = die_covariances(structures, die_observables, variances, copies, np.zeros((1, VARIABLES)), misfit)
+    return _weighted(die_jacobian(structures, die_observables), covariance[0])[1]
 
 
 @dataclass(frozen=True)
@@ -789,8 +869,11 @@ class Predicted:
         return self.figure < self.bound
 
 
-def predict(structures, die_observables, planted, copies, dies):
-    """{name: Predicted} for every within-die sigma and die-to-die leg, from the Fisher information."""
+def predict(structures, die_observables, planted, copies, dies, misfit=None):
+    """{name: Predicted} for every within-die sigma and die-to-die leg, from the Fisher information.
+
+    The legs' solve noise is that of a die at zero, with the response surface's misfit (n,) where given.
+    """
     if not (isinstance(copies, (int, np.integer)) and copies >= 2):
         raise SeparationError(f"copies must be an integer of at least 2, not {copies!r}")
     if not (isinstance(dies, (int, np.integer)) and dies >= 2):
@@ -801,7 +884,7 @@ def predict(structures, die_observables, planted, copies, dies):
     stack = [(model.name, model.value(theta), model) for model in models]
     _, information = _score_information(theta, stack, dies * (copies - 1))
     variance_sd = np.sqrt(np.diag(_inverse(information, "the within-die information")))
-    noise = solve_noise(structures, die_observables, theta, copies)
+    noise = solve_noise(structures, die_observables, theta, copies, misfit)
     legs = planted.legs()
 
     items = {}
@@ -825,12 +908,12 @@ def predict(structures, die_observables, planted, copies, dies):
     return items
 
 
-def choose_copies(structures, die_observables, planted, dies, largest=LARGEST_COPIES):
+def choose_copies(structures, die_observables, planted, dies, largest=LARGEST_COPIES, misfit=None):
     """The smallest K from 2 to `largest` at which every predicted item is within its bound."""
     if not (isinstance(largest, (int, np.integer)) and largest >= 2):
         raise SeparationError(f"largest K must be an integer of at least 2, not {largest!r}")
     for copies in range(2, largest + 1):
-        items = predict(structures, die_observables, planted, copies, dies)
+        items = predict(structures, die_observables, planted, copies, dies, misfit)
         if all(item.passes for item in items.values()):
             return copies
     name, share = worst({name: item.figure / item.bound for name, item in items.items()})

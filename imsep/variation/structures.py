@@ -109,18 +109,24 @@ class Structure:
         With die deltas (dies, 8), each die's gradient is taken where its die delta puts it, through the
         Hessian, and the basis is the mean over the dies.
         """
+        return self.die_bases(deltas).mean(axis=0)
+
+    def die_bases(self, deltas=None):
+        """(dies, 8, n, n): basis() of each die on its own, or (1, 8, n, n) without die deltas."""
         size = len(self.observables)
-        basis = np.zeros((VARIABLES, size, size))
         start = len(PARAMETERS) * self.type_index
         gradient = self.gradient()
         if deltas is None or self.hessian is None:
             moved = gradient[None]
         else:
             moved = gradient[None] + np.einsum("iab,db->dia", self.hessian, self.spread_vector(deltas))
-        columns = np.einsum("dia,dja->aij", moved, moved) / moved.shape[0]
+        columns = np.einsum("dia,dja->daij", moved, moved)
+        if deltas is not None and self.hessian is None:
+            columns = np.repeat(columns, len(deltas), axis=0)
+        bases = np.zeros((columns.shape[0], VARIABLES, size, size))
         for parameter in range(len(PARAMETERS)):
-            basis[start + parameter] = columns[parameter::len(PARAMETERS)].sum(axis=0)
-        return basis
+            bases[:, start + parameter] = columns[:, parameter::len(PARAMETERS)].sum(axis=1)
+        return bases
 
     def quadratic(self):
         """(8, 8, n, n): the second-order covariance per unit of each product of two variances, or None.

@@ -40,11 +40,13 @@ def run(flavour, stats, stamp, jobs=None, planted=None, seed=pool.BASE_SEED):
              "die_response": round(response_seconds, 1)}
     structures = matching.structures(found, hessians)
     die_observables = matching.die_observables()
-    chosen = separation.choose_copies(structures, die_observables, planted, planted.dies)
+    misfit = separation.die_model(structures, die_observables, np.zeros(separation.VARIABLES),
+                                  surfaces_of(design, response)).misfit
+    chosen = separation.choose_copies(structures, die_observables, planted, planted.dies, misfit=misfit)
     if planted.copies < chosen:
         raise population.PopulationError(f"{planted.path}: copies = {planted.copies}, but {flavour} needs "
                                          f"K = {chosen} to hold every predicted spread")
-    predicted = separation.predict(structures, die_observables, planted, planted.copies, planted.dies)
+    predicted = separation.predict(structures, die_observables, planted, planted.copies, planted.dies, misfit)
 
     # both populations, with the same die deltas
     roles_drawn = population.roles(structures)
@@ -108,7 +110,17 @@ def run(flavour, stats, stamp, jobs=None, planted=None, seed=pool.BASE_SEED):
 
 def load_surfaces(folder):
     """{type: (ResponseSurface, {(structure, observable): column})} of one flavour's stats folder."""
-    design, response = matching.read_die_response(Path(folder) / "sensitivities.json")
+    path = Path(folder) / "sensitivities.json"
+    design, response = matching.read_die_response(path)
+    if design.shape != matching.die_design().shape or not np.allclose(design, matching.die_design(), rtol=1e-12,
+                                                                      atol=0):
+        raise population.PopulationError(f"{path}: the die response was simulated on another design of "
+                                         f"{len(design)} points; run imsep population again")
+    return surfaces_of(design, response)
+
+
+def surfaces_of(design, response):
+    """load_surfaces() from a die design and its simulated response by type."""
     return {polarity: (separation.ResponseSurface(design, response[polarity]),
                        {(f"{polarity} {structure}", name): column
                         for column, (structure, name) in enumerate(matching.DIE_OBSERVABLES)})
@@ -205,7 +217,7 @@ def write_separation(folder, found, figures, planted, stamp):
         for name, result in found.items():
             row[name] = {"within": float(result.within.sigmas[index]), "fast": float(result.legs[index, 0]),
                          "slow": float(result.legs[index, 1]),
-                         "solve_noise": float(np.sqrt(result.noise[index, index]))}
+                         "solve_noise": float(np.sqrt(np.mean(result.noise[:, index, index])))}
         rows.append(row)
     (Path(folder) / "separation.json").write_text(json.dumps({
         "run": stamp,
