@@ -96,6 +96,54 @@ def test_a_garbled_seed_or_worker_count_is_refused(capsys, option, value, messag
     assert option in error and message in error
 
 
+# the seed study
+
+def _seed_folder(stats, seed, slow_xl, d2d=0.05):
+    folder = stats / f"seed-{seed}" / "R"
+    folder.mkdir(parents=True)
+    summary = json.loads((stats / "R" / "summary.json").read_text())
+    summary["seed"] = seed
+    (folder / "summary.json").write_text(json.dumps(summary))
+    separated = json.loads((stats / "R" / "separation.json").read_text())
+    separated["run"].update(seed=seed, command=f"imsep separation --flavour R --seed {seed}")
+    separated["figures"]["d2d_error_pct"] = {"item": "population: nfet XL slow leg", "value": d2d}
+    separated["rows"][2]["population"]["slow"] = slow_xl
+    (folder / "separation.json").write_text(json.dumps(separated))
+    return folder
+
+
+def test_seed_study_gives_each_seed_and_each_legs_mean_over_the_seeds(stats, tmp_path):
+    # nfet XL slow leg planted 0.5 nm: 0.505 nm on the fixed seed, 0.45 and 0.40 nm on the others
+    _seed_folder(stats, 777, 4.5e-10, d2d=0.21)
+    _seed_folder(stats, 101, 4.0e-10)
+    seeds = report.seed_studies(stats)
+    assert [(flavour, seed) for flavour, seed, _ in seeds] == [("R", 101), ("R", 777)]
+    path = tmp_path / "separation.md"
+    report.write(path, report.summaries(stats), seeds)
+    text = path.read_text().split("## Seed study")[1]
+    assert "| R | 20240607 | abc1234, 2026-12-21 | 11.03% | 4.80% | 0.00% | d2d_recovery, population: pfet XL " \
+           "slow leg |" in text
+    assert "| R | 777 | abc1234, 2026-12-21 | 21.00% | 4.80% | 0.00% | d2d_recovery, population: nfet XL slow " \
+           "leg |" in text
+    # (+1% - 10% - 20%) / 3, and the RMS of the three
+    assert "| nfet XL slow leg | -9.67% | 12.92% | -20.00% |" in text
+    assert "R, 3 seeds:" in text
+
+
+def test_seed_study_without_a_seeds_separation_or_with_another_seeds_fails(stats):
+    folder = _seed_folder(stats, 777, 4.5e-10)
+    _edit(folder / "separation.json", lambda data: data["run"].update(seed=20240607))
+    with pytest.raises(population.PopulationError, match="was not separated from base seed 777"):
+        report.seed_studies(stats)
+    (folder / "separation.json").unlink()
+    with pytest.raises(population.PopulationError, match="has no separation; run imsep separation --flavour R "
+                                                         "--seed 777"):
+        report.seed_studies(stats)
+    shutil.move(folder.parent, stats / "seed-778")
+    with pytest.raises(population.PopulationError, match="names base seed 777, not that of its folder"):
+        report.seed_studies(stats)
+
+
 # deck noise against its floor
 
 def _spread(structure, index, value):

@@ -42,7 +42,7 @@ def cmd_population(args):
     print(f"{args.flavour}: K = {summary['copies']} (needed {summary['chosen_copies']}), base seed {args.seed}, "
           f"{summary['seconds']:.0f} s; wrote {study.folder_of(args.stats, args.flavour, args.seed)}", file=sys.stderr)
     if args.report:
-        report.write(args.report, report.summaries(args.stats))
+        report.write(args.report, report.summaries(args.stats), report.seed_studies(args.stats))
         print(f"wrote {args.report}", file=sys.stderr)
 
 
@@ -96,7 +96,7 @@ def cmd_separation(args):
         for line in changed:
             print(f"{args.sigmas}: {line}", file=sys.stderr)
     if args.report:
-        report.write(args.report, report.summaries(args.stats))
+        report.write(args.report, report.summaries(args.stats), report.seed_studies(args.stats))
         print(f"wrote {args.report}", file=sys.stderr)
 
     for name, (_, value) in worst.items():

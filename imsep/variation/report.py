@@ -26,8 +26,9 @@ def _percent(value):
     return f"{100 * value:.1f}%"
 
 
-def write(path, summaries):
-    """reports/separation.md from the summaries of every flavour run so far."""
+def write(path, summaries, seeds=()):
+    """reports/separation.md from the summaries of every flavour run so far, and the seed study from the
+    separations of other base seeds (seed_studies)."""
     if not summaries:
         raise population.PopulationError("no stage-2 summary to report")
     for summary in summaries:
@@ -131,8 +132,91 @@ def write(path, summaries):
         lines.append(f"| {name} | {item['planted']:.4g} | {item['sd']:.3g} | {item['figure']:.3g} | "
                      f"{item['bound']:.3g} |")
     lines += _separation_lines(summaries)
+    lines += _seed_lines(summaries, seeds)
     lines.append("")
     config.write_whole(path, "\n".join(lines))
+
+
+def seed_studies(stats):
+    """[(flavour, seed, separation)] of every population drawn from another base seed, by flavour and seed.
+
+    A seed folder whose populations have not been separated fails by name, because the study would
+    otherwise leave a seed out without saying so.
+    """
+    found = []
+    for path in sorted(Path(stats).glob("seed-*/*/summary.json")):
+        try:
+            summary = json.loads(path.read_text())
+        except (OSError, ValueError) as error:
+            raise population.PopulationError(f"{path} does not read ({error})") from None
+        seed = summary.get("seed") if isinstance(summary, dict) else None
+        if path.parent.parent.name != f"seed-{seed}":
+            raise population.PopulationError(f"{path} names base seed {seed!r}, not that of its folder")
+        separated = path.with_name("separation.json")
+        if not separated.exists():
+            raise population.PopulationError(f"{path.parent} has no separation; run imsep separation --flavour "
+                                             f"{summary.get('flavour')} --seed {seed}")
+        try:
+            separation = json.loads(separated.read_text())
+        except (OSError, ValueError) as error:
+            raise population.PopulationError(f"{separated} does not read ({error})") from None
+        if separation.get("run", {}).get("seed") != seed:
+            raise population.PopulationError(f"{separated} was not separated from base seed {seed}")
+        found.append((summary["flavour"], seed, separation))
+    order = {flavour: index for index, flavour in enumerate(("R", "L", "SL"))}
+    return sorted(found, key=lambda item: (order.get(item[0], len(order)), item[1]))
+
+
+def _leg_errors(separation):
+    """{leg name: relative error} of the population's legs in one separation.json."""
+    errors = {}
+    for row in separation["rows"]:
+        for leg in ("fast", "slow"):
+            errors[f"{row['variable']} {leg} leg"] = row["population"][leg] / row[f"planted_{leg}"] - 1
+    return errors
+
+
+def _seed_lines(summaries, seeds):
+    if not seeds:
+        return []
+    fixed = {summary["flavour"]: summary for summary in summaries if "separation" in summary}
+    flavours = [flavour for flavour in ("R", "L", "SL") if any(found == flavour for found, _, _ in seeds)]
+    lines = ["", "## Seed study", "",
+             f"The method is also scored on populations drawn from other base seeds (`imsep population --seed N`, "
+             f"then `imsep separation --seed N`). This is a score read at each review. CI runs the fixed seed "
+             f"{pool.BASE_SEED} alone, and no other seed reaches models/sigmas.toml.", "",
+             "| Flavour | Base seed | Separation run | d2d_recovery | wid_recovery | zero_wid | Worst against its "
+             "bound |", "|---|---|---|---|---|---|---|"]
+    by_flavour = {}
+    for flavour in flavours:
+        runs = ([(pool.BASE_SEED, fixed[flavour]["separation"])] if flavour in fixed else []) + \
+            [(seed, separation) for found, seed, separation in seeds if found == flavour]
+        by_flavour[flavour] = runs
+        for seed, separation in runs:
+            figures, run = separation["figures"], separation["run"]
+            cells = [f"{100 * figures[name]['value']:.2f}%" for name in FIGURES]
+            name = max(FIGURES, key=lambda key: figures[key]["value"] / FIGURES[key][1])
+            lines.append(f"| {flavour} | {seed} | {run['commit']}, {run['date']} | " + " | ".join(cells)
+                         + f" | {FIGURES[name][0]}, {figures[name]['item']} |")
+
+    lines += ["", "Each leg of the population over those seeds, as a relative error, beside the spread that the "
+              "fixed seed's prediction gives one seed. A leg whose mean error lies beyond its predicted sd over "
+              "the square root of the seed count shows a bias of the method rather than of a draw.", ""]
+    for flavour, runs in by_flavour.items():
+        predicted = fixed[flavour]["predicted"] if flavour in fixed else {}
+        errors = [_leg_errors(separation) for _, separation in runs]
+        lines += [f"{flavour}, {len(runs)} seeds:", "",
+                  "| Leg | Mean error | RMS error | Largest error | Predicted sd |", "|---|---|---|---|---|"]
+        for name in errors[0]:
+            values = [found[name] for found in errors]
+            mean = sum(values) / len(values)
+            rms = (sum(value ** 2 for value in values) / len(values)) ** 0.5
+            largest = max(values, key=abs)
+            sd = (f"{100 * predicted[name]['sd'] / predicted[name]['planted']:.2f}%" if name in predicted
+                  else "not predicted")
+            lines.append(f"| {name} | {100 * mean:+.2f}% | {100 * rms:.2f}% | {100 * largest:+.2f}% | {sd} |")
+        lines.append("")
+    return lines[:-1]
 
 
 def _sigma(value, variable):
