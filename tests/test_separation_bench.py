@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from imsep.corners import devices
-from imsep.variation import separation, sigmas, study
+from imsep.variation import matching, population, separation, sigmas, study
 
 STATS = devices.ROOT / "build" / "stats"
 
@@ -62,6 +62,36 @@ def _phig_legs_by_hand_from_the_die_averages_without_within_die_deltas(separated
 
 
 
+def _solved_deltas_without_within_die_deltas_follow_the_drawn_ones(separated):
+    # A diagnostic only: the separation never reads the drawn deltas. Without within-die deltas a die's
+    # averages are its response exactly, so its solved deltas may differ from the drawn ones by the surface's
+    # misfit alone, which its noise holds. The quadratic surface left nfet XL 445 noise sds off.
+    result = separated[1]["zero_within"]
+    with np.load(STATS / "R" / "zero_within.npz") as data:
+        drawn = np.array(data["die"])
+    sds = np.sqrt(np.diagonal(result.noise, axis1=1, axis2=2))
+    off = np.sqrt(np.mean(((result.deltas - drawn) / sds) ** 2, axis=0))
+    assert np.all(off < 2), dict(zip(map(separation.label, range(8)), off.round(2)))
+
+
+def _floors_scaled_by_half_and_two_move_no_figure_by_a_point(separated):
+    # The floors are the only noise of the population without within-die deltas besides the misfit. In the
+    # population the smallest within-die sd of an observable is over 20,000 times its floor, so it is not
+    # separated again.
+    structures, found, _, _, _ = separated
+    planted = population.settings()
+    figures = study.figures(found, planted)
+    floors = dict(matching.RESOLUTION)
+    for structure in floors:
+        for scale in (0.5, 2.0):
+            with pytest.MonkeyPatch.context() as patch:
+                patch.setitem(matching.RESOLUTION, structure, tuple(scale * value for value in floors[structure]))
+                moved = study.figures(dict(found, **study.extract("R", STATS, populations=("zero_within",))),
+                                      planted)
+            for name, (_, value) in figures.items():
+                assert abs(moved[name][1] - value) < 0.01, (structure, scale, name, moved[name])
+
+
 def _the_bench_prints_its_figures_and_counts_every_sigma_stale_without_the_file(separated, folder, capsys, patch):
     from imsep import cli
 
@@ -95,5 +125,7 @@ def test_separation_of_the_r_populations(separated, tmp_path, capsys, monkeypatc
     _within_phig_by_hand_from_the_long_reference_vgs(separated)
     _linear_pair_variance_by_hand_from_the_fitted_sigmas(separated)
     _phig_legs_by_hand_from_the_die_averages_without_within_die_deltas(separated)
+    _solved_deltas_without_within_die_deltas_follow_the_drawn_ones(separated)
+    _floors_scaled_by_half_and_two_move_no_figure_by_a_point(separated)
     _the_bench_prints_its_figures_and_counts_every_sigma_stale_without_the_file(separated, tmp_path, capsys,
                                                                                  monkeypatch)

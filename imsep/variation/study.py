@@ -168,7 +168,7 @@ def _observed(path, structures, dies, copies):
     return per_copy
 
 
-def extract(flavour, stats, seed=pool.BASE_SEED):
+def extract(flavour, stats, seed=pool.BASE_SEED, populations=tuple(POPULATIONS)):
     """separation.Separation of both populations of one flavour, from the files imsep population wrote."""
     folder = folder_of(stats, flavour, seed)
     summary = _summary_of(folder, seed)
@@ -182,7 +182,7 @@ def extract(flavour, stats, seed=pool.BASE_SEED):
         raise population.PopulationError(f"{folder}/summary.json has no nominal {error}") from None
     surfaces = load_surfaces(folder)
     found = {}
-    for name in POPULATIONS:
+    for name in populations:
         per_copy = _observed(folder / f"{name}.npz", structures, summary["dies"], summary["copies"])
         found[name] = separation.separate(per_copy, structures, die_level, population.directions(), nominal,
                                           surfaces=surfaces)
