@@ -74,6 +74,28 @@ def _solved_deltas_without_within_die_deltas_follow_the_drawn_ones(separated):
     assert np.all(off < 2), dict(zip(map(separation.label, range(8)), off.round(2)))
 
 
+def _within_die_mean_shift_is_what_the_drawn_deltas_leave(separated):
+    # A diagnostic only. The within-die draws are whitened, so over the population the die averages less
+    # the surface at the drawn die deltas must average to 1/2 sum H_aa s_a at the planted variances. The
+    # hysteresis width's shift is about two standard errors, so leaving it out fails.
+    structures, _, main, _, _ = separated
+    folder = STATS / "R"
+    planted = population.settings()
+    die_level = matching.die_observables()
+    with np.load(folder / "population.npz") as data:
+        drawn = np.array(data["die"])
+    surfaces = study.load_surfaces(folder)
+    listed = list(structures.values())
+    averages = separation.die_averages(main, die_level, listed)
+    left = (averages - separation.die_model(listed, die_level, np.zeros(8), surfaces)(drawn)).mean(axis=0)
+    shift = separation.die_model(listed, die_level, planted.variances(), surfaces).shift
+    spread = separation.die_covariances(listed, die_level, planted.variances(), planted.copies, drawn)
+    error = np.sqrt(np.mean(np.diagonal(spread, axis1=1, axis2=2), axis=0) / len(drawn))
+    assert np.all(np.abs(left - shift) < 0.5 * error), dict(zip(map(str, die_level), ((left - shift) / error).round(2)))
+    widths = [index for index, (_, observable) in enumerate(die_level) if observable == "width"]
+    assert np.all(np.abs(left[widths]) > error[widths])
+
+
 def _floors_scaled_by_half_and_two_move_no_figure_by_a_point(separated):
     # The floors are the only noise of the population without within-die deltas besides the misfit. In the
     # population the smallest within-die sd of an observable is over 20,000 times its floor, so it is not
@@ -126,6 +148,7 @@ def test_separation_of_the_r_populations(separated, tmp_path, capsys, monkeypatc
     _linear_pair_variance_by_hand_from_the_fitted_sigmas(separated)
     _phig_legs_by_hand_from_the_die_averages_without_within_die_deltas(separated)
     _solved_deltas_without_within_die_deltas_follow_the_drawn_ones(separated)
+    _within_die_mean_shift_is_what_the_drawn_deltas_leave(separated)
     _floors_scaled_by_half_and_two_move_no_figure_by_a_point(separated)
     _the_bench_prints_its_figures_and_counts_every_sigma_stale_without_the_file(separated, tmp_path, capsys,
                                                                                  monkeypatch)
