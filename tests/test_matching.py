@@ -37,22 +37,26 @@ def test_vds_check_holds_at_four_kt_and_fails_just_below(value, passed):
 def _values(leakage=1e-11, vds=0.2):
     values = {"nfet.leakage": leakage, "pfet.leakage": leakage}
     for polarity in matching.POLARITIES:
-        values[f"{polarity}.0.cascode.sub.vds.N1"] = vds
-        values.update(_curves(f"{polarity}.0.hysteresis", vds))
+        key = f"{polarity}.0"
+        values.update({f"{key}.reference.{role}.vds.diode": vds for role in matching.ROLES["reference"]})
+        values.update({f"{key}.cascode.{label}.vds.N{device}": vds for label in matching.CASCODE_CURRENTS
+                       for device in range(1, 5)})
+        values.update(_curves(f"{key}.hysteresis", vds))
     return values
 
 
-def _curves(key, vds):
-    """An S whose folds are at y = -0.03 +- 0.04, so both lie below y = 0.012, with every Vds at vds."""
+def _curves(key, vds, shift=0.03, slope=0.0):
+    """An S whose folds are at y = -shift +- 0.04 (both below y = 0.012 by default), every Vds vds plus slope y."""
     points = matching.sweep_points()
     values = {}
     for edge, sign in (("up", 1), ("down", -1)):
         y = sign * matching.SWEEP_STEP * np.arange(points)
-        u = y + 0.03
+        u = y + shift
         x = 0.002 - u ** 3 + 3 * 0.04 ** 2 * u
         values.update({f"{key}.{edge}.{index}": value for index, value in enumerate(x)})
         for device in range(1, 5):
-            values.update({f"{key}.fold_vds.N{device}.{edge}.{index}": vds for index in range(points)})
+            values.update({f"{key}.fold_vds.N{device}.{edge}.{index}": vds + slope * y[index]
+                           for index in range(points)})
     return values
 
 
@@ -78,6 +82,166 @@ def test_operating_checks_fail_on_missing_input():
     assert not all(check.passed for check in matching.operating_checks(values, "R"))
     with pytest.raises(matching.OperatingPointError, match="no Vds"):
         matching.operating_checks({"nfet.leakage": 1e-12, "pfet.leakage": 1e-12}, "R")
+
+
+@pytest.mark.parametrize("key", ["nfet.0.cascode.10u.vds.N2", "pfet.0.reference.long.vds.diode",
+                                 "nfet.0.hysteresis.fold_vds.N3.up.5"])
+def test_operating_checks_fail_on_a_missing_or_nan_vds(key):
+    values = _values()
+    assert all(check.passed for check in matching.operating_checks(values, "R"))
+    values[key] = math.nan
+    assert not all(check.passed for check in matching.operating_checks(values, "R"))
+    del values[key]
+    assert not all(check.passed for check in matching.operating_checks(values, "R"))
+
+
+# the hysteresis Vds at its folds
+
+def test_fold_vds_is_read_at_the_vertex_not_the_nearest_sample():
+    # folds at y = -0.031 + 0.04 = 9 mV and -71 mV, between samples, and Vds rising 2 V/V along the sweep
+    values = _curves("k", 0.2, shift=0.031, slope=2.0)
+    found = matching.fold_vds(values, "k", "test")
+    # the parabola through the samples of the cubic puts the vertex 1.7e-5 V off the fold
+    assert found["N1 at the upward trip"] == pytest.approx(0.2 + 2 * 0.009, abs=1e-4)
+    assert found["N4 at the downward trip"] == pytest.approx(0.2 - 2 * 0.071, abs=1e-4)
+    # the nearest sample is 1 mV away, so it reads 2 mV off
+    nearest = values["k.up.4"]
+    assert nearest and abs(found["N1 at the upward trip"] - (0.2 + 2 * 0.008)) > 1.5e-3
+
+
+def test_fold_vds_moves_smoothly_as_the_fold_crosses_a_sample():
+    shifts = np.linspace(0.029, 0.033, 41)
+    readings = [matching.fold_vds(_curves("k", 0.2, shift=shift, slope=2.0), "k", "test")["N2 at the upward trip"]
+                for shift in shifts]
+    # 2 V/V over 0.1 mV a step is 0.2 mV; a jump to the next sample would be 4 mV
+    assert np.max(np.abs(np.diff(readings) + 2 * np.diff(shifts))) < 2e-5
+
+
+def test_fold_vds_gives_nan_for_a_missing_sample_and_raises_without_folds():
+    values = _curves("k", 0.2)
+    del values["k.fold_vds.N2.up.5"]
+    found = matching.fold_vds(values, "k", "test")
+    assert math.isnan(found["N2 at the upward trip"]) and math.isfinite(found["N1 at the upward trip"])
+    del values["k.up.7"]
+    with pytest.raises(spice.SimulationError):
+        matching.fold_vds(values, "k", "test")
+
+
+# worst case of each device's own Vds
+
+FLOOR = matching.thermal_floor(25)
+
+
+def _planted(fast=0.015, slow=0.03):
+    """Planted sigmas of PHIG alone: 15 mV within the die, and die legs of fast and slow."""
+    within = np.zeros((2, 4))
+    within[:, 0] = 0.015
+    legs = {name: np.full((2, 4), 0.01) for name in ("fast", "slow")}
+    legs["fast"][:, 0], legs["slow"][:, 0] = fast, slow
+    return population.Planted(100, 6, within, legs["fast"], legs["slow"])
+
+
+SIGNS = np.array([[-1.0, 1, -1, -1], [1, 1, -1, -1]])
+
+
+def _worst_inputs(vds=0.3):
+    """Nominal Vds and gradients of every saturated device, one transistor at 0.1 V/V in PHIG (drops of 6 to 10 mV)."""
+    nominal = {polarity: {name: vds for names in matching.SATURATED.values() for name in names}
+               for polarity in matching.POLARITIES}
+    gradients = {}
+    for polarity in matching.POLARITIES:
+        for structure, names in matching.SATURATED.items():
+            gradient = np.zeros((len(matching.ROLES[structure]), 4))
+            gradient[0, 0] = 0.1
+            gradients.update({(polarity, name): gradient for name in names})
+    return nominal, gradients
+
+
+def test_three_sigma_drop_by_hand():
+    # Two transistors at +1 V/V in PHIG: within 2 (15 mV)^2, and the die moves both, so its gradient is 2.
+    # For the nfet the fast side (PHIG down) lowers Vds, so the fast leg (15 mV) counts: 3 sqrt(4.5e-4 + 9e-4).
+    gradient = np.zeros((2, 4))
+    gradient[:, 0] = 1.0
+    planted = _planted(fast=0.015, slow=0.03)
+    drop = matching.vds_drop(gradient, planted.within[0], planted.fast[0], planted.slow[0], SIGNS[0])
+    assert drop == pytest.approx(3 * math.sqrt(2 * 0.015 ** 2 + (2 * 0.015) ** 2), rel=1e-12)
+    # With the gradient's sign swapped the slow side lowers Vds, and the slow leg (30 mV) counts.
+    drop = matching.vds_drop(-gradient, planted.within[0], planted.fast[0], planted.slow[0], SIGNS[0])
+    assert drop == pytest.approx(3 * math.sqrt(2 * 0.015 ** 2 + (2 * 0.03) ** 2), rel=1e-12)
+    # The pfet's fast side is PHIG up, so there the slow leg counts for the first gradient.
+    drop = matching.vds_drop(gradient, planted.within[1], planted.fast[1], planted.slow[1], SIGNS[1])
+    assert drop == pytest.approx(3 * math.sqrt(2 * 0.015 ** 2 + (2 * 0.03) ** 2), rel=1e-12)
+
+
+@pytest.mark.parametrize("fast, slow", [(0.01, 0.03), (0.03, 0.01)])
+def test_the_leg_that_lowers_vds_is_taken_whichever_is_larger(fast, slow):
+    total = np.array([2.0, -2.0, 0.5, -0.5])
+    signs = np.array([-1.0, -1.0, 1.0, 1.0])
+    # a fast delta moves abs(Vds) by total * sign: -2, +2, +0.5, -0.5
+    assert list(matching.lowering_legs(total, fast, slow, signs)) == [fast, slow, slow, fast]
+
+
+@pytest.mark.parametrize("offset, passed", [(1e-6, True), (-1e-6, False)])
+def test_worst_check_holds_just_inside_its_limit_and_fails_just_past_it(offset, passed):
+    # nfet cascode.sub N4 alone at 1 V/V in PHIG on two transistors; every other device as _worst_inputs
+    planted = _planted()
+    nominal, gradients = _worst_inputs()
+    gradient = np.zeros((4, 4))
+    gradient[[1, 3], 0] = 1.0
+    gradients[("nfet", "cascode.sub N4")] = gradient
+    drop = 3 * math.sqrt(2 * 0.015 ** 2 + (2 * 0.015) ** 2)
+    nominal["nfet"]["cascode.sub N4"] = FLOOR + drop + offset
+    checks = matching.worst_checks(nominal, gradients, planted, SIGNS, "R")
+    assert len(checks) == 2 * sum(map(len, matching.SATURATED.values()))
+    check = next(check for check in checks if check.name == "R nfet cascode.sub N4 Vds")
+    assert check.drop == pytest.approx(drop, rel=1e-12) and check.passed is passed
+    assert [other.name for other in checks if not other.passed] == ([] if passed else [check.name])
+
+
+@pytest.mark.parametrize("first, second", [(0.04, 0.06), (0.06, 0.04)])
+def test_the_least_margin_is_the_larger_drop_in_either_order(first, second):
+    planted = _planted()
+    nominal, gradients = _worst_inputs()
+    for name, size in (("cascode.1u N2", first), ("hysteresis N3 at the upward trip", second)):
+        gradient = np.zeros((4, 4))
+        gradient[2, 0] = size / (3 * 0.015 * math.sqrt(2))
+        gradient[3, 0] = -gradient[2, 0]
+        gradients[("pfet", name)] = gradient
+    checks = matching.worst_checks(nominal, gradients, planted, SIGNS, "L")
+    least = matching.least_margin(checks)
+    larger = "cascode.1u N2" if first > second else "hysteresis N3 at the upward trip"
+    assert least.name == f"L pfet {larger} Vds"
+    assert least.drop == pytest.approx(max(first, second), rel=1e-9)
+    assert least.value == pytest.approx(0.3 - max(first, second), rel=1e-9)
+
+
+def test_worst_checks_fail_on_missing_or_garbled_input():
+    planted = _planted()
+    nominal, gradients = _worst_inputs()
+    assert all(check.passed for check in matching.worst_checks(nominal, gradients, planted, SIGNS, "R"))
+
+    def failed(nominal, gradients):
+        return [check.name for check in matching.worst_checks(nominal, gradients, planted, SIGNS, "R")
+                if not check.passed]
+
+    missing = {polarity: dict(names) for polarity, names in nominal.items()}
+    del missing["nfet"]["reference.short diode"]
+    assert failed(missing, gradients) == ["R nfet reference.short diode Vds"]
+    for change in ({("pfet", "cascode.sub N4"): None}, {("pfet", "cascode.sub N4"): np.zeros((4, 3))},
+                   {("pfet", "cascode.sub N4"): np.full((4, 4), math.nan)}):
+        garbled = {key: value for key, value in {**gradients, **change}.items() if value is not None}
+        assert failed(nominal, garbled) == ["R pfet cascode.sub N4 Vds"]
+    nan_nominal = {polarity: dict(names) for polarity, names in nominal.items()}
+    nan_nominal["pfet"]["hysteresis N1 at the downward trip"] = math.nan
+    assert failed(nan_nominal, gradients) == ["R pfet hysteresis N1 at the downward trip Vds"]
+    # a NaN comes first in the least margin, whatever the other figures
+    nan_check = matching.least_margin(matching.worst_checks(nan_nominal, gradients, planted, SIGNS, "R"))
+    assert nan_check.name == "R pfet hysteresis N1 at the downward trip Vds"
+
+
+def test_no_check_has_no_least_margin():
+    with pytest.raises(matching.OperatingPointError):
+        matching.least_margin([])
 
 
 # trip points

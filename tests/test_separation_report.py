@@ -37,6 +37,8 @@ def test_report_gives_the_figures_of_a_committed_summary(stats, tmp_path):
     assert "| R | the population | 24 (static) | 36 |" in text
     assert "| cascode | lnratio.sub | 3e-05 | 1.5e-05 |" in text
     assert "| nfet XL | 0.500 nm | 0.510 nm | 0.000 nm | 0.500 nm | 0.485 nm |" in text
+    assert "| R | three sds of its own Vds | 2 | 0 | 6.2% | R pfet cascode.sub N4 Vds |" in text
+    assert "In R, the largest three-sd drop is 86.1 mV (R nfet cascode.sub N4 Vds)." in text
 
 
 @pytest.mark.parametrize("seed, message", [
@@ -48,6 +50,22 @@ def test_report_refuses_a_summary_of_another_seed_or_none(stats, tmp_path, seed,
     _edit(stats / "R" / "summary.json", lambda data: data.update(seed=seed) if seed is not None else data.pop("seed"))
     with pytest.raises(population.PopulationError, match=message):
         report.write(tmp_path / "separation.md", report.summaries(stats))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.pop("worst_checks"), "has no worst_checks"),
+    (lambda data: data["worst_checks"][1].update(value=float("nan"), drop=float("nan")), None),
+])
+def test_report_of_a_worst_case_missing_or_nan_fails_or_shows_it(stats, tmp_path, change, message):
+    _edit(stats / "R" / "summary.json", change)
+    if message:
+        with pytest.raises(population.PopulationError, match=message):
+            report.write(tmp_path / "separation.md", report.summaries(stats))
+        return
+    report.write(tmp_path / "separation.md", report.summaries(stats))
+    text = (tmp_path / "separation.md").read_text()
+    assert "| R | three sds of its own Vds | 2 | 1 | -inf% | R pfet cascode.sub N4 Vds |" in text
+    assert "In R, the largest three-sd drop is nan mV (R pfet cascode.sub N4 Vds)." in text
 
 
 def test_report_without_a_section_of_its_summary_fails(stats, tmp_path):
@@ -148,9 +166,19 @@ def test_the_summary_that_a_run_writes_makes_a_report(tmp_path, monkeypatch):
     def noise(flavour, drawn, structures, settings, per_copy, reruns, jobs):
         return {structure.name: list(matching.RESOLUTION[structure.name.split()[1]]) for structure in structures}, [0, 1]
 
+    # every saturated device at 0.2 V, and its Vds at 1 V/V in the PHIG of its structure's first transistor
+    vds = {polarity: {name: 0.2 for names in matching.SATURATED.values() for name in names}
+           for polarity in matching.POLARITIES}
+    gradients = {}
+    for structure, names in matching.SATURATED.items():
+        gradient = np.zeros((len(matching.ROLES[structure]), 4))
+        gradient[0, 0] = 1.0
+        gradients.update({(polarity, name): gradient for polarity in matching.POLARITIES for name in names})
     monkeypatch.setattr(matching, "nominal", lambda flavour, settings: ({}, nominal, [check("a Vds", 0.2)]))
+    monkeypatch.setattr(matching, "die_vds", lambda values: vds)
     monkeypatch.setattr(matching, "fast_die", lambda flavour, settings, phig: [check("a Vds", 0.09)])
-    monkeypatch.setattr(matching, "measure_sensitivities", lambda flavour, settings, jobs: (found, found, 1.0))
+    monkeypatch.setattr(matching, "measure_sensitivities",
+                        lambda flavour, settings, jobs: (found, found, gradients, 1.0))
     monkeypatch.setattr(matching, "measure_hessians", lambda flavour, settings, jobs: (hessians, 2.0))
     monkeypatch.setattr(matching, "measure_die_response", lambda flavour, settings, jobs: (design, response, 3.0))
     monkeypatch.setattr(separation, "choose_copies", lambda *args: 6)
@@ -167,4 +195,9 @@ def test_the_summary_that_a_run_writes_makes_a_report(tmp_path, monkeypatch):
     report.write(tmp_path / "separation.md", report.summaries(tmp_path / "stats"))
     text = (tmp_path / "separation.md").read_text()
     assert "| R | PHIG 64 mV fast | 1 | 1 | -12.5% | a Vds |" in text
+    # nfet: 3 sqrt(2) 15 mV = 63.6 mV on the fast leg; pfet: 3 sqrt(15^2 + 15^2) mV, its PHIG legs being equal too
+    assert summary["worst_checks"][0]["drop"] == pytest.approx(3 * math.hypot(0.015, 0.015))
+    assert "| R | three sds of its own Vds | 44 | 0 | 32.7% | R nfet reference.short diode Vds |" in text
+    written = json.loads((tmp_path / "stats" / "R" / "sensitivities.json").read_text())
+    assert written["vds_sensitivities"]["pfet/cascode.sub N4"][0] == [1.0, 0.0, 0.0, 0.0]
     assert "| R | 6 | 6 | nfet XL slow leg | 0.12 against 0.2 |" in text

@@ -30,6 +30,10 @@ def cmd_population(args):
         if not check["passed"]:
             print(f"{args.flavour}: on the die {1e3 * summary['fast_phig']:.0f} mV fast in PHIG, {check['name']} is "
                   f"{check['value']:.4g}, {check['kind']} {check['limit']:.4g}", file=sys.stderr)
+    for check in summary["worst_checks"]:
+        if not check["passed"]:
+            print(f"{args.flavour}: three sigmas of its own Vds ({1e3 * check['drop']:.1f} mV) below nominal, "
+                  f"{check['name']} is {check['value']:.4g}, {check['kind']} {check['limit']:.4g}", file=sys.stderr)
     for name, found in summary["outside"].items():
         for where in found:
             print(f"{args.flavour} {name}: {where} below 4 kT/q", file=sys.stderr)

@@ -30,6 +30,9 @@ CASCODE_CURRENTS = {"sub": None, "1u": 1e-6, "10u": 10e-6}
 
 # hysteresis stage: resistive loads and tails, so the operating point has a path for every node
 HYSTERESIS = {"common": 0.45, "load": 200e3, "tail": 150e3, "latch": 600e3, "servo": 1e6}
+
+HYSTERESIS_FLAVOUR = {}
+
 SWEEP_SPAN = 0.2
 SWEEP_STEP = 0.002
 
@@ -88,6 +91,12 @@ def mirror_current(flavour):
     if flavour not in MIRROR_CURRENT:
         raise kit.KitError(f"unknown flavour {flavour!r}; the kit has {', '.join(kit.FLAVOURS)}")
     return MIRROR_CURRENT[flavour]
+
+
+def hysteresis_bias(flavour):
+    """Bias of the hysteresis stage of one flavour: HYSTERESIS with the flavour's own values over it."""
+    mirror_current(flavour)
+    return {**HYSTERESIS, **HYSTERESIS_FLAVOUR.get(flavour, {})}
 
 
 def thermal_floor(temperature):
@@ -228,9 +237,10 @@ def structure_lines(flavour, copy, polarity, names, every_point, start=None):
 
     prefix = f"{base}h"
     cards = {f"card{index}": names[Role(polarity, "hysteresis", f"N{index}")] for index in range(1, 5)}
+    bias = hysteresis_bias(flavour)
     parts["hysteresis"]["hysteresis_netlist"].append(spice.render(
-        "matching_hysteresis.sp", prefix=prefix, sign=sign, servo=f"{HYSTERESIS['servo']:g}",
-        load=f"{HYSTERESIS['load']:g}", tail=f"{HYSTERESIS['tail']:g}", latch=f"{HYSTERESIS['latch']:g}",
+        "matching_hysteresis.sp", prefix=prefix, sign=sign, servo=f"{bias['servo']:g}",
+        load=f"{bias['load']:g}", tail=f"{bias['tail']:g}", latch=f"{bias['latch']:g}",
         guess_out=_volts(sign * guess["out"]), guess_tail=_volts(sign * guess["tail"]),
         guess_latch=_volts(sign * guess["latch"]), **cards, **rails, **size))
     for edge, part in (("up", "rising"), ("down", "falling")):
@@ -301,7 +311,8 @@ def decks(flavour, copies, settings, label="nominal", temperature=TEMPERATURE, e
                           structures="\n".join(parts["diode_netlist"]), diode_span=_volts(DIODE_SPAN),
                           diode_step=_volts(DIODE_STEP), diodes="\n".join(parts["diodes"]), **common)
     hysteresis = spice.render("matching_hysteresis_sweep.sp", options=SWEEP_OPTIONS,
-                              cards="\n".join(cards["hysteresis"].values()), common=_volts(HYSTERESIS["common"]),
+                              cards="\n".join(cards["hysteresis"].values()),
+                              common=_volts(hysteresis_bias(flavour)["common"]),
                               structures="\n".join(parts["hysteresis_netlist"]), sweep_span=_volts(SWEEP_SPAN),
                               sweep_step=_volts(SWEEP_STEP), rising="\n".join(parts["rising"]),
                               falling="\n".join(parts["falling"]), **common)
@@ -403,6 +414,42 @@ def _vertex(y, x, index):
     return x1 - slope ** 2 / (2 * curvature)
 
 
+def _vertex_offset(x, index):
+    """Where that extremum lies along the forced output, from the sample at index (V)."""
+    x0, x1, x2 = x[index - 1:index + 2]
+    return -SWEEP_STEP * (x2 - x0) / (2 * (x0 - 2 * x1 + x2))
+
+
+def _on_parabola(v, index, offset):
+    """The parabola through three samples of v around index, read offset volts from the middle one."""
+    v0, v1, v2 = v[index - 1:index + 2]
+    step = offset / SWEEP_STEP
+    return v1 + step * (v2 - v0) / 2 + step ** 2 * (v0 - 2 * v1 + v2) / 2
+
+
+def _joined(rising, falling):
+    """Both halves of the sweep as one curve from -SWEEP_SPAN to +SWEEP_SPAN, their shared zero once."""
+    return np.concatenate([np.asarray(falling, dtype=float)[:0:-1], np.asarray(rising, dtype=float)])
+
+
+def _folds(rising, falling, where):
+    """(forced output, input, index of the upward fold, index of the downward fold) on the merged curve."""
+    y = np.concatenate([-SWEEP_STEP * np.arange(len(falling))[:0:-1], SWEEP_STEP * np.arange(len(rising))])
+    x = _joined(rising, falling)
+    if len(rising) < 3 or len(falling) < 3 or not np.isclose(rising[0], falling[0], rtol=0, atol=1e-7):
+        raise spice.SimulationError(f"{where}: the two sweeps of the hysteresis stage do not meet at zero")
+    if not np.all(np.isfinite(x)):
+        raise spice.SimulationError(f"{where}: the hysteresis sweep holds {np.sum(~np.isfinite(x))} samples that "
+                                    f"are not finite")
+    inner = np.arange(1, len(x) - 1)
+    maxima = inner[(x[inner] > x[inner - 1]) & (x[inner] >= x[inner + 1])]
+    minima = inner[(x[inner] < x[inner - 1]) & (x[inner] <= x[inner + 1])]
+    if len(maxima) != 1 or len(minima) != 1 or not minima[0] < maxima[0]:
+        raise spice.SimulationError(f"{where}: the forced-output sweep of +-{SWEEP_SPAN * 1e3:g} mV shows "
+                                    f"{len(minima)} minima and {len(maxima)} maxima, not one fold each way")
+    return y, x, maxima[0], minima[0]
+
+
 def trip_points(rising, falling, where):
     """Upward and downward trip points from the two halves of the forced-output sweep.
 
@@ -410,18 +457,29 @@ def trip_points(rising, falling, where):
     (the downward trip) below a local maximum (the upward trip). Mismatch in the cross-coupled pair shifts
     the S along the output axis, so both folds may lie on one side of zero.
     """
-    y = np.concatenate([-SWEEP_STEP * np.arange(len(falling))[:0:-1], SWEEP_STEP * np.arange(len(rising))])
-    x = np.concatenate([np.asarray(falling)[:0:-1], np.asarray(rising)])
-    if len(rising) < 3 or len(falling) < 3 or not np.isclose(rising[0], falling[0], rtol=0, atol=1e-7):
-        raise spice.SimulationError(f"{where}: the two sweeps of the hysteresis stage do not meet at zero")
-    inner = np.arange(1, len(x) - 1)
-    maxima = inner[(x[inner] > x[inner - 1]) & (x[inner] >= x[inner + 1])]
-    minima = inner[(x[inner] < x[inner - 1]) & (x[inner] <= x[inner + 1])]
-    if len(maxima) != 1 or len(minima) != 1 or not minima[0] < maxima[0]:
-        raise spice.SimulationError(f"{where}: the forced-output sweep of +-{SWEEP_SPAN * 1e3:g} mV shows "
-                                    f"{len(minima)} minima and {len(maxima)} maxima, not one fold each way")
-    return _vertex(y, x, maxima[0]), _vertex(y, x, minima[0]), (_sample(maxima[0], len(falling)),
-                                                                   _sample(minima[0], len(falling)))
+    y, x, upward, downward = _folds(rising, falling, where)
+    return _vertex(y, x, upward), _vertex(y, x, downward), (_sample(upward, len(falling)),
+                                                             _sample(downward, len(falling)))
+
+
+def fold_vds(values, key, where):
+    """abs(Vds) of the hysteresis devices at each fold, {"N1 at the upward trip": V, ...}.
+
+    Each Vds is read on the parabola through the three samples around the fold, at the fold's vertex, so
+    it moves smoothly with a delta where the sample nearest the fold would jump by a step. A missing
+    sample gives NaN. A sweep without both folds raises spice.SimulationError.
+    """
+    points = sweep_points()
+    curves = [[values.get(f"{key}.{edge}.{index}", math.nan) for index in range(points)] for edge in ("up", "down")]
+    _, x, upward, downward = _folds(*curves, where)
+    found = {}
+    for device in range(1, 5):
+        series = [[values.get(f"{key}.fold_vds.N{device}.{edge}.{index}", math.nan) for index in range(points)]
+                  for edge in ("up", "down")]
+        vds = _joined(*series)
+        for trip, index in (("upward", upward), ("downward", downward)):
+            found[f"N{device} at the {trip} trip"] = float(abs(_on_parabola(vds, index, _vertex_offset(x, index))))
+    return found
 
 
 def _sample(index, falling):
@@ -491,7 +549,37 @@ class Check:
     def passed(self):
         if not math.isfinite(self.value):
             return False
-        return self.value >= self.limit if self.kind == "at least" else self.value <= self.limit
+        return bool(self.value >= self.limit if self.kind == "at least" else self.value <= self.limit)
+
+
+# saturated devices of each structure by name, as the checks name them
+SATURATED = {
+    "reference": tuple(f"reference.{role} diode" for role in ROLES["reference"]),
+    "cascode": tuple(f"cascode.{label} N{device}" for label in CASCODE_CURRENTS for device in range(1, 5)),
+    "hysteresis": tuple(f"hysteresis N{device} at the {trip} trip" for trip in ("upward", "downward")
+                        for device in range(1, 5)),
+}
+
+
+def saturated_vds(values, polarity, copy=0, held=tuple(SATURATED)):
+    """abs(Vds) of every saturated device of one copy and type, by name; NaN where a value is missing.
+
+    The hysteresis devices are read at the folds' vertices (fold_vds), and a sweep that lost a fold
+    raises spice.SimulationError.
+    """
+    prefix = f"{polarity}.{copy}."
+    found = {}
+    if "reference" in held:
+        for role, name in zip(ROLES["reference"], SATURATED["reference"]):
+            found[name] = abs(values.get(f"{prefix}reference.{role}.vds.diode", math.nan))
+    if "cascode" in held:
+        for name in SATURATED["cascode"]:
+            label, device = name.split(".", 1)[1].split()
+            found[name] = abs(values.get(f"{prefix}cascode.{label}.vds.{device}", math.nan))
+    if "hysteresis" in held:
+        folds = fold_vds(values, f"{prefix}hysteresis", f"{polarity} copy {copy}")
+        found.update({f"hysteresis {name}": value for name, value in folds.items()})
+    return found
 
 
 def operating_checks(values, flavour, temperature=TEMPERATURE, copy=0):
@@ -499,32 +587,93 @@ def operating_checks(values, flavour, temperature=TEMPERATURE, copy=0):
 
     The linear-region devices sit at 50 mV by definition and are not held to 4 kT/q.
     """
+    if not any(".vds." in key for key in values):
+        raise OperatingPointError(f"{flavour}: the deck printed no Vds of any device, so no check could run")
     floor = thermal_floor(temperature)
     current = mirror_current(flavour)
     checks = []
     for polarity in POLARITIES:
         leakage = values.get(f"{polarity}.leakage", math.nan)
         checks.append(Check(f"{flavour} {polarity} leakage at Vgs = 0", leakage, current / 10, "at most"))
-        prefix = f"{polarity}.{copy}."
-        for key in sorted(values):
-            if key.startswith(prefix) and ".vds." in key:
-                where = key[len(prefix):].replace(".vds.", " ")
-                checks.append(Check(f"{flavour} {polarity} {where} Vds", abs(values[key]), floor, "at least"))
-        curves = [[values.get(f"{prefix}hysteresis.{edge}.{index}", math.nan) for index in range(sweep_points())]
-                  for edge in ("up", "down")]
         try:
-            _, _, folds = trip_points(*curves, f"{flavour} {polarity} copy {copy}")
+            found = saturated_vds(values, polarity, copy)
         except spice.SimulationError:
+            found = saturated_vds(values, polarity, copy, held=("reference", "cascode"))
             checks.append(Check(f"{flavour} {polarity} hysteresis folds in the swept range", 0, 2, "at least"))
-            continue
-        for trip, (edge, index) in zip(("upward", "downward"), folds):
-            for device in range(1, 5):
-                value = values.get(f"{prefix}hysteresis.fold_vds.N{device}.{edge}.{index}", math.nan)
-                checks.append(Check(f"{flavour} {polarity} hysteresis N{device} at the {trip} trip Vds",
-                                    abs(value), floor, "at least"))
-    if not any(".vds." in key for key in values):
-        raise OperatingPointError(f"{flavour}: the deck printed no Vds of any device, so no check could run")
+        checks += [Check(f"{flavour} {polarity} {name} Vds", value, floor, "at least") for name, value in found.items()]
     return checks
+
+
+def die_vds(values, copy=0):
+    """saturated_vds of both types, {polarity: {name: V}}."""
+    return {polarity: saturated_vds(values, polarity, copy) for polarity in POLARITIES}
+
+
+@dataclass(frozen=True)
+class WorstCheck(Check):
+    drop: float           # three sds of the device's own abs(Vds), V
+
+
+def lowering_legs(total, fast, slow, signs):
+    """The die-to-die leg of each parameter on the side that lowers abs(Vds).
+
+    total is abs(Vds)'s change per unit of a delta that moves every transistor of the copy alike, and
+    signs the fast direction, so a fast die lowers abs(Vds) where total * sign is below zero.
+    """
+    return np.where(np.asarray(total) * np.asarray(signs) < 0, fast, slow)
+
+
+def vds_drop(gradient, within, fast, slow, signs):
+    """Three sds of one device's abs(Vds), from its gradient (transistors, 4) in SI units.
+
+    Every transistor adds its own within-die deltas, and the die delta moves them all alike, so its
+    gradient is the sum over the transistors. A gradient of the wrong shape gives NaN.
+    """
+    gradient = np.asarray(gradient, dtype=float)
+    if gradient.ndim != 2 or gradient.shape[1] != len(PARAMETERS) or not len(gradient):
+        return math.nan
+    total = gradient.sum(axis=0)
+    legs = lowering_legs(total, fast, slow, signs)
+    variance = np.sum((gradient * within) ** 2) + np.sum((total * legs) ** 2)
+    return float(3 * np.sqrt(variance))
+
+
+def worst_checks(vds, gradients, planted, signs, flavour, temperature=TEMPERATURE):
+    """Every saturated device's abs(Vds) less three sds of its own Vds, against 4 kT/q.
+
+    vds gives the nominal die's abs(Vds) as {polarity: {name: V}} (saturated_vds), gradients the change of
+    each device's abs(Vds) per SI unit of each transistor's parameter as {(polarity, name): (transistors, 4)}
+    (vds_sensitivities), planted the within-die sigmas and die-to-die legs in SI and signs the fast
+    direction of each type and parameter, both (2, 4). A missing or non-finite input fails its device.
+    """
+    floor = thermal_floor(temperature)
+    checks = []
+    for index, polarity in enumerate(POLARITIES):
+        for names in SATURATED.values():
+            for name in names:
+                nominal = vds.get(polarity, {}).get(name, math.nan)
+                gradient = gradients.get((polarity, name))
+                drop = math.nan if gradient is None else vds_drop(gradient, planted.within[index], planted.fast[index],
+                                                                  planted.slow[index], signs[index])
+                checks.append(WorstCheck(f"{flavour} {polarity} {name} Vds", float(nominal - drop), floor, "at least",
+                                         drop))
+    return checks
+
+
+def margin(check):
+    """A check's margin as a share of its limit, below zero where it fails and -inf where its value is not finite."""
+    if not math.isfinite(check.value):
+        return -math.inf
+    if check.kind == "at least":
+        return (check.value - check.limit) / check.limit
+    return (check.limit - check.value) / check.limit
+
+
+def least_margin(checks):
+    """The check of least margin; one whose value is not finite comes first."""
+    if not checks:
+        raise OperatingPointError("no check to take the least margin of")
+    return min(checks, key=margin)
 
 
 def require(checks):
@@ -561,7 +710,8 @@ STEPS = {"PHIG": 3.75e-3, "U0": 0.0075, "XL": 0.125e-9, "EOT": 0.005}
 def sensitivity_decks(flavour, settings, scale=1.0):
     """(decks, parameter, sign) for every parameter and sign, decks being one die's as decks() gives them.
 
-    Copy i moves role i of both types and holds only the structure of that role.
+    Copy i moves role i of both types and holds only the structure of that role. The hysteresis Vds is
+    printed at every point, so the saturated devices' Vds sensitivities come from the same runs.
     """
     structure_roles = [(structure, role) for structure, names in ROLES.items() for role in names]
     found = []
@@ -573,7 +723,7 @@ def sensitivity_decks(flavour, settings, scale=1.0):
                 copies.append({Role(polarity, structure, role): delta for polarity in POLARITIES})
             label = f"{parameter} {'+' if sign > 0 else '-'}{scale * STEPS[parameter]:.4g}"
             only = [(structure,) for structure, _ in structure_roles]
-            found.append((decks(flavour, copies, settings, label, only=only), parameter, sign))
+            found.append((decks(flavour, copies, settings, label, every_point=True, only=only), parameter, sign))
     return found, structure_roles
 
 
@@ -591,6 +741,29 @@ def sensitivities(results, structure_roles, scale=1.0):
                 columns.append((plus - minus) / (2 * scale * STEPS[parameter]))
             found[(polarity, structure, role)] = np.column_stack(columns)
     return found
+
+
+def vds_sensitivities(results, structure_roles, scale=1.0):
+    """Change of each saturated device's abs(Vds) per SI unit of each transistor's parameter.
+
+    Returns {(polarity, name): (transistors, 4)}, a row for each role of the device's structure in the
+    order of ROLES, from the same merged results as sensitivities().
+    """
+    by_sign = {(parameter, sign): values for (parameter, sign), values in results.items()}
+    rows = {}
+    for polarity in POLARITIES:
+        for index, (structure, _) in enumerate(structure_roles):
+            if structure not in SATURATED:
+                continue
+            columns = {}
+            for parameter in PARAMETERS:
+                plus = saturated_vds(by_sign[(parameter, 1)], polarity, index, (structure,))
+                minus = saturated_vds(by_sign[(parameter, -1)], polarity, index, (structure,))
+                for name in SATURATED[structure]:
+                    columns.setdefault(name, []).append((plus[name] - minus[name]) / (2 * scale * STEPS[parameter]))
+            for name, column in columns.items():
+                rows.setdefault((polarity, name), []).append(column)
+    return {key: np.array(found) for key, found in rows.items()}
 
 
 # Noise that the decks leave on each observable, as an sd. For the cascodes and the hysteresis stage it is
@@ -647,8 +820,18 @@ def _merged(results, found):
     return {(parameter, sign): values for (_, parameter, sign), values in zip(found, merged_decks(results))}
 
 
+def run_sensitivity_decks(flavour, settings, scale=1.0, jobs=None):
+    """Merged values of the sensitivity decks by (parameter, sign), their copies' (structure, role), and
+    ngspice seconds."""
+    found, structure_roles = sensitivity_decks(flavour, settings, scale)
+    results = pool.run_decks([pair for die_decks, _, _ in found for pair in die_decks], jobs,
+                             label=f"{flavour} sensitivities at {scale:g} of the step")
+    return _merged(results, found), structure_roles, sum(taken for _, taken in results)
+
+
 def measure_sensitivities(flavour, settings, jobs=None):
-    """Sensitivities at the full step, the bias of each entry estimated from the half step, and ngspice seconds.
+    """Sensitivities at the full step, the bias of each entry estimated from the half step, the saturated
+    devices' Vds sensitivities at the full step (vds_sensitivities), and ngspice seconds.
 
     The bias of a central difference falls with the square of its step, so the full step's bias is 4/3 of
     its difference from the half step's result, which holds the printed results' rounding too. It is given
@@ -657,11 +840,11 @@ def measure_sensitivities(flavour, settings, jobs=None):
     """
     by_scale, seconds = {}, 0.0
     for scale in (1.0, 0.5):
-        found, structure_roles = sensitivity_decks(flavour, settings, scale)
-        results = pool.run_decks([pair for die_decks, _, _ in found for pair in die_decks], jobs,
-                                 label=f"{flavour} sensitivities at {scale:g} of the step")
-        by_scale[scale] = sensitivities(_merged(results, found), structure_roles, scale)
-        seconds += sum(taken for _, taken in results)
+        merged, structure_roles, taken = run_sensitivity_decks(flavour, settings, scale, jobs)
+        by_scale[scale] = sensitivities(merged, structure_roles, scale)
+        seconds += taken
+        if scale == 1.0:
+            vds = vds_sensitivities(merged, structure_roles, scale)
 
     full, half = by_scale[1.0], by_scale[0.5]
     bias = {}
@@ -670,7 +853,7 @@ def measure_sensitivities(flavour, settings, jobs=None):
         largest = np.max(np.abs(np.stack([found for (other, name, _), found in full.items()
                                           if other == polarity and name == structure])), axis=(0, 2))
         bias[key] = 4 / 3 * (values - half[key]) / np.where(largest > 0, largest, np.inf)[:, None]
-    return full, bias, seconds
+    return full, bias, vds, seconds
 
 
 # Hessians

@@ -1,20 +1,34 @@
 """reports/separation.md from the summaries of every flavour that imsep population has run."""
 
 import json
+import math
 from pathlib import Path
 
 from imsep import config, pool
-from imsep.variation import population
+from imsep.variation import matching, population
 from imsep.variation.matching import OBSERVABLES, POLARITIES, RESOLUTION
 from imsep.variation.study import FIGURES, missed, require_seed
+
+
+def _kilo(value):
+    return f"{value / 1e3:g} kOhm"
+
+
+def _hysteresis_bias():
+    bias = matching.HYSTERESIS
+    text = (f"input pair N1 N2 on a {_kilo(bias['tail'])} tail, cross-coupled N3 N4 on {_kilo(bias['latch'])}, "
+            f"{_kilo(bias['load'])} loads")
+    for flavour, own in matching.HYSTERESIS_FLAVOUR.items():
+        text += " (" + flavour + ": " + ", ".join(f"{name} {_kilo(value)}" for name, value in own.items()) + ")"
+    return text + f", inputs about {bias['common']:g} V"
+
 
 STRUCTURES = [
     ("Reference device", "one device at L = 20 nm and one at 40 nm, each diode-connected at Iin and 10 Iin, "
      "and at the linear bias", "Vgs at Iin, swing (Vgs at 10 Iin less Vgs at Iin), ln Idlin"),
     ("Cascode current source", "N1 over N3 diode-connected at Iin, 1 uA and 10 uA, N2 over N4 with the "
      "output at the supply", "Vin/2, ln(Iout/Iin) at each current"),
-    ("Differential stage with hysteresis", "input pair N1 N2 on a 150 kOhm tail, cross-coupled N3 N4 on "
-     "600 kOhm, 200 kOhm loads, inputs about 0.45 V", "trip points of the DC transfer, W = up - down, "
+    ("Differential stage with hysteresis", _hysteresis_bias(), "trip points of the DC transfer, W = up - down, "
      "S = (up + down)/2"),
     ("Linear-region pair", "two devices at abs(Vgs) = 0.7 V, abs(Vds) = 0.05 V", "ln(I1/I2)"),
 ]
@@ -57,22 +71,35 @@ def write(path, summaries):
               "Leakage at Vgs = 0 must be at most Iin/10 and every saturated device's abs(Vds) at least 4 kT/q "
               "(102.7 mV at 25 C). The linear-region devices sit at 50 mV by definition.", "",
               "The same checks run on a die whose every transistor is three sigmas fast in PHIG (die-to-die "
-              "and within-die together), the worst copy that the planted population is expected to hold.", "",
-              "| Flavour | Die | Checks | Failed | Least margin | Where |", "|---|---|---|---|---|---|"]
-    outside_lines = []
+              "and within-die together). A die moves every transistor alike, so it never applies the mismatch "
+              "that sets a cascode's lower device, and each saturated device is also judged at its nominal "
+              "abs(Vds) less three sds of its own Vds. That sd comes from the device's Vds sensitivities to every "
+              "transistor of its copy, each with the planted within-die sigmas, and to the die delta, which moves "
+              "them all alike, with the die-to-die leg on the side that lowers abs(Vds). A miss of that row does "
+              "not stop the population, because the recovery rows decide whether a flavour's sigmas are written.",
+              "", "| Flavour | Die | Checks | Failed | Least margin | Where |", "|---|---|---|---|---|---|"]
+    outside_lines, drops = [], []
     for summary in summaries:
+        if "worst_checks" not in summary:
+            raise population.PopulationError(f"the {summary['flavour']} summary has no worst_checks; run imsep "
+                                             f"population again")
         for die, checks in (("nominal", summary["checks"]),
-                            (f"PHIG {1e3 * summary['fast_phig']:.0f} mV fast", summary["fast_checks"])):
-            margins = [((check["value"] - check["limit"]) / check["limit"] if check["kind"] == "at least"
-                        else (check["limit"] - check["value"]) / check["limit"], check["name"]) for check in checks]
-            least = min(margins)
-            failed = [check["name"] for check in checks if not check["passed"]]
-            lines.append(f"| {summary['flavour']} | {die} | {len(checks)} | {len(failed)} | {_percent(least[0])} | "
-                         f"{least[1]} |")
+                            (f"PHIG {1e3 * summary['fast_phig']:.0f} mV fast", summary["fast_checks"]),
+                            ("three sds of its own Vds", summary["worst_checks"])):
+            built = [matching.Check(check["name"], check["value"], check["limit"], check["kind"]) for check in checks]
+            least = matching.least_margin(built)
+            failed = [check for check in built if not check.passed]
+            lines.append(f"| {summary['flavour']} | {die} | {len(built)} | {len(failed)} | "
+                         f"{_percent(matching.margin(least))} | {least.name} |")
+        # a drop that is not finite is named as the largest
+        largest = max(summary["worst_checks"],
+                      key=lambda check: check["drop"] if math.isfinite(check["drop"]) else math.inf)
+        drops.append(f"In {summary['flavour']}, the largest three-sd drop is {1e3 * largest['drop']:.1f} mV "
+                     f"({largest['name']}).")
         counts = ", ".join(f"{len(found)} in {NAMED[name]}" for name, found in summary["outside"].items())
         outside_lines.append(f"In {summary['flavour']}, diode and cascode devices of the simulated copies below "
                              f"4 kT/q: {counts}.")
-    lines += [""] + outside_lines
+    lines += [""] + drops + [""] + outside_lines
     lines += ["", "A die deck that fails its operating point is run again with each copy's structures of one "
               "type in decks of their own, and the die is kept.", "",
               "| Flavour | Population | Dies rerun | Decks rerun |", "|---|---|---|---|"]

@@ -28,12 +28,13 @@ def run(flavour, stats, stamp, jobs=None, planted=None, seed=pool.BASE_SEED):
     started = time.perf_counter()
 
     # testbenches at their own operating point
-    _, nominal, checks = matching.nominal(flavour, settings)
+    values, nominal, checks = matching.nominal(flavour, settings)
     spread = three_sigma_phig(planted)
     fast = matching.fast_die(flavour, settings, spread)
 
     # sensitivities and K
-    found, bias, seconds = matching.measure_sensitivities(flavour, settings, jobs)
+    found, bias, vds, seconds = matching.measure_sensitivities(flavour, settings, jobs)
+    worst = matching.worst_checks(matching.die_vds(values), vds, planted, population.directions(settings), flavour)
     hessians, hessian_seconds = matching.measure_hessians(flavour, settings, jobs)
     design, response, response_seconds = matching.measure_die_response(flavour, settings, jobs)
     spent = {"sensitivities": round(seconds, 1), "hessians": round(hessian_seconds, 1),
@@ -65,6 +66,9 @@ def run(flavour, stats, stamp, jobs=None, planted=None, seed=pool.BASE_SEED):
         "units": "change of each observable per V of PHIG, per unit fraction of U0 and EOT, per m of XL",
         "observables": {name: list(names) for name, names in matching.OBSERVABLES.items()},
         "sensitivities": {"/".join(key): value.tolist() for key, value in found.items()},
+        "vds_units": "change of each saturated device's abs(Vds) in V per V of PHIG, per unit fraction of U0 and "
+                     "EOT, per m of XL, a row for each transistor of its structure",
+        "vds_sensitivities": {f"{polarity}/{name}": value.tolist() for (polarity, name), value in vds.items()},
         "hessian_units": "second derivative of each observable in the SI units of two parameters, over every "
                          "transistor's four parameters, transistor-major",
         "hessians": {"/".join(key): value.tolist() for key, value in hessians.items()},
@@ -80,11 +84,10 @@ def run(flavour, stats, stamp, jobs=None, planted=None, seed=pool.BASE_SEED):
         "dies": planted.dies,
         "copies": planted.copies,
         "chosen_copies": chosen,
-        "checks": [{"name": check.name, "value": check.value, "limit": check.limit, "kind": check.kind,
-                    "passed": check.passed} for check in checks],
+        "checks": [_check(check) for check in checks],
         "fast_phig": spread,
-        "fast_checks": [{"name": check.name, "value": check.value, "limit": check.limit, "kind": check.kind,
-                         "passed": check.passed} for check in fast],
+        "fast_checks": [_check(check) for check in fast],
+        "worst_checks": [dict(_check(check), drop=check.drop) for check in worst],
         "outside": outside,
         "reruns": reruns,
         "deck_noise": noise,
@@ -102,6 +105,11 @@ def run(flavour, stats, stamp, jobs=None, planted=None, seed=pool.BASE_SEED):
     }
     (folder / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     return summary
+
+
+def _check(check):
+    return {"name": check.name, "value": check.value, "limit": check.limit, "kind": check.kind,
+            "passed": check.passed}
 
 
 # separation
