@@ -34,15 +34,15 @@ Structures
      - Vin/2 and ln(Iout/Iin) at each current
    * - Differential stage with hysteresis
      - Input pair N1 N2 on a 150 kOhm tail resistor, cross-coupled pair N3 N4 on a 600 kOhm tail
-       resistor, 200 kOhm loads to the supply, inputs around 0.45 V. The output difference is forced
-       by a swept source, and a 1 MOhm current-controlled source sets the input difference that
-       holds it.
+       resistor, 200 kOhm loads to the supply, inputs around 0.45 V. SL has 100 kOhm under the
+       latch and 45 kOhm loads. The output difference is forced by a swept source, and a 1 MOhm
+       current-controlled source sets the input difference that holds it.
      - Upward and downward trip points, giving W = up - down and S = (up + down)/2
    * - Linear-region pair
      - Two devices at abs(Vgs) = 0.7 V, abs(Vds) = 0.05 V
      - ln(I1/I2)
 
-Iin is 10 nA for R, 50 nA for L and 300 nA for SL (see below). The die-level observables, which
+Iin is 10 nA for R, 50 nA for L and 700 nA for SL (see below). The die-level observables, which
 the die-to-die solve averages over a die's copies, are the reference device's six figures, Vin/2 at
 each current and W.
 
@@ -62,10 +62,14 @@ Where we depart from the document
 
    * - Departure
      - Reason
-   * - Iin of 50 nA for L and 300 nA for SL
+   * - Iin of 50 nA for L and 700 nA for SL
      - The diodes must clear 4 kT/q by three sigmas of planted PHIG (64 mV). At 10 nA the L diodes
        sit at 125 to 127 mV and the SLVT ones at 68 mV, and SLVT leaks 1.4 nA (nfet) and 1.9 nA (pfet)
-       at Vgs = 0, more than Iin/10.
+       at Vgs = 0, more than Iin/10. SL goes on to 700 nA because its cascode's lower device N4 must
+       also clear 4 kT/q at three sds of its own Vds (see "SL bias" below).
+   * - Latch loads of SL
+     - With the loads of R and L the SLVT latch devices sit at 125 mV at the folds, and three sds of
+       their own Vds take 61 mV off that (see "SL bias").
    * - Reference swing in diode connection
      - Vgs at 10 Iin less Vgs at Iin on the same diode, rather than stage 1's swing at a fixed drain
        of 50 mV, because a drain of 50 mV is below 4 kT/q.
@@ -86,13 +90,217 @@ Operating points
 
 Each structure checks its own operating point and fails by name where it does not hold. A device
 of the kit card at Vgs = 0 and abs(Vds) = 0.7 V must leak at most Iin/10, and every device meant to
-be saturated (the diodes, the four cascode devices at each current, and the hysteresis devices at
-the samples nearest the two folds) must have abs(Vds) of at least 4 kT/q. The linear-region devices
-sit at 50 mV by definition and are not held to it. The checks run on the nominal die, which must
-pass, and on a die whose every transistor is three sigmas fast in PHIG, whose failures are printed
-and stand on the open list (``miss:operating:SL``). The simulated copies report every diode and
-cascode device that falls below 4 kT/q. At 125 C the SLVT benches fail by name (pfet leakage of
-46.9 nA against 30 nA, and diodes near 100 mV against 137 mV), as finding R4 expects.
+be saturated (the reference diodes, the four cascode devices at each current, and the four
+hysteresis devices at each of the two folds) must have abs(Vds) of at least 4 kT/q (102.8 mV at
+25 C). The linear-region devices sit at 50 mV by definition and are not held to it. A missing or
+non-finite value fails its check.
+
+The hysteresis devices are read at the fold itself. The fold's position along the forced output
+is the vertex of the parabola through the three samples around it (the same parabola that gives
+the trip point), and each device's Vds is read at that position on the parabola through its own
+three samples. Read at the sample nearest the fold, a Vds jumps by a whole 2 mV step of the sweep
+whenever a delta moves the fold past a sample, and a finite difference across that jump is no
+sensitivity.
+
+The checks run on three dies:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Die
+     - What it must hold
+   * - Nominal
+     - Every check, or ``imsep population`` stops.
+   * - Three sigmas fast in PHIG
+     - Every transistor moved by 64 mV, die-to-die and within-die together. Its misses are printed
+       and stand on the open list (``miss:operating``).
+   * - Three sds of each device's own Vds
+     - Each saturated device at its nominal abs(Vds) less three sds of its own Vds. Its misses are
+       printed and stand on the open list (``miss:worst_vds``).
+
+The fast die moves every transistor alike, so it never applies the mismatch that sets a
+cascode's lower device. N4's Vds follows the PHIG of N1, N2 and N4 almost one for one (+14.1,
+-14.4 and +14.5 mV for 15 mV each in the R nfet cascode at 10 nA), so its sd is about 28 mV and
+three of them take 86 mV off, where the fast die takes 59.5 mV. The sd of a device's Vds is built
+from its sensitivities g to every parameter p of every transistor t of its copy:
+
+.. math::
+
+   \sigma^2 = \sum_{t,p} (g_{tp} \, \sigma_{w,p})^2 + \sum_p (G_p \, \ell_p)^2, \qquad G_p = \sum_t g_{tp}
+
+where sigma_w is the planted within-die sigma and l_p the planted die-to-die leg on the side that
+lowers abs(Vds). The die delta moves every transistor of the copy alike, so its sensitivity is the
+sum G_p. The g come from the sensitivity decks, which print every Vds, so they are measured in the
+same runs as the observables' sensitivities (``matching.vds_sensitivities``). A test builds the die
+at the linear three-sd point of the R nfet cascode's N4 and simulates it: N4 sits at 113.4 mV
+against the predicted 112.9 mV, from 199.0 mV nominal.
+
+A miss of the worst-case check does not stop ``imsep population``, because the recovery rows, not
+the operating check, decide whether a flavour's sigmas are written. The simulated copies also
+report every diode and cascode device that falls below 4 kT/q. The least margins at this bias:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 40 40
+
+   * - Flavour
+     - Iin
+     - Three sigmas fast in PHIG
+     - Three sds of its own Vds
+   * - R
+     - 10 nA
+     - 121.2 mV, pfet cascode.sub N3 (17.9%)
+     - 109.2 mV, pfet cascode.sub N4 (6.2%)
+   * - L
+     - 50 nA
+     - 106.0 mV, pfet cascode.sub N3 (3.1%)
+     - 89.9 mV, nfet cascode.sub N4 (-12.6%)
+   * - SL
+     - 700 nA
+     - 111.5 mV, nfet hysteresis N4 at the upward trip (8.5%)
+     - 105.1 mV, nfet cascode.sub N4 (2.3%)
+
+L misses at its N4s (nfet 89.9 mV, pfet 94.6 mV, ``miss:worst_vds:L``) and keeps its bias. At 125
+C the SLVT benches fail by name, as finding R4 expects: the pfet diodes sit at 135.9 mV against
+137.2 mV, while the pfet leakage (46.9 nA) now stays below Iin/10.
+
+SL bias
+-------
+
+The specification runs every mirror at 10 nA. SLVT leaks more than a tenth of that at Vgs = 0,
+so SL ran at 300 nA, where the fast die left 4 kT/q (96.5 mV in the nfet diodes, 73.0 mV in the
+latch at its folds). The SL benches alone were changed until the nominal die, the fast die and the
+worst-case check all held. R and L keep their benches, because their committed sigmas come from
+them.
+
+The cascode and the reference diodes follow Iin, and the least of them is the nfet cascode's N4
+at Iin. Three sds of its own Vds take 85.3 mV off it at every current tried:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Iin
+     - N4 nominal
+     - N4 worst case
+     - Short diode worst case
+   * - 300 nA
+     - 164.8 mV
+     - 79.5 mV
+     - 95.5 mV
+   * - 600 nA
+     - 185.5 mV
+     - 100.2 mV
+     - 116.8 mV
+   * - 650 nA
+     - 188.0 mV
+     - 102.7 mV
+     - 119.4 mV
+   * - 700 nA
+     - 190.4 mV
+     - 105.1 mV
+     - 121.9 mV
+   * - 800 nA
+     - 194.9 mV
+     - 109.6 mV
+     - 126.4 mV
+
+700 nA is the lowest of these that holds, and it stays apart from the cascode's fixed 1 uA so that
+the two currents give different observables. The leakage (1.4 nA nfet, 1.9 nA pfet) is far below
+Iin/10.
+
+The hysteresis stage is biased by its resistors alone, so Iin does not move it. A latch device at
+a fold has the fold's output difference y across it less than its own Vgs, so its Vds is Vgs - y.
+A stronger latch (more current under it, or larger loads) moves the folds out to a larger y, and a
+weaker one loses the hysteresis, first in the pfet at its slow corner. Both resistors must
+therefore come down together, which raises the latch current and its Vgs at a similar loop gain.
+Every candidate was also run on the 81 points of the die-response design (every die delta out to
+3.5 legs), where a point without both folds would stop ``imsep population``. The figures are the
+least latch or input-pair device at the folds (nfet in every row):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 22 22 24
+
+   * - Latch
+     - Loads
+     - Worst case
+     - W nominal, nfet and pfet
+     - Die-response design
+   * - 600 kOhm
+     - 200 kOhm
+     - 63.5 mV
+     - 3.65 and 2.75 mV
+     - pfet W down to 0.43 mV
+   * - 300 kOhm
+     - 200 kOhm
+     - 57.6 mV (N1)
+     - 14.1 and 13.9 mV
+     -
+   * - 150 kOhm
+     - 200 kOhm
+     - nominal die fails (78.5 mV)
+     - 30.7 and 32.0 mV
+     -
+   * - 1.2 MOhm
+     - 200 kOhm
+     - a sensitivity deck lost its folds
+     -
+     -
+   * - 600 kOhm
+     - 100 or 400 kOhm
+     - a sensitivity deck lost its folds
+     -
+     -
+   * - 150 kOhm
+     - 50 kOhm
+     - 104.0 mV
+     - 17.9 and 6.5 mV
+     - pfet folds lost
+   * - 120 kOhm
+     - 40 kOhm
+     - 113.7 mV
+     - 18.3 and 3.5 mV
+     - pfet folds lost at 16 points
+   * - 120 kOhm
+     - 50 kOhm
+     - 102.7 mV
+     - 30.0 and 15.5 mV
+     - both folds everywhere
+   * - 100 kOhm
+     - 40 kOhm
+     - 112.6 mV
+     - 29.2 and 10.3 mV
+     - pfet folds lost at 1 point
+   * - 100 kOhm
+     - 45 kOhm
+     - 106.8 mV
+     - 36.8 and 18.2 mV
+     - pfet W down to 4.9 mV
+   * - 100 kOhm
+     - 50 kOhm
+     - 102.0 mV
+     - 43.2 and 25.4 mV
+     - pfet W down to 11.9 mV
+   * - 70 kOhm
+     - 40 kOhm
+     - 111.5 mV
+     - 62.9 and 31.7 mV
+     - pfet W down to 11.6 mV
+   * - 50 kOhm
+     - 30 kOhm
+     - 126.9 mV
+     - 72.7 and 25.0 mV
+     - nfet W up to 107 mV
+
+We took 100 kOhm and 45 kOhm, the largest resistors that hold the worst-case check and keep both
+folds on every point of the design. The folds then lie at 84 mV (nfet) and 78 mV (pfet) of the
+200 mV sweep, and the widths are ten times those of R, which the die-level solve reads as it reads
+any other W. In a trial population of SL at this bias (fixed seed, K = 6, of which it needs 3) no
+device fell below 4 kT/q (``reports/separation.md`` lists 21 at 300 nA), no die deck failed, and the
+deck noise of every observable stayed below its floor. The hysteresis width's noise rose to
+8.8e-9 against its floor of 1e-8.
 
 Results and failed decks
 ------------------------

@@ -1,10 +1,11 @@
 import json
 import math
+import re
 
 import numpy as np
 import pytest
 
-from conftest import listed_misses
+from conftest import ROOT, listed_misses
 from imsep import kit, spice
 from imsep.corners import devices
 from imsep.variation import matching, population, report, study
@@ -404,8 +405,11 @@ def test_operating_points_hold_at_25c(build, settings, flavour):
 
 
 def test_slvt_mirror_at_125c_fails_by_name(build, settings):
-    with pytest.raises(matching.OperatingPointError, match="SL pfet leakage at Vgs = 0 is 4.694e-08"):
+    # at 700 nA the pfet leakage stays below Iin/10 at 125 C, and the pfet diodes fall below 4 kT/q (137.2 mV)
+    with pytest.raises(matching.OperatingPointError,
+                       match=r"SL pfet reference\.short diode Vds is 0\.1359, at least 0\.1372") as raised:
         matching.nominal("SL", settings, temperature=125)
+    assert "leakage" not in str(raised.value)
 
 
 def test_vgs_at_iin_moves_one_for_one_with_phig(build, settings):
@@ -443,6 +447,83 @@ def test_operating_points_on_a_die_three_sigma_fast_are_the_listed_misses(build,
         lines += [f"{check.name}: {1e3 * check.value:.1f} mV" for check in missed]
     record_property("printed", "\n".join(["operating point on the fast die:"] + lines))
     assert failed == listed_misses("operating"), "\n".join(lines)
+
+
+# worst case of each device's own Vds, simulated
+
+@pytest.fixture(scope="module")
+def worst_case(tmp_path_factory):
+    """Each flavour's nominal die, Vds sensitivities and worst-case checks, measured once in a worker."""
+    settings = devices.settings()
+    found = {}
+
+    def measure(flavour):
+        if flavour not in found:
+            with pytest.MonkeyPatch.context() as patch:
+                patch.setenv("IMSEP_BUILD", str(tmp_path_factory.mktemp(f"worst_{flavour}")))
+                values, _, _ = matching.nominal(flavour, settings)
+                merged, structure_roles, _ = matching.run_sensitivity_decks(flavour, settings, jobs=1)
+            gradients = matching.vds_sensitivities(merged, structure_roles)
+            checks = matching.worst_checks(matching.die_vds(values), gradients, population.settings(),
+                                           population.directions(settings), flavour)
+            found[flavour] = values, gradients, checks
+        return found[flavour]
+    return measure
+
+
+def _pending_reason(key):
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        if line.split(None, 1)[:1] == [key]:
+            return line.split(None, 1)[1]
+    raise AssertionError(f"signoff/pending has no row {key}")
+
+
+def test_worst_case_operating_points_are_the_listed_misses(worst_case, record_property):
+    failed, lines = set(), []
+    for flavour in ("R", "L", "SL"):
+        _, _, checks = worst_case(flavour)
+        least = matching.least_margin(checks)
+        lines.append(f"{flavour}: least margin {100 * matching.margin(least):.1f}% at {least.name}, "
+                     f"{1e3 * least.value:.1f} mV after a drop of {1e3 * least.drop:.1f} mV")
+        missed = [check for check in checks if not check.passed]
+        lines += [f"  {check.name}: {1e3 * check.value:.1f} mV" for check in missed]
+        if not missed:
+            continue
+        failed.add(flavour)
+        reason = _pending_reason(f"miss:worst_vds:{flavour}")
+        for check in missed:
+            device = check.name.split(" ", 1)[1].removesuffix(" Vds")
+            listed = re.search(re.escape(device) + r" at (\d+\.\d) mV", reason)
+            assert listed, f"miss:worst_vds:{flavour} does not name {device}"
+            assert float(listed.group(1)) == pytest.approx(1e3 * check.value, abs=0.15), device
+    record_property("printed", "\n".join(["three sds of each device's own Vds:"] + lines))
+    assert failed == listed_misses("worst_vds"), "\n".join(lines)
+
+
+def test_a_die_at_the_linear_worst_point_gives_the_predicted_vds(build, settings, worst_case, record_property):
+    # The point of the three-sd ellipsoid furthest down the gradient of R's nfet cascode N4 at 10 nA: each
+    # transistor's within-die deltas along -g sigma^2 and the die delta along -G leg^2, scaled so that the
+    # linear change is three sds. A factor of 2 in g or a swapped sign would put the simulated Vds a whole
+    # drop (about 86 mV) off the prediction.
+    _, gradients, checks = worst_case("R")
+    gradient = gradients[("nfet", "cascode.sub N4")]
+    planted = population.settings()
+    signs = population.directions(settings)
+    within, total = planted.within[0], gradient.sum(axis=0)
+    legs = np.array([planted.fast[0, p] if total[p] * signs[0, p] < 0 else planted.slow[0, p] for p in range(4)])
+    sd = math.sqrt(np.sum((gradient * within) ** 2) + np.sum((total * legs) ** 2))
+    check = next(check for check in checks if check.name == "R nfet cascode.sub N4 Vds")
+    assert check.drop == pytest.approx(3 * sd, rel=1e-12)
+
+    die = -3 * total * legs ** 2 / sd
+    deltas = -3 * gradient * within ** 2 / sd
+    copy = {matching.Role("nfet", "cascode", role): dict(zip(matching.PARAMETERS, map(float, die + deltas[index])))
+            for index, role in enumerate(matching.ROLES["cascode"])}
+    values = matching.run_die("R", [copy], settings, "worst point of nfet cascode.sub N4")
+    simulated = abs(values["nfet.0.cascode.sub.vds.N4"])
+    record_property("printed", f"R nfet cascode.sub N4: nominal {1e3 * (check.value + check.drop):.1f} mV, linear "
+                               f"worst {1e3 * check.value:.1f} mV, simulated at that point {1e3 * simulated:.1f} mV")
+    assert simulated == pytest.approx(check.value, abs=0.05 * check.drop)
 
 
 def test_hysteresis_keeps_both_folds_with_a_latch_mismatch(build, settings):

@@ -24,14 +24,19 @@ BOLTZMANN_VOLTS = 8.617333262e-5
 
 # Mirror current, set so that a one-fin diode clears 4 kT/q by three planted PHIG sigmas (64 mV) at
 # 25 C. At 10 nA the L diodes sit at 125 to 127 mV and the SLVT ones at 68 mV, with 1.4 nA (nfet) and
-# 1.9 nA (pfet) of leakage at Vgs = 0.
-MIRROR_CURRENT = {"R": 10e-9, "L": 50e-9, "SL": 300e-9}
+# 1.9 nA (pfet) of leakage at Vgs = 0. SL goes on to 700 nA, where its cascode's N4 clears 4 kT/q by
+# three sds of its own Vds (85 mV). At 650 nA it fell 0.04 mV short.
+MIRROR_CURRENT = {"R": 10e-9, "L": 50e-9, "SL": 700e-9}
 CASCODE_CURRENTS = {"sub": None, "1u": 1e-6, "10u": 10e-6}
 
 # hysteresis stage: resistive loads and tails, so the operating point has a path for every node
 HYSTERESIS = {"common": 0.45, "load": 200e3, "tail": 150e3, "latch": 600e3, "servo": 1e6}
 
-HYSTERESIS_FLAVOUR = {}
+# With the resistors of R and L the SLVT latch devices sit at 125 mV at the folds, and at 63.5 mV three
+# sds of their own Vds lower. Latch and loads come down together, which raises the latch current at a
+# similar loop gain. This is the largest pair tried that holds that check and keeps both pfet folds on
+# every point of the die-response design (100k with 40k lost one at the pfet's slow corner).
+HYSTERESIS_FLAVOUR = {"SL": {"load": 45e3, "latch": 100e3}}
 
 SWEEP_SPAN = 0.2
 SWEEP_STEP = 0.002
