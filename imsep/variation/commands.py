@@ -32,7 +32,7 @@ def cmd_population(args):
                   f"{check['value']:.4g}, {check['kind']} {check['limit']:.4g}", file=sys.stderr)
     for check in summary["worst_checks"]:
         if not check["passed"]:
-            print(f"{args.flavour}: three sigmas of its own Vds ({1e3 * check['drop']:.1f} mV) below nominal, "
+            print(f"{args.flavour}: three sds of its own Vds ({1e3 * check['drop']:.1f} mV) below nominal, "
                   f"{check['name']} is {check['value']:.4g}, {check['kind']} {check['limit']:.4g}", file=sys.stderr)
     for name, found in summary["outside"].items():
         for where in found:
