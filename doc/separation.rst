@@ -35,13 +35,9 @@ Each structure's within-die covariance is modelled as
   deck share their Newton path and agree far closer than that, so the error is measured on the same
   copies solved twice, in their die's decks and each in a die of its own, on the first twenty dies of
   each population (``population.deck_noise``). Two dies gave figures that moved by 2 to 50 times from
-  one pair of dies to the next. The floor of a cascode or hysteresis observable is 1.5 times the rms
-  of the difference over the square root of 2, the largest of R, L and SL. The reference devices and
-  the linear pair have every node held by a source, and their noise is far smaller. Their floors keep
-  the values that six printed digits gave (3e-7 V on Vgs, 3e-5 on ln Idlin), because with floors of
-  1e-6 V, 1e-7 V or 1e-8 of each value the die solves of R stop on their step count. So for these two
-  structures the floor is a regularisation of the die solve's weight, not deck noise, and it stands in
-  ``signoff/pending`` as ``miss:review:reference_floor``.
+  one pair of dies to the next. A floor is 1.5 times the rms of the difference over the square root
+  of 2, the largest of R, L and SL. The reference devices and the linear pair have every node held by
+  a source, so their floors are a few nV (2e-9 V on Vgs, 2e-10 on the pair's ln ratio).
 
 The eight variances are fitted by Fisher scoring on the Wishart likelihood, from a non-negative
 least-squares start of the first-order part, and kept at or above zero.
@@ -57,15 +53,50 @@ Die deltas and legs
 Local Hessians extrapolate badly over the die range, so the die averages come from a response
 surface. Every transistor of a copy takes the same delta on a three-level design of the four
 parameters (81 points, PHIG 52.5 mV, U0 10.5%, XL 3.5 nm, EOT 35%, 3.5 times the largest planted
-leg), and a quadratic in the four deltas is fitted to each die-level observable by least squares. With
-the local Hessians the worst leg of the population without within-die deltas was 43.6%. With the
-surface it is 3%. The within-die mean shift, 1/2 sum H_aa sigma_a^2, is added to every die average.
+leg), and each parameter is also moved alone to half its range either way (8 more points). A cubic in
+the four deltas (35 terms) is fitted to each die-level observable by least squares, and the rms of
+what it leaves, over the 54 degrees of freedom, is the surface's misfit. The half-range points are
+there because on three levels a pure cube can not be told from the slope. The within-die mean shift,
+1/2 sum H_aa sigma_a^2, is added to every die average.
 
-Each die's eight deltas are solved by Gauss-Newton steps of its own, weighted by the inverse
-within-die covariance of the averages and started from the first-order solution. A step is halved
-where it would raise that die's misfit. The within-die fit and the die solve alternate until the die
-deltas move by less than a thousandth of their solve noise. The legs are then fitted by maximum
-likelihood as a split normal convolved with the solve noise.
+Each die is weighted by the inverse of its own covariance of the averages: the within-die model
+above with the die's gradients moved by its own delta, over K, plus the misfit squared, which the
+copies do not average down because it is a function of the die delta. Each die's eight deltas are
+solved by ``scipy.optimize.least_squares`` on its own, from the first-order solution, in deltas
+scaled to its solve noise, and it stops on scipy's own tolerances. A die that meets them in no more
+than 400 evaluations must then pass a settled check, in which the weighted misfit, differenced along
+each delta by the model itself, may fall by at most a thousandth of a noise sd. A die that fails either
+stops the separation by name. A die's solve noise is (J'WJ)^-1 with its own weight W and its own slopes
+J at its solution. The within-die fit and the die solves alternate until no die delta moves by a
+thousandth of its own noise (about 17 passes on R). The legs are then fitted by maximum likelihood as a
+split normal convolved with each die's own solve noise. The predicted spread of each leg, and so the
+choice of K, takes the noise of a die at zero with the misfit added.
+
+Why a cubic and each die's own noise
+------------------------------------
+
+On every seed tried the nfet XL slow leg of R and L came out low, 3 to 5 predicted sds, with the
+quadratic surface and one noise for every die (``doc/design_review.rst``, E25). A diagnostic that read
+the drawn die deltas, which the separation itself never does, showed the cause on the R population
+without within-die deltas of 95ba150. There the die averages are the response itself, yet the solved
+nfet XL deltas lay 445 noise sds from the drawn ones, correlated -0.31 with them (shrunk towards
+zero), and every other delta 41 to 93 sds off. A full cubic in the drawn deltas explained 98.5 to
+99.9% of the quadratic surface's misfit on every die-level observable, mostly EOT cubed, XL squared
+times EOT and PHIG cubed. With the cubic surface the same deltas lie 0.4 to 0.9 of their noise from
+the drawn ones, and the unit tests hold this below 2 on CI's own R population.
+
+Taken alone, the cubic surface still left the solve noise at the floors in that population, so the
+floors' ratios set its legs (``miss:review:floor_weights`` listed SL moving from 41% to 59% with them).
+Counting the misfit as noise fixes that, and the unit tests hold every figure of R to within a point
+with any structure's floors halved or doubled. Each die's own weight and noise were adopted because
+they made the synthetic quadratic population no worse: over ten seeds (``tests/score_quadratic.py``)
+its legs' RMS error was 0.64 to 7.91 predicted sds before the change (95ba150, worst the EOT legs,
+whose noise moves with the die's EOT) and 0.52 to 1.36 after it (6faf020).
+
+Whether the within-die mean shift is right was open (``miss:review:width_bias``). On CI's R population
+the die averages less the cubic surface at the drawn die deltas average to the modelled shift within
+0.16 of a standard error on every die-level observable, while leaving the shift out puts the hysteresis
+width 1.8 standard errors off. The unit tests hold both.
 
 The static deck puts 1e13 Ohm from every node to ground, which the architecture's simulation layer
 rules out for the cells because it would swamp their leakage. Here it moves the leakage check by 0.7%

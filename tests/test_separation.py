@@ -163,6 +163,12 @@ def test_within_fit_that_runs_out_of_iterations_fails(monkeypatch):
         separation.fit_within(exact_covariances(PLANTED.variances() * 1.5), STRUCTURES, 300)
 
 
+def test_within_fit_converges_on_its_decrement_or_on_the_rounding_of_a_large_likelihood():
+    assert separation._converged(0.99e-9, 10.0) and not separation._converged(1.01e-9, 10.0)
+    assert separation._converged(5.75e-9, 75373.0) and separation._converged(7.5e-8, -75373.0)
+    assert not separation._converged(7.6e-8, 75373.0) and not separation._converged(math.nan, 75373.0)
+
+
 def test_within_errors_by_hand():
     # 10% high in every variance planted above zero is 4.88% high in its sigma, and EOT has no relative error
     errors = separation.within_errors(PLANTED.variances() * 1.1, PLANTED)

@@ -13,6 +13,7 @@ from imsep.variation.structures import PARAMETERS, POLARITIES, VARIABLES, Separa
 ITERATIONS = 200
 HALVINGS = 40
 DECREMENT = 1e-9          # Newton decrement, in log-likelihood units, at which the fit has converged
+ROUNDING = 1e-12          # or this share of the log-likelihood, below which its rounding moves the decrement
 SINGULAR = 1e-12          # smallest eigenvalue of a unit-diagonal information matrix that still counts
 
 # die solve and legs
@@ -282,7 +283,7 @@ def fit_within(covariances, structures, dof, deltas=None):
             free = free[~blocked]
         else:
             step = np.zeros(0)
-        if score[free] @ step < DECREMENT:
+        if _converged(score[free] @ step, current):
             # A variance whose maximum lies at zero approaches it without reaching it, so one within 1e-4 of its
             # own sd of the bound is reported as zero.
             spread = np.sqrt(np.diag(_inverse(information, "the within-die information")))
@@ -304,6 +305,15 @@ def fit_within(covariances, structures, dof, deltas=None):
         theta, current = trial, value
     raise SeparationError(f"the within-die fit did not converge in {ITERATIONS} iterations "
                           f"(Newton decrement {score[free] @ step:.3g})")
+
+
+def _converged(decrement, log_likelihood):
+    """A Newton decrement below DECREMENT, or below what the log-likelihood's own rounding leaves.
+
+    The SL population at 700 nA stopped at a decrement of 5.75e-9 for 5000 iterations, with steps of
+    2.6e-6 of each variance that moved its log-likelihood of 75373 by 6e-7 either way.
+    """
+    return decrement < max(DECREMENT, ROUNDING * abs(log_likelihood))
 
 
 def within_errors(variances, planted):
