@@ -45,7 +45,8 @@ def quadratic_observables(structures, die, within, roles):
 def surfaces_of(structures, die_level):
     """Each type's die-level observables fitted over the die design, from the structures' own quadratics."""
     by_name = {structure.name: structure for structure in structures}
-    design = matching.die_design()
+    fit = len(matching.die_design())
+    design = np.vstack([matching.die_design(), matching.die_checks()])
     surfaces = {}
     for t, polarity in enumerate(population.POLARITIES):
         deltas = np.zeros((len(design), 8))
@@ -58,7 +59,8 @@ def surfaces_of(structures, die_level):
             spread = structure.spread_vector(deltas)
             columns.append(spread @ structure.gradient()[row]
                            + 0.5 * np.einsum("da,ab,db->d", spread, structure.hessian[row], spread))
-        surfaces[polarity] = (separation.ResponseSurface(design, np.column_stack(columns)),
+        values = np.column_stack(columns)
+        surfaces[polarity] = (separation.ResponseSurface(design[:fit], values[:fit], design[fit:], values[fit:]),
                               {pair: column for column, pair in enumerate(mine)})
     return surfaces
 
@@ -151,8 +153,21 @@ def test_separation_of_a_quadratic_population_recovers_its_sigmas_where_the_firs
     drawn = population.draw(planted, "R", roles, signs=SIGNS, study="second order")
     observables = quadratic_observables(structures, drawn.die, drawn.within, roles)
 
-    result = separation.separate(observables, structures, DIE_LEVEL, SIGNS,
-                                 surfaces=surfaces_of(structures, DIE_LEVEL))
+    noises = []
+    fit_legs = separation.fit_legs
+
+    def each_noise(values, noise_sd, fast_sign):
+        noises.append(noise_sd)
+        return fit_legs(values, noise_sd, fast_sign)
+
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(separation, "fit_legs", each_noise)
+        result = separation.separate(observables, structures, DIE_LEVEL, SIGNS,
+                                     surfaces=surfaces_of(structures, DIE_LEVEL))
+    # each die's own solve noise reaches the leg fit
+    np.testing.assert_array_equal(np.column_stack(noises),
+                                  np.sqrt(np.diagonal(result.noise, axis1=1, axis2=2)))
+    assert np.ptp(noises[3]) > 0.1 * np.mean(noises[3])
     predicted = separation.predict(structures, DIE_LEVEL, planted, planted.copies, planted.dies)
     for name, error in separation.within_errors(result.within.variances, planted).items():
         assert abs(error) < 3 * predicted[name].sd / predicted[name].planted, name
@@ -184,18 +199,21 @@ def test_a_die_solve_whose_steps_only_shrink_is_not_taken_as_settled():
                               start=np.zeros((2, 8)))
 
 
-def test_response_surface_of_a_cubic_is_exact_off_its_points_and_counts_the_rest_as_misfit():
+def test_response_surface_of_a_quartic_is_exact_off_its_points_and_counts_the_rest_as_misfit():
     scale = np.array([matching.DIE_RANGE[name] for name in population.PARAMETERS])
     points = matching.die_design()
     rng = np.random.default_rng(2)
-    linear, square, cube = rng.standard_normal(4), rng.standard_normal((4, 4)), rng.standard_normal(4)
+    linear, square, cube, fourth = (rng.standard_normal(4), rng.standard_normal((4, 4)), rng.standard_normal(4),
+                                    rng.standard_normal(4))
 
     def truth(deltas):
         x = deltas / scale
         return np.column_stack([1 + x @ linear + np.einsum("da,ab,db->d", x, square, x) + x ** 3 @ cube
-                                + x[:, 1] ** 2 * x[:, 2], x[:, 0] * x[:, 3]])
+                                + x ** 4 @ fourth + x[:, 1] ** 2 * x[:, 2] + x[:, 0] ** 3 * x[:, 3]
+                                - x[:, 0] * x[:, 1] * x[:, 2] * x[:, 3], x[:, 0] * x[:, 3]])
 
-    surface = separation.ResponseSurface(points, truth(points))
+    checks = matching.die_checks()
+    surface = separation.ResponseSurface(points, truth(points), checks, truth(checks))
     off = np.array([[0.37, -0.81, 0.55, 0.93], [-0.66, 0.12, -0.97, -0.28]]) * scale
     np.testing.assert_allclose(surface(off), truth(off), rtol=1e-10, atol=1e-12)
     assert np.max(surface.misfit) < 1e-12
@@ -207,22 +225,33 @@ def test_response_surface_of_a_cubic_is_exact_off_its_points_and_counts_the_rest
         difference = (truth(off + moved) - truth(off - moved)) / (2 * step[index])
         np.testing.assert_allclose(surface.jacobian(off)[:, :, index], difference, rtol=1e-6, atol=1e-6 / scale[index])
 
-    # a quartic is left over, with 89 points less 35 terms as its degrees of freedom
-    values = truth(points)
-    values[:, 1] += (points[:, 2] / scale[2]) ** 4
-    surface = separation.ResponseSurface(points, values)
-    left = values[:, 1] - surface(points)[:, 1]
-    assert surface.misfit[1] == pytest.approx(np.sqrt(np.sum(left ** 2) / (89 - 35)), rel=1e-9)
-    assert 0.01 < surface.misfit[1] < 0.1 and surface.misfit[0] < 1e-12
+    # a fifth-order product is left over at the checks
+    def fifth(deltas):
+        x = deltas / scale
+        return x[:, 0] ** 3 * x[:, 1] ** 2
+
+    values, checked = truth(points), truth(checks)
+    values[:, 1] += fifth(points)
+    checked[:, 1] += fifth(checks)
+    surface = separation.ResponseSurface(points, values, checks, checked)
+    left = checked[:, 1] - surface(checks)[:, 1]
+    assert surface.misfit[1] == pytest.approx(np.sqrt(np.mean(left ** 2)), rel=1e-12)
+    assert 0.005 < surface.misfit[1] < 0.5 and surface.misfit[0] < 1e-12
 
 
-@pytest.mark.parametrize("points, values, message", [
-    (np.zeros((81, 3)), np.zeros((81, 1)), "must be"),
-    (np.ones((81, 4)), np.zeros((80, 1)), "must be"),
-    (np.full((81, 4), math.nan), np.zeros((81, 1)), "not finite"),
-    (np.vstack([np.eye(4), -np.eye(4)]), np.zeros((8, 1)), "do not determine"),
-    (matching.die_design()[:81], np.zeros((81, 1)), "do not determine a cubic"),
+CHECKS = matching.die_checks()
+
+
+@pytest.mark.parametrize("points, values, checks, checked, message", [
+    (np.zeros((81, 3)), np.zeros((81, 1)), CHECKS, np.zeros((24, 1)), "must be"),
+    (np.ones((81, 4)), np.zeros((80, 1)), CHECKS, np.zeros((24, 1)), "must be"),
+    (np.full((81, 4), math.nan), np.zeros((81, 1)), CHECKS, np.zeros((24, 1)), "not finite"),
+    (matching.die_design(), np.zeros((161, 1)), CHECKS, np.full((24, 1), math.nan), "not finite"),
+    (matching.die_design(), np.zeros((161, 1)), CHECKS[:1], np.zeros((1, 1)), "check points must be"),
+    (matching.die_design(), np.zeros((161, 1)), CHECKS, np.zeros((24, 2)), "check values must be"),
+    (np.vstack([np.eye(4), -np.eye(4)]), np.zeros((8, 1)), CHECKS, np.zeros((24, 1)), "do not determine"),
+    (matching.die_design()[:81], np.zeros((81, 1)), CHECKS, np.zeros((24, 1)), "do not determine a quartic"),
 ])
-def test_response_surface_refuses_garbled_or_too_few_points(points, values, message):
+def test_response_surface_refuses_garbled_or_too_few_points(points, values, checks, checked, message):
     with pytest.raises(SeparationError, match=message):
-        separation.ResponseSurface(points, values)
+        separation.ResponseSurface(points, values, checks, checked)

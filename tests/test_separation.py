@@ -163,10 +163,28 @@ def test_within_fit_that_runs_out_of_iterations_fails(monkeypatch):
         separation.fit_within(exact_covariances(PLANTED.variances() * 1.5), STRUCTURES, 300)
 
 
-def test_within_fit_converges_on_its_decrement_or_on_the_rounding_of_a_large_likelihood():
-    assert separation._converged(0.99e-9, 10.0) and not separation._converged(1.01e-9, 10.0)
-    assert separation._converged(5.75e-9, 75373.0) and separation._converged(7.5e-8, -75373.0)
-    assert not separation._converged(7.6e-8, 75373.0) and not separation._converged(math.nan, 75373.0)
+def test_within_fit_stops_on_a_step_that_rounding_hides_only_below_its_decrement(monkeypatch):
+    # every trial likelihood below the current one: only a decrement under the limit may stop the fit there
+    structures = STRUCTURES
+    covariances = {structure.name: separation._model(structure).value(PLANTED.variances()) * 1.1
+                   for structure in structures}
+    likelihood = separation._log_likelihood
+    seen = []
+
+    def falling(theta, stack, dof):
+        value = likelihood(theta, stack, dof)
+        seen.append(value)
+        return value if len(seen) == 1 else seen[0] - 1.0
+
+    monkeypatch.setattr(separation, "_log_likelihood", falling)
+    monkeypatch.setattr(separation, "ROUNDED_DECREMENT", 1e9)
+    fit = separation.fit_within(covariances, structures, 500)
+    assert fit.iterations == 1
+    seen.clear()
+    monkeypatch.setattr(separation, "ROUNDED_DECREMENT", 1e-6)
+    with pytest.raises(SeparationError, match="found no step that raises its likelihood at iteration 1"):
+        separation.fit_within(covariances, structures, 500)
+    assert separation._rounded(0.99e-6) and not separation._rounded(1.01e-6) and not separation._rounded(math.nan)
 
 
 def test_within_errors_by_hand():
@@ -292,6 +310,23 @@ def test_nonlinear_die_solve_settles_on_its_own_tolerances_or_fails_by_name(monk
     monkeypatch.setattr(separation, "SOLVE_EVALUATIONS", 2)
     with pytest.raises(SeparationError, match="die 1: the solve did not settle"):
         separation.solve_dies(averages, np.zeros(16), jacobian, np.eye(16) * 1e-4, model=model, start=start)
+
+
+@pytest.mark.parametrize("offset, settled", [(0.9e-3, True), (1.1e-3, False)])
+def test_settled_check_holds_a_die_to_a_thousandth_of_its_noise(offset, settled):
+    # identity slopes and unit noise: the weighted misfit's slope is the distance from the minimum itself
+    truth = np.array([np.full(8, 0.05), np.zeros(8)])
+    deltas = truth.copy()
+    deltas[1, 2] += offset
+
+    def predicted(values):
+        return values
+
+    if settled:
+        separation._require_settled(deltas, np.ones((2, 8)), truth, [np.eye(8)] * 2, predicted)
+    else:
+        with pytest.raises(SeparationError, match="die 1, nfet XL: the solve had not settled"):
+            separation._require_settled(deltas, np.ones((2, 8)), truth, [np.eye(8)] * 2, predicted)
 
 
 def test_die_solve_refuses_bad_input():

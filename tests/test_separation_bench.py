@@ -64,14 +64,15 @@ def _phig_legs_by_hand_from_the_die_averages_without_within_die_deltas(separated
 
 def _solved_deltas_without_within_die_deltas_follow_the_drawn_ones(separated):
     # A diagnostic only: the separation never reads the drawn deltas. Without within-die deltas a die's
-    # averages are its response exactly, so its solved deltas may differ from the drawn ones by the surface's
-    # misfit alone, which its noise holds. The quadratic surface left nfet XL 445 noise sds off.
+    # averages are its response exactly, so its solved deltas differ from the drawn ones by the surface's
+    # misfit alone. On the R population the quartic leaves at most 0.3% of a variable's rms leg, a cubic 1%
+    # and the quadratic 7%.
     result = separated[1]["zero_within"]
     with np.load(STATS / "R" / "zero_within.npz") as data:
         drawn = np.array(data["die"])
-    sds = np.sqrt(np.diagonal(result.noise, axis1=1, axis2=2))
-    off = np.sqrt(np.mean(((result.deltas - drawn) / sds) ** 2, axis=0))
-    assert np.all(off < 2), dict(zip(map(separation.label, range(8)), off.round(2)))
+    legs = np.sqrt(np.mean(population.settings().legs() ** 2, axis=1))
+    off = np.sqrt(np.mean((result.deltas - drawn) ** 2, axis=0)) / legs
+    assert np.all(off < 0.005), dict(zip(map(separation.label, range(8)), off.round(4)))
 
 
 def _within_die_mean_shift_is_what_the_drawn_deltas_leave(separated):

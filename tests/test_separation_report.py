@@ -135,6 +135,10 @@ def test_seed_study_gives_each_seed_and_each_legs_mean_over_the_seeds(stats, tmp
     _seed_folder(stats, 777, 4.5e-10, d2d=0.21)
     _seed_folder(stats, 101, 4.0e-10)
     seeds = report.seed_studies(stats)
+    _edit(stats / "R" / "separation.json", lambda data: data.update(surface={"points": 89}))
+    with pytest.raises(population.PopulationError, match="separation of the fixed seed was made on another"):
+        report.write(tmp_path / "stale.md", report.summaries(stats), seeds)
+    _edit(stats / "R" / "separation.json", lambda data: data.update(surface=study.surface_form()))
     assert [(flavour, seed) for flavour, seed, _ in seeds] == [("R", 101), ("R", 777)]
     path = tmp_path / "separation.md"
     report.write(path, report.summaries(stats), seeds)
@@ -150,6 +154,13 @@ def test_seed_study_gives_each_seed_and_each_legs_mean_over_the_seeds(stats, tmp
 
 def test_seed_study_without_a_seeds_separation_or_with_another_seeds_fails(stats):
     folder = _seed_folder(stats, 777, 4.5e-10)
+    _edit(folder / "separation.json", lambda data: data.update(surface={"points": 81, "checks": 0, "terms": 15}))
+    with pytest.raises(population.PopulationError, match="was separated on another die response"):
+        report.seed_studies(stats)
+    _edit(folder / "separation.json", lambda data: data.pop("surface"))
+    with pytest.raises(population.PopulationError, match="was separated on another die response"):
+        report.seed_studies(stats)
+    _edit(folder / "separation.json", lambda data: data.update(surface=study.surface_form()))
     _edit(folder / "separation.json", lambda data: data["run"].update(seed=20240607))
     with pytest.raises(population.PopulationError, match="was not separated from base seed 777"):
         report.seed_studies(stats)
@@ -202,7 +213,7 @@ def test_the_summary_that_a_run_writes_makes_a_report(tmp_path, monkeypatch):
     hessians = {(polarity, structure): np.zeros((len(names), 4 * len(matching.ROLES[structure]),
                                                   4 * len(matching.ROLES[structure])))
                 for polarity in matching.POLARITIES for structure, names in matching.OBSERVABLES.items()}
-    design = matching.die_design()
+    design = np.vstack([matching.die_design(), matching.die_checks()])
     response = {polarity: np.zeros((len(design), len(matching.DIE_OBSERVABLES))) for polarity in matching.POLARITIES}
     predicted = {"nfet XL slow leg": separation.Predicted("nfet XL slow leg", 5e-10, 2e-11, 0.12, 0.2)}
 
@@ -229,13 +240,26 @@ def test_the_summary_that_a_run_writes_makes_a_report(tmp_path, monkeypatch):
                         lambda flavour, settings, jobs: (found, found, gradients, 1.0))
     monkeypatch.setattr(matching, "measure_hessians", lambda flavour, settings, jobs: (hessians, 2.0))
     monkeypatch.setattr(matching, "measure_die_response", lambda flavour, settings, jobs: (design, response, 3.0))
-    monkeypatch.setattr(separation, "choose_copies", lambda *args, **keywords: 6)
-    monkeypatch.setattr(separation, "predict", lambda *args, **keywords: predicted)
+    passed = {}
+
+    def choose(*args, misfit=None, **keywords):
+        passed["choose"] = misfit
+        return 6
+
+    def predict(*args):
+        passed["predict"] = args[-1]
+        return predicted
+
+    monkeypatch.setattr(separation, "choose_copies", choose)
+    monkeypatch.setattr(separation, "predict", predict)
     monkeypatch.setattr(population, "simulate", simulate)
     monkeypatch.setattr(population, "deck_noise", noise)
 
     stamp = {"command": "imsep population --flavour R", "commit": "abc1234", "date": "2026-12-21", "seed": 20240607}
     summary = study.run("R", tmp_path / "stats", stamp)
+    # the surface's misfit reaches the choice of K and the prediction
+    for name in ("choose", "predict"):
+        assert np.shape(passed[name]) == (len(matching.die_observables()),), name
     assert summary["fast_phig"] == pytest.approx(3 * math.hypot(0.015, 0.015))
     assert summary["seed"] == pool.BASE_SEED and summary["run"]["seed"] == pool.BASE_SEED
     assert summary["reruns"] == {"population": [], "zero_within": []}

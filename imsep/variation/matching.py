@@ -772,12 +772,13 @@ def vds_sensitivities(results, structure_roles, scale=1.0):
 
 
 # Noise that the decks leave on each observable, as an sd: 1.5 times the largest deck noise of R, L and SL
-# (population.deck_noise, every copy of twenty dies solved again in a die of its own), rounded up.
+# at the fixed seed and of R and L at four other seeds (population.deck_noise, every copy of twenty dies
+# solved again in a die of its own), rounded up.
 RESOLUTION = {
-    "reference": (2e-9, 2e-9, 3e-10, 2e-9, 3e-9, 4e-10),
+    "reference": (4e-9, 4e-9, 3e-10, 5e-9, 5e-9, 4e-10),
     "cascode": (3e-7, 3e-5, 2e-7, 2e-6, 2e-9, 3e-8),
-    "hysteresis": (1e-8, 6e-9),
-    "linear": (2e-10,),
+    "hysteresis": (2e-8, 7e-9),
+    "linear": (3e-10,),
 }
 
 
@@ -1001,26 +1002,41 @@ def measure_hessians(flavour, settings, jobs=None):
 # die-level response
 
 # Every transistor of a copy takes the same delta, on a three-level design over the range a die delta is
-# expected in (3.5 times the largest planted leg), with each parameter also moved alone to half its range.
-# A cubic fitted over that range stands for the die averages, because local Hessians at one within-die sigma
-# extrapolate badly to an EOT delta of 35%. The half-range points set the pure cubes, which three levels
-# can not tell from the slopes.
+# expected in (3.5 times the largest planted leg), and on a second one over half that range. A quartic
+# fitted over both stands for the die averages, because local Hessians at one within-die sigma extrapolate
+# badly to an EOT delta of 35%.
 DIE_RANGE = {"PHIG": 0.0525, "U0": 0.105, "XL": 3.5e-9, "EOT": 0.35}
 DIE_STRUCTURES = ("reference", "cascode", "hysteresis")
 
 
+# Points where dies lie, to measure the quartic's misfit there. The design's points take only two sizes
+# of delta, on which many higher terms can not be told from the quartic's own, so its residuals
+# understated the misfit at the R dies by up to four times.
+DIE_CHECKS = 24
+
+
 def die_design():
-    """(89, 4) SI deltas of PHIG, U0, XL and EOT: every corner, edge and face of the range and its centre,
-    then each parameter alone at half its range either way."""
+    """(161, 4) SI deltas of PHIG, U0, XL and EOT: every corner, edge and face of the range and its centre,
+    then the same at half the range without the centre."""
     levels = list(itertools.product((-1.0, 0.0, 1.0), repeat=len(PARAMETERS)))
-    levels += [tuple(sign * 0.5 * (index == moved) for index in range(len(PARAMETERS)))
-               for moved in range(len(PARAMETERS)) for sign in (1.0, -1.0)]
+    levels += [tuple(0.5 * level for level in point) for point in levels if any(point)]
     return np.array(levels) * np.array([DIE_RANGE[parameter] for parameter in PARAMETERS])
 
 
+def die_checks():
+    """(DIE_CHECKS, 4) SI deltas drawn normal with the largest planted leg as sd, a third and a half of
+    DIE_RANGE / 3.5, from a seed of their own."""
+    rng = pool.study_rng("die response check")
+    return rng.standard_normal((DIE_CHECKS, len(PARAMETERS))) * np.array(
+        [DIE_RANGE[parameter] / 3.5 for parameter in PARAMETERS])
+
+
 def measure_die_response(flavour, settings, jobs=None):
-    """(design (N, 4), {type: (N, die-level observables)}, ngspice seconds), both types moved alike."""
-    design = die_design()
+    """(points (N, 4), {type: (N, die-level observables)}, ngspice seconds), both types moved alike.
+
+    The points are die_design() and then die_checks().
+    """
+    design = np.vstack([die_design(), die_checks()])
     copies = [{role: dict(zip(PARAMETERS, map(float, point))) for role in roles() if role.structure in DIE_STRUCTURES}
               for point in design]
     size = HESSIAN_COPIES
@@ -1046,7 +1062,7 @@ def measure_die_response(flavour, settings, jobs=None):
 
 
 def read_die_response(path):
-    """(design, {type: values}) from the JSON that imsep population writes."""
+    """(points, {type: values}) from the JSON that imsep population writes, as measure_die_response gives."""
     try:
         data = json.loads(Path(path).read_text())["die_response"]
         return (np.array(data["design"], dtype=float),

@@ -7,7 +7,7 @@ from pathlib import Path
 from imsep import config, pool
 from imsep.variation import matching, population
 from imsep.variation.matching import OBSERVABLES, POLARITIES, RESOLUTION
-from imsep.variation.study import FIGURES, missed, require_seed
+from imsep.variation.study import FIGURES, missed, require_seed, surface_form
 
 
 def _kilo(value):
@@ -189,6 +189,10 @@ def seed_studies(stats):
             raise population.PopulationError(f"{separated} does not read ({error})") from None
         if separation.get("run", {}).get("seed") != seed:
             raise population.PopulationError(f"{separated} was not separated from base seed {seed}")
+        if separation.get("surface") != surface_form():
+            raise population.PopulationError(f"{separated} was separated on another die response "
+                                             f"({separation.get('surface')}); run imsep population and "
+                                             f"imsep separation --seed {seed} again")
         found.append((summary["flavour"], seed, separation))
     order = {flavour: index for index, flavour in enumerate(("R", "L", "SL"))}
     return sorted(found, key=lambda item: (order.get(item[0], len(order)), item[1]))
@@ -207,6 +211,10 @@ def _seed_lines(summaries, seeds):
     if not seeds:
         return []
     fixed = {summary["flavour"]: summary for summary in summaries if "separation" in summary}
+    for flavour, summary in fixed.items():
+        if summary["separation"].get("surface") != surface_form():
+            raise population.PopulationError(f"the {flavour} separation of the fixed seed was made on another die "
+                                             f"response ({summary['separation'].get('surface')})")
     flavours = [flavour for flavour in ("R", "L", "SL") if any(found == flavour for found, _, _ in seeds)]
     lines = ["", "## Seed study", "",
              f"The method is also scored on populations drawn from other base seeds (`imsep population --seed N`, "

@@ -13,7 +13,7 @@ from imsep.variation.structures import PARAMETERS, POLARITIES, VARIABLES, Separa
 ITERATIONS = 200
 HALVINGS = 40
 DECREMENT = 1e-9          # Newton decrement, in log-likelihood units, at which the fit has converged
-ROUNDING = 1e-12          # or this share of the log-likelihood, below which its rounding moves the decrement
+ROUNDED_DECREMENT = 1e-6  # or at which a full step that does not raise the likelihood has converged
 SINGULAR = 1e-12          # smallest eigenvalue of a unit-diagonal information matrix that still counts
 
 # die solve and legs
@@ -283,12 +283,9 @@ def fit_within(covariances, structures, dof, deltas=None):
             free = free[~blocked]
         else:
             step = np.zeros(0)
-        if _converged(score[free] @ step, current):
-            # A variance whose maximum lies at zero approaches it without reaching it, so one within 1e-4 of its
-            # own sd of the bound is reported as zero.
-            spread = np.sqrt(np.diag(_inverse(information, "the within-die information")))
-            theta = np.where(theta < 1e-4 * spread, 0.0, theta)
-            return WithinFit(theta, start, information, iteration)
+        decrement = score[free] @ step
+        if decrement < DECREMENT:
+            return _fitted(theta, start, information, iteration)
 
         # projected step, halved until the likelihood does not fall
         length = 1.0
@@ -298,6 +295,8 @@ def fit_within(covariances, structures, dof, deltas=None):
             value = _log_likelihood(trial, stack, dof)
             if value >= current - 1e-12 * abs(current):
                 break
+            if _rounded(decrement):
+                return _fitted(theta, start, information, iteration)
             length /= 2
         else:
             raise SeparationError(f"the within-die fit found no step that raises its likelihood at iteration "
@@ -307,13 +306,20 @@ def fit_within(covariances, structures, dof, deltas=None):
                           f"(Newton decrement {score[free] @ step:.3g})")
 
 
-def _converged(decrement, log_likelihood):
-    """A Newton decrement below DECREMENT, or below what the log-likelihood's own rounding leaves.
+def _fitted(theta, start, information, iteration):
+    # A variance whose maximum lies at zero approaches it without reaching it, so one within 1e-4 of its own
+    # sd of the bound is reported as zero.
+    spread = np.sqrt(np.diag(_inverse(information, "the within-die information")))
+    return WithinFit(np.where(theta < 1e-4 * spread, 0.0, theta), start, information, iteration)
 
-    The SL population at 700 nA stopped at a decrement of 5.75e-9 for 5000 iterations, with steps of
-    2.6e-6 of each variance that moved its log-likelihood of 75373 by 6e-7 either way.
+
+def _rounded(decrement):
+    """Whether a full Newton step that did not raise the likelihood is one its rounding hides.
+
+    The SL population at 700 nA stopped at decrements of 2e-7 to 6e-9, steps of about a thousandth of a
+    variance's sd, along which its log-likelihood of 75373 moved by 6e-7 either way.
     """
-    return decrement < max(DECREMENT, ROUNDING * abs(log_likelihood))
+    return decrement < ROUNDED_DECREMENT
 
 
 def within_errors(variances, planted):
@@ -681,33 +687,42 @@ def die_model(structures, die_observables, variances, surfaces):
 
 
 class ResponseSurface:
-    """A cubic in the four die deltas of one device type, fitted by least squares to simulated points.
+    """A quartic in the four die deltas of one device type, fitted by least squares to simulated points.
 
     A quadratic left the solved nfet XL deltas of the R population without within-die deltas 445 solve-noise
-    sds off, shrunk towards zero, and the nfet XL slow leg low on every seed (doc/separation.rst).
+    sds off, shrunk towards zero, and the nfet XL slow leg low on every seed. A cubic left SL a misfit that,
+    counted as noise, took its nfet XL slow leg down by half. On two three-level grids x_a x_b^3 can not be
+    told from x_a^3 x_b, so the first of each such pair is kept.
     """
 
-    POWERS = np.array([powers for degree in range(4) for powers in itertools.product(range(degree + 1), repeat=4)
-                       if sum(powers) == degree], dtype=int)
+    POWERS = np.array([powers for degree in range(5) for powers in itertools.product(range(degree + 1), repeat=4)
+                       if sum(powers) == degree
+                       and not (degree == 4 and 1 in powers and 3 in powers and powers.index(1) < powers.index(3))],
+                      dtype=int)
 
-    def __init__(self, points, values):
+    def __init__(self, points, values, check_points, check_values):
         points, values = np.asarray(points, dtype=float), np.asarray(values, dtype=float)
+        check_points, check_values = np.asarray(check_points, dtype=float), np.asarray(check_values, dtype=float)
         if points.ndim != 2 or points.shape[1] != len(PARAMETERS):
             raise SeparationError(f"response points must be (N, 4), not {points.shape}")
         if values.ndim != 2 or values.shape[0] != points.shape[0]:
             raise SeparationError(f"response values must be ({points.shape[0]}, k), not {values.shape}")
-        if not (np.all(np.isfinite(points)) and np.all(np.isfinite(values))):
+        if check_points.ndim != 2 or check_points.shape[1] != len(PARAMETERS) or len(check_points) < 2:
+            raise SeparationError(f"check points must be (N, 4) with N at least 2, not {check_points.shape}")
+        if check_values.shape != (len(check_points), values.shape[1]):
+            raise SeparationError(f"check values must be ({len(check_points)}, {values.shape[1]}), not "
+                                  f"{check_values.shape}")
+        if not all(np.all(np.isfinite(found)) for found in (points, values, check_points, check_values)):
             raise SeparationError("a response point or value is not finite")
         self.scale = np.max(np.abs(points), axis=0)
         if not np.all(self.scale > 0):
             raise SeparationError("the response points do not move every parameter")
         design = self._terms(points)
-        if points.shape[0] <= design.shape[1] or np.linalg.matrix_rank(design) < design.shape[1]:
-            raise SeparationError(f"{points.shape[0]} response points do not determine a cubic in four deltas "
-                                  f"with a misfit left over")
+        if points.shape[0] < design.shape[1] or np.linalg.matrix_rank(design) < design.shape[1]:
+            raise SeparationError(f"{points.shape[0]} response points do not determine a quartic in four "
+                                  f"deltas")
         self.coefficients, *_ = np.linalg.lstsq(design, values, rcond=None)
-        left = values - design @ self.coefficients
-        self.misfit = np.sqrt(np.sum(left ** 2, axis=0) / (points.shape[0] - design.shape[1]))
+        self.misfit = np.sqrt(np.mean((check_values - self(check_points)) ** 2, axis=0))
         spread = np.sqrt(np.mean((values - values.mean(axis=0)) ** 2, axis=0))
         self.residual = self.misfit / np.where(spread > 0, spread, np.inf)
 
@@ -789,12 +804,15 @@ def separate(per_copy, structures, die_observables, signs, nominal=None, surface
         shared = average_covariance(structures, die_observables, within.variances, copies)
         deltas, noise = solve_dies(averages, nominal, jacobian, shared)
     else:
-        deltas = None
+        # Each die's weight is taken where its first solve put it. Taken afresh at every pass's deltas, the
+        # L population's die 60 settled by only 15% a pass.
+        deltas, weighted_at = None, np.zeros((len(averages), VARIABLES))
         for _ in range(PASSES):
             within = fit_within(covariances, structures, dof, deltas)
             model = die_model(structures, die_observables, within.variances, surfaces)
-            where = np.zeros((len(averages), VARIABLES)) if deltas is None else deltas
-            own = die_covariances(structures, die_observables, within.variances, copies, where, model.misfit)
+            if deltas is not None and not np.any(weighted_at):
+                weighted_at = deltas
+            own = die_covariances(structures, die_observables, within.variances, copies, weighted_at, model.misfit)
             solved, noise = solve_dies(averages, nominal, jacobian, own, model, start=deltas)
             sds = np.sqrt(np.diagonal(noise, axis1=1, axis2=2))
             moved = np.inf if deltas is None else np.max(np.abs(solved - deltas) / sds)

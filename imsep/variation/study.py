@@ -120,16 +120,24 @@ def load_surfaces(folder):
     """{type: (ResponseSurface, {(structure, observable): column})} of one flavour's stats folder."""
     path = Path(folder) / "sensitivities.json"
     design, response = matching.read_die_response(path)
-    if design.shape != matching.die_design().shape or not np.allclose(design, matching.die_design(), rtol=1e-12,
-                                                                      atol=0):
+    expected = np.vstack([matching.die_design(), matching.die_checks()])
+    if design.shape != expected.shape or not np.allclose(design, expected, rtol=1e-12, atol=0):
         raise population.PopulationError(f"{path}: the die response was simulated on another design of "
                                          f"{len(design)} points; run imsep population again")
     return surfaces_of(design, response)
 
 
+def surface_form():
+    """What a separation's die response was fitted on, for a report to tell old separations from new."""
+    return {"points": len(matching.die_design()), "checks": matching.DIE_CHECKS,
+            "terms": len(separation.ResponseSurface.POWERS)}
+
+
 def surfaces_of(design, response):
-    """load_surfaces() from a die design and its simulated response by type."""
-    return {polarity: (separation.ResponseSurface(design, response[polarity]),
+    """load_surfaces() from the points of measure_die_response and their simulated response by type."""
+    fit = len(matching.die_design())
+    return {polarity: (separation.ResponseSurface(design[:fit], response[polarity][:fit], design[fit:],
+                                                  response[polarity][fit:]),
                        {(f"{polarity} {structure}", name): column
                         for column, (structure, name) in enumerate(matching.DIE_OBSERVABLES)})
             for polarity in matching.POLARITIES}
@@ -229,6 +237,7 @@ def write_separation(folder, found, figures, planted, stamp):
         rows.append(row)
     (Path(folder) / "separation.json").write_text(json.dumps({
         "run": stamp,
+        "surface": surface_form(),
         "figures": {name: {"item": item, "value": value} for name, (item, value) in figures.items()},
         "rows": rows,
     }, indent=1) + "\n")
