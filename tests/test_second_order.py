@@ -246,9 +246,9 @@ CHECKS = matching.die_checks()
     (np.zeros((81, 3)), np.zeros((81, 1)), CHECKS, np.zeros((24, 1)), "must be"),
     (np.ones((81, 4)), np.zeros((80, 1)), CHECKS, np.zeros((24, 1)), "must be"),
     (np.full((81, 4), math.nan), np.zeros((81, 1)), CHECKS, np.zeros((24, 1)), "not finite"),
-    (matching.die_design(), np.zeros((161, 1)), CHECKS, np.full((24, 1), math.nan), "not finite"),
-    (matching.die_design(), np.zeros((161, 1)), CHECKS[:1], np.zeros((1, 1)), "check points must be"),
-    (matching.die_design(), np.zeros((161, 1)), CHECKS, np.zeros((24, 2)), "check values must be"),
+    (matching.die_design(), np.zeros((113, 1)), CHECKS, np.full((24, 1), math.nan), "not finite"),
+    (matching.die_design(), np.zeros((113, 1)), CHECKS[:1], np.zeros((1, 1)), "check points must be"),
+    (matching.die_design(), np.zeros((113, 1)), CHECKS, np.zeros((24, 2)), "check values must be"),
     (np.vstack([np.eye(4), -np.eye(4)]), np.zeros((8, 1)), CHECKS, np.zeros((24, 1)), "do not determine"),
     (matching.die_design()[:81], np.zeros((81, 1)), CHECKS, np.zeros((24, 1)), "do not determine a quartic"),
 ])

@@ -1002,9 +1002,11 @@ def measure_hessians(flavour, settings, jobs=None):
 # die-level response
 
 # Every transistor of a copy takes the same delta, on a three-level design over the range a die delta is
-# expected in (3.5 times the largest planted leg), and on a second one over half that range. A quartic
-# fitted over both stands for the die averages, because local Hessians at one within-die sigma extrapolate
-# badly to an EOT delta of 35%.
+# expected in (3.5 times the largest planted leg), and at half that range on every axis and in every plane
+# of two parameters. A quartic fitted over both stands for the die averages, because local Hessians at one
+# within-die sigma extrapolate badly to an EOT delta of 35%. The half-range points tell the pure cubes and
+# fourth powers and x_a^3 x_b from the lower terms, and the rest of a half-range grid moved no figure of
+# R or SL by more than 0.12 points.
 DIE_RANGE = {"PHIG": 0.0525, "U0": 0.105, "XL": 3.5e-9, "EOT": 0.35}
 DIE_STRUCTURES = ("reference", "cascode", "hysteresis")
 
@@ -1016,10 +1018,10 @@ DIE_CHECKS = 24
 
 
 def die_design():
-    """(161, 4) SI deltas of PHIG, U0, XL and EOT: every corner, edge and face of the range and its centre,
-    then the same at half the range without the centre."""
+    """(113, 4) SI deltas of PHIG, U0, XL and EOT: every corner, edge and face of the range and its centre,
+    then the points of the same grid at half the range that move one or two parameters."""
     levels = list(itertools.product((-1.0, 0.0, 1.0), repeat=len(PARAMETERS)))
-    levels += [tuple(0.5 * level for level in point) for point in levels if any(point)]
+    levels += [tuple(0.5 * level for level in point) for point in levels if 1 <= np.count_nonzero(point) <= 2]
     return np.array(levels) * np.array([DIE_RANGE[parameter] for parameter in PARAMETERS])
 
 

@@ -691,8 +691,8 @@ class ResponseSurface:
 
     A quadratic left the solved nfet XL deltas of the R population without within-die deltas 445 solve-noise
     sds off, shrunk towards zero, and the nfet XL slow leg low on every seed. A cubic left SL a misfit that,
-    counted as noise, took its nfet XL slow leg down by half. On two three-level grids x_a x_b^3 can not be
-    told from x_a^3 x_b, so the first of each such pair is kept.
+    counted as noise, took its nfet XL slow leg down by half. On the die design x_a x_b^3 can not be told
+    from x_a^3 x_b, so only the second of each such pair is kept.
     """
 
     POWERS = np.array([powers for degree in range(5) for powers in itertools.product(range(degree + 1), repeat=4)
