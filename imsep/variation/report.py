@@ -127,11 +127,9 @@ def write(path, summaries, seeds=()):
               "every copy of the first twenty dies that solved whole once more, in a die of its own: the noise "
               "is the rms of the difference over the square root of 2. Copies that are alike in one deck share "
               "their Newton path, so the spread of the population without within-die deltas can not show it. "
-              "The floor of each cascode and hysteresis observable in the within-die fit (`matching.RESOLUTION`) "
-              "is 1.5 times the largest noise of R, L and SL. The reference devices and the linear pair have "
-              "every node held by a source. Their floors keep the values that six printed digits gave, because "
-              "the die solves of R stop on their step count with lower ones. The noise against the floor, the "
-              "larger of the two types:",
+              "The floor of each observable in the within-die fit (`matching.RESOLUTION`) is 1.5 times the "
+              "largest noise of R, L and SL at the fixed seed and of R and L at four other seeds. The noise "
+              "against the floor, the larger of the two types:",
               "", "| Structure | Observable | Floor | " + " | ".join(s["flavour"] for s in summaries) + " |",
               "|---|---|---|" + "---|" * len(summaries)]
     for structure, names in OBSERVABLES.items():
@@ -275,9 +273,11 @@ def _separation_lines(summaries):
     lines = ["", "## Separation", "",
              "Both populations of each flavour are separated by `imsep separation`, which reads only the "
              "observables. Within-die variances come from the Wishart fit of the pooled covariances with the "
-             "second-order terms of each structure's Hessian, die deltas from a weighted Gauss-Newton solve on "
-             "a quadratic response surface of the die averages simulated over the range of the die deltas, and the "
-             "legs from the split normal convolved with the solve noise.", "",
+             "second-order terms of each structure's Hessian. Each die's deltas are solved by least squares on "
+             "a quartic response surface of the die averages, simulated over the range of the die deltas, "
+             "weighted by that die's own covariance of its averages with the surface's misfit added. The legs "
+             "come from the split normal convolved with each die's own solve noise, and the solve noise below "
+             "is the rms over the dies.", "",
              "| Flavour | Command | Commit | Date | d2d_recovery | wid_recovery | zero_wid |", "|---|---|---|---|---|---|---|"]
     for summary in separated:
         run, figures = summary["separation"]["run"], summary["separation"]["figures"]
