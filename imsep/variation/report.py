@@ -70,7 +70,7 @@ def write(path, summaries, seeds=()):
 
     lines += ["## Operating points", "",
               "Leakage at Vgs = 0 must be at most Iin/10 and every saturated device's abs(Vds) at least 4 kT/q "
-              "(102.7 mV at 25 C). The linear-region devices sit at 50 mV by definition.", "",
+              "(102.8 mV at 25 C). The linear-region devices sit at 50 mV by definition.", "",
               "The same checks run on a die whose every transistor is three sigmas fast in PHIG (die-to-die "
               "and within-die together). A die moves every transistor alike, so it never applies the mismatch "
               "that sets a cascode's lower device, and each saturated device is also judged at its nominal "
