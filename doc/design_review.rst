@@ -1635,3 +1635,143 @@ rather than reusing the last value, and seed 20261221 within its floors. It did 
 diode or hysteresis deck in a real run, or the Hessian, sensitivity and die-response values after
 the split.
 
+
+Stage 2 on SL, and the nfet XL slow leg (issue 28)
+--------------------------------------------------
+
+SL now has benches that hold 4 kT/q at three sds of every device's own Vds, and the separation solves
+each die on a quartic response surface with its own weight and noise. The four findings of the fourth
+turn that this answers:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E25
+     - The nfet XL slow leg came out low on every seed and flavour tried (0.447, 0.419, 0.478 and
+       0.436 nm in R and L against 0.5 nm planted).
+     - high
+     - The cause is the quadratic response surface's misfit. On the R population without within-die
+       deltas of 95ba150 the solved nfet XL deltas lay 445 noise sds from the drawn ones and were
+       shrunk towards zero (correlation -0.31), and a cubic in the drawn deltas explained 98.5 to
+       99.9% of the misfit. The surface is now a quartic on 113 points, and its misfit, measured at
+       24 die-like check points, is counted as noise in each die's weight. The drawn deltas were read
+       by the diagnostic only.
+     - ``_solved_deltas_without_within_die_deltas_follow_the_drawn_ones`` in the separation bench
+       test (gap at most 0.5% of a leg, 7% with the quadratic), the quartic's own tests, and the
+       seed study in ``reports/separation.md``
+   * - E26
+     - SL left 4 kT/q on the fast die and missed its recovery bounds.
+     - high
+     - Iin is 700 nA in SL, with 100 kOhm under its latch and 45 kOhm loads, chosen as the least
+       change tried that holds the nominal, fast-die and worst-case checks and keeps both folds at
+       every die-response point (``doc/matching.rst``). SL's sigmas are written once it meets all
+       three bounds.
+     - the operating checks of ``imsep population``, ``test_worst_case_operating_points_are_the_listed_misses``
+       and ``imsep separation --flavour SL`` in the release
+   * - E30
+     - The fast die did not bound a cascode's lower device (R die 74 pfet N4 at 91.9 mV, L die 47
+       nfet N4 at 81.8 mV).
+     - high
+     - Each saturated device is also judged at its nominal abs(Vds) less three sds of its own Vds,
+       from its sensitivities to every transistor of its copy and to the die delta, with the leg on
+       the side that lowers it. The hysteresis fold Vds is read at the fold's vertex, so it is smooth
+       in the deltas. R and SL hold every device. L misses at both cascode N4 devices at 50 nA and
+       keeps its bias, and the miss is listed.
+     - ``test_worst_check_holds_just_inside_its_limit_and_fails_just_past_it``,
+       ``test_a_die_at_the_linear_worst_point_gives_the_predicted_vds`` (113.4 mV simulated against
+       112.9 mV predicted for R's nfet cascode N4), ``test_worst_case_operating_points_are_the_listed_misses``
+   * - E32
+     - Each die's own noise with a shared weight had been measured worse.
+     - medium
+     - Each die has its own weight, the inverse of its own covariance of the averages with its
+       gradients moved by its own delta and the surface's misfit added, its noise (J'WJ)^-1 from that
+       weight and its own slopes, and the legs are fitted with each die's noise. The prediction of K
+       adds the misfit. On the synthetic quadratic population over ten seeds the legs' RMS error went
+       from 0.64 to 7.91 predicted sds (95ba150) to 0.52 to 1.44, so it was adopted. The die solve is
+       ``scipy.optimize.least_squares`` with its own tolerances and a settled check.
+     - ``test_each_die_is_weighted_by_its_own_covariance``, ``test_legs_with_each_die_its_own_noise``,
+       the per-die noise check in ``test_separation_of_a_quadratic_population...``,
+       ``test_settled_check_holds_a_die_to_a_thousandth_of_its_noise``, ``tests/score_quadratic.py``
+
+The change at 802e293 (a cubic surface on 89 points with its fit residuals as misfit, and each die's
+weight taken afresh at every pass) was given to a fresh reviewer with the architecture, who ran the
+separation on copies of the R and L populations of five seeds with two cores. Its seven findings and
+what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - Finding
+     - Fault shown
+     - Severity
+     - Fix, or where it stands
+     - Covered by
+   * - G1
+     - The R nfet U0 fast leg came out low on five seeds (-4.3, -7.0, -2.1, -11.4 and -11.6%, mean
+       -7.29% against a predicted 5.07% over the square root of 5). With and without within-die
+       deltas, the die averages less the modelled shift trend with the die delta (slope error
+       -0.058 +- 0.021 in R nfet U0, -0.036 +- 0.013 in L nfet U0, +0.047 +- 0.018 in R pfet XL),
+       because 1/2 sum H_aa s_a is held at its value at zero while the curvature moves over the die
+       range.
+     - high
+     - Not fixed. Moving the shift with each die's delta needs the Hessian's diagonal at die points
+       away from zero, about 640 more copies a flavour, which stage 2 R's budget row does not hold.
+       Listed as ``miss:review:mean_shift_slope``.
+     - the seed study's mean errors in ``reports/separation.md``
+   * - G2
+     - The seed study took a separation made at 6c31d43 on the old surface and averaged it with
+       new ones (nfet XL slow leg -9.27% against -0.46% from the new code on the same seed).
+     - medium
+     - ``separation.json`` records the points, checks and terms of its surface, and the report
+       refuses a seed, or the fixed seed's row, separated on another.
+     - ``test_seed_study_without_a_seeds_separation_or_with_another_seeds_fails``,
+       ``test_seed_study_gives_each_seed_and_each_legs_mean_over_the_seeds``
+   * - G3
+     - The bench's drawn-delta diagnostic passed with the quadratic surface put back, because its
+       bound was in noise sds, which include the misfit.
+     - medium
+     - The gap is held to 0.5% of each variable's rms leg (0.3% with the quartic, 1% with a
+       cubic, 7% with the quadratic on the fixed seed's R population).
+     - ``_solved_deltas_without_within_die_deltas_follow_the_drawn_ones``
+   * - G4
+     - The misfit was set by the design's edge points, 0.34 to 1.74 times the surface's error at the
+       dies, and that error is mostly a common offset rather than noise.
+     - medium
+     - The misfit is measured at 24 die-like check points, off the design. With the quartic the
+       error at the dies of the populations without within-die deltas of 1074075 is 0.8 to 2.5 times
+       it (R, L and SL), and a cubic's misfit at the same checks is 3 to 14 times larger (median 8).
+       The offset form is not modelled.
+     - the quartic's misfit test, and the floor-scaling test, which moves no figure
+   * - G5
+     - Four reverted parts passed every test: legs with one shared noise, the misfit not passed to
+       the prediction, the settled check's gradient off by 10, and the alternation without its warm
+       start.
+     - low
+     - Tests for the first three. The warm start only saves evaluations, because a cold start
+       reaches the same minimum, so it has none.
+     - the per-die noise check in ``test_separation_of_a_quadratic_population...``, the misfit
+       check in ``test_the_summary_that_a_run_writes_makes_a_report``,
+       ``test_settled_check_holds_a_die_to_a_thousandth_of_its_noise``
+   * - G6
+     - R at seed 777 had reference deck noise of 2.03e-9 and 2.08e-9 V against floors of 2e-9 V.
+     - low
+     - Every floor is 1.5 times the largest deck noise of the fixed seed's three flavours and of R
+       and L at four other seeds.
+     - the deck-noise warning of ``imsep population`` and the report's table
+   * - G7
+     - On the synthetic quadratic population the EOT slow legs average +0.49 (nfet) and +0.74 (pfet)
+       predicted sds over 30 seeds, 3 to 4 standard errors. The cause was not found.
+     - low
+     - Listed as ``miss:review:synthetic_eot_slow_leg``.
+     - ``tests/score_quadratic.py``
+
+The reviewer found the settled check's largest gradient 1.9e-4 against 1e-3, ``least_squares`` never
+past 11 evaluations, every seed within all three bounds, and the seed study's mean equal to its own
+calculation. It did not check SL, any ngspice run, CI, the budget or the documents.

@@ -53,27 +53,35 @@ Die deltas and legs
 Local Hessians extrapolate badly over the die range, so the die averages come from a response
 surface. Every transistor of a copy takes the same delta on a three-level design of the four
 parameters (81 points, PHIG 52.5 mV, U0 10.5%, XL 3.5 nm, EOT 35%, 3.5 times the largest planted
-leg), and each parameter is also moved alone to half its range either way (8 more points). A cubic in
-the four deltas (35 terms) is fitted to each die-level observable by least squares, and the rms of
-what it leaves, over the 54 degrees of freedom, is the surface's misfit. The half-range points are
-there because on three levels a pure cube can not be told from the slope. The within-die mean shift,
-1/2 sum H_aa sigma_a^2, is added to every die average.
+leg), and at half that range on every axis and in every plane of two parameters (32 more points). A
+quartic in the four deltas is fitted to each die-level observable by least squares. On these points
+x_a x_b^3 can not be told from x_a^3 x_b, so one of each such pair is left out and the quartic has 64
+terms. The surface's misfit is the rms of what it leaves at 24 more points, drawn normal with the
+largest planted leg as sd (``matching.die_checks``), because the design's points take only two sizes
+of delta and many higher terms pass for the quartic's own there. The within-die mean shift, 1/2 sum
+H_aa sigma_a^2, is added to every die average.
 
 Each die is weighted by the inverse of its own covariance of the averages: the within-die model
-above with the die's gradients moved by its own delta, over K, plus the misfit squared, which the
-copies do not average down because it is a function of the die delta. Each die's eight deltas are
-solved by ``scipy.optimize.least_squares`` on its own, from the first-order solution, in deltas
-scaled to its solve noise, and it stops on scipy's own tolerances. A die that meets them in no more
-than 400 evaluations must then pass a settled check, in which the weighted misfit, differenced along
-each delta by the model itself, may fall by at most a thousandth of a noise sd. A die that fails either
-stops the separation by name. A die's solve noise is (J'WJ)^-1 with its own weight W and its own slopes
-J at its solution. The within-die fit and the die solves alternate until no die delta moves by a
-thousandth of its own noise (about 17 passes on R). The legs are then fitted by maximum likelihood as a
-split normal convolved with each die's own solve noise. The predicted spread of each leg, and so the
-choice of K, takes the noise of a die at zero with the misfit added.
+above with the die's gradients moved by its delta from the first pass, over K, plus the misfit squared,
+which the copies do not average down because it is a function of the die delta. Each die's eight
+deltas are solved by ``scipy.optimize.least_squares`` on its own, from the first-order solution, in
+deltas scaled to its solve noise, and it stops on scipy's own tolerances. A die that meets them in no
+more than 400 evaluations must then pass a settled check, in which the weighted misfit, differenced
+along each delta by the model itself, may fall by at most a thousandth of a noise sd. A die that fails
+either stops the separation by name. A die's solve noise is (J'WJ)^-1 with its own weight W and its
+own slopes J at its solution. The within-die fit and the die solves alternate until no die delta moves
+by a thousandth of its own noise. The legs are then fitted by maximum likelihood as a split normal
+convolved with each die's own solve noise. The predicted spread of each leg, and so the choice of K,
+takes the noise of a die at zero with the misfit added.
 
-Why a cubic and each die's own noise
-------------------------------------
+The weight is taken where a die's first solve put it, and not afresh at every pass, because on L the
+alternation then settled by only 15% a pass (die 60, nfet PHIG) and did not settle in 30 passes. The
+within-die fit stops on a Newton decrement of 1e-9, or below 1e-6 where a full step does not raise the
+likelihood: the SL population stopped at decrements of 2e-7 to 6e-9, steps of about a thousandth of
+an sd, along which its log-likelihood of 75373 moved by 6e-7 either way.
+
+Why a quartic and each die's own noise
+--------------------------------------
 
 On every seed tried the nfet XL slow leg of R and L came out low, 3 to 5 predicted sds, with the
 quadratic surface and one noise for every die (``doc/design_review.rst``, E25). A diagnostic that read
@@ -82,21 +90,29 @@ without within-die deltas of 95ba150. There the die averages are the response it
 nfet XL deltas lay 445 noise sds from the drawn ones, correlated -0.31 with them (shrunk towards
 zero), and every other delta 41 to 93 sds off. A full cubic in the drawn deltas explained 98.5 to
 99.9% of the quadratic surface's misfit on every die-level observable, mostly EOT cubed, XL squared
-times EOT and PHIG cubed. With the cubic surface the same deltas lie 0.4 to 0.9 of their noise from
-the drawn ones, and the unit tests hold this below 2 on CI's own R population.
+times EOT and PHIG cubed. In that population the rms gap between solved and drawn deltas was up to 7%
+of a variable's rms leg with the quadratic, 1% with a cubic and 0.3% with the quartic, and the unit
+tests hold it below 0.5% on CI's own R population.
 
-Taken alone, the cubic surface still left the solve noise at the floors in that population, so the
-floors' ratios set its legs (``miss:review:floor_weights`` listed SL moving from 41% to 59% with them).
-Counting the misfit as noise fixes that, and the unit tests hold every figure of R to within a point
-with any structure's floors halved or doubled. Each die's own weight and noise were adopted because
-they made the synthetic quadratic population no worse: over ten seeds (``tests/score_quadratic.py``)
-its legs' RMS error was 0.64 to 7.91 predicted sds before the change (95ba150, worst the EOT legs,
-whose noise moves with the die's EOT) and 0.52 to 1.36 after it (6faf020).
+Counting the misfit as noise gives the population without within-die deltas a weight that the floors
+no longer set (``miss:review:floor_weights`` listed SL moving from 41% to 59% with them), and the unit
+tests hold every figure of R to within a point with any structure's floors halved or doubled. It also
+needs a small misfit. A cubic's misfit, counted as noise, took the SL nfet XL slow leg to -49.6% and
+left no K that held its predicted spread. At the checks of 1074075 a cubic's misfit is 3 to 14 times
+the quartic's (median 8), and with the quartic SL needs K = 4. At the dies of the populations without
+within-die deltas the quartic's error is 0.8 to 2.5 times its misfit at the checks.
+
+Each die's own weight and noise were adopted because they made the synthetic quadratic population no
+worse: over ten seeds (``tests/score_quadratic.py``) its legs' RMS error was 0.64 to 7.91 predicted sds
+before the change (95ba150, worst the EOT legs, whose noise moves with the die's EOT), 0.52 to 1.36
+with the weight taken afresh at every pass (6faf020) and 0.52 to 1.44 with it taken at the first pass.
 
 Whether the within-die mean shift is right was open (``miss:review:width_bias``). On CI's R population
-the die averages less the cubic surface at the drawn die deltas average to the modelled shift within
-0.16 of a standard error on every die-level observable, while leaving the shift out puts the hysteresis
-width 1.8 standard errors off. The unit tests hold both.
+the die averages less the surface at the drawn die deltas average to the modelled shift within 0.16 of
+a standard error on every die-level observable, while leaving the shift out puts the hysteresis width
+1.8 standard errors off. The unit tests hold both. The shift is held at its value at zero, while the
+curvature it comes from moves over the die range, and over five seeds this left the R nfet U0 legs low
+(``miss:review:mean_shift_slope``).
 
 The static deck puts 1e13 Ohm from every node to ground, which the architecture's simulation layer
 rules out for the cells because it would swamp their leakage. Here it moves the leakage check by 0.7%
@@ -120,14 +136,14 @@ Figure               Meaning
 
 Each worst fails on NaN. ``make release`` writes the flavours whose figures meet their bounds into
 ``models/sigmas.toml`` with the command, commit and base seed of the run, and takes a flavour that
-misses out of the file. At 6c31d43, on the populations of 2c3117d, R gave 7.82%, 5.38% and 4.49%
-and L 7.71%, 5.59% and 5.30%, both set by the nfet XL slow leg and nfet XL and EOT within. SL gave
-46.77% (the pfet U0 slow leg of the population without within-die deltas), 3.26% and 6.19%, so it
-is left out and stands in ``signoff/pending``. ``reports/separation.md`` has every recovered value.
+misses out of the file. ``imsep separation --flavour R --flavour L --flavour SL`` at 1074075, on the
+populations of the same commit, gave R 6.88%, 5.19% and 4.27%, L 6.54%, 5.85% and 5.41%, and SL
+12.83%, 12.46% and 2.08%, so all three are written. ``reports/separation.md`` has every recovered value.
 
 A population can be drawn from another base seed to score the method on draws it was never run on.
-On base seed 20261221, ``imsep population --flavour R --seed 20261221`` at 184ddd1 reran dies 24 and
-38, and the separation at 6c31d43 gave 9.27%, 2.42% and 1.80%.
+``reports/separation.md`` has a seed study of R and L at four other seeds beside the fixed one, each
+population and separation at 1074075. It is a score read at each review, and CI runs the fixed seed
+alone.
 
 The planted fault ``tests/faults/die_delta_per_transistor.patch`` gives each transistor the die delta
 of another die. In signoff's faults check of the clean-clone CI run of c0ef2e6, the population without

@@ -2,7 +2,7 @@
 
 imsep extracts process variation from the ASAP7 kit's model files and writes statistical Liberty that OpenSTA can time. It follows "Extraction of Device Variation Using Circuit Variation Analysis" (Mattausch): corner models are turned into shifts of four BSIM-CMG parameters, die-to-die and within-die variation are separated with matching circuits, and the cells are to get NLDM tables with LVF sigma tables. Every number comes from our own ngspice runs of the kit's models and cell netlists.
 
-The design is described in `doc/` and the current results in `reports/`. Stage 1 (corner extraction), stage 2 (matching circuits, virtual populations and the separation into within-die sigmas and die-to-die legs, committed in `models/sigmas.toml` for R and L), and the NLDM tables of the INVBUF and AO groups are built. LVF, the rings and timed paths are not yet, so the libraries carry no sigma tables, and `signoff/pending` lists what is open.
+The design is described in `doc/` and the current results in `reports/`. Stage 1 (corner extraction), stage 2 (matching circuits, virtual populations and the separation into within-die sigmas and die-to-die legs, committed in `models/sigmas.toml` for R, L and SL), and the NLDM tables of the INVBUF and AO groups are built. LVF, the rings and timed paths are not yet, so the libraries carry no sigma tables, and `signoff/pending` lists what is open.
 
 ## Commands
 
@@ -21,9 +21,9 @@ Results are cached in `build/cache/` under a hash of the deck and of every file 
 
 `imsep corners --flavour R --out build/models` fits the FF and SS deltas of PHIG, U0, XL and EOT for the R cards and writes the corner cards, and `imsep replay --models models` runs all 17 rows of the sign design from written cards and prints their errors against the kit's FF and SS cards. `imsep directions` measures the fast direction of each parameter, which `config/params.toml` keeps. A temperature given with `--temperature` outside -40 to 125 C is simulated and reported as extrapolated.
 
-`imsep population --flavour R` runs stage 2 for one flavour at TT and 25 C. It checks each matching circuit's operating point (on the nominal die, and on a die three sigmas fast in PHIG), measures every observable's sensitivity to every transistor's PHIG, U0, XL and EOT, checks that `copies` in `config/population.toml` is at least the K that the predicted spreads need, and simulates two populations of 100 dies (with and without within-die deltas) into `build/stats/R/`. It also simulates the Hessian of every observable over each structure's transistors and the die-level observables over the range of the die deltas, which the separation needs. A die deck that fails its operating point is run again with each copy's structures of one type in decks of their own, a cascode that still fails is solved by continuation in its copy's deltas, and the summary counts these reruns. A die is never dropped or drawn again.
+`imsep population --flavour R` runs stage 2 for one flavour at TT and 25 C. It checks each matching circuit's operating point (on the nominal die, on a die three sigmas fast in PHIG, and for each saturated device at three sds of its own Vds from its sensitivities to every transistor of its copy and to the die deltas), measures every observable's sensitivity to every transistor's PHIG, U0, XL and EOT, checks that `copies` in `config/population.toml` is at least the K that the predicted spreads need, and simulates two populations of 100 dies (with and without within-die deltas) into `build/stats/R/`. It also simulates the Hessian of every observable over each structure's transistors and the die-level observables over the range of the die deltas, which the separation needs. A die deck that fails its operating point is run again with each copy's structures of one type in decks of their own, a cascode that still fails is solved by continuation in its copy's deltas, and the summary counts these reruns. A die is never dropped or drawn again.
 
-The draws come from the fixed base seed 20240607, which CI and the release use. `imsep population --flavour R --seed N` draws from base seed N into `build/stats/seed-N/R/`, so the method can be scored on seeds it was never run on, and `imsep separation --flavour R --seed N` separates those populations. The base seed is in every summary and stamp, and `--write` and `--report` refuse any seed but the fixed one.
+The draws come from the fixed base seed 20240607, which CI and the release use. `imsep population --flavour R --seed N` draws from base seed N into `build/stats/seed-N/R/`, so the method can be scored on seeds it was never run on, and `imsep separation --flavour R --seed N` separates those populations. The base seed is in every summary and stamp, and `--write` and `--report` refuse any seed but the fixed one. The report's seed study section lists every separated seed folder in `build/stats/` beside the fixed seed, and fails on a seed folder that has not been separated.
 
 `imsep separation --flavour R` separates both populations of a flavour and prints the three figures of the spec rows (`d2d_error_pct`, `wid_error_pct`, `zero_wid_pct`, read by signoff as `separation.d2d_error_pct` and so on) and `stale_sigmas`, the count of sigmas that differ from `models/sigmas.toml` by more than one unit of their fourth digit (all of them when the file is missing). With `--write` it writes the flavours whose figures meet their bounds into `models/sigmas.toml`, and `--report reports/separation.md` writes the report from every flavour in `build/stats/`. `doc/matching.rst` describes the circuits and `doc/separation.rst` the separation.
 
