@@ -153,17 +153,26 @@ def test_separation_of_a_quadratic_population_recovers_its_sigmas_where_the_firs
     drawn = population.draw(planted, "R", roles, signs=SIGNS, study="second order")
     observables = quadratic_observables(structures, drawn.die, drawn.within, roles)
 
-    noises = []
-    fit_legs = separation.fit_legs
+    noises, weighted_at = [], []
+    fit_legs, die_covariances = separation.fit_legs, separation.die_covariances
 
     def each_noise(values, noise_sd, fast_sign):
         noises.append(noise_sd)
         return fit_legs(values, noise_sd, fast_sign)
 
+    def each_weight(structures, die_observables, variances, copies, deltas, misfit=None):
+        weighted_at.append(np.array(deltas))
+        return die_covariances(structures, die_observables, variances, copies, deltas, misfit)
+
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(separation, "fit_legs", each_noise)
+        patch.setattr(separation, "die_covariances", each_weight)
         result = separation.separate(observables, structures, DIE_LEVEL, SIGNS,
                                      surfaces=surfaces_of(structures, DIE_LEVEL))
+    # each die's weight is taken at zero, then held where its first solve put it
+    assert len(weighted_at) >= 3 and not np.any(weighted_at[0]) and np.any(weighted_at[1])
+    assert all(np.array_equal(found, weighted_at[1]) for found in weighted_at[2:])
+    assert not np.allclose(weighted_at[1], result.deltas, rtol=1e-6, atol=0)
     # each die's own solve noise reaches the leg fit
     np.testing.assert_array_equal(np.column_stack(noises),
                                   np.sqrt(np.diagonal(result.noise, axis1=1, axis2=2)))

@@ -176,6 +176,8 @@ def test_within_fit_stops_on_a_step_that_rounding_hides_only_below_its_decrement
         seen.append(value)
         return value if len(seen) == 1 else seen[0] - 1.0
 
+    # steps of about a thousandth of a variance's sd
+    assert separation.ROUNDED_DECREMENT == 1e-6
     monkeypatch.setattr(separation, "_log_likelihood", falling)
     monkeypatch.setattr(separation, "ROUNDED_DECREMENT", 1e9)
     fit = separation.fit_within(covariances, structures, 500)

@@ -37,6 +37,9 @@ def test_report_gives_the_figures_of_a_committed_summary(stats, tmp_path):
     assert "| R | the population | 24 (static) | 36 |" in text
     assert "| cascode | lnratio.sub | 3e-05 | 1.5e-05 |" in text
     assert "| nfet XL | 0.500 nm | 0.510 nm | 0.000 nm | 0.500 nm | 0.485 nm |" in text
+    # 0.485 nm against 0.5 nm planted with a predicted sd of 0.0025 nm
+    assert "- R: past four sds, nfet XL fast leg (-6.0 sd). Past the range, zero_within: die 97 pfet PHIG at " \
+           "1.073 of the range." in text
     assert "| R | three sds of its own Vds | 2 | 0 | 6.2% | R pfet cascode.sub N4 Vds |" in text
     assert "In R, the largest three-sd drop is 86.1 mV (R nfet cascode.sub N4 Vds)." in text
 
@@ -112,6 +115,37 @@ def test_a_garbled_seed_or_worker_count_is_refused(capsys, option, value, messag
         cli.main(["population", "--flavour", "R", option, value])
     error = capsys.readouterr().err
     assert option in error and message in error
+
+
+@pytest.mark.parametrize("value, listed", [(0.5e-9 + 4.01 * 2.5e-11, True), (0.5e-9 + 3.99 * 2.5e-11, False),
+                                           (0.5e-9 - 4.01 * 2.5e-11, True), (math.nan, True)])
+def test_far_items_take_more_than_four_predicted_sds_either_way(stats, value, listed):
+    summary = report.summaries(stats)[0]
+    summary["separation"]["rows"][2]["population"]["slow"] = value
+    found = report.far_items(summary)
+    assert ("nfet XL slow leg" in dict(found)) == listed
+    # a NaN first, then the largest: the fast leg sits 6.0 sds off
+    if math.isnan(value):
+        assert found[0][0] == "nfet XL slow leg" and found[1] == ("nfet XL fast leg", pytest.approx(-6.0))
+    else:
+        assert found[0] == ("nfet XL fast leg", pytest.approx(-6.0))
+
+
+def test_far_items_without_a_prediction_fail(stats):
+    summary = report.summaries(stats)[0]
+    del summary["predicted"]["pfet U0 within"]
+    with pytest.raises(KeyError, match="pfet U0 within"):
+        report.far_items(summary)
+
+
+def test_a_solved_delta_just_past_the_die_range_is_named():
+    from imsep.variation import separation
+
+    deltas = np.zeros((3, 8))
+    deltas[1, 6] = -1.001 * matching.DIE_RANGE["XL"]
+    deltas[2, 3] = 0.999 * matching.DIE_RANGE["EOT"]
+    result = separation.Separation(None, deltas, None, None)
+    assert study.beyond_range({"population": result}) == ["population: die 1 pfet XL at 1.001 of the range"]
 
 
 # the seed study

@@ -287,6 +287,13 @@ def _separation_lines(summaries):
     if left_out:
         lines += ["", f"{', '.join(left_out)} misses a bound, so its sigmas are left out of models/sigmas.toml and of "
                   f"this report, and it stands in signoff/pending with its figures."]
+    lines += ["", "A recovered item more than four of its predicted sds from the planted value shows a model that "
+              "does not hold for that flavour's benches, even where the item is within its bound, and a solved die "
+              "delta past the die response's range is extrapolated by the surface:", ""]
+    for summary in separated:
+        far = ", ".join(f"{name} ({score:+.1f} sd)" for name, score in far_items(summary)) or "none"
+        beyond = "; ".join(summary["separation"]["beyond_range"]) or "none"
+        lines.append(f"- {summary['flavour']}: past four sds, {far}. Past the range, {beyond}.")
     lines += ["", "The bounds are 20%, 20% and 10%. zero_wid is the within-die sigma where none was planted (every "
               "parameter of the population without within-die deltas, and EOT in the population) over the smaller "
               "planted die-to-die leg."]
@@ -301,6 +308,21 @@ def _separation_lines(summaries):
                          f"{_sigma(main['fast'], name)} | {_sigma(row['planted_slow'], name)} | "
                          f"{_sigma(main['slow'], name)} | {_sigma(main['solve_noise'], name)} |")
     return lines
+
+
+def far_items(summary, limit=4.0):
+    """[(item, error in predicted sds)] of the population's legs and within-die sigmas planted above zero
+    that lie past limit predicted sds, a NaN and then the largest first."""
+    found = []
+    for row in summary["separation"]["rows"]:
+        for item, key, planted in ((f"{row['variable']} within", "within", row["planted_within"]),
+                                   (f"{row['variable']} fast leg", "fast", row["planted_fast"]),
+                                   (f"{row['variable']} slow leg", "slow", row["planted_slow"])):
+            if planted > 0:
+                score = (row["population"][key] - planted) / summary["predicted"][item]["sd"]
+                if not abs(score) <= limit:
+                    found.append((item, score))
+    return sorted(found, key=lambda pair: (not math.isnan(pair[1]), -abs(pair[1]) if not math.isnan(pair[1]) else 0))
 
 
 def summaries(stats):

@@ -240,7 +240,20 @@ def write_separation(folder, found, figures, planted, stamp):
         "surface": surface_form(),
         "figures": {name: {"item": item, "value": value} for name, (item, value) in figures.items()},
         "rows": rows,
+        "beyond_range": beyond_range(found),
     }, indent=1) + "\n")
+
+
+def beyond_range(found):
+    """Each solved die delta past matching.DIE_RANGE, where the surface extrapolates, as a sentence."""
+    limits = np.tile([matching.DIE_RANGE[parameter] for parameter in population.PARAMETERS],
+                     len(population.POLARITIES))
+    lines = []
+    for name, result in found.items():
+        shares = np.abs(result.deltas) / limits
+        for die, index in zip(*np.nonzero(shares > 1)):
+            lines.append(f"{name}: die {die} {population.label(index)} at {shares[die, index]:.3f} of the range")
+    return lines
 
 
 def above_floor(noise):
