@@ -34,9 +34,10 @@ HYSTERESIS = {"common": 0.45, "load": 200e3, "tail": 150e3, "latch": 600e3, "ser
 
 # With the resistors of R and L the SLVT latch devices sit at 125 mV at the folds, and at 63.5 mV three
 # sds of their own Vds lower. Latch and loads come down together, which raises the latch current at a
-# similar loop gain. This is the largest pair tried that holds that check and keeps both pfet folds on
-# every point of the die-response design (100k with 40k lost one at the pfet's slow corner).
-HYSTERESIS_FLAVOUR = {"SL": {"load": 45e3, "latch": 100e3}}
+# similar loop gain. The tail comes down too, so the input pair still has current to spare at a fold
+# when a latch mismatch moves the S curve: with the 150k tail the pair ran out and W had a kurtosis
+# of 18.5 (doc/matching.rst).
+HYSTERESIS_FLAVOUR = {"SL": {"load": 45e3, "latch": 70e3, "tail": 75e3}}
 
 SWEEP_SPAN = 0.2
 SWEEP_STEP = 0.002
