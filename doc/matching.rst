@@ -34,8 +34,8 @@ Structures
      - Vin/2 and ln(Iout/Iin) at each current
    * - Differential stage with hysteresis
      - Input pair N1 N2 on a 150 kOhm tail resistor, cross-coupled pair N3 N4 on a 600 kOhm tail
-       resistor, 200 kOhm loads to the supply, inputs around 0.45 V. SL has 100 kOhm under the
-       latch and 45 kOhm loads. The output difference is forced by a swept source, and a 1 MOhm
+       resistor, 200 kOhm loads to the supply, inputs around 0.45 V. SL has a 75 kOhm tail, 70 kOhm
+       under the latch and 45 kOhm loads. The output difference is forced by a swept source, and a 1 MOhm
        current-controlled source sets the input difference that holds it.
      - Upward and downward trip points, giving W = up - down and S = (up + down)/2
    * - Linear-region pair
@@ -294,13 +294,59 @@ least latch or input-pair device at the folds (nfet in every row):
      - 72.7 and 25.0 mV
      - nfet W up to 107 mV
 
-We took 100 kOhm and 45 kOhm, the largest resistors that hold the worst-case check and keep both
-folds on every point of the design. The folds then lie at 84 mV (nfet) and 78 mV (pfet) of the
-200 mV sweep, and the widths are ten times those of R, which the die-level solve reads as it reads
-any other W. In a trial population of SL at this bias (fixed seed, K = 6, of which it needs 3) no
-device fell below 4 kT/q (``reports/separation.md`` lists 21 at 300 nA), no die deck failed, and the
-deck noise of every observable stayed below its floor. The hysteresis width's noise rose to
-8.8e-9 against its floor of 1e-8.
+We first took 100 kOhm and 45 kOhm, the largest resistors that hold the worst-case check and keep both
+folds on every point of the design. In the fixed-seed SL population at that bias the width's
+within-die deviations were heavy-tailed (excess kurtosis 18.5 nfet and 21.9 pfet, one copy 63.8 mV
+off its die mean against an sd of 7.3 mV), its within-die variance was 3.5 (nfet) and 2.4 (pfet) times
+the second-order model's, and the fit took SL's PHIG within-die sigma 12.5% high, 13.8 predicted sds.
+The cause is the input pair running out of current at a fold. The latch drew about 3.6 uA against
+about 1.8 uA in the tail, and a latch mismatch moves the S curve along the output axis, so the pair
+must carry about the latch offset over the load resistance on top. In the worst copy (nfet die 56,
+copy 0, W 118.9 mV, N3 and N4 about 80 mV apart in PHIG) N2 carried the whole tail at the downward
+fold. Against a latch offset alone, W went from 36.8 mV to 39.0, 48.8, 78.6 and 122.6 mV at 20, 40,
+60 and 80 mV.
+
+No pair of latch and loads met both the worst-case check and a kurtosis below 1, scored over the
+hysteresis decks of the same 100 dies and 6 copies:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - Loads
+     - Latch
+     - Kurtosis, nfet and pfet
+     - Worst case
+   * - 45 kOhm
+     - 100 kOhm
+     - 18.5 and 21.9
+     - 106.8 mV
+   * - 50 kOhm
+     - 150 kOhm
+     - 13.2 and 3.9
+     - 104.0 mV
+   * - 55 kOhm
+     - 150 kOhm
+     - 8.1 and 2.9
+     - 99.6 mV
+   * - 60 kOhm
+     - 200 kOhm
+     - 2.06 and 0.73
+     - 97.7 mV
+   * - 70 kOhm
+     - 200 kOhm
+     - 1.04 and 0.44
+     - 91.1 mV
+   * - 80 kOhm
+     - 200 kOhm
+     - 0.61 and 0.23
+     - 85.9 mV
+
+The tail resistor sets the current the pair has to give, so SL also takes a 75 kOhm tail, with
+45 kOhm loads and 70 kOhm under the latch. Over the same draws the kurtosis is 0.86 (nfet) and 0.44
+(pfet), the largest within-die deviation of W is 9.6 mV, the worst case of the hysteresis devices
+106.8 mV and the fast die 112.9 mV, and both folds are kept in all 600 copies and at every point of
+the die-response design. The median widths over the population are 35.6 mV (nfet) and 22.3 mV (pfet).
 
 Results and failed decks
 ------------------------
