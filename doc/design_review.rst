@@ -1668,10 +1668,12 @@ turn that this answers:
    * - E26
      - SL left 4 kT/q on the fast die and missed its recovery bounds.
      - high
-     - Iin is 700 nA in SL, with 100 kOhm under its latch and 45 kOhm loads, chosen as the least
-       change tried that holds the nominal, fast-die and worst-case checks and keeps both folds at
-       every die-response point (``doc/matching.rst``). SL's sigmas are written once it meets all
-       three bounds.
+     - Iin is 700 nA in SL, the least current tried at which the cascode N4 holds the worst-case
+       check, and its hysteresis stage has a 75 kOhm tail, 70 kOhm under the latch and 45 kOhm
+       loads, which hold the nominal, fast-die and worst-case checks, keep both folds at every
+       die-response point and in every copy, and keep W near-Gaussian (``doc/matching.rst``, H1
+       below). SL meets all three bounds at the fixed seed (3.73%, 6.08%, 2.33%), so its sigmas are
+       written.
      - the operating checks of ``imsep population``, ``test_worst_case_operating_points_are_the_listed_misses``
        and ``imsep separation --flavour SL`` in the release
    * - E30
@@ -1775,3 +1777,62 @@ what became of them:
 The reviewer found the settled check's largest gradient 1.9e-4 against 1e-3, ``least_squares`` never
 past 11 evaluations, every seed within all three bounds, and the seed study's mean equal to its own
 calculation. It did not check SL, any ngspice run, CI, the budget or the documents.
+
+The change as built at 1074075 (the quartic on 113 points with its misfit at 24 check points, each
+die's weight held where its first solve put it, the within-die fit's rounding stop, the SL benches)
+went to a second fresh reviewer with the architecture, who ran the separation on copies of the
+fixed-seed populations with two cores and simulated 22 points off the die design. Its four findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - Finding
+     - Fault shown
+     - Severity
+     - Fix, or where it stands
+     - Covered by
+   * - H1
+     - The SL hysteresis width at 100 kOhm under the latch and 45 kOhm loads was heavy-tailed
+       (excess kurtosis 18.5 nfet, 21.9 pfet, widths 29.8 to 118.9 mV against a median of 38.1 mV),
+       its within-die variance 3.54 (nfet) and 2.39 (pfet) times the model's, and SL's PHIG within
+       came out +12.46% and +12.35%, 13.8 and 13.0 predicted sds off, inside the 20% bound.
+     - high
+     - The input pair ran out of current at the folds once a latch mismatch moved the S curve. No
+       pair of latch and load resistors held both the worst-case check and a kurtosis below 1, so SL
+       also takes a 75 kOhm tail (45 kOhm loads, 70 kOhm latch): kurtosis 0.86 and 0.44, and SL
+       gives 3.73%, 6.08% and 2.33%. The width's variance is still 1.27 (nfet) and 1.10 (pfet) times
+       the model's and SL pfet PHIG within is 6.1 predicted sds off, listed as
+       ``miss:review:sl_hysteresis_width``. The report names every item past four predicted sds.
+     - ``test_far_items_take_more_than_four_predicted_sds_either_way``, the report's list, and the
+       trials in ``doc/matching.rst``
+   * - H2
+     - The misfit is measured at check points that reach at most 0.64 of the die range, while the
+       quartic's error at the R dies of the population without within-die deltas is 0.9 to 1.0
+       misfits below 0.3 of the range, 2.2 to 2.3 from 0.6 to 0.9 and 9.4 to 12.4 past it. Two
+       fixed-seed dies lie past the range (pfet PHIG of die 97 at 1.087, pfet EOT of die 0 at 1.015),
+       and die 97's solved pfet XL in that population is 12 noise sds off.
+     - medium
+     - Not fixed. Doubling or zeroing the misfit moves no leg of the population by more than 0.05
+       points on the fixed seed. The report names every solved delta past the range, and the
+       fault stands as ``miss:review:misfit_at_tails``.
+     - ``test_a_solved_delta_just_past_the_die_range_is_named``
+   * - H3
+     - Taking each die's weight afresh at every pass passed every test. The first-pass deltas of R
+       differ from the final ones by up to 2.77 noise sds, and weights at the final deltas move the
+       nfet PHIG fast leg by 1.55 points.
+     - medium
+     - A test holds the weight at zero in the first pass and at the first solve's deltas after it.
+       Taken at the final deltas the alternation did not settle on L, which is why it is held.
+     - the weight check in ``test_separation_of_a_quadratic_population...``
+   * - H4
+     - ``ROUNDED_DECREMENT`` at 1e-3 passed every test, because the test sets it before it checks.
+     - low
+     - The test pins its value first.
+     - ``test_within_fit_stops_on_a_step_that_rounding_hides_only_below_its_decrement``
+
+The reviewer reproduced every fixed-seed figure, found no seed population of 777, 20261221 or 101 with
+a die past the range, and no fit that the rounding stop ended far from its maximum, though it built
+no such case. It did not check the other seeds' separations, the SL operating points beyond their
+flags, the K prediction beyond the recovered values, ``tests/score_quadratic.py``, the floors, CI or
+the documents.

@@ -138,7 +138,8 @@ against the predicted 112.9 mV, from 199.0 mV nominal.
 
 A miss of the worst-case check does not stop ``imsep population``, because the recovery rows, not
 the operating check, decide whether a flavour's sigmas are written. The simulated copies also
-report every diode and cascode device that falls below 4 kT/q. The least margins at this bias:
+report every diode and cascode device that falls below 4 kT/q. The least margins at this bias, from
+``imsep population`` at 1074075 (R and L) and e20a565 (SL):
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +159,7 @@ report every diode and cascode device that falls below 4 kT/q. The least margins
      - 89.9 mV, nfet cascode.sub N4 (-12.6%)
    * - SL
      - 700 nA
-     - 111.5 mV, nfet hysteresis N4 at the upward trip (8.5%)
+     - 112.9 mV, nfet hysteresis N3 at the downward trip (9.9%)
      - 105.1 mV, nfet cascode.sub N4 (2.3%)
 
 L misses at its N4s (nfet 89.9 mV, pfet 94.6 mV, ``miss:worst_vds:L``) and keeps its bias. At 125

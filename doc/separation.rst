@@ -136,9 +136,11 @@ Figure               Meaning
 
 Each worst fails on NaN. ``make release`` writes the flavours whose figures meet their bounds into
 ``models/sigmas.toml`` with the command, commit and base seed of the run, and takes a flavour that
-misses out of the file. ``imsep separation --flavour R --flavour L --flavour SL`` at 1074075, on the
-populations of the same commit, gave R 6.88%, 5.19% and 4.27%, L 6.54%, 5.85% and 5.41%, and SL
-12.83%, 12.46% and 2.08%, so all three are written. ``reports/separation.md`` has every recovered value.
+misses out of the file. ``imsep separation --flavour R --flavour L --flavour SL`` at 926987b, on the
+populations of 1074075 (R and L) and e20a565 (SL), gave R 6.88%, 5.19% and 4.27%, L 6.54%, 5.85% and
+5.41%, and SL 3.73%, 6.08% and 2.33%, so all three are written. ``reports/separation.md`` has every
+recovered value, and names each item more than four predicted sds off and each solved die delta past
+the die response's range.
 
 A population can be drawn from another base seed to score the method on draws it was never run on.
 ``reports/separation.md`` has a seed study of R and L at four other seeds beside the fixed one, each

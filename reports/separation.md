@@ -6,7 +6,7 @@ Every figure below comes from `imsep population` runs on this machine's ngspice,
 |---|---|---|---|---|
 | R | `imsep population --flavour R` | 1074075 | 2026-12-21 | 13, 78, 51, 326 |
 | L | `imsep population --flavour L` | 1074075 | 2026-12-21 | 12, 106, 38, 472 |
-| SL | `imsep population --flavour SL` | 1074075 | 2026-12-21 | 8, 61, 52, 285 |
+| SL | `imsep population --flavour SL` | e20a565 | 2026-12-21 | 8, 61, 49, 256 |
 
 The ngspice seconds are those of each deck's own run, also where a rerun found it in the cache.
 
@@ -18,7 +18,7 @@ Every device has one fin. Each structure is built in an nfet and a pfet version,
 |---|---|---|
 | Reference device | one device at L = 20 nm and one at 40 nm, each diode-connected at Iin and 10 Iin, and at the linear bias | Vgs at Iin, swing (Vgs at 10 Iin less Vgs at Iin), ln Idlin |
 | Cascode current source | N1 over N3 diode-connected at Iin, 1 uA and 10 uA, N2 over N4 with the output at the supply | Vin/2, ln(Iout/Iin) at each current |
-| Differential stage with hysteresis | input pair N1 N2 on a 150 kOhm tail, cross-coupled N3 N4 on 600 kOhm, 200 kOhm loads (SL: load 45 kOhm, latch 100 kOhm), inputs about 0.45 V | trip points of the DC transfer, W = up - down, S = (up + down)/2 |
+| Differential stage with hysteresis | input pair N1 N2 on a 150 kOhm tail, cross-coupled N3 N4 on 600 kOhm, 200 kOhm loads (SL: load 45 kOhm, latch 70 kOhm, tail 75 kOhm), inputs about 0.45 V | trip points of the DC transfer, W = up - down, S = (up + down)/2 |
 | Linear-region pair | two devices at abs(Vgs) = 0.7 V, abs(Vds) = 0.05 V | ln(I1/I2) |
 
 Iin is R 10 nA, L 50 nA, SL 700 nA. The die-level observables are the reference device's six figures, Vin/2 at each current and W.
@@ -37,8 +37,8 @@ The same checks run on a die whose every transistor is three sigmas fast in PHIG
 | L | nominal | 46 | 0 | 62.8% | L pfet cascode.sub N3 Vds |
 | L | PHIG 64 mV fast | 46 | 0 | 3.1% | L pfet cascode.sub N3 Vds |
 | L | three sds of its own Vds | 44 | 2 | -12.6% | L nfet cascode.sub N4 Vds |
-| SL | nominal | 46 | 0 | 63.5% | SL nfet hysteresis N4 at the upward trip Vds |
-| SL | PHIG 64 mV fast | 46 | 0 | 8.5% | SL nfet hysteresis N4 at the upward trip Vds |
+| SL | nominal | 46 | 0 | 62.4% | SL nfet hysteresis N4 at the upward trip Vds |
+| SL | PHIG 64 mV fast | 46 | 0 | 9.9% | SL nfet hysteresis N3 at the downward trip Vds |
 | SL | three sds of its own Vds | 44 | 0 | 2.3% | SL nfet cascode.sub N4 Vds |
 
 In R, the largest three-sd drop is 86.4 mV (R nfet cascode.1u N4 Vds).
@@ -68,7 +68,7 @@ Each transistor's parameter is moved both ways by a quarter of its planted withi
 |---|---|---|
 | R | 0.978 | 6.3% |
 | L | 0.976 | 0.5% |
-| SL | 0.974 | 0.1% |
+| SL | 0.974 | 0.0% |
 
 ## Deck noise
 
@@ -88,8 +88,8 @@ Results are printed to twelve digits. A copy's own convergence error is measured
 | cascode | lnratio.1u | 2e-06 | 1.9e-07 | 3.2e-07 | 1.1e-07 |
 | cascode | vin_half.10u | 2e-09 | 1.1e-09 | 8.8e-10 | 7.5e-10 |
 | cascode | lnratio.10u | 3e-08 | 1.7e-08 | 1.5e-08 | 1.2e-08 |
-| hysteresis | width | 2e-08 | 6.5e-09 | 5.5e-09 | 8.8e-09 |
-| hysteresis | shift | 7e-09 | 3.6e-09 | 2.9e-09 | 4.1e-09 |
+| hysteresis | width | 2e-08 | 6.5e-09 | 5.5e-09 | 3.9e-09 |
+| hysteresis | shift | 7e-09 | 3.6e-09 | 2.9e-09 | 1.9e-09 |
 | linear | lnpair | 3e-10 | 7.9e-11 | 8.7e-11 | 8.7e-11 |
 
 ## Copies per die
@@ -137,9 +137,15 @@ Both populations of each flavour are separated by `imsep separation`, which read
 
 | Flavour | Command | Commit | Date | d2d_recovery | wid_recovery | zero_wid |
 |---|---|---|---|---|---|---|
-| R | `imsep separation --flavour R --flavour L --flavour SL --write` | aebbdde | 2026-12-21 | 6.88% (population: pfet XL slow leg) | 5.19% (nfet XL within) | 4.27% (population: nfet EOT within) |
-| L | `imsep separation --flavour R --flavour L --flavour SL --write` | aebbdde | 2026-12-21 | 6.54% (population: pfet U0 fast leg) | 5.85% (nfet XL within) | 5.41% (population: nfet EOT within) |
-| SL | `imsep separation --flavour R --flavour L --flavour SL --write` | aebbdde | 2026-12-21 | 12.83% (population: nfet XL slow leg) | 12.46% (nfet PHIG within) | 2.08% (population: pfet EOT within) |
+| R | `imsep separation --flavour R --flavour L --flavour SL --write` | 926987b | 2026-12-21 | 6.88% (population: pfet XL slow leg) | 5.19% (nfet XL within) | 4.27% (population: nfet EOT within) |
+| L | `imsep separation --flavour R --flavour L --flavour SL --write` | 926987b | 2026-12-21 | 6.54% (population: pfet U0 fast leg) | 5.85% (nfet XL within) | 5.41% (population: nfet EOT within) |
+| SL | `imsep separation --flavour R --flavour L --flavour SL --write` | 926987b | 2026-12-21 | 3.73% (population: nfet XL slow leg) | 6.08% (pfet PHIG within) | 2.33% (population: pfet EOT within) |
+
+A recovered item more than four of its predicted sds from the planted value shows a model that does not hold for that flavour's benches, even where the item is within its bound, and a solved die delta past the die response's range is extrapolated by the surface:
+
+- R: past four sds, none. Past the range, population: die 0 pfet EOT at 1.009 of the range; population: die 97 pfet PHIG at 1.073 of the range; zero_within: die 0 pfet EOT at 1.015 of the range; zero_within: die 97 pfet PHIG at 1.087 of the range.
+- L: past four sds, none. Past the range, none.
+- SL: past four sds, pfet PHIG within (+6.1 sd). Past the range, none.
 
 The bounds are 20%, 20% and 10%. zero_wid is the within-die sigma where none was planted (every parameter of the population without within-die deltas, and EOT in the population) over the smaller planted die-to-die leg.
 
@@ -173,14 +179,14 @@ SL, planted and recovered:
 
 | Variable | Within, planted | Within | Within, no within-die deltas | Fast leg, planted | Fast leg | Slow leg, planted | Slow leg | Solve noise |
 |---|---|---|---|---|---|---|---|---|
-| nfet PHIG | 15.00 mV | 16.87 mV | 0.00 mV | 15.00 mV | 15.15 mV | 15.00 mV | 15.08 mV | 3.43 mV |
-| nfet U0 | 3.00% | 3.00% | 0.00% | 3.00% | 2.96% | 3.00% | 3.01% | 0.83% |
-| nfet XL | 0.500 nm | 0.515 nm | 0.000 nm | 1.000 nm | 1.018 nm | 0.500 nm | 0.436 nm | 0.221 nm |
-| nfet EOT | 0.00% | 0.00% | 0.00% | 10.00% | 9.98% | 10.00% | 10.01% | 0.08% |
-| pfet PHIG | 15.00 mV | 16.85 mV | 0.00 mV | 15.00 mV | 14.50 mV | 15.00 mV | 14.59 mV | 3.42 mV |
-| pfet U0 | 3.00% | 2.96% | 0.00% | 3.00% | 3.11% | 3.00% | 2.93% | 0.76% |
-| pfet XL | 0.500 nm | 0.490 nm | 0.000 nm | 1.000 nm | 0.985 nm | 0.500 nm | 0.499 nm | 0.152 nm |
-| pfet EOT | 0.00% | 0.21% | 0.00% | 10.00% | 10.02% | 10.00% | 10.02% | 0.15% |
+| nfet PHIG | 15.00 mV | 14.83 mV | 0.00 mV | 15.00 mV | 15.30 mV | 15.00 mV | 15.16 mV | 3.02 mV |
+| nfet U0 | 3.00% | 3.06% | 0.00% | 3.00% | 3.05% | 3.00% | 2.90% | 0.84% |
+| nfet XL | 0.500 nm | 0.529 nm | 0.000 nm | 1.000 nm | 0.983 nm | 0.500 nm | 0.481 nm | 0.226 nm |
+| nfet EOT | 0.00% | 0.15% | 0.00% | 10.00% | 10.00% | 10.00% | 9.99% | 0.08% |
+| pfet PHIG | 15.00 mV | 15.91 mV | 0.00 mV | 15.00 mV | 14.74 mV | 15.00 mV | 14.77 mV | 3.23 mV |
+| pfet U0 | 3.00% | 2.95% | 0.00% | 3.00% | 3.11% | 3.00% | 2.97% | 0.75% |
+| pfet XL | 0.500 nm | 0.494 nm | 0.000 nm | 1.000 nm | 0.990 nm | 0.500 nm | 0.492 nm | 0.151 nm |
+| pfet EOT | 0.00% | 0.23% | 0.00% | 10.00% | 10.01% | 10.00% | 10.03% | 0.15% |
 
 ## Seed study
 
@@ -188,12 +194,12 @@ The method is also scored on populations drawn from other base seeds (`imsep pop
 
 | Flavour | Base seed | Separation run | d2d_recovery | wid_recovery | zero_wid | Worst against its bound |
 |---|---|---|---|---|---|---|
-| R | 20240607 | aebbdde, 2026-12-21 | 6.88% | 5.19% | 4.27% | zero_wid, population: nfet EOT within |
+| R | 20240607 | 926987b, 2026-12-21 | 6.88% | 5.19% | 4.27% | zero_wid, population: nfet EOT within |
 | R | 101 | 1074075, 2026-12-21 | 10.97% | 1.26% | 5.26% | d2d_recovery, population: nfet U0 fast leg |
 | R | 777 | 1074075, 2026-12-21 | 6.42% | 2.95% | 2.00% | d2d_recovery, population: nfet U0 fast leg |
 | R | 65537 | 1074075, 2026-12-21 | 9.75% | 4.67% | 8.20% | zero_wid, population: nfet EOT within |
 | R | 20261221 | 1074075, 2026-12-21 | 6.79% | 2.38% | 1.33% | d2d_recovery, population: pfet XL slow leg |
-| L | 20240607 | aebbdde, 2026-12-21 | 6.54% | 5.85% | 5.41% | zero_wid, population: nfet EOT within |
+| L | 20240607 | 926987b, 2026-12-21 | 6.54% | 5.85% | 5.41% | zero_wid, population: nfet EOT within |
 | L | 101 | 1074075, 2026-12-21 | 3.52% | 10.75% | 4.83% | wid_recovery, pfet XL within |
 | L | 777 | 1074075, 2026-12-21 | 8.04% | 7.00% | 3.62% | d2d_recovery, population: pfet U0 slow leg |
 | L | 65537 | 1074075, 2026-12-21 | 7.06% | 3.68% | 9.16% | zero_wid, population: nfet EOT within |
