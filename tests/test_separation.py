@@ -353,6 +353,9 @@ def test_each_die_covariance_of_a_first_order_model_is_the_shared_one_plus_the_m
     variances = PLANTED.variances()
     deltas = np.array([[0.01, 0.0, 1e-9, 0.1, 0.0, 0.02, 0.0, 0.0], np.zeros(8)])
     shared = separation.average_covariance(STRUCTURES, DIE_LEVEL, variances, 6)
+    # one device's Vgs by hand: sum over parameters of (g sigma)^2 over K
+    by_hand = np.sum((REFERENCE[0] * PLANTED.within[0]) ** 2) / 6
+    assert shared[0, 0] == pytest.approx(by_hand, rel=1e-12) and shared[0, 8] == 0
     own = separation.die_covariances(STRUCTURES, DIE_LEVEL, variances, 6, deltas)
     np.testing.assert_allclose(own, np.stack([shared, shared]), rtol=1e-12)
     misfit = np.linspace(1e-4, 2e-4, len(DIE_LEVEL))

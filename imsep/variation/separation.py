@@ -363,20 +363,10 @@ def die_jacobian(structures, die_observables):
     return jacobian
 
 
-def average_covariance(structures, die_observables, variances, copies, deltas=None):
-    """(n, n): within-die covariance of the die averages over `copies` copies, zero between structures."""
-    places = _locate(structures, die_observables)
-    variances = np.asarray(variances, dtype=float)
-    if variances.shape != (VARIABLES,) or not np.all(np.isfinite(variances)) or np.any(variances < 0):
-        raise SeparationError(f"within-die variances must be eight finite numbers at or above zero, not "
-                              f"{variances!r}")
-    covariance = np.zeros((len(places), len(places)))
-    for row, (structure, index) in enumerate(places):
-        model = _model(structure, deltas).value(variances)
-        for column, (other, other_index) in enumerate(places):
-            if other is structure:
-                covariance[row, column] = model[index, other_index] / copies
-    return covariance
+def average_covariance(structures, die_observables, variances, copies):
+    """(n, n): within-die covariance of the die averages over `copies` copies at zero die delta, zero between
+    structures."""
+    return die_covariances(structures, die_observables, variances, copies, np.zeros((1, VARIABLES)))[0]
 
 
 def die_covariances(structures, die_observables, variances, copies, deltas, misfit=None):
