@@ -19,7 +19,7 @@ Results are cached in `build/cache/` under a hash of the deck and of every file 
 
 `imsep energy-window --group AO --flavour R --corner tt_25c` runs every edge of the group's cells at 5 ps and the smallest load, once in its own energy window and once in four times it, and replaces those cells' rows of `reports/energy_window.csv` (another file with `--csv`). Each row carries a digest of the decks that made it and of the window rule's own functions and constants, not of the whole text of the modules that hold them, so a moved module or a changed import line leaves every row current. The unit tests fail on a row that is missing or stale for a committed library.
 
-`imsep corners --flavour R --out build/models` fits the FF and SS deltas of PHIG, U0, XL and EOT for the R cards and writes the corner cards, and `imsep replay --models models` runs all 17 rows of the sign design from written cards and prints their errors against the kit's FF and SS cards. `imsep directions` measures the fast direction of each parameter, which `config/params.toml` keeps. A temperature given with `--temperature` outside -40 to 125 C is simulated and reported as extrapolated.
+`imsep corners --flavour R --out build/models` fits the FF and SS deltas of PHIG, U0, XL and EOT for the R cards and writes the corner cards. The corner figures are taken on one fin-3 device at L = 20 nm. Ion is taken at abs(Vgs) = abs(Vds) = 0.7 V, and Vth where abs(Id) = 100 nA x Weff/L at abs(Vds) = 0.05 V. gm and gds are central differences of 5 mV at abs(Vgs) = abs(Vds) = 0.7 V. Vth in saturation is neither fitted nor held to the 5%. `imsep replay --models models` runs all 17 rows of the sign design from written cards and prints their errors against the kit's FF and SS cards. `imsep directions` measures the fast direction of each parameter, which `config/params.toml` keeps. A temperature given with `--temperature` outside -40 to 125 C is simulated and reported as extrapolated.
 
 `imsep population --flavour R` runs stage 2 for one flavour at TT and 25 C. It checks each matching circuit's operating point (on the nominal die, on a die three sigmas fast in PHIG, and for each saturated device at three sds of its own Vds from its sensitivities to every transistor of its copy and to the die deltas), measures every observable's sensitivity to every transistor's PHIG, U0, XL and EOT, checks that `copies` in `config/population.toml` is at least the K that the predicted spreads need, and simulates two populations of 100 dies (with and without within-die deltas) into `build/stats/R/`. It also simulates the Hessian of every observable over each structure's transistors and the die-level observables over the range of the die deltas, which the separation needs. A die deck that fails its operating point is run again with each copy's structures of one type in decks of their own, a cascode that still fails is solved by continuation in its copy's deltas, and the summary counts these reruns. A die is never dropped or drawn again.
 
@@ -31,7 +31,7 @@ The corner cards in `models/` are ngspice model files for the R, L or SL cells. 
 
 ## The libraries
 
-Each file in `lib/` holds one group of cells in one flavour at one operating condition, named `imsep_{GROUP}_{FLAVOUR}_tt_0p70v_{T}c.lib`. The operating condition is the kit's TT card at 0.7 V and 25 or 125 C. Every cell has delay and transition tables for each timing group, pin capacitance, leakage for every input state and internal energy for each arc. There are no LVF sigma tables yet.
+Each file in `lib/` holds one group of cells in one flavour at one operating condition, named `imsep_{GROUP}_{FLAVOUR}_tt_0p70v_{T}c.lib`. The operating condition is the kit's TT card at 0.7 V and 25 or 125 C. Every cell has delay and transition tables for each timing group, pin capacitance, leakage for every input state and internal energy for each arc. Each input of AOI22xp5 has one timing group, which holds its slowest side state at each point. OpenSTA therefore times a path whose AOI22xp5 side inputs hold a faster state slow, beyond the specification's 10% for whole timed paths. Its min delays through AOI22xp5 are those of the slowest state, which is optimistic for hold checks. There are no LVF sigma tables yet.
 
 Internal energy is the supply's energy over a window, less the starting state's leakage up to the input's 50% crossing, the final state's after it and, for a rising output, the load's C V^2. How the window ends depends on the final state. Where every stack node has an on path of the right kind to a rail (pfets to VDD, nfets to VSS), the state is driven, and its window grows until four times it would add at most 1% more energy. Where a node has no such path, for example the node between the A nfets of AOI22xp5 once A1 is low and Y is high, it settles only through subthreshold current for about 100 ns. Such a weakly held state's window ends once the supply current above the final state's leakage is below 1% of its peak and every strongly held node is within 1% of the supply of its final level, and the charge drawn after that counts as the final state's leakage. `reports/nldm.md` gives how much that is, up to four times the window, for every weakly held state at 5 ps and its smallest load.
 
@@ -42,7 +42,7 @@ Internal energy is the supply's energy over a window, less the starting state's 
 
 The slew index is 5 to 320 ps for every cell, and each output's `max_capacitance` is the last point of its load index, which is the kit's own index for that cell. A table may carry extra points where interpolation missed a cell centre, and `reports/nldm.md` lists them.
 
-The cells keep the kit's names (`INVx1_ASAP7_75t_R`), so a library replaces the kit's file for those cells rather than sitting beside it. OpenSTA links each instance to the first library read that holds its cell, so with both files read, the one read first wins. To time a design on the R libraries at 25 C:
+The cells keep the kit's names (`INVx1_ASAP7_75t_R`), so a library replaces the kit's file for those cells rather than sitting beside it. OpenSTA links each instance to the first library read that holds its cell, but times it from the last one read. Where the kit's files are read too, read them first and ours after them. AOI22xp5 is then still timed in part from the kit's groups for each side state, because ours has one group for each input, so its tables are used alone only when the kit's AO file is not read. To time a design on the R libraries at 25 C:
 
 ```tcl
 read_liberty lib/imsep_INVBUF_R_tt_0p70v_25c.lib
@@ -50,8 +50,6 @@ read_liberty lib/imsep_AO_R_tt_0p70v_25c.lib
 read_verilog design.v
 link_design top
 ```
-
-Cells we do not characterise (INVx2, say) still come from the kit's files, which must then be read after ours.
 
 ## Tools the project needs
 
